@@ -1,0 +1,248 @@
+outpath: duty corrector, clock gate, detector and comparator at 5 GHz
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* 5 GHz sources, 50 % then 60 % then 40 %, switched while all three are low
+V50 s50 0 pulse(0 {vdd} 0 12p 12p 88p 200p)
+V60 s60 0 pulse(0 {vdd} 0 12p 12p 108p 200p)
+V40 s40 0 pulse(0 {vdd} 0 12p 12p 68p 200p)
+Vsel sel 0 pwl(0 0 7.150n 0 7.155n 1 11.150n 1 11.155n 2)
+S50 s50 src sel 0 swbelow1
+S60a s60 m60 sel 0 swabove1
+S60b m60 src sel 0 swbelow2
+S40 s40 src sel 0 swabove2
+.model swabove1 sw vt=0.5 ron=1 roff=1e9
+.model swbelow1 sw vt=0.5 ron=1e9 roff=1
+.model swabove2 sw vt=1.5 ron=1 roff=1e9
+.model swbelow2 sw vt=1.5 ron=1e9 roff=1
+
+* ring buffer stand-in
+Np_a1 ck1 src vdd vdd pmos_lvt nfin=2
+Nn_a1 ck1 src vss vss nmos_lvt nfin=2
+Np_a2 ck2 ck1 vdd vdd pmos_lvt nfin=3
+Nn_a2 ck2 ck1 vss vss nmos_lvt nfin=3
+
+* duty code
+Vc6 code6 0 pwl(0 {1*vdd} 7.950n {1*vdd} 7.960n {0*vdd} 11.150n {0*vdd} 11.160n {1*vdd})
+Vc5 code5 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 9.550n {1*vdd} 9.560n {0*vdd} 12.750n {0*vdd} 12.760n {1*vdd})
+Vc4 code4 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 13.550n {0*vdd} 13.560n {1*vdd})
+Vc3 code3 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 13.550n {0*vdd} 13.560n {1*vdd})
+Vc2 code2 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 13.550n {0*vdd} 13.560n {1*vdd})
+Vc1 code1 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 13.550n {0*vdd} 13.560n {1*vdd})
+Vc0 code0 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 9.550n {0*vdd} 9.560n {1*vdd} 10.350n {1*vdd} 10.360n {0*vdd} 11.950n {0*vdd} 11.960n {1*vdd} 12.750n {1*vdd} 12.760n {0*vdd} 14.350n {0*vdd} 14.360n {1*vdd})
+
+* gate enable and reset from the logic
+Vge gesrc 0 pwl(0 {vdd} 1.4n {vdd} 1.42n 0 1.800n {0*vdd} 1.820n {1*vdd} 2.217n {1*vdd} 2.237n {0*vdd} 2.634n {0*vdd} 2.654n {1*vdd} 3.051n {1*vdd} 3.071n {0*vdd} 3.468n {0*vdd} 3.488n {1*vdd} 3.885n {1*vdd} 3.905n {0*vdd} 4.302n {0*vdd} 4.322n {1*vdd} 4.719n {1*vdd} 4.739n {0*vdd} 5.136n {0*vdd} 5.156n {1*vdd} 5.553n {1*vdd} 5.573n {0*vdd} 5.970n {0*vdd} 5.990n {1*vdd} 6.387n {1*vdd} 6.407n {0*vdd})
+Vrst rstsrc 0 pwl(0 {vdd} 1.5n {vdd} 1.52n 0)
+Np_g1 geb gesrc vdd vdd pmos_lvt nfin=1
+Nn_g1 geb gesrc vss vss nmos_lvt nfin=1
+Np_g2 gate_en geb vdd vdd pmos_lvt nfin=1
+Nn_g2 gate_en geb vss vss nmos_lvt nfin=1
+Np_r1 rstb rstsrc vdd vdd pmos_lvt nfin=1
+Nn_r1 rstb rstsrc vss vss nmos_lvt nfin=1
+Np_r2 rst rstb vdd vdd pmos_lvt nfin=1
+Nn_r2 rst rstb vss vss nmos_lvt nfin=1
+
+* output path
+Xdcc ck2 code6 code5 code4 code3 code2 code1 code0 dclk vdd vss dcc_delay
+Xob dclk gate_en rst out rep vdd vss out_buffer
+Cout out vss {50f*cscale}
+Xdd rep vp vn vdd vss duty_detector
+
+* detector gain, 40 % and 60 % through copies of the replica gate and driver
+Vg40 g40 0 pulse(0 {vdd} 0 12p 12p 68p 200p)
+Np_h40a h40a g40 vdd vdd pmos_lvt nfin=2
+Nn_h40a h40a g40 vss vss nmos_lvt nfin=2
+Np_h40b h40b h40a vdd vdd pmos_lvt nfin=8
+Nn_h40b h40b h40a vss vss nmos_lvt nfin=8
+Np_m40a n40 h40b vdd vdd pmos_lvt nfin=8
+Np_m40b n40 vdd vdd vdd pmos_lvt nfin=8
+Nn_m40a n40 h40b k40 vss nmos_lvt nfin=14
+Nn_m40b k40 vdd vss vss nmos_lvt nfin=14
+Np_r40 rep40 n40 vdd vdd pmos_lvt nfin=40
+Nn_r40 rep40 n40 vss vss nmos_lvt nfin=40
+Cl40 rep40 vss {50f*cscale}
+Xdd40 rep40 vp40 vn40 vdd vss duty_detector
+Vg60 g60 0 pulse(0 {vdd} 0 12p 12p 108p 200p)
+Np_h60a h60a g60 vdd vdd pmos_lvt nfin=2
+Nn_h60a h60a g60 vss vss nmos_lvt nfin=2
+Np_h60b h60b h60a vdd vdd pmos_lvt nfin=8
+Nn_h60b h60b h60a vss vss nmos_lvt nfin=8
+Np_m60a n60 h60b vdd vdd pmos_lvt nfin=8
+Np_m60b n60 vdd vdd vdd pmos_lvt nfin=8
+Nn_m60a n60 h60b k60 vss nmos_lvt nfin=14
+Nn_m60b k60 vdd vss vss nmos_lvt nfin=14
+Np_r60 rep60 n60 vdd vdd pmos_lvt nfin=40
+Nn_r60 rep60 n60 vss vss nmos_lvt nfin=40
+Cl60 rep60 vss {50f*cscale}
+Xdd60 rep60 vp60 vn60 vdd vss duty_detector
+.ic v(vp40)={0.5*vdd} v(vp60)={0.5*vdd}
+
+* comparator at +2 mV and -2 mV, held by a detector from a dc replica level
+Vcp repp 0 {vdd/2+2m}
+Vcm repm 0 {vdd/2-2m}
+Xddp repp vpp vnp vdd vss duty_detector
+Xddm repm vpm vnm vdd vss duty_detector
+Vcc ccsrc 0 pulse(0 {vdd} 0.98n 20p 20p 1.98n 4n)
+Vsw swsrc 0 pwl(0 0 8.5n 0 8.52n {vdd})
+Np_k1 cckb ccsrc vdd vdd pmos_lvt nfin=1
+Nn_k1 cckb ccsrc vss vss nmos_lvt nfin=1
+Np_k2 cclk cckb vdd vdd pmos_lvt nfin=2
+Nn_k2 cclk cckb vss vss nmos_lvt nfin=2
+Np_w1 swb swsrc vdd vdd pmos_lvt nfin=1
+Nn_w1 swb swsrc vss vss nmos_lvt nfin=1
+Np_w2 swap swb vdd vdd pmos_lvt nfin=1
+Nn_w2 swap swb vss vss nmos_lvt nfin=1
+Xcp vpp vnp swap cclk decp vdd vss chop_comparator
+Xcm vpm vnm swap cclk decm vdd vss chop_comparator
+Cdp decp vss 1f
+Cdm decm vss 1f
+
+* the varactor banks need a shunt to find the operating point
+.options rshunt=1e12
+.tran 1p 15.150n 0 1p
+
+.control
+set num_threads=1
+run
+let half = v(vdd)[0] / 2
+
+* reset holds the pin low
+meas tran out_max_reset_v max v(out) from=0.2n to=1.5n
+let out_high_when_reset = out_max_reset_v gt half
+echo "out_high_when_reset = $&out_high_when_reset"
+
+* phases at the pin while gate_en moves
+let win = time ge 1.6e-9 & time le 7e-9
+let above = (v(out) gt half) * win
+let n = length(above)
+let moves = abs(above[1,n-1] - above[0,n-2])
+let crossings = mean(moves) * (n-1)
+let k = 1
+let min_phase = 1
+let runts = 0
+let tprev = 0
+while k le crossings
+  meas tran tx when v(out)=$&half cross=$&k from=1.6n to=7n
+  if k gt 1
+    let phase = tx - tprev
+    if phase lt min_phase
+      let min_phase = phase
+    end
+    if phase lt 67p
+      let runts = runts + 1
+    end
+  end
+  let tprev = tx
+  let k = k + 1
+end
+let min_phase_ps = min_phase * 1e12
+echo "out_pulses = $&crossings"
+echo "min_phase_ps = $&min_phase_ps"
+echo "runts = $&runts"
+
+* high phase of the corrector output at the end of every code step
+meas tran hd64_r when v(dclk)=$&half rise=1 from=7.550n
+meas tran hd64_f when v(dclk)=$&half fall=1 from=$&hd64_r
+let hd64 = (hd64_f - hd64_r) * 1e12
+meas tran hd63_r when v(dclk)=$&half rise=1 from=8.350n
+meas tran hd63_f when v(dclk)=$&half fall=1 from=$&hd63_r
+let hd63 = (hd63_f - hd63_r) * 1e12
+meas tran hd32_r when v(dclk)=$&half rise=1 from=9.150n
+meas tran hd32_f when v(dclk)=$&half fall=1 from=$&hd32_r
+let hd32 = (hd32_f - hd32_r) * 1e12
+meas tran hd1_r when v(dclk)=$&half rise=1 from=9.950n
+meas tran hd1_f when v(dclk)=$&half fall=1 from=$&hd1_r
+let hd1 = (hd1_f - hd1_r) * 1e12
+meas tran hd0_r when v(dclk)=$&half rise=1 from=10.750n
+meas tran hd0_f when v(dclk)=$&half fall=1 from=$&hd0_r
+let hd0 = (hd0_f - hd0_r) * 1e12
+meas tran hu64_r when v(dclk)=$&half rise=1 from=11.550n
+meas tran hu64_f when v(dclk)=$&half fall=1 from=$&hu64_r
+let hu64 = (hu64_f - hu64_r) * 1e12
+meas tran hu65_r when v(dclk)=$&half rise=1 from=12.350n
+meas tran hu65_f when v(dclk)=$&half fall=1 from=$&hu65_r
+let hu65 = (hu65_f - hu65_r) * 1e12
+meas tran hu96_r when v(dclk)=$&half rise=1 from=13.150n
+meas tran hu96_f when v(dclk)=$&half fall=1 from=$&hu96_r
+let hu96 = (hu96_f - hu96_r) * 1e12
+meas tran hu126_r when v(dclk)=$&half rise=1 from=13.950n
+meas tran hu126_f when v(dclk)=$&half fall=1 from=$&hu126_r
+let hu126 = (hu126_f - hu126_r) * 1e12
+meas tran hu127_r when v(dclk)=$&half rise=1 from=14.750n
+meas tran hu127_f when v(dclk)=$&half fall=1 from=$&hu127_r
+let hu127 = (hu127_f - hu127_r) * 1e12
+let reach_down_ps = hd64 - hd0
+let reach_up_ps = hu127 - hu64
+let step_ps = (reach_up_ps + reach_down_ps) / 127
+let monotonic = hd0 lt hd1 & hd1 lt hd32 & hd32 lt hd63 & hd63 lt hd64 & hu64 lt hu65 & hu65 lt hu96 & hu96 lt hu126 & hu126 lt hu127
+echo "high_ps_60pct_code64 = $&hd64"
+echo "high_ps_60pct_code63 = $&hd63"
+echo "high_ps_60pct_code32 = $&hd32"
+echo "high_ps_60pct_code1 = $&hd1"
+echo "high_ps_60pct_code0 = $&hd0"
+echo "high_ps_40pct_code64 = $&hu64"
+echo "high_ps_40pct_code65 = $&hu65"
+echo "high_ps_40pct_code96 = $&hu96"
+echo "high_ps_40pct_code126 = $&hu126"
+echo "high_ps_40pct_code127 = $&hu127"
+echo "reach_down_ps = $&reach_down_ps"
+echo "reach_up_ps = $&reach_up_ps"
+echo "step_ps = $&step_ps"
+echo "monotonic = $&monotonic"
+
+* detector gain, settled value extrapolated from three windows of the rc response
+let tg0 = 1.1550e-08
+let tg1 = 1.4950e-08
+meas tran r40_first_s when v(rep40)=$&half rise=1 from=$&tg0
+meas tran r40_last_s when v(rep40)=$&half rise=17 from=$&tg0
+meas tran f40_first_s when v(rep40)=$&half fall=1 from=r40_first_s
+meas tran f40_last_s when v(rep40)=$&half fall=1 from=r40_last_s
+let duty40 = 100 * ((f40_first_s - r40_first_s) + (f40_last_s - r40_last_s)) / 2 / ((r40_last_s - r40_first_s) / 16)
+let diff40 = v(vp40) - v(vn40)
+meas tran a40_0_v avg diff40 from=2n to=3n
+meas tran a40_1_v avg diff40 from=7n to=8n
+meas tran a40_2_v avg diff40 from=12n to=13n
+let dv40_v = a40_2_v - (a40_2_v - a40_1_v)^2 / ((a40_2_v - a40_1_v) - (a40_1_v - a40_0_v))
+meas tran r60_first_s when v(rep60)=$&half rise=1 from=$&tg0
+meas tran r60_last_s when v(rep60)=$&half rise=17 from=$&tg0
+meas tran f60_first_s when v(rep60)=$&half fall=1 from=r60_first_s
+meas tran f60_last_s when v(rep60)=$&half fall=1 from=r60_last_s
+let duty60 = 100 * ((f60_first_s - r60_first_s) + (f60_last_s - r60_last_s)) / 2 / ((r60_last_s - r60_first_s) / 16)
+let diff60 = v(vp60) - v(vn60)
+meas tran a60_0_v avg diff60 from=2n to=3n
+meas tran a60_1_v avg diff60 from=7n to=8n
+meas tran a60_2_v avg diff60 from=12n to=13n
+let dv60_v = a60_2_v - (a60_2_v - a60_1_v)^2 / ((a60_2_v - a60_1_v) - (a60_1_v - a60_0_v))
+let gain_mv_per_pct = 1000 * (dv60_v - dv40_v) / (duty60 - duty40)
+echo "rep_duty_40_pct = $&duty40"
+echo "rep_duty_60_pct = $&duty60"
+let vdiff40_mv = 1000 * dv40_v
+let vdiff60_mv = 1000 * dv60_v
+echo "vdiff40_mv = $&vdiff40_mv"
+echo "vdiff60_mv = $&vdiff60_mv"
+echo "gain_mv_per_pct = $&gain_mv_per_pct"
+
+* comparator decisions, read just before the next clock
+let cmp_errors = 0
+let j = 0
+while j lt 4
+  let ts = 4.9e-9 + 4e-9 * j - 1.8e-9 * (j eq 3)
+  meas tran dp find v(decp) at=$&ts
+  meas tran dm find v(decm) at=$&ts
+  let swapped = j ge 2
+  let wantp = 1 - swapped
+  let gotp = dp gt half
+  let gotm = dm gt half
+  let cmp_errors = cmp_errors + (gotp ne wantp) + (gotm eq wantp)
+  echo "decision $&j swap $&swapped dec_p2mv $&gotp dec_m2mv $&gotm"
+  let j = j + 1
+end
+echo "cmp_errors = $&cmp_errors"
+
+* own cpu time, read from the kernel because rusage prints nothing in batch mode
+shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1); pid = os.getppid(); pid = pid if 'ngspice' in stat(pid)[0] else int(stat(pid)[1].split()[1]); ticks = stat(pid)[1].split()[11:13]; print('cpu_s', chr(61), round(sum(map(int, ticks)) / os.sysconf('SC_CLK_TCK'), 1))"
+.endc
+
+.end
