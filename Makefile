@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/cuyclock.toml
 CORNER ?= tt
 
-.PHONY: venv sim test signoff lock clean
+.PHONY: venv sim osc loop-whole test signoff lock clean
 
 venv: .venv/stamp
 
@@ -16,6 +16,10 @@ sim: venv
 
 osc: venv
 	signoff sim $(CONFIG) osc --corner $(CORNER)
+
+# the whole transistor deck for 1.2 us, about 100 minutes of CPU a corner
+loop-whole: venv
+	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -13,11 +13,8 @@ Ren ensrc en 1k
 Vpre presrc 0 pwl(0 0 1n 0)
 Rpre presrc pre 1k
 
-* ideal currents stand for bias_beta until it is placed here
-Iunit vdd iunit 2u
-Ibias vdd ibias 2u
-Rvp1 vdd vpre {400k*rscale}
-Rvp2 vpre 0 {300k*rscale}
+* bias block with its preset divider
+Xbias vdd iunit ibias vpre vdd 0 bias_beta
 
 Xpfd ref_in div en up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb vdd 0 vdd 0 0 0 vdd pre vpre iunit ibias vcp vdd 0 charge_pump

@@ -63,3 +63,22 @@ def worst(values, key=abs):
 def grid_error(edges, period, start, stop):
     """Largest deviation of the edges in [start, stop) from the grid."""
     return float(np.max(np.abs(grid_deviation(edges, period, start, stop))))
+
+
+def phase_errors(reference, divided, period):
+    """(reference edge, divided edge less reference edge) for each reference edge with a divided edge within half a period.
+
+    A positive error is a divided edge that lags the reference.
+    """
+    reference = np.asarray(reference, dtype=float)
+    divided = np.asarray(divided, dtype=float)
+    if reference.size < 2 or divided.size < 2:
+        raise MeasureError("too few reference or divided edges")
+    after = np.clip(np.searchsorted(divided, reference), 0, divided.size - 1)
+    before = np.clip(after - 1, 0, divided.size - 1)
+    nearest = np.where(np.abs(divided[after] - reference) < np.abs(divided[before] - reference),
+                       divided[after], divided[before])
+    keep = np.abs(nearest - reference) < period / 2
+    if not keep.any():
+        raise MeasureError("no divided edge lies within half a period of a reference edge")
+    return np.column_stack([reference[keep], nearest[keep] - reference[keep]])

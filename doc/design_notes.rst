@@ -33,3 +33,114 @@ Time step too small at the enable edge
 CPU time not printed
    ``rusage totcputime`` printed nothing, and ngspice's ``shell`` splits its arguments at commas. The pump bench
    reads its CPU time from /proc in a one-line Python call.
+
+Bias
+----
+
+Time step collapsed during the supply ramp
+   bias_beta stopped with "timestep too small" near 0.3 V of a supply ramp, because the regenerative start-up edge
+   ran on nodes that carried only wire capacitance. The start-up pull-up is fed from en, and pb and na carry
+   100 fF and 50 fF.
+
+Unit current 36 % high at ss
+   The resistor node sat at 0.226 V against 0.166 V, because the LVT output mirror needed so little gate drive
+   that the amplifier output reached its tail node. The output and iunit mirrors are single-fin RVT stacks, the
+   input pair is an 8-fin subthreshold pair and the loads are stacked. The node is within 0.7 % of vdd/4 at every
+   corner.
+
+Ring oscillator
+---------------
+
+Ring output lost in the slow bands at ss
+   The ring swings only to its starved rail (about 0.3 V), below the trip point of an inverter on vdd. The first
+   buffer inverter is AC-coupled and biased at its own threshold through a resistor.
+
+Band steps of 10 to 14 % near band 0
+   A binary capacitor bank over a fixed current spaces the bands as 1/C. Fixed-current legs switch off as the code
+   rises, and the worst step is 6.6 % at tt.
+
+Band 15 at ff too fast
+   Band 15 at ff ran 1.5 times faster than at tt and fmin failed, because the resistor-set current and the ideal
+   capacitors move together over the corner. The vpre span was widened to 3.3 to 8.2 GHz at tt.
+
+Loop variables lost in the osc bench
+   Every ``tran`` opens a new plot in ngspice, so scalars set before it were lost. They are kept in the const plot
+   and results are copied out of each transient's plot.
+
+Divider
+-------
+
+TSPC outputs glitched through mid-rail
+   The clock NMOS of a TSPC output stage turned on before the precharged node had discharged. The output PMOS has
+   3 fins against a 1-fin NMOS stack and the discharge stage has 3 fins, so the dip stays above about 0.49 V.
+
+Main counter counted 4 with M = 5
+   Charge stored on an input stage's PMOS stack leaked onto its output node while an input fell with the clock
+   high. Every logic input stage has its clock PMOS next to the output node.
+
+Operating point failed at ff
+   TSPC outputs float while the clock is low, so the DC operating point at -40 C failed. The divider bench starts
+   from a supply ramp with ``uic``, which is also a real power-up.
+
+A ``<`` in a control expression
+   ngspice read a ``<`` in a ``.control`` expression as a redirection. The benches use ``lt``, ``gt`` and ``eq``.
+
+Output path and corrector
+-------------------------
+
+dcc_delay lost pulses at ss at code 0
+   One node a side carried the whole 60 ps shift and could not finish its swing. Each side is split over two loaded
+   stages, and the code is decoded as sign and magnitude, so code 64 leaves every varactor off.
+
+dcc_delay operating point at ff
+   The shared varactor-driver nodes were only weakly defined at DC at -40 C for codes 63 and 65. Each shared node is
+   an inverter of code6, which also drives the one-step varactor.
+
+Singular BSIM-CMG nodes in a varactor
+   The operating point of a deck with dcc_delay failed at tt because a varactor with drain tied to source leaves
+   internal nodes singular. Decks that hold dcc_delay set ``.options rshunt=1e12``.
+
+Lengthening step too small
+   The lengthening step was 0.68 ps against 0.9 ps for shortening, because the LVT weak pull-down was too strong.
+   It is RVT.
+
+chop_comparator followed its chop phase
+   The SR latch's input load depended on its state, an offset larger than the 2 mV test input. Inverters were added
+   on both latch outputs before the uncrossing, and the latch is a NOR latch.
+
+out_buffer runts at ss
+   At ss the output NAND and a 16-fin driver were too slow into 50 fF, giving a 58 ps phase and turning a 40 % input
+   into 18.9 % at rep. The NAND has 8 and 14 fins, the driver 40 fins and the dcc_delay output 8 fins.
+
+Loop bench
+----------
+
+Whole transistor deck too slow for a corner
+   The whole deck (about 490 transistors) was run for 20 ns at tt with a 1 ps maximum step: 287 s of CPU, so
+   1.2 us would take about 4.8 hours. With a 3 ps maximum step, 40 ns took 198 s, so 1.2 us would take about
+   100 minutes, against 30 minutes a corner. Every BSIM-CMG device is evaluated at every step, and the step
+   follows the 5 GHz edges. The loop bench therefore runs the fallback: a settling run of the transistor bias,
+   PFD, pump and filter around a behavioural oscillator and divider fitted to the corner's ring, then ten
+   reference cycles of the whole transistor deck started in lock. The whole 1.2 us deck stays a long run outside
+   CI (``make loop-whole``).
+
+Operating point of the whole deck
+   The DC operating point of the whole deck failed under gmin and source stepping, because TSPC nodes float with
+   the clock low. The loop decks start with ``uic``. The initial conditions then hold vdd as well as vctrl and the
+   filter's inner node, because without vdd the filter capacitors were charged against 0 V and vctrl started at
+   1.0 V.
+
+PFD reset edge stops a large time step
+   With a maximum step of 5 ps or more, a run of the PFD alone stopped at the reset edge with "timestep too small"
+   at ref_in, whatever the tolerances, source impedance or integration method. The loop decks use a 3 ps maximum
+   step, which ran 100 ns of the PFD cleanly.
+
+Behavioural phase node lost convergence
+   The settling run's excess phase was first a current of about 3e8 A into 1 F, the difference of two large
+   terms. Newton's method could not meet the absolute current tolerance on it. The current is now the excess
+   frequency in GHz into 1 nF, with fref subtracted before the deck is written.
+
+Band pick loaded vpre
+   Sixteen rings on the bias block's vpre pin pulled it from 0.30 V to 0.69 V through their gate leakage, so the
+   first band pick chose the wrong band. Each ring's vctrl is held by its own source at the vpre of a separate
+   operating point.

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cuyclock.measure import MeasureError, crossings, grid_deviation, grid_error, mean_power, worst
+from cuyclock.measure import MeasureError, crossings, grid_deviation, grid_error, mean_power, phase_errors, worst
 
 PERIOD = 200e-12
 
@@ -79,3 +79,27 @@ def test_garbled_waveform_fails():
     bad[4] = np.nan
     with pytest.raises(MeasureError):
         crossings(time, bad, 0.35)
+
+
+def test_phase_errors_sign_and_size():
+    reference = 1e-9 + 4e-9 * np.arange(6)
+    late = reference + 7e-12
+    early = reference - 12e-12
+    errors = phase_errors(reference, late, 4e-9)
+    assert np.allclose(errors[:, 1], 7e-12, atol=1e-18)
+    assert np.allclose(errors[:, 0], reference)
+    assert np.allclose(phase_errors(reference, early, 4e-9)[:, 1], -12e-12, atol=1e-18)
+
+
+def test_phase_errors_pick_the_nearest_edge_in_both_orders():
+    reference = np.array([1e-9, 5e-9, 9e-9])
+    divided = np.array([0.99e-9, 1.5e-9, 4.9e-9, 5.02e-9, 9.3e-9])
+    errors = phase_errors(reference, divided, 4e-9)
+    assert np.allclose(errors[:, 1], [-10e-12, 20e-12, 300e-12], atol=1e-18)
+
+
+def test_phase_errors_fail_without_edges():
+    with pytest.raises(MeasureError):
+        phase_errors(np.array([1e-9]), np.array([1e-9, 5e-9]), 4e-9)
+    with pytest.raises(MeasureError):
+        phase_errors(np.array([1e-9, 5e-9]), np.array([30e-9, 40e-9]), 4e-9)
