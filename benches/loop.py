@@ -84,18 +84,24 @@ def ring_rows(bands, vctrl_nodes, loaded):
     return rows
 
 
-def ring_frequencies(setup, name, bands, volts, loaded, max_step=1e-12):
-    """Frequency of each ring over periods 4 to 12, with every ring's vctrl held by its own source."""
+def ring_frequencies(setup, name, bands, volts, loaded, max_step=1e-12, periods=(8, 16), stop=6e-9):
+    """Frequency of each ring over the given rising edges, with every ring's vctrl held by its own source.
+
+    The rings start from zero (uic), because the operating point of many parked rings fails at ff; the first edges
+    are skipped while the output buffer's coupling settles.
+    """
     vdd = setup["vdd"]
+    first, last = periods
     rows = ["Vdd vdd 0 {vdd}", "Vb1 b1 0 {vdd}", "Vb0 b0 0 0", f"Ven en 0 pwl(0 0 20p {vdd:g})"]
     rows += [f"Vc{index} vc{index} 0 {value:.6f}" for index, value in enumerate(volts)]
     rows += ring_rows(bands, [f"vc{index}" for index in range(len(volts))], loaded)
+    rows += [f".ic v(vdd)={vdd:g}"]
     control = []
     for index in range(len(volts)):
-        control += [f"meas tran ta{index} when v(ring{index})={vdd / 2:g} rise=4",
-                    f"meas tran tb{index} when v(ring{index})={vdd / 2:g} rise=12",
-                    f"let fr{index} = 8/(tb{index}-ta{index})", f"echo f{index} = $&fr{index}"]
-    found = simulate(setup, name, deck(setup, name, rows, f".options rshunt=1e12\n.tran 1p 4.5n 0 {max_step:g}", control))
+        control += [f"meas tran ta{index} when v(ring{index})={vdd / 2:g} rise={first}",
+                    f"meas tran tb{index} when v(ring{index})={vdd / 2:g} rise={last}",
+                    f"let fr{index} = {last - first}/(tb{index}-ta{index})", f"echo f{index} = $&fr{index}"]
+    found = simulate(setup, name, deck(setup, name, rows, f".tran 1p {stop:g} 0 {max_step:g} uic", control))
     return np.array([found[f"f{index}"] for index in range(len(volts))])
 
 
@@ -107,7 +113,9 @@ def vpre_of(setup):
 def preset(setup, target):
     """The band nearest the target at vpre, a fit of its tuning curve, and the vctrl that gives the target."""
     vpre = vpre_of(setup)
-    at_vpre = ring_frequencies(setup, "bands", list(range(BANDS)), [vpre] * BANDS, loaded=False, max_step=2e-12)
+    # the slowest band runs near 2 GHz at ss
+    at_vpre = ring_frequencies(setup, "bands", list(range(BANDS)), [vpre] * BANDS, loaded=False, max_step=2e-12,
+                               periods=(5, 11), stop=7e-9)
     band = int(np.argmin(np.abs(at_vpre - target)))
 
     grid = np.linspace(0.15, 0.45, 5)

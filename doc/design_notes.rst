@@ -144,3 +144,10 @@ Band pick loaded vpre
    Sixteen rings on the bias block's vpre pin pulled it from 0.30 V to 0.69 V through their gate leakage, so the
    first band pick chose the wrong band. Each ring's vctrl is held by its own source at the vpre of a separate
    operating point.
+
+Ring off frequency in the whole deck
+   The first run of ten cycles in lock gave a grid error of 73.8 ps, because the ring in the whole deck ran
+   0.47 % faster than the preset deck at the same vctrl (div period 3981.4 ps against 4000 ps). The cause was not
+   isolated. In the preset deck a source holds vctrl, while in the loop only the filter holds it against the
+   ring's coupling. The loop bench now runs the whole deck with the pump off (probes) and corrects the starting
+   vctrl by a secant through the last two probes before it starts the reference.
