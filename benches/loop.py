@@ -28,8 +28,9 @@ LOCK_LEAD = 5e-12
 PROBES = 3
 SETTLE_AFTER = 20e-9
 WINDOW_CYCLES = 10
-# a larger step stops the PFD's reset edge with "timestep too small"
+# a larger step stops the PFD's reset edge with "timestep too small" (3 ps already does at ff in the whole deck)
 MAX_STEP = 3e-12
+LOCK_MAX_STEP = 2e-12
 
 PORTS = ["ref_in", "run", "en", "pre", "band3", "band2", "band1", "band0", "n4", "n3", "n2", "n1", "n0", "g1", "g0",
          "m2", "m1", "m0", "s1", "s0", "gate_en", "rst", *[f"code{bit}" for bit in reversed(range(7))], "swap",
@@ -196,7 +197,7 @@ def reference_rows(setup, first_edge):
             "Rref refsrc ref_in {rsource}", "Cpad ref_in 0 {cwire}"]
 
 
-def whole_deck(setup, band, vctrl, en_at, first_edge, stop, saved):
+def whole_deck(setup, band, vctrl, en_at, first_edge, stop, saved, max_step=LOCK_MAX_STEP):
     vdd = setup["vdd"]
     levels = {"pre": 0, "gate_en": 1, "swap": 0}
     levels |= dict(zip(["band3", "band2", "band1", "band0"], bits(band, 4)))
@@ -219,7 +220,7 @@ def whole_deck(setup, band, vctrl, en_at, first_edge, stop, saved):
              # uic starts every node at zero but these, so the filter capacitors hold vctrl against vdd
              f".ic v(vdd)={vdd:g} v(vctrl)={vctrl:.6f} v(xtop.xfilter.mid)={vctrl:.6f}",
              ".save " + " ".join(saved)]
-    return rows, f".tran 1p {stop:.6e} 0 {MAX_STEP:g} uic"
+    return rows, f".tran 1p {stop:.6e} 0 {max_step:g} uic"
 
 
 def probe(setup, found, vctrl, name):

@@ -132,8 +132,9 @@ Operating point of the whole deck
 
 PFD reset edge stops a large time step
    With a maximum step of 5 ps or more, a run of the PFD alone stopped at the reset edge with "timestep too small"
-   at ref_in, whatever the tolerances, source impedance or integration method. The loop decks use a 3 ps maximum
-   step, which ran 100 ns of the PFD cleanly.
+   at ref_in, whatever the tolerances, source impedance or integration method. The settling run uses a 3 ps maximum
+   step, which ran 100 ns of the PFD cleanly. The whole deck in lock stopped the same way at ff at 3 ps, at a
+   reference edge 8 ns after the first, so the whole-deck runs use 2 ps.
 
 Behavioural phase node lost convergence
    The settling run's excess phase was first a current of about 3e8 A into 1 F, the difference of two large
