@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Loop bench: the settling run with a behavioural oscillator and divider, then ten reference cycles of the
-whole transistor deck started in lock. The whole deck for 1.2 us costs hours of CPU (see the design notes)."""
+"""Loop bench of cuyclock at one corner."""
 
 import os
 import pathlib

@@ -152,3 +152,11 @@ Ring off frequency in the whole deck
    isolated. In the preset deck a source holds vctrl, while in the loop only the filter holds it against the
    ring's coupling. The loop bench now runs the whole deck with the pump off (probes) and corrects the starting
    vctrl by a secant through the last two probes before it starts the reference.
+
+Whole deck over 1.05 us
+   ``make loop-whole`` ran the whole transistor deck at tt with a 3 ps maximum step from the preset band, a
+   vctrl 15 mV above the preset and the reference started 20 ns in. It stopped at 1.05 us of 1.22 us with
+   "timestep too small" at a reference edge, after about 82 minutes of CPU. What it wrote shows the loop on
+   transistors locking: the phase error at the PFD fell from 908 ps at 184 ns to 3.9 ps at 824 ns and -2.4 ps at
+   1048 ns, vctrl settled at 0.2821 V, and the grid error over the last ten reference cycles before the stop was
+   0.33 ps. The run now uses a 2 ps step, which makes it about 1.5 times longer.

@@ -24,7 +24,40 @@ switches tuning current together with its capacitors, which keeps Kvco in Hz/V n
 
 ## Results
 
-RESULTS_TABLE
+The table is `spec/table.md` of the `signoff run` that `.ci/run` made on a clean clone of this tree on
+2026-12-20 (verdict SIGNOFF OPEN, every failure listed in `signoff/pending`). Every figure comes from the
+transistor-level schematic, without layout. Rows of parts that are not built yet are shown as not measured.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| lowest output frequency reached by the bands | at most 4 | 3.779 | GHz | ff | met |
+| highest output frequency reached by the bands | at least 6 | 6.699 | GHz | ss | met |
+| least overlap of adjacent bands | at least 10 | 33.45 | % | ss | met |
+| transistor loop, grid error over ten reference cycles, typical corner | at most 5 | 1.228 | ps | tt | met |
+| transistor loop, grid error over ten reference cycles, every corner | at most 5 | 2.178 | ps | ss | met |
+| supply power at 5.0 GHz | at most 20 | 1.574 | mW | tt | met |
+| lock time, bandwidth, phase margin (model) | | | | | not measured: model not built |
+| integrated jitter at 5.0 GHz (4 ps, stretch 3 ps) | | | | | not measured: jitter bench not built |
+| reference spur at ss | | | | | not measured: spur bench not built |
+| duty-cycle error after trim | | | | | not measured: duty bench not built |
+| shortest output phase through search and ratio change | | | | | not measured: gate bench not built |
+| model against transistors | | | | | not measured: model not built |
+| reference loss, logic bench, reset, flow and slack | | | | | not measured: logic not built |
+
+The loop figures come from the loop bench's two runs at each corner. A settling run of the transistor bias,
+PFD, pump and filter around a behavioural oscillator and divider fitted to that corner's ring starts 1 ns and
+15 mV off lock and settles within 621 ns at tt (737 ns at ss, 433 ns at ff). Ten reference cycles of the whole
+transistor deck, started on a div edge at the settled phase offset less 5 ps, then give the grid error, the
+count (200 output edges and 10 div edges in every run) and the sign of the correction. The whole deck over
+1.2 us would take about 100 minutes of CPU a corner, so it is a long run outside CI (`make loop-whole`). The
+design notes record the one made.
+
+| Bench | CPU at tt | at ss | at ff |
+|---|---|---|---|
+| loop | 1672 s | 1622 s | 1764 s |
+| osc | 252 s | 226 s | 273 s |
+
+The whole `.ci/run` took about 33 minutes of wall time on 8 cores.
 
 ## Set-up
 
