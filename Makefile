@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/cuyclock.toml
 CORNER ?= tt
 
-.PHONY: venv sim osc loop-whole test signoff lock clean
+.PHONY: venv sim osc loop-whole plots test signoff lock clean
 
 venv: .venv/stamp
 
@@ -20,6 +20,10 @@ osc: venv
 # the whole transistor deck for 1.2 us, about 100 minutes of CPU a corner
 loop-whole: venv
 	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
+
+# plots for the documents, from the last sign-off and a loop_whole run
+plots: venv
+	$(PYTHON) doc/plots.py --signoff build/signoff/cuyclock --whole build/signoff/cuyclock.sim.loop_whole/spec/loop_whole/tt/whole.raw
 
 test: venv
 	$(PYTHON) -m pytest -q tests

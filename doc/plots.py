@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""Plots for the documents, written from the runs that the arguments name."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from cuyclock import measure, spice  # noqa: E402
+
+HERE = pathlib.Path(__file__).resolve().parent
+
+
+def phase_track(raw, vdd, fref):
+    waves = spice.read_raw(raw)
+    half = vdd / 2
+    errors = measure.phase_errors(measure.crossings(waves["time"], waves["v(ref_in)"], half),
+                                  measure.crossings(waves["time"], waves["v(div)"], half), 1 / fref)
+    return errors, waves
+
+
+def lock_transient(settle, whole, out):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    for raw, label in ((whole, "whole transistor deck"), (settle, "settling run, behavioural ring and divider")):
+        if raw is None:
+            continue
+        errors, waves = phase_track(raw, 0.7, 250e6)
+        top.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, label=label)
+        bottom.plot(waves["time"][::50] * 1e6, waves["v(vctrl)"][::50], label=label)
+    top.set_ylabel("div - ref (ps)")
+    top.set_ylim(-100, 1100)
+    top.legend(fontsize=8)
+    top.grid(alpha=0.3)
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(alpha=0.3)
+    figure.suptitle("Lock at tt, N = 20, schematic transistors", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def band_map(osc_folder, out):
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    for corner in ("ss", "tt", "ff"):
+        text = (osc_folder / corner / "run.log").read_text()
+        found = sorted((int(band), float(value)) for band, value in re.findall(r"(?m)^fpre_b(\d+)_ghz = (\S+)$", text))
+        if len(found) != 16:
+            raise SystemExit(f"plots: {osc_folder / corner / 'run.log'} has {len(found)} band frequencies, not 16")
+        axis.plot([band for band, _ in found], [value for _, value in found], marker="o", label=corner)
+    axis.axhspan(4.0, 6.0, color="grey", alpha=0.15, label="4 to 6 GHz")
+    axis.set_xlabel("band code")
+    axis.set_ylabel("frequency at vpre (GHz)")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.suptitle("Band frequencies at vpre, osc bench, schematic transistors", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--signoff", type=pathlib.Path, required=True, help="a signoff run's folder, build/signoff/cuyclock")
+    parser.add_argument("--whole", type=pathlib.Path, help="whole.raw of a loop_whole run at tt")
+    args = parser.parse_args()
+    try:
+        lock_transient(args.signoff / "spec/loop/tt/settle.raw", args.whole, HERE / "lock_transient.png")
+        band_map(args.signoff / "spec/osc", HERE / "bands.png")
+    except (spice.SimulationError, measure.MeasureError, OSError) as error:
+        raise SystemExit(f"plots: {error}") from None
+
+
+if __name__ == "__main__":
+    main()

@@ -59,6 +59,10 @@ design notes record the one made.
 
 The whole `.ci/run` took about 33 minutes of wall time on 8 cores.
 
+`doc/lock_transient.png` shows the phase error and vctrl of the tt settling run from that sign-off together with
+the long whole-deck run, and `doc/bands.png` the band frequencies at vpre from the osc bench at each corner. Both
+are written by `doc/plots.py` (`make plots`) from the runs that its arguments name.
+
 ## Set-up
 
 The project needs `signoff` (the sign-off command on this machine), ngspice 45 with the ASAP7 models under
