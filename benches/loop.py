@@ -31,6 +31,7 @@ WINDOW_CYCLES = 10
 MAX_STEP = 3e-12
 LOCK_MAX_STEP = 2e-12
 
+SAVED = ["v(clk_out)", "v(div)", "v(ref_in)", "v(vctrl)", "i(vdd)"]
 PORTS = ["ref_in", "run", "en", "pre", "band3", "band2", "band1", "band0", "n4", "n3", "n2", "n1", "n0", "g1", "g0",
          "m2", "m1", "m0", "s1", "s0", "gate_en", "rst", *[f"code{bit}" for bit in reversed(range(7))], "swap",
          "cmp_clk", "clk_out", "div", "pclk", "dec", "vctrl", "vdd", "0"]
@@ -60,11 +61,6 @@ def simulate(setup, name, text):
 
 
 # oscillator preset
-
-def bias_rows():
-    return ["Xbias vdd iunit ibias vpre vdd 0 bias_beta", "Nlu iunit iunit 0 0 nmos_lvt nfin=2",
-            "Nlb ibias ibias 0 0 nmos_lvt nfin=2"]
-
 
 def band_nodes(band):
     return " ".join(f"b{bit}" for bit in bits(band, 4))
@@ -106,7 +102,9 @@ def ring_frequencies(setup, name, bands, volts, loaded, max_step=1e-12, periods=
 
 
 def vpre_of(setup):
-    rows = ["Vdd vdd 0 {vdd}", *bias_rows()]
+    # the pump's diode inputs load iunit and ibias
+    rows = ["Vdd vdd 0 {vdd}", "Xbias vdd iunit ibias vpre vdd 0 bias_beta", "Nlu iunit iunit 0 0 nmos_lvt nfin=2",
+            "Nlb ibias ibias 0 0 nmos_lvt nfin=2"]
     return simulate(setup, "vpre", deck(setup, "vpre", rows, ".op", ["echo vpre = $&v(vpre)"]))["vpre"]
 
 
@@ -126,15 +124,15 @@ def preset(setup, target):
     order = np.argsort(swept)
     vctrl = float(np.interp(target, swept[order], grid[order]))
 
-    # a parabola through three points
-    for step, name in ((0.004, "refine"),):
-        points = vctrl + step * np.array([-1.0, 0.0, 1.0])
-        near = ring_frequencies(setup, name, [band] * 3, points, loaded=True)
-        curve = np.polynomial.Polynomial.fit(points, near - target, 2)
-        roots = [root.real for root in curve.roots() if abs(root.imag) < 1e-12 and abs(root.real - vctrl) < 3 * step]
-        if not roots:
-            raise spice.SimulationError(f"no vctrl near {vctrl:.4f} V gives {target / 1e9:.3f} GHz in band {band}")
-        vctrl = min(roots, key=lambda root: abs(root - vctrl))
+    # a parabola through three loaded rings
+    step = 0.004
+    points = vctrl + step * np.array([-1.0, 0.0, 1.0])
+    near = ring_frequencies(setup, "refine", [band] * 3, points, loaded=True)
+    local = np.polynomial.Polynomial.fit(points, near - target, 2)
+    roots = [root.real for root in local.roots() if abs(root.imag) < 1e-12 and abs(root.real - vctrl) < 3 * step]
+    if not roots:
+        raise spice.SimulationError(f"no vctrl near {vctrl:.4f} V gives {target / 1e9:.3f} GHz in band {band}")
+    vctrl = min(roots, key=lambda root: abs(root - vctrl))
     return {"band": band, "vpre": vpre, "fvpre": at_vpre[band], "vctrl": vctrl,
             "curve": np.polynomial.Polynomial.fit(grid, swept, 2)}
 
@@ -259,8 +257,7 @@ def in_lock(setup, found, target, offset):
     # the source edge crosses half supply about half an edge after it starts
     first_edge = align - offset - LOCK_LEAD - 10e-12
     stop = align + WINDOW_CYCLES / fref + 0.5e-9
-    saved = ["v(clk_out)", "v(div)", "v(ref_in)", "v(vctrl)", "i(vdd)"]
-    rows, analysis = whole_deck(setup, found["band"], vctrl, align - 1.5e-9, first_edge, stop, saved)
+    rows, analysis = whole_deck(setup, found["band"], vctrl, align - 1.5e-9, first_edge, stop, SAVED)
     simulate(setup, "lock", deck(setup, "whole transistor deck started in lock", rows, analysis,
                                  ["set filetype=binary", "write lock.raw"]))
     waves = spice.read_raw(setup["folder"] / "lock.raw")
@@ -290,9 +287,8 @@ def in_lock(setup, found, target, offset):
 def whole(setup, found, target):
     """The whole transistor deck for 1.2 us from the preset band, a vctrl offset and a phase error."""
     vdd, fref = setup["vdd"], setup["fref"]
-    saved = ["v(clk_out)", "v(div)", "v(ref_in)", "v(vctrl)", "i(vdd)"]
     start = found["vctrl"] + SETTLE_VCTRL_OFFSET
-    rows, analysis = whole_deck(setup, found["band"], start, 1e-9, SETTLE_AFTER, WHOLE_TIME + SETTLE_AFTER, saved)
+    rows, analysis = whole_deck(setup, found["band"], start, 1e-9, SETTLE_AFTER, WHOLE_TIME + SETTLE_AFTER, SAVED)
     simulate(setup, "whole", deck(setup, "whole transistor deck", rows, analysis,
                                   ["set filetype=binary", "write whole.raw"]))
     waves = spice.read_raw(setup["folder"] / "whole.raw")

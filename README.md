@@ -70,7 +70,7 @@ The project needs `signoff` (the sign-off command on this machine), ngspice 45 w
 run that ends `SIGNOFF OPEN` has every failure listed in `signoff/pending`.
 
 ```
-make sim     # the loop bench at the typical corner, with its figures
+make sim     # the loop bench at the typical corner, with its figures (about 28 minutes)
 make test    # the tests of the measurement code
 ```
 
