@@ -54,8 +54,8 @@ design notes record the one made.
 
 | Bench | CPU at tt | at ss | at ff |
 |---|---|---|---|
-| loop | 1672 s | 1622 s | 1764 s |
-| osc | 252 s | 226 s | 273 s |
+| loop | 1435 s | 1417 s | 1527 s |
+| osc | 246 s | 227 s | 266 s |
 
 The whole `.ci/run` took about 33 minutes of wall time on 8 cores.
 
