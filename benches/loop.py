@@ -165,18 +165,12 @@ def settle(setup, found, target):
                 ["set filetype=binary", "write settle.raw"])
     simulate(setup, "settle", text)
     waves = spice.read_raw(setup["folder"] / "settle.raw")
-    errors = phase_errors(setup, waves)
+    errors = measure.reference_phase_errors(waves, setup["vdd"], setup["fref"])
     final = errors[-WINDOW_CYCLES:, 1].mean()
     outside = np.nonzero(np.abs(errors[:, 1] - final) > 5e-12)[0]
     settled_at = errors[outside[-1] + 1, 0] if outside.size else errors[0, 0]
     return {"settle_time_ns": settled_at * 1e9, "settle_offset_ps": final * 1e12,
             "settle_start_error_ps": errors[0, 1] * 1e12, "settle_vctrl_v": float(waves["v(vctrl)"][-1])}
-
-
-def phase_errors(setup, waves):
-    half = setup["vdd"] / 2
-    return measure.phase_errors(measure.crossings(waves["time"], waves["v(ref_in)"], half),
-                                measure.crossings(waves["time"], waves["v(div)"], half), 1 / setup["fref"])
 
 
 # ten reference cycles of the whole transistor deck, started in lock
@@ -262,7 +256,7 @@ def in_lock(setup, found, target, offset):
                                  ["set filetype=binary", "write lock.raw"]))
     waves = spice.read_raw(setup["folder"] / "lock.raw")
 
-    errors = phase_errors(setup, waves)
+    errors = measure.reference_phase_errors(waves, setup["vdd"], setup["fref"])
     errors = errors[errors[:, 0] > align - 1e-9]
     start = errors[0, 0]
     window_stop = start + WINDOW_CYCLES / fref
@@ -295,7 +289,7 @@ def whole(setup, found, target):
     stop = waves["time"][-1]
     window = stop - WINDOW_CYCLES / fref
     edges = measure.crossings(waves["time"], waves["v(clk_out)"], vdd / 2)
-    errors = phase_errors(setup, waves)
+    errors = measure.reference_phase_errors(waves, setup["vdd"], setup["fref"])
     return {"whole_grid_error_ps": measure.grid_error(edges, 1 / target, window, stop) * 1e12,
             "whole_start_error_ps": errors[0, 1] * 1e12, "whole_end_error_ps": errors[-1, 1] * 1e12,
             "whole_vctrl_start_v": start, "whole_vctrl_end_v": float(waves["v(vctrl)"][-1]),

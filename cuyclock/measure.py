@@ -82,3 +82,10 @@ def phase_errors(reference, divided, period):
     if not keep.any():
         raise MeasureError("no divided edge lies within half a period of a reference edge")
     return np.column_stack([reference[keep], nearest[keep] - reference[keep]])
+
+
+def reference_phase_errors(waves, vdd, fref):
+    """phase_errors of a run's v(ref_in) and v(div), both taken at half supply."""
+    half = vdd / 2
+    return phase_errors(crossings(waves["time"], waves["v(ref_in)"], half),
+                        crossings(waves["time"], waves["v(div)"], half), 1 / fref)

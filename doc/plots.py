@@ -19,20 +19,13 @@ from cuyclock import measure, spice  # noqa: E402
 HERE = pathlib.Path(__file__).resolve().parent
 
 
-def phase_track(raw, vdd, fref):
-    waves = spice.read_raw(raw)
-    half = vdd / 2
-    errors = measure.phase_errors(measure.crossings(waves["time"], waves["v(ref_in)"], half),
-                                  measure.crossings(waves["time"], waves["v(div)"], half), 1 / fref)
-    return errors, waves
-
-
 def lock_transient(settle, whole, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     for raw, label in ((whole, "whole transistor deck"), (settle, "settling run, behavioural ring and divider")):
         if raw is None:
             continue
-        errors, waves = phase_track(raw, 0.7, 250e6)
+        waves = spice.read_raw(raw)
+        errors = measure.reference_phase_errors(waves, 0.7, 250e6)
         top.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, label=label)
         bottom.plot(waves["time"][::50] * 1e6, waves["v(vctrl)"][::50], label=label)
     top.set_ylabel("div - ref (ps)")

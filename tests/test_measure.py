@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cuyclock.measure import MeasureError, crossings, grid_deviation, grid_error, mean_power, phase_errors, worst
+from cuyclock.measure import MeasureError, crossings, grid_deviation, grid_error, mean_power, phase_errors, reference_phase_errors, worst
 
 PERIOD = 200e-12
 
@@ -103,3 +103,12 @@ def test_phase_errors_fail_without_edges():
         phase_errors(np.array([1e-9]), np.array([1e-9, 5e-9]), 4e-9)
     with pytest.raises(MeasureError):
         phase_errors(np.array([1e-9, 5e-9]), np.array([30e-9, 40e-9]), 4e-9)
+
+
+def test_reference_phase_errors_from_waveforms():
+    time, ref = square(1e-9 + 4e-9 * np.arange(4), 3e-9 + 4e-9 * np.arange(4), 16e-9)
+    _, div = square(1.008e-9 + 4e-9 * np.arange(4), 1.8e-9 + 4e-9 * np.arange(4), 16e-9)
+    errors = reference_phase_errors({"time": time, "v(ref_in)": ref, "v(div)": div}, 0.7, 250e6)
+    assert np.allclose(errors[:, 1], 8e-12, atol=0.05e-12)
+    with pytest.raises(KeyError):
+        reference_phase_errors({"time": time, "v(ref_in)": ref}, 0.7, 250e6)
