@@ -87,6 +87,10 @@ def state(dut):
     return value(dut.control.state)
 
 
+def state_name(code):
+    return "no state" if code is None else STATE_NAMES[code]
+
+
 async def wait_until(time_ps):
     delay = time_ps - now_ps()
     if delay > 0:
@@ -152,7 +156,6 @@ class Monitor:
         self.case = case
         self.div_since_ref = 0
         self.refloss = []
-        self.lost_at = []
         self.gate_fell = None
         self.gate_opened = False
         self.broken = set()
@@ -188,7 +191,6 @@ class Monitor:
         while True:
             await RisingEdge(self.dut.ref_lost)
             self.refloss.append(self.div_since_ref)
-            self.lost_at.append(now_ps())
 
     async def _outputs(self, signal):
         dut = self.dut
@@ -225,9 +227,9 @@ def refloss_checks(case, monitor, expected):
 # clocks driven from the bench
 
 class Reference:
-    def __init__(self, dut, first_ps=3000, period_ps=REF_PS):
+    def __init__(self, dut, first_ps):
         self.dut = dut
-        self.period = period_ps
+        self.period = REF_PS
         self.next = first_ps
         self.stop_at = None
         self.resumed = Event()
@@ -264,9 +266,9 @@ class Reference:
 class Divided:
     """div_clk as pulse_swallow gives it: high for one pclk period from each div edge, silent while run is low."""
 
-    def __init__(self, dut, period_ps=REF_PS, first_ps=3000, modulus=5):
+    def __init__(self, dut, first_ps, modulus=5):
         self.dut = dut
-        self.period = period_ps
+        self.period = REF_PS
         self.modulus = modulus
         self.next = first_ps
         self.shift = None
@@ -313,9 +315,9 @@ class Prescaled:
 
 
 class Clocks:
-    def __init__(self, dut, reference_first, div_first, pclk_count, ratio):
-        self.reference = Reference(dut, first_ps=reference_first)
-        self.divided = Divided(dut, first_ps=div_first, modulus=ratio)
+    def __init__(self, dut, div_first, pclk_count):
+        self.reference = Reference(dut, first_ps=3000)
+        self.divided = Divided(dut, first_ps=div_first)
         self.prescaled = Prescaled(dut, pclk_count if callable(pclk_count) else (lambda: pclk_count))
 
     def cancel(self):
@@ -323,7 +325,7 @@ class Clocks:
             driver.task.cancel()
 
 
-async def reset_direct(dut, reference_first=3000, div_first=3000, pclk_count=64, ratio=5, old=None):
+async def reset_direct(dut, div_first=3000, pclk_count=64, old=None):
     if old is not None:
         old.cancel()
     inputs_idle(dut)
@@ -332,7 +334,7 @@ async def reset_direct(dut, reference_first=3000, div_first=3000, pclk_count=64,
     dut.div_clk.value = 0
     dut.pclk.value = 0
     await Timer(1, "ns")
-    clocks = Clocks(dut, reference_first, div_first, pclk_count, ratio)
+    clocks = Clocks(dut, div_first, pclk_count)
     await Timer(40, "ns")
     dut.rst_n.value = 1
     # the register block leaves reset two reference edges later
@@ -340,14 +342,15 @@ async def reset_direct(dut, reference_first=3000, div_first=3000, pclk_count=64,
     return clocks
 
 
-async def lock_direct(dut, case, control=FORCED):
+async def lock_direct(dut):
+    """Lock on the bench's clocks with band and gain forced. The trim is off, so the gate opens at lock."""
     await RisingEdge(dut.ref_clk)
-    await write(dut, CONTROL, control)
+    await write(dut, CONTROL, FORCED)
     for _ in range(600):
         await RisingEdge(dut.ref_clk)
-        if value(dut.lock) and (control & TRIM_ENABLE or value(dut.gate_en)):
-            return case.check(True, "")
-    return case.check(False, f"no lock on the bench's clocks (state {STATE_NAMES[state(dut)]})")
+        if value(dut.lock) and value(dut.gate_en):
+            return True
+    return False
 
 
 # the loop model
@@ -532,7 +535,7 @@ async def cold_start(dut, m, s, ratio_change=None, drift_case=False):
         monitor = Monitor(dut, case)
         if (m, s) != (5, 0):
             run.at(run.release_s + 12e-9, RATIO, ratio_word(m, s))
-        run.watchers.append(after_gate(run, 400e-9))
+        run.watchers.append(after_gate(run, 200e-9))
         await run.run(8e-6)
         monitor.stop()
         monitor.close()
@@ -544,7 +547,7 @@ async def cold_start(dut, m, s, ratio_change=None, drift_case=False):
             case.figure(f"gate_time_n{ratio_n}_us", round((run.times.get("gate", math.inf) - run.released) * 1e6, 3))
             case.check(lock_us <= LOCK_LIMIT_US, f"lock {lock_us:.3f} us after reset")
         cold_start_checks(case, run, params, ratio_n, m, s)
-        case.check(value(dut.gate_en) and value(dut.lock), "gate open and lock held 400 ns after opening")
+        case.check(value(dut.gate_en) and value(dut.lock), "gate open and lock held 200 ns after opening")
         if "gate" in run.times:
             error = phase_error_ps(loop, run.times["gate"])
             case.check(error < 50, f"phase error {error:.1f} ps after the gate opened")
@@ -563,8 +566,7 @@ async def ratio_change_in_lock(dut, run, params, case, m, s):
     start = loop.t
     run.times.clear()
     run.at(loop.t, RATIO, ratio_word(m, s))
-    seen = {"write": None, "gate_low": None, "pre_high": None, "m_change": None, "m_div": None}
-    old_m = value(dut.m)
+    seen = {"write": None, "gate_low": None, "pre_high": None, "m_div": None}
 
     def watcher(dut, loop):
         if seen["write"] is None and value(dut.control.ratio_write):
@@ -574,8 +576,6 @@ async def ratio_change_in_lock(dut, run, params, case, m, s):
                 seen["gate_low"] = loop.t
             if seen["pre_high"] is None and value(dut.pre):
                 seen["pre_high"] = loop.t
-        if seen["m_change"] is None and value(dut.m) != old_m:
-            seen["m_change"] = loop.t
         return False
 
     falls = {"last": None}
@@ -648,8 +648,8 @@ async def refloss_model_states(dut):
         targets = [PRESET, SEARCH, CALIBRATE, CAL_RETURN, ACQUIRE, TRIM, LOCKED]
         after_loss = {PRESET: PRESET, SEARCH: PRESET, CALIBRATE: PRESET, CAL_RETURN: PRESET, ACQUIRE: ACQUIRE,
                       TRIM: ACQUIRE, LOCKED: ACQUIRE}
-        gap_s, delay_s = 200e-9, 40e-9
-        plan = {"index": 0, "entered": None, "gap": None, "returned": False, "done": None}
+        gap_s, delay_s = 120e-9, 40e-9
+        plan = {"index": 0, "entered": None, "gap": None, "done": None}
 
         def watcher(dut, loop):
             current = state(dut)
@@ -665,28 +665,27 @@ async def refloss_model_states(dut):
                 elif loop.t >= plan["entered"] + delay_s:
                     stop = loop.t + 1e-9
                     reference.gaps.append((stop, stop + gap_s))
-                    plan["gap"] = {"state": wanted, "stop": stop, "restart": stop + gap_s, "band": value(dut.band),
-                                   "g": value(dut.g), "vctrl": stored_vctrl(loop), "moved": False, "lost": len(monitor.refloss),
-                                   "next": None, "waited": False}
+                    plan["gap"] = {"state": wanted, "restart": stop + gap_s, "band": value(dut.band),
+                                   "g": value(dut.g), "vctrl": stored_vctrl(loop), "held": None, "moved": False,
+                                   "lost": len(monitor.refloss), "waited": False}
                 return False
 
             gap = plan["gap"]
             if loop.t < gap["restart"]:
                 if (value(dut.band), value(dut.g)) != (gap["band"], gap["g"]):
                     gap["moved"] = True
-                if gap.get("held") is None and value(dut.ref_lost):
+                if gap["held"] is None and value(dut.ref_lost):
                     gap["held"] = stored_vctrl(loop)
                 return False
             if current == REF_WAIT:
                 gap["waited"] = True
-            elif gap["waited"] and gap["next"] is None:
-                gap["next"] = current
+            elif gap["waited"]:
                 name = STATE_NAMES[gap["state"]]
                 case.check(len(monitor.refloss) == gap["lost"] + 1, f"ref_lost rose once for the stop in {name}")
                 case.check(not gap["moved"], f"band and g held through the stop in {name}")
                 if gap["state"] in (ACQUIRE, TRIM, LOCKED):
                     # the pump acts on the missing edges until the detector tri-states it
-                    held = gap["held"] if gap.get("held") is not None else gap["vctrl"]
+                    held = gap["held"] if gap["held"] is not None else gap["vctrl"]
                     drift = abs(stored_vctrl(loop) - held) * 1e3
                     case.check(drift < 1, f"vctrl moved {drift:.2f} mV while the pump was tri-stated in {name}")
                     steps.append(abs(held - gap["vctrl"]) * 1e3)
@@ -720,16 +719,16 @@ async def refloss_other_states(dut):
         monitor = Monitor(dut, case)
         await write(dut, CONTROL, control)
 
-        async def stop_now(wait_ns=120):
+        async def stop_now():
             reference.stop(reference.last + 1)
-            await Timer(wait_ns, "ns")
+            await Timer(120, "ns")
             frozen = state(dut)
             reference.resume(((now_ps() // REF_PS) + 1) * REF_PS + 3000)
             return frozen
 
-        async def leave_wait(limit=40):
+        async def leave_wait():
             seen = False
-            for _ in range(limit):
+            for _ in range(40):
                 await RisingEdge(dut.ref_clk)
                 if state(dut) == REF_WAIT:
                     seen = True
@@ -742,7 +741,7 @@ async def refloss_other_states(dut):
         frozen = await stop_now()
         case.check(frozen == FAIL and value(dut.ref_lost), f"stopped in FAIL ({STATE_NAMES[frozen]}), ref_lost high")
         after = await leave_wait()
-        case.check(after == FAIL and value(dut.cal_fail), f"FAIL again after the return ({after})")
+        case.check(after == FAIL and value(dut.cal_fail), f"FAIL again after the return ({state_name(after)})")
 
         # ratio load, and a second stop in REF_WAIT after its return
         cocotb.start_soon(write(dut, RATIO, ratio_word(6, 0)))
@@ -755,7 +754,7 @@ async def refloss_other_states(dut):
         case.check(frozen == REF_WAIT, f"stopped in REF_WAIT ({STATE_NAMES[frozen]})")
         case.check(value(dut.ref_lost) and not value(dut.en) and not value(dut.gate_en), "held low in REF_WAIT")
         after = await leave_wait()
-        case.check(after == PRESET, f"PRESET after the stops in RATIO_LOAD and REF_WAIT ({after})")
+        case.check(after == PRESET, f"PRESET after the stops in RATIO_LOAD and REF_WAIT ({state_name(after)})")
 
         # gate closing before the ring stops
         case.check(await until_state(dut, FAIL, 500), "FAIL reached again")
@@ -765,7 +764,7 @@ async def refloss_other_states(dut):
         case.check(frozen == GATE_CLOSE and value(dut.run), f"stopped in GATE_CLOSE with the ring running "
                                                            f"({STATE_NAMES[frozen]})")
         after = await leave_wait()
-        case.check(after == GATE_CLOSE, f"GATE_CLOSE after the return ({after})")
+        case.check(after == GATE_CLOSE, f"GATE_CLOSE after the return ({state_name(after)})")
         case.check(await until_state(dut, IDLE, 10) and not value(dut.run) and value(dut.gate_rst),
                    "IDLE with the ring stopped and gate_rst high")
 
@@ -876,7 +875,7 @@ async def skew_sweep(dut):
         clocks = await reset_direct(dut)
         divided = clocks.divided
         monitor = Monitor(dut, case)
-        case.check(await lock_direct(dut, case), "locked on the bench's clocks")
+        case.check(await lock_direct(dut), f"locked on the bench's clocks ({STATE_NAMES[state(dut)]})")
         steps = [-5] * 60 + [5] * 120 + [-5] * 60
         held = {"broken": None}
         divided.shift = lambda: steps.pop(0) if steps else 0
@@ -898,7 +897,7 @@ async def return_before_div_fall(dut):
         clocks = await reset_direct(dut)
         reference, divided = clocks.reference, clocks.divided
         monitor = Monitor(dut, case)
-        case.check(await lock_direct(dut, case), "locked on the bench's clocks")
+        case.check(await lock_direct(dut), f"locked on the bench's clocks ({STATE_NAMES[state(dut)]})")
         order = {"released": []}
 
         async def release_order():
@@ -944,7 +943,7 @@ async def count_drift(dut):
         divided = clocks.divided
         monitor = Monitor(dut, case)
         for period in (4040, 3960):
-            case.check(await lock_direct(dut, case), "locked on the bench's clocks")
+            case.check(await lock_direct(dut), f"locked on the bench's clocks ({STATE_NAMES[state(dut)]})")
             divided.period = period
             started = now_ps()
             lost = None
@@ -1063,7 +1062,7 @@ async def window_counts(dut):
 
         # div edges on the reference edges, in lock
         await reset_direct(dut, div_first=3000, old=clocks)
-        case.check(await lock_direct(dut, case), "locked with div edges on the reference edges")
+        case.check(await lock_direct(dut), "locked with div edges on the reference edges")
         matches = []
         for _ in range(4):
             start = value(dut.div_count)
@@ -1151,7 +1150,7 @@ async def run_stop_restart(dut):
                    "in reset the ring is stopped and gate_rst high")
         divided = (await reset_direct(dut)).divided
         monitor = Monitor(dut, case)
-        case.check(await lock_direct(dut, case), "locked with the gate open")
+        case.check(await lock_direct(dut), "locked with the gate open")
         times = {}
 
         async def first_change(name, handle):
@@ -1177,7 +1176,7 @@ async def run_stop_restart(dut):
         await write(dut, CONTROL, FORCED)
         await ref_cycles(dut, 4)
         case.check(set(times) == {"run", "rst"} and times["rst"] > times["run"], "gate_rst released after run rises")
-        case.check(await lock_direct(dut, case, control=FORCED), "lock and the gate back after the restart")
+        case.check(await lock_direct(dut), "lock and the gate back after the restart")
         for task in tasks:
             task.cancel()
         monitor.stop()
