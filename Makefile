@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/cuyclock.toml
 CORNER ?= tt
 
-.PHONY: venv sim osc loop-whole plots test signoff lock clean
+.PHONY: venv sim osc loop-whole logic lint plots test signoff lock clean
 
 venv: .venv/stamp
 
@@ -16,6 +16,13 @@ sim: venv
 
 osc: venv
 	signoff sim $(CONFIG) osc --corner $(CORNER)
+
+logic: venv
+	signoff sim $(CONFIG) logic --corner tt
+
+lint:
+	verilator --lint-only -Wall --top-module cuyclock_ctrl rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv; synth -top cuyclock_ctrl; check -assert"
 
 # the whole transistor deck for 1.2 us, about 100 minutes of CPU a corner
 loop-whole: venv

@@ -160,3 +160,37 @@ Whole deck over 1.05 us
    transistors locking: the phase error at the PFD fell from 908 ps at 184 ns to 3.9 ps at 824 ns and -2.4 ps at
    1048 ns, vctrl settled at 0.2821 V, and the grid error over the last ten reference cycles before the stop was
    0.33 ps. The run now uses a 2 ps step, which makes it about 1.5 times longer.
+
+Logic
+-----
+
+Every output unknown in the reset test
+   The reset test read every output and register word as unknown with the clocks stopped, because rst_n was 0 from
+   time zero and
+   the asynchronous resets, which act on a falling edge of rst_n, never ran. The test drives rst_n from unknown to
+   0 at 1 ns, as at power-up.
+
+Icarus rejected the gain table
+   Icarus 13 does not support an unpacked array parameter, which held the seven bounds of the gain table. The
+   bounds are returned by a function.
+
+First register write lost after reset
+   The bench wrote CONTROL one reference cycle after the release of rst_n, and the write was lost, so the search
+   ran on the bench's flat pclk and the calibration failed. The ref_clk domain leaves reset on the second
+   reference edge after the release. The bench writes three cycles after the release, and the logic document
+   states the rule.
+
+Logic bench imports took 6 s
+   cocotb rewrote the assertions of every module that the cases imported, scipy included, and recompiled each
+   one on every run, so the imports took 6.7 s against 1.1 s. The bench sets ``COCOTB_REWRITE_ASSERTION_FILES``
+   empty, because the cases record their checks without assert.
+
+Cancelled monitor reported as running
+   A monitor task that waited on ``First`` of several value changes was reported by cocotb 2.1 as cancelled but
+   still running when its case ended, which failed the test. Each monitored output has its own task.
+
+vctrl not held through a reference stop
+   The logic bench read vctrl 20 mV apart before and after a stop of the reference in ACQUIRE. The pump acts on
+   the missing reference edges until the detector tri-states it about six divided cycles later, and vctrl also
+   carried the I x R step of that current. The bench judges the hold by the charge on C1 and C2 from the flag to
+   the return (within 1 mV) and prints the step before the flag, 8.5 mV on the plan's values at N = 20.

@@ -23,7 +23,8 @@ First review
      - Band-search and lock counts sampled div on ref_clk, so a 250 MHz sampler read only the beat of the two
        clocks. Every search step read slow and no ratio could lock.
      - Gray-coded counters of div on div_clk and of pclk on pclk, read on the falling edge of ref_clk and retimed.
-     - Logic bench window counts at div/ref of 0.9, 1.0 and 1.1. **Not built yet.**
+     - Logic bench: window counts at div/ref of 0.9, 1.0 and 1.1 within one of 28.8, 32 and 35.2, and four
+       windows of exactly 32 in lock with div edges on the reference edges.
    * - R2
      - high
      - At power-up the filter holds vctrl at vdd, where the V-to-I is off, and a 2 uA preset moved it only
@@ -59,7 +60,8 @@ First review
        ref_clk logic was stopped.
      - A flag set by ref_clk and cleared from div_clk, watched on div's falling edge, which drives en and gate_en
        low itself.
-     - Logic bench sweeps of div frequency and stop and return in every state. **Not built yet.**
+     - Logic bench: div at 115, 125 and 142 MHz and from 10 to 750 MHz with the reference present, and the
+       reference stopped and returned in every sequencer state.
    * - R7
      - high
      - The duty bench as planned cost about five whole-loop runs a corner, so CI would take about an hour.
@@ -71,14 +73,16 @@ First review
      - Counting div at 1/32 can leave the band one step plus a count fast, which needs vctrl outside the pump's
        matched range at N = 24.
      - The search counts pclk with a target of 32 x M, and a fifth window keeps the nearer of two bands.
-     - The osc bench prints each band's reach on both sides of its vpre frequency. Model bench search sweep:
-       **not built yet.**
+     - The osc bench prints each band's reach on both sides of its vpre frequency. The logic bench shifts the
+       band grid across one step in 1 % increments and checks that the nearer band is kept. Model bench search
+       sweep: **not built yet.**
    * - R9
      - medium
      - The lock-time budget left out the preset, counted one lock window instead of four and gave a trim decision
        67 ns against a detector RC of 29 ns at ss.
      - Preset during the bias start, lock windows from the start of acquire, 120 ns a trim decision.
-     - Model bench cold start at ss. **Not built yet.**
+     - Logic bench cold starts at N = 16, 20 and 24 on the plan's values, with their lock times. Model bench cold
+       start at ss: **not built yet.**
    * - R10
      - medium
      - A 1.5 ps ring share needs a ring within 6 dB of the thermal bound.
@@ -103,21 +107,24 @@ Second review
        ref_clk leads, div's falling edge always samples the flag clear, so a healthy reference is declared lost
        after four cycles.
      - The flag is cleared only from div's falling edge, after that edge has sampled it.
-     - Logic bench sweep of ref-to-div skew through zero in both directions. **Not built yet.**
+     - Logic bench sweep of ref-to-div skew through zero in both directions. The planted logic fault clears the
+       flag from div's rising edge.
    * - S2
      - high
      - A steady frequency error below 1/32 (for example 2.5 % low at the top of the range) never gives a window
        count off by 2, so lock stays set while the clock slips a cycle every 40 reference cycles.
      - The difference of div and reference counts is accumulated from lock, and loss is declared when it reaches 2
        in either direction.
-     - Logic bench case with a steady 1 % error. **Not built yet.**
+     - Logic bench: a 1 % error after lock with the pump dead, and 1 % either way with slip held low, where only
+       the count can declare the loss.
    * - S3
      - high
      - When the reference returns, the detector's div_clk synchroniser releases gate_en about 4 ns before the
        sequencer leaves its locked state, so about 20 unlocked cycles reach the output.
      - The detector latches its forced-low en and gate_en and releases them only after the sequencer acknowledges
        that it has left lock and lowered its own gate_en.
-     - Logic bench stop and return before a div falling edge. **Not built yet.**
+     - Logic bench: returns 5 to 600 ps before a div falling edge, where the detector must let go only after the
+       sequencer's own gate_en and lock are low.
    * - S4
      - high
      - The detector gives vdd/100 (7 mV) per 1 % of duty, not 14 mV, so the planned reach at ff covered only a
@@ -131,8 +138,9 @@ Second review
        search and lock.
      - out_buffer has rst, which clears its synchroniser and latch without a clock. The ring is stopped only after
        the gate has closed.
-     - The outpath bench checks that out stays low under rst with the clock running. Gate bench from stored ones
-       and the sequencer's order: **not built yet.**
+     - The outpath bench checks that out stays low under rst with the clock running. The logic bench checks that
+       run falls at least two reference cycles after gate_en and that gate_rst is high in reset and while the ring
+       is stopped. Gate bench from stored ones: **not built yet.**
    * - S6
      - high
      - A band chosen cold at N = 24 has about 4.5 % of reach left, so a die that warms to 125 C with the band held

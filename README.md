@@ -66,7 +66,8 @@ are written by `doc/plots.py` (`make plots`) from the runs that its arguments na
 ## Set-up
 
 The project needs `signoff` (the sign-off command on this machine), ngspice 45 with the ASAP7 models under
-`$PDK_ROOT`, and Python 3.11 with venv. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; a
+`$PDK_ROOT`, Python 3.11 with venv, and Icarus Verilog 13 first on PATH for the logic bench (cocotb runs the
+`iverilog` and `vvp` that PATH gives). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; a
 run that ends `SIGNOFF OPEN` has every failure listed in `signoff/pending`.
 
 ```
@@ -82,8 +83,9 @@ packages into `.venv`, runs the tests and the whole sign-off, and prints `signof
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit a block, with the reason for each size beside the device; `cuyclock_top.sp` wires them |
-| `benches/` | ngspice decks (`osc`, `pump`, `divider`, `outpath`) and the loop bench (`loop.py`) |
+| `rtl/` | the control logic `cuyclock_ctrl` in SystemVerilog, one module a file (`doc/logic.rst`) |
+| `benches/` | ngspice decks (`osc`, `pump`, `divider`, `outpath`), the loop bench (`loop.py`) and the logic bench (`logic.py`, with its Icarus reset test and cocotb cases in `logic_tb/`) |
 | `cuyclock/` | the measurement code that the loop bench uses |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
+| `tests/` | tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the design review, the design notes and the records of attempts |
