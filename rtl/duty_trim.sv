@@ -24,7 +24,7 @@ module duty_trim (
   logic       keep;
   logic [6:0] decided;
 
-  // swap low: dec high means a duty above 50 %, which wants a lower code; swap high inverts dec
+  // with swap low a high dec means a duty above 50 %, which wants a lower code, and swap high inverts dec
   assign keep    = (dec == swap);
   assign decided = keep ? trial : trial & ~(7'd1 << bit_index);
 

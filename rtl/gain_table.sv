@@ -10,7 +10,8 @@ module gain_table #(
   output logic               fail
 );
 
-  // bounds on D x N / M in units of T / 4096: the geometric midpoints between adjacent g, then T / 2.4 and 2 T
+  // bounds on D x N / M in units of T / 4096, the geometric midpoints between adjacent g and then
+  // T / 2.4 and 2 T
   localparam int SCALE_LOW  = 1707;
   localparam int SCALE_HIGH = 8192;
 

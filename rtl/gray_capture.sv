@@ -13,8 +13,8 @@ module gray_capture #(
   logic [WIDTH-1:0] retimed;
   logic [WIDTH-1:0] decoded;
 
-  // asynchronous crossing: the counter is gray coded, so a sample taken during a step reads the old or the
-  // new value, and the falling-edge flop has half a reference cycle to resolve before it is retimed
+  // the counter is gray coded, so a sample taken during a step reads the old or the new value. The
+  // falling-edge flop has half a reference cycle to resolve before it is retimed.
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) sampled <= '0;
     else        sampled <= gray;

@@ -36,7 +36,7 @@ module lock_monitor (
     else        div_previous <= div_count;
   end
 
-  // acquire: clean run of slip and back-to-back count windows
+  // clean slip run and count windows in acquire
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       clean          <= '0;
@@ -69,7 +69,7 @@ module lock_monitor (
 
   assign found = acquire && (clean == 7'(CLEAN_CYCLES)) && window_valid && window_match;
 
-  // in lock: accumulated count error and slip history
+  // count error and slip history in lock
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       count_error  <= '0;

@@ -118,7 +118,7 @@ module sequencer #(
     .lost      (lock_lost)
   );
 
-  gain_table #(.T(T)) table_k (
+  gain_table #(.T(T)) gain_lookup (
     .difference (difference),
     .n          (ratio_n),
     .m          (load_m),
