@@ -366,4 +366,4 @@ From the logic bench at tt on ``model.nominal()`` (the plan's values, not measur
    * - pump step on vctrl before the flag (stored charge)
      - 8.49 mV
    * - cpu_s
-     - 89 s
+     - 67 s
