@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench of cuyclock: the Icarus reset test, then the cocotb cases around the model."""
+"""Logic bench of cuyclock."""
 
 import os
 import pathlib
@@ -81,7 +81,7 @@ def main():
     except logic_results.LogicBenchError as error:
         raise SystemExit(f"logic: {error}") from None
 
-    for line in logic_results.case_lines(cases):
+    for line in logic_results.case_lines(cases, failed_tests):
         print(line)
     for case in cases:
         for name, value in case["figures"].items():

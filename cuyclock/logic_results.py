@@ -47,7 +47,7 @@ def read_cases(path):
 
 
 def read_tests(path):
-    """(tests run, tests failed) from cocotb's xUnit results."""
+    """(tests run, names of the tests that failed) from cocotb's xUnit results."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise LogicBenchError(f"no test results at {path}")
@@ -56,8 +56,9 @@ def read_tests(path):
     except ElementTree.ParseError as error:
         raise LogicBenchError(f"{path} is not a results file: {error}") from None
     tests = root.findall(".//testcase")
-    failed = [test for test in tests if test.find("failure") is not None or test.find("error") is not None]
-    return len(tests), len(failed)
+    failed = [test.get("name", "unnamed") for test in tests
+              if test.find("failure") is not None or test.find("error") is not None]
+    return len(tests), failed
 
 
 def count_tests(source):
@@ -66,7 +67,7 @@ def count_tests(source):
 
 
 def summary(cases, failed_tests, unknown_outputs):
-    """The bench's figures. A test that stopped counts as a failure besides the checks it missed."""
+    """The bench's figures. Each test that stopped counts as a failure besides the checks it missed."""
     worst = [case["figures"]["refloss_cycles"] for case in cases if "refloss_cycles" in case["figures"]]
     if not worst:
         raise LogicBenchError("no case measured the reference-loss delay")
@@ -74,15 +75,16 @@ def summary(cases, failed_tests, unknown_outputs):
         if isinstance(cycles, bool) or not isinstance(cycles, (int, float)) or cycles < 0:
             raise LogicBenchError(f"reference-loss delay {cycles!r} is not a cycle count")
     return {
-        "failures": sum(len(case["failed"]) for case in cases) + failed_tests,
+        "failures": sum(len(case["failed"]) for case in cases) + len(failed_tests),
         "refloss_cycles": max(worst),
         "unknown_outputs": unknown_outputs,
     }
 
 
-def case_lines(cases):
+def case_lines(cases, failed_tests=()):
     lines = []
     for case in cases:
         lines.append(f"case {'miss' if case['failed'] else 'pass'}  {case['case']}  ({case['checks']} checks)")
         lines += [f"    missed: {text}" for text in case["failed"]]
+    lines += [f"case miss  test {name} stopped" for name in failed_tests]
     return lines

@@ -25,16 +25,16 @@ def test_reset_log_that_did_not_finish_or_is_garbled_fails():
 def test_case_records_give_failures_and_the_worst_delay():
     cases = read_cases(CASES / "logic_cases.jsonl")
     assert [len(case["failed"]) for case in cases] == [0, 2, 0]
-    assert summary(cases, 0, 1) == {"failures": 2, "refloss_cycles": 17, "unknown_outputs": 1}
+    assert summary(cases, [], 1) == {"failures": 2, "refloss_cycles": 17, "unknown_outputs": 1}
     # a stopped test adds to the checks that it missed
-    assert summary(cases, 1, 0)["failures"] == 3
+    assert summary(cases, ["refloss_model_states"], 0)["failures"] == 3
 
 
 def test_worst_delay_in_either_order():
     first = {"case": "a", "checks": 1, "failed": [], "figures": {"refloss_cycles": 6}}
     second = {"case": "b", "checks": 1, "failed": [], "figures": {"refloss_cycles": 11}}
-    assert summary([first, second], 0, 0)["refloss_cycles"] == 11
-    assert summary([second, first], 0, 0)["refloss_cycles"] == 11
+    assert summary([first, second], [], 0)["refloss_cycles"] == 11
+    assert summary([second, first], [], 0)["refloss_cycles"] == 11
 
 
 def test_missing_or_garbled_case_records_fail(tmp_path):
@@ -57,14 +57,14 @@ def test_missing_or_garbled_case_records_fail(tmp_path):
 def test_summary_without_a_delay_fails():
     cases = [{"case": "a", "checks": 2, "failed": [], "figures": {}}]
     with pytest.raises(LogicBenchError):
-        summary(cases, 0, 0)
+        summary(cases, [], 0)
     cases[0]["figures"]["refloss_cycles"] = "six"
     with pytest.raises(LogicBenchError):
-        summary(cases, 0, 0)
+        summary(cases, [], 0)
 
 
 def test_results_file_counts_tests_and_failures(tmp_path):
-    assert read_tests(CASES / "logic_results.xml") == (3, 1)
+    assert read_tests(CASES / "logic_results.xml") == (3, ["refloss_model_states"])
     with pytest.raises(LogicBenchError):
         read_tests(tmp_path / "none.xml")
     (tmp_path / "cut.xml").write_text("<testsuites><testsuite><testcase name='a'>")
@@ -80,8 +80,9 @@ def test_declared_tests_are_counted():
 
 def test_case_lines_say_pass_or_miss():
     cases = read_cases(CASES / "logic_cases.jsonl")
-    lines = case_lines(cases)
+    lines = case_lines(cases, ["refloss_model_states"])
     assert lines[0].startswith("case pass  cold start")
+    assert lines[-1] == "case miss  test refloss_model_states stopped"
     assert lines[1].startswith("case miss  reference stopped")
     assert lines[2] == "    missed: ref_lost 17 divided cycles after the last reference edge"
     assert not any(" = " in line for line in lines)

@@ -23,7 +23,7 @@ module reset_tb;
 
   cuyclock_ctrl dut (.*);
 
-  // reference 250 MHz, div at 20 x 250 MHz / 20 with a 1 ns skew, pclk at 5 x 250 MHz
+  // reference and div at 250 MHz with div 1 ns late, pclk at 1.25 GHz
   always #2.0   if (clocks_on) ref_clk = !ref_clk;
   always #0.4   if (clocks_on) pclk = !pclk;
   initial begin
