@@ -305,8 +305,9 @@ clocks stopped, in reset with the clocks running and after the release before an
 that is ever unknown. It then runs the cocotb cases of ``benches/logic_tb/logic_cases.py`` on Icarus around the
 model with ``model.nominal()``, the plan's typical values typed in. Every case also checks throughout that
 gate_en is high only in LOCKED with lock high, that gate_rst is high whenever run is low, that run falls at least
-two reference cycles after gate_en, and that en and gate_en are low while ref_lost is high. The bench prints a
-line for each case with pass or miss and the figures in the table below.
+two reference cycles after gate_en, that en and gate_en are low while ref_lost is high, and that ref_lost falls
+only after the sequencer's own gate_en and lock are low. The bench prints a line for each case with pass or miss
+and the figures in the table below.
 
 .. list-table::
    :header-rows: 1

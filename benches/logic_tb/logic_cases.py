@@ -160,7 +160,7 @@ class Monitor:
         self.gate_opened = False
         self.broken = set()
         signals = (dut.gate_en, dut.lock, dut.run, dut.gate_rst, dut.en, dut.ref_lost)
-        self.tasks = [cocotb.start_soon(task()) for task in (self._ref, self._div, self._lost)]
+        self.tasks = [cocotb.start_soon(task()) for task in (self._ref, self._div, self._lost, self._released)]
         self.tasks += [cocotb.start_soon(self._outputs(signal)) for signal in signals]
 
     def stop(self):
@@ -174,7 +174,8 @@ class Monitor:
 
     def close(self):
         for kind in ("gate out of lock", "ring stopped with the buffer out of reset", "ring stopped with the gate open",
-                     "ring stopped before the gate closed", "en or gate_en high with the reference lost"):
+                     "ring stopped before the gate closed", "en or gate_en high with the reference lost",
+                     "release before the sequencer left lock"):
             self.case.check(kind not in self.broken, f"no {kind}")
 
     async def _ref(self):
@@ -191,6 +192,12 @@ class Monitor:
         while True:
             await RisingEdge(self.dut.ref_lost)
             self.refloss.append(self.div_since_ref)
+
+    async def _released(self):
+        while True:
+            await FallingEdge(self.dut.ref_lost)
+            self.rule(not value(self.dut.seq_gate_en) and not value(self.dut.seq_lock),
+                      "release before the sequencer left lock", "ref_lost fell with the sequencer's gate or lock high")
 
     async def _outputs(self, signal):
         dut = self.dut
