@@ -334,7 +334,8 @@ three acquires), the band grid shifted in 1 % steps over one band step (the near
 does not tune. The cases on clocks driven from the bench are the registers with every legal and illegal ratio
 write, stops in FAIL, RATIO_LOAD, REF_WAIT, GATE_CLOSE and IDLE, the ref-to-div skew swept from -300 to 300 ps
 in lock, returns of the reference 5 to 600 ps before a div falling edge, a 1 % div error either way with slip
-low, window counts at div/ref of 0.9, 1.0 and 1.1, both ends of the gain table and every bound at N = 20, div
+low, window counts at div/ref of 0.9, 1.0 and 1.1, both ends of the gain table and every bound at N = 20, the
+duty trim at 40 and 60 % input duty with 10 mV of comparator offset either way and at 20 % (an end code), div
 from 10 to 750 MHz with the reference present, and a stop and restart of the ring.
 
 The planted fault (``tests/faults/refloss_rising_clear.patch``) clears the flag from the rising edge of div_clk.

@@ -1,4 +1,5 @@
 import contextlib
+import dataclasses
 import json
 import math
 import os
@@ -1123,6 +1124,40 @@ async def gain_table_ends(dut):
         case.figure("codes", codes)
         monitor.stop()
         monitor.close()
+
+
+@cocotb.test()
+async def trim_with_offset(dut):
+    case = Case("duty trim with comparator offset, input duty 40 to 60 % and an end code")
+    with recorded(case):
+        nominal = model.nominal()
+        clocks = None
+        codes = {}
+        for duty, offset in ((0.40, 0.010), (0.40, -0.010), (0.60, 0.010), (0.60, -0.010), (0.20, 0.0)):
+            params = dataclasses.replace(nominal, duty_in=duty, comparator_offset=offset)
+            comparator = model.Loop(params, model.Reference(params.fref))
+            clocks = await reset_direct(dut, old=clocks)
+
+            async def decide():
+                while True:
+                    await RisingEdge(dut.cmp_clk)
+                    await Timer(100, "ps")
+                    dut.dec.value = comparator.decision(value(dut.code), value(dut.swap))
+
+            task = cocotb.start_soon(decide())
+            await write(dut, CONTROL, FORCED | TRIM_ENABLE)
+            opened = await until_state(dut, LOCKED, 1200)
+            task.cancel()
+            ideal = ideal_code(params)
+            code, trim_end = await read(dut, TRIM_CODE), value(dut.control.trim_end)
+            label = f"{100 * duty:.0f} % with {1000 * offset:+.0f} mV"
+            case.check(opened, f"gate opened after the trim at {label}")
+            if 0 <= ideal <= 127:
+                case.check(abs(code - ideal) <= 1 and not trim_end, f"code {code} against {ideal:.1f} at {label}")
+            else:
+                case.check(code == 127 and trim_end, f"code {code} and trim_end {trim_end} at {label}")
+            codes[label] = code
+        case.figure("codes", codes)
 
 
 @cocotb.test()
