@@ -75,7 +75,7 @@ def test_results_file_counts_tests_and_failures(tmp_path):
 def test_declared_tests_are_counted():
     source = "@cocotb.test()\nasync def a(dut):\n    pass\n\n\n@cocotb.test()\nasync def b(dut):\n    pass\n"
     assert count_tests(source) == 2
-    assert count_tests("async def helper(dut):\n    pass\n") == 0
+    assert count_tests("async def settle(dut):\n    pass\n") == 0
 
 
 def test_case_lines_say_pass_or_miss():

@@ -914,13 +914,13 @@ async def return_before_div_fall(dut):
                 order["released"].append((value(dut.seq_gate_en), value(dut.seq_lock), state(dut)))
 
         task = cocotb.start_soon(release_order())
-        leads = (5, 30, 150, 600)
-        for lead in leads:
+        margins = (5, 30, 150, 600)
+        for margin in margins:
             reference.stop(reference.last + 1)
             for _ in range(12):
                 await RisingEdge(dut.div_clk)
             fall = divided.next + divided.period // divided.modulus
-            returned = fall - lead
+            returned = fall - margin
             reference.resume(returned)
             await Timer(8, "ns")
             opened = None
@@ -929,18 +929,18 @@ async def return_before_div_fall(dut):
                 if value(dut.gate_en):
                     opened = now_ps()
                     break
-            case.check(opened is not None, f"lock and the gate back after a return {lead} ps before div falls")
+            case.check(opened is not None, f"lock and the gate back after a return {margin} ps before div falls")
             if opened is not None:
                 cycles = (opened - returned) / REF_PS
                 case.check(cycles >= 64, f"gate opened {cycles:.0f} reference cycles after the return")
         task.cancel()
-        case.check(len(order["released"]) == len(leads), f"ref_lost released {len(order['released'])} times")
+        case.check(len(order["released"]) == len(margins), f"ref_lost released {len(order['released'])} times")
         for gate, lock, current in order["released"]:
             case.check(not gate and not lock, f"detector let go with the sequencer's gate {gate} and lock {lock} "
                                               f"in {STATE_NAMES[current]}")
         monitor.stop()
         monitor.close()
-        refloss_checks(case, monitor, len(leads))
+        refloss_checks(case, monitor, len(margins))
 
 
 @cocotb.test()
