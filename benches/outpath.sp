@@ -7,7 +7,7 @@ Vss vss 0 0
 V50 s50 0 pulse(0 {vdd} 0 12p 12p 88p 200p)
 V60 s60 0 pulse(0 {vdd} 0 12p 12p 108p 200p)
 V40 s40 0 pulse(0 {vdd} 0 12p 12p 68p 200p)
-Vsel sel 0 pwl(0 0 7.150n 0 7.155n 1 11.150n 1 11.155n 2)
+Vsel sel 0 pwl(0 0 7.150n 0 7.155n 1 11.950n 1 11.955n 2)
 S50 s50 src sel 0 swbelow1
 S60a s60 m60 sel 0 swabove1
 S60b m60 src sel 0 swbelow2
@@ -24,13 +24,13 @@ Np_a2 ck2 ck1 vdd vdd pmos_lvt nfin=3
 Nn_a2 ck2 ck1 vss vss nmos_lvt nfin=3
 
 * duty code
-Vc6 code6 0 pwl(0 {1*vdd} 7.950n {1*vdd} 7.960n {0*vdd} 11.150n {0*vdd} 11.160n {1*vdd})
-Vc5 code5 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 9.550n {1*vdd} 9.560n {0*vdd} 12.750n {0*vdd} 12.760n {1*vdd})
-Vc4 code4 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 13.550n {0*vdd} 13.560n {1*vdd})
-Vc3 code3 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 13.550n {0*vdd} 13.560n {1*vdd})
-Vc2 code2 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 13.550n {0*vdd} 13.560n {1*vdd})
-Vc1 code1 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 13.550n {0*vdd} 13.560n {1*vdd})
-Vc0 code0 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 9.550n {0*vdd} 9.560n {1*vdd} 10.350n {1*vdd} 10.360n {0*vdd} 11.950n {0*vdd} 11.960n {1*vdd} 12.750n {1*vdd} 12.760n {0*vdd} 14.350n {0*vdd} 14.360n {1*vdd})
+Vc6 code6 0 pwl(0 {1*vdd} 7.950n {1*vdd} 7.960n {0*vdd} 11.950n {0*vdd} 11.960n {1*vdd})
+Vc5 code5 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 9.550n {1*vdd} 9.560n {0*vdd} 14.350n {0*vdd} 14.360n {1*vdd})
+Vc4 code4 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 9.550n {0*vdd} 9.560n {1*vdd} 10.350n {1*vdd} 10.360n {0*vdd} 13.550n {0*vdd} 13.560n {1*vdd} 14.350n {1*vdd} 14.360n {0*vdd} 15.150n {0*vdd} 15.160n {1*vdd})
+Vc3 code3 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 9.550n {0*vdd} 9.560n {1*vdd} 10.350n {1*vdd} 10.360n {0*vdd} 13.550n {0*vdd} 13.560n {1*vdd} 14.350n {1*vdd} 14.360n {0*vdd} 15.150n {0*vdd} 15.160n {1*vdd})
+Vc2 code2 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 9.550n {0*vdd} 9.560n {1*vdd} 10.350n {1*vdd} 10.360n {0*vdd} 13.550n {0*vdd} 13.560n {1*vdd} 14.350n {1*vdd} 14.360n {0*vdd} 15.150n {0*vdd} 15.160n {1*vdd})
+Vc1 code1 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 9.550n {0*vdd} 9.560n {1*vdd} 10.350n {1*vdd} 10.360n {0*vdd} 13.550n {0*vdd} 13.560n {1*vdd} 14.350n {1*vdd} 14.360n {0*vdd} 15.150n {0*vdd} 15.160n {1*vdd})
+Vc0 code0 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 9.550n {0*vdd} 9.560n {1*vdd} 11.150n {1*vdd} 11.160n {0*vdd} 12.750n {0*vdd} 12.760n {1*vdd} 14.350n {1*vdd} 14.360n {0*vdd} 15.950n {0*vdd} 15.960n {1*vdd})
 
 * gate enable and reset from the logic
 Vge gesrc 0 pwl(0 {vdd} 1.4n {vdd} 1.42n 0 1.800n {0*vdd} 1.820n {1*vdd} 2.217n {1*vdd} 2.237n {0*vdd} 2.634n {0*vdd} 2.654n {1*vdd} 3.051n {1*vdd} 3.071n {0*vdd} 3.468n {0*vdd} 3.488n {1*vdd} 3.885n {1*vdd} 3.905n {0*vdd} 4.302n {0*vdd} 4.322n {1*vdd} 4.719n {1*vdd} 4.739n {0*vdd} 5.136n {0*vdd} 5.156n {1*vdd} 5.553n {1*vdd} 5.573n {0*vdd} 5.970n {0*vdd} 5.990n {1*vdd} 6.387n {1*vdd} 6.407n {0*vdd})
@@ -101,7 +101,7 @@ Cdm decm vss 1f
 
 * the varactor banks need a shunt to find the operating point
 .options rshunt=1e12
-.tran 1p 15.150n 0 1p
+.tran 1p 16.750n 0 1p
 
 .control
 set num_threads=1
@@ -152,38 +152,46 @@ let hd63 = (hd63_f - hd63_r) * 1e12
 meas tran hd32_r when v(dclk)=$&half rise=1 from=9.150n
 meas tran hd32_f when v(dclk)=$&half fall=1 from=$&hd32_r
 let hd32 = (hd32_f - hd32_r) * 1e12
-meas tran hd1_r when v(dclk)=$&half rise=1 from=9.950n
+meas tran hd31_r when v(dclk)=$&half rise=1 from=9.950n
+meas tran hd31_f when v(dclk)=$&half fall=1 from=$&hd31_r
+let hd31 = (hd31_f - hd31_r) * 1e12
+meas tran hd1_r when v(dclk)=$&half rise=1 from=10.750n
 meas tran hd1_f when v(dclk)=$&half fall=1 from=$&hd1_r
 let hd1 = (hd1_f - hd1_r) * 1e12
-meas tran hd0_r when v(dclk)=$&half rise=1 from=10.750n
+meas tran hd0_r when v(dclk)=$&half rise=1 from=11.550n
 meas tran hd0_f when v(dclk)=$&half fall=1 from=$&hd0_r
 let hd0 = (hd0_f - hd0_r) * 1e12
-meas tran hu64_r when v(dclk)=$&half rise=1 from=11.550n
+meas tran hu64_r when v(dclk)=$&half rise=1 from=12.350n
 meas tran hu64_f when v(dclk)=$&half fall=1 from=$&hu64_r
 let hu64 = (hu64_f - hu64_r) * 1e12
-meas tran hu65_r when v(dclk)=$&half rise=1 from=12.350n
+meas tran hu65_r when v(dclk)=$&half rise=1 from=13.150n
 meas tran hu65_f when v(dclk)=$&half fall=1 from=$&hu65_r
 let hu65 = (hu65_f - hu65_r) * 1e12
-meas tran hu96_r when v(dclk)=$&half rise=1 from=13.150n
+meas tran hu95_r when v(dclk)=$&half rise=1 from=13.950n
+meas tran hu95_f when v(dclk)=$&half fall=1 from=$&hu95_r
+let hu95 = (hu95_f - hu95_r) * 1e12
+meas tran hu96_r when v(dclk)=$&half rise=1 from=14.750n
 meas tran hu96_f when v(dclk)=$&half fall=1 from=$&hu96_r
 let hu96 = (hu96_f - hu96_r) * 1e12
-meas tran hu126_r when v(dclk)=$&half rise=1 from=13.950n
+meas tran hu126_r when v(dclk)=$&half rise=1 from=15.550n
 meas tran hu126_f when v(dclk)=$&half fall=1 from=$&hu126_r
 let hu126 = (hu126_f - hu126_r) * 1e12
-meas tran hu127_r when v(dclk)=$&half rise=1 from=14.750n
+meas tran hu127_r when v(dclk)=$&half rise=1 from=16.350n
 meas tran hu127_f when v(dclk)=$&half fall=1 from=$&hu127_r
 let hu127 = (hu127_f - hu127_r) * 1e12
 let reach_down_ps = hd64 - hd0
 let reach_up_ps = hu127 - hu64
 let step_ps = (reach_up_ps + reach_down_ps) / 127
-let monotonic = hd0 lt hd1 & hd1 lt hd32 & hd32 lt hd63 & hd63 lt hd64 & hu64 lt hu65 & hu65 lt hu96 & hu96 lt hu126 & hu126 lt hu127
+let monotonic = hd0 lt hd1 & hd1 lt hd31 & hd31 lt hd32 & hd32 lt hd63 & hd63 lt hd64 & hu64 lt hu65 & hu65 lt hu95 & hu95 lt hu96 & hu96 lt hu126 & hu126 lt hu127
 echo "high_ps_60pct_code64 = $&hd64"
 echo "high_ps_60pct_code63 = $&hd63"
 echo "high_ps_60pct_code32 = $&hd32"
+echo "high_ps_60pct_code31 = $&hd31"
 echo "high_ps_60pct_code1 = $&hd1"
 echo "high_ps_60pct_code0 = $&hd0"
 echo "high_ps_40pct_code64 = $&hu64"
 echo "high_ps_40pct_code65 = $&hu65"
+echo "high_ps_40pct_code95 = $&hu95"
 echo "high_ps_40pct_code96 = $&hu96"
 echo "high_ps_40pct_code126 = $&hu126"
 echo "high_ps_40pct_code127 = $&hu127"
@@ -243,6 +251,7 @@ echo "cmp_errors = $&cmp_errors"
 
 * own cpu time, read from the kernel because rusage prints nothing in batch mode
 shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1); pid = os.getppid(); pid = pid if 'ngspice' in stat(pid)[0] else int(stat(pid)[1].split()[1]); ticks = stat(pid)[1].split()[11:13]; print('cpu_s', chr(61), round(sum(map(int, ticks)) / os.sysconf('SC_CLK_TCK'), 1))"
+echo "cuyclock_run_finished = 1"
 .endc
 
 .end

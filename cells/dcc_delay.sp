@@ -5,7 +5,7 @@ Nn_in n0 in vss vss nmos_lvt nfin=2
 
 * codes above 64 lengthen the high phase and codes below shorten it
 * each side is split over two stages, so no node loses its swing at 6 GHz
-* the varactors are binary, one fin a step in each stage
+* the varactors are binary, one fin a step in each stage, but for the top shortening bits
 
 * shortening stage 1, weak pull-up
 Np_s1 xs1 n0 vdd vdd pmos_lvt nfin=1 $ weak, so the loads slow the rising edge
@@ -13,9 +13,9 @@ Nn_s1 xs1 n0 vss vss nmos_lvt nfin=3 $ strong, so the falling edge barely moves
 Nvs1_0 sds0 xs1 sds0 vdd pmos_lvt nfin=1
 Nvs1_1 sds1 xs1 sds1 vdd pmos_lvt nfin=2
 Nvs1_2 sds2 xs1 sds2 vdd pmos_lvt nfin=4
-Nvs1_3 sds3 xs1 sds3 vdd pmos_lvt nfin=8
-Nvs1_4 sds4 xs1 sds4 vdd pmos_lvt nfin=16
-Nvs1_5 sds5 xs1 sds5 vdd pmos_lvt nfin=32
+Nvs1_3 sds3 xs1 sds3 vdd pmos_lvt nfin=9 $ bits 3 to 5 about 3 % above binary, for the reach at ff
+Nvs1_4 sds4 xs1 sds4 vdd pmos_lvt nfin=17
+Nvs1_5 sds5 xs1 sds5 vdd pmos_lvt nfin=33
 Nvs1_u ts xs1 ts vdd pmos_lvt nfin=2 $ one step, so code 63 sits below 64
 Np_rs1 ys1 xs1 vdd vdd pmos_lvt nfin=2
 Nn_rs1 ys1 xs1 vss vss nmos_lvt nfin=2
@@ -40,7 +40,7 @@ Nvs2_1 sds1 xs2 sds1 vdd pmos_lvt nfin=2
 Nvs2_2 sds2 xs2 sds2 vdd pmos_lvt nfin=4
 Nvs2_3 sds3 xs2 sds3 vdd pmos_lvt nfin=8
 Nvs2_4 sds4 xs2 sds4 vdd pmos_lvt nfin=16
-Nvs2_5 sds5 xs2 sds5 vdd pmos_lvt nfin=32
+Nvs2_5 sds5 xs2 sds5 vdd pmos_lvt nfin=33
 Np_rs2 ys2 xs2 vdd vdd pmos_lvt nfin=2
 Nn_rs2 ys2 xs2 vss vss nmos_lvt nfin=2
 

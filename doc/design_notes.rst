@@ -112,6 +112,13 @@ out_buffer runts at ss
    At ss the output NAND and a 16-fin driver were too slow into 50 fF, giving a 58 ps phase and turning a 40 % input
    into 18.9 % at rep. The NAND has 8 and 14 fins, the driver 40 fins and the dcc_delay output 8 fins.
 
+Shortening reach 46.4 ps at ff
+   dcc_delay shortened the high phase by 46.4 ps at ff against 47 ps (25 ps for a 60 % input at 4 GHz plus the
+   3-sigma comparator offset), because at ff the capacitors are 0.8 times nominal and the weak pull-ups are
+   fastest. Bits 3 to 5 of the shortening varactors are about 3 % above binary (9, 17 and 33 fins in the first
+   stage, 8, 16 and 33 in the second). The reach is 47.8 ps at ff, the step 0.86 ps at tt, and the high phase
+   still rises with the code across the largest carries (31 to 32 and 95 to 96) at every corner.
+
 Loop bench
 ----------
 
