@@ -85,6 +85,38 @@ Operating point failed at ff
 A ``<`` in a control expression
    ngspice read a ``<`` in a ``.control`` expression as a redirection. The benches use ``lt``, ``gt`` and ``eq``.
 
+Slow end never run
+   The divider bench ran from 5 GHz to 16 GHz behind a small inverter, never at the slowest band's lowest
+   frequency at ss and 125 C (2.09 GHz), where the TSPC nodes hold longest. It now clocks the divider through a
+   copy of the ring's output buffer, fed with a sine of the ring node's swing through the source resistance
+   (rsource), and checks every ratio at 1.8, 5 and 15 GHz at every corner.
+
+Time step too small in the divider bench
+   With a maximum step of 4 ps the divider bench stopped with "timestep too small" after 39 ns at ff, and with
+   5 ps after 48 ns at tt. No tolerance, integration method or source shape helped. A deck of the ring buffer
+   copy alone stopped the same way at 10 ps and ran through without its output stage. The bench uses 3 ps up
+   to 5 GHz and 1.5 ps at the top, so the slow end takes most of its CPU time.
+
+Ratio changed after div fell lost a swallow at 15 GHz
+   With the ratio pins changed just after div fell, at the first counter edge of a period, the first period at
+   15 GHz and ss kept the old swallow count (N = 19 gave 18 clock cycles), because mc for the state after 100
+   must settle within three clock cycles of that edge. The bench's sequencer changes the pins just after div
+   rises, while mc is low for every ratio, and every ratio then divides correctly from its first period. The
+   logic's ratio register must load on div's rising edge for the same reason.
+
+Power-up pulse moved the ratio sequence
+   At 15 GHz and ss the pulse on div during the supply ramp was partly counted, so the sequencer left N = 16
+   in its first period and 16 was never checked. The count starts at the eighth source cycle, after that pulse.
+
+Sequencer stuck at N = 16 after the first run
+   ddt(v(cycles)) in a B source kept the first run's slope after the phase source was altered, so the 5 GHz run
+   counted 1.44 a div pulse instead of 4. The count is driven from a frequency source set with the phase.
+
+Ratio pins at -10 V
+   A pwl table in a B source continues its last segment past its last point, so the sequencer drove m0 and s0
+   to -10 V and the divider stopped. Every table ends on a flat point, and the measurement fails a run whose
+   pins leave the supply range by more than 20 %.
+
 Output path and corrector
 -------------------------
 
