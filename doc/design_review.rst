@@ -44,8 +44,8 @@ First review
      - 64 steps of 0.8 ps cut the reach at ff to 16 to 20 ps a side, so a 40 % input trimmed to 46.4 %, and a
        search that clips stops the swap from cancelling the offset.
      - A 7-bit code (128 steps of about 0.9 ps), sized for the reach at ff, and trim_end on an end code.
-     - The outpath bench prints the step and the reach on each side at each corner. Duty bench at ff with the
-       worst seed: **not built yet.**
+     - Rows dcc_reach_short and dcc_reach_long hold each side of dcc_delay at 47 ps or more at every corner
+       (outpath bench). Duty bench at ff with the worst seed: **not built yet.**
    * - R5
      - high
      - A beta-multiplier unit current makes Icp x R follow mobility and temperature, and a 5 MHz crossover gave
@@ -123,8 +123,8 @@ Second review
      - The detector gives vdd/100 (7 mV) per 1 % of duty, not 14 mV, so the planned reach at ff covered only a
        third of the 3-sigma comparator offset.
      - The detector is specified at 7 mV per 1 % and dcc_delay is sized for about 47 ps a side at ff.
-     - The outpath bench prints the detector gain and the reach a side. Duty case with that offset forced:
-       **not built yet.**
+     - Row detector_gain holds the detector at 6 to 8 mV per 1 % and the reach rows hold 47 ps a side (outpath
+       bench). Duty case with that offset forced: **not built yet.**
    * - S5
      - high
      - out_buffer had no reset, so flip-flops that power up holding 1 passed the ring's first cycles before band
@@ -139,3 +139,29 @@ Second review
        can run out of range.
      - The ring's drift from -40 to 125 C is budgeted within each band's reach in both directions.
      - Oscillator check across temperature with the band held. See ``signoff/pending`` for its state.
+
+Review of the first transistor loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Row
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R17
+     - low
+     - The divider ran up to 16 GHz at ff but never at its slow end (2.09 GHz at ss and 125 C), where the TSPC
+       nodes hold longest, and its clock came from a small inverter.
+     - The divider bench clocks the divider through a copy of the ring's output buffer from a source shaped like
+       the ring node, and checks every ratio at 1.8, 5 and 15 GHz.
+     - Divider bench at every corner, rows divider_ratios and prescaler_fmax.
+   * - R24
+     - medium
+     - signoff runs no bench that no row uses, so the pump, divider and outpath benches never ran in CI.
+     - The key figures of each bench are rows of the project's own configuration.
+     - Rows divider_ratios, prescaler_fmax, detector_gain, dcc_reach_short, dcc_reach_long, dcc_monotonic,
+       comparator_decisions and output_low_in_reset in every CI run. Pump rows: **not built yet.**
