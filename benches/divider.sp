@@ -60,6 +60,11 @@ Rm1 m1s m1 1k
 Rm0 m0s m0 1k
 Rs1 s1s s1 1k
 Rs0 s0s s0 1k
+Cw_m2 m2 0 {cwire}
+Cw_m1 m1 0 {cwire}
+Cw_m0 m0 0 {cwire}
+Cw_s1 s1 0 {cwire}
+Cw_s0 s0 0 {cwire}
 
 * divider under test
 Xpre ring mc pclk vdiv 0 prescaler45
@@ -91,7 +96,7 @@ compose mid_cycles values 220
 compose top_ghz values 15 16 18 20
 compose top_cycles values 220 46 46 46
 
-* steps of 4 ps or more stop at the ring buffer's edges with timestep too small
+* steps of 4 ps or more stop the runs with timestep too small
 compose step_ps values 3 3 1.5
 let index = 0
 let complete = 1
