@@ -85,7 +85,7 @@ packages into `.venv`, runs the tests and the whole sign-off, and prints `signof
 | `cells/` | one subcircuit a block, with the reason for each size beside the device; `cuyclock_top.sp` wires them |
 | `rtl/` | the control logic `cuyclock_ctrl` in SystemVerilog, one module a file (`doc/logic.rst`) |
 | `benches/` | ngspice decks (`osc`, `pump`, `divider`, `outpath`), the loop bench (`loop.py`) and the logic bench (`logic.py`, with its Icarus reset test and cocotb cases in `logic_tb/`) |
-| `cuyclock/` | the measurement code that the loop bench uses |
+| `cuyclock/` | the measurement code of the loop, logic and divider benches |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the design review, the design notes and the records of attempts |
