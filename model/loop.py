@@ -180,6 +180,7 @@ class Loop:
         self.levels = {"ref_clk": 0, "div_clk": 0, "pclk": 0, "slip": 0}
         self.ref_edges = []
         self.div_edges = []
+        self.pclk_edges = []
         self.samples = []
 
     @classmethod
@@ -380,6 +381,8 @@ class Loop:
     def pending_event(self, event, edges):
         _, _, kind, level = event
         if kind in ("pclk", "div_clk"):
+            if kind == "pclk" and level:
+                self.pclk_edges.append(self.t)
             self.output(edges, kind, level)
         elif kind == "slip":
             self.output(edges, "slip", level)
