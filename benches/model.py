@@ -4,6 +4,7 @@
 import concurrent.futures
 import dataclasses
 import json
+import math
 import os
 import pathlib
 import re
@@ -24,13 +25,14 @@ from model import fit  # noqa: E402
 
 BANDS = model.BANDS
 RING_VOLTS = (0.15, 0.25, 0.35, 0.45, 0.55)
+SUPPLY_RAMP = 100e-12
 RING_START = 1.5e-9
 RING_RAMP = 50e-12
 RING_SETTLE = 0.25e-9
-# dwell on each step of vctrl for bands 0 to 7 and 8 to 15, two periods or more at ss
-RING_DWELL = (0.9e-9, 1.4e-9)
+# dwell on each step of vctrl for bands 0 to 7 and 8 to 15, two periods or more at ss after the settling
+RING_DWELL = (0.95e-9, 1.45e-9)
 RING_STEP = 2.5e-12
-RING_PERIODS_MIN = 2
+RING_PERIODS_MIN = 1
 # the divider band dwells long enough for two div periods in the deck
 DIVIDER_DWELL = 2.0e-9
 PUMP_RATIO = 20
@@ -86,7 +88,7 @@ def pwl(points):
 def steps(setup, changes, start=0):
     """A pwl of logic levels that changes at the given times with {tedge} edges."""
     vdd, edge = setup["vdd"], 20e-12
-    points, level = [(0, start * vdd)], start
+    points, level = [(0, 0), (SUPPLY_RAMP, start * vdd)], start
     for at, value in changes:
         points += [(at, level * vdd), (at + edge, value * vdd)]
         level = value
@@ -120,7 +122,7 @@ def ring_deck(setup, band, with_divider):
     """
     vdd = setup["vdd"]
     dwell = DIVIDER_DWELL if with_divider else RING_DWELL[band >= BANDS // 2]
-    band_nodes = " ".join("hi" if bit else "lo" for bit in bits(band, 4))
+    band_nodes = " ".join("vdd" if bit else "lo" for bit in bits(band, 4))
     points, plateaus = [(0, RING_VOLTS[0])], []
     at = RING_START
     for index, volts in enumerate(RING_VOLTS):
@@ -128,13 +130,13 @@ def ring_deck(setup, band, with_divider):
             points += [(at, RING_VOLTS[index - 1]), (at + RING_RAMP, volts)]
         plateaus.append((at + RING_SETTLE, at + dwell))
         at += dwell
-    rows = ["Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0", f"Ven en 0 pwl(0 0 20p {vdd:g})",
-            f"Vc vc 0 {pwl(points)}", f"Xring vc {band_nodes} en ring vdd 0 ring_vco",
+    rows = [f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:g} {vdd:g})", "Vlo lo 0 0", f"Vc vc 0 {pwl(points)}",
+            f"Xring vc {band_nodes} vdd ring vdd 0 ring_vco",
             "Cwr ring 0 {cwire_fast}", "Cwp pclk 0 {cwire_fast}", "Cwv vc 0 {cwire}"]
     saved = ["v(ring)", "i(vc)"]
     if with_divider:
-        code = " ".join("hi" if bit else "lo" for bit in bits(CODE_MIDDLE, 7))
-        ratio = " ".join("hi" if bit else "lo" for bit in bits(DIVIDER_M, 3) + bits(DIVIDER_S, 2))
+        code = " ".join("vdd" if bit else "lo" for bit in bits(CODE_MIDDLE, 7))
+        ratio = " ".join("vdd" if bit else "lo" for bit in bits(DIVIDER_M, 3) + bits(DIVIDER_S, 2))
         rows += [".options rshunt=1e12", "Xpre ring mc pclk vdd 0 prescaler45",
                  f"Xswallow pclk {ratio} mc div vdd 0 pulse_swallow",
                  "Xpfd lo div lo up upb dn dnb slip vdd 0 pfd",
@@ -143,8 +145,9 @@ def ring_deck(setup, band, with_divider):
         saved += ["v(pclk)", "v(div)"]
     else:
         rows += ["Xpre ring lo pclk vdd 0 prescaler45"]
-    rows += [f".ic v(vdd)={vdd:g}", ".save " + " ".join(saved)]
-    # the ring starts from zero (uic), because the operating point of a parked ring can fail at ff
+    rows += [".save " + " ".join(saved)]
+    # a supply ramp from zero (uic), because the operating point of a parked ring can fail at ff and a step of the
+    # supply stops the divider deck at ff
     return rows, f".tran 1p {at:g} 0 {RING_STEP:g} uic", plateaus
 
 
@@ -167,18 +170,18 @@ def pump_deck(setup):
         slots.append((None, volt, at))
         volts += [(at, volts[-1][1]), (at + 1e-9, volt)]
         at += PUMP_SLOT
-    ratio = dict(zip(("n4", "n3", "n2", "n1", "n0"), bits(PUMP_RATIO, 5)))
-    rows = ["Vdd vdd 0 {vdd}", f"Vrun run 0 pwl(0 0 {RUN_AT:g} 0 {RUN_AT + 20e-12:g} {vdd:g})",
-            *level_sources(setup, ratio | {"pre": 0, "cal": 0}),
+    ratio_nodes = " ".join("vdd" if bit else "0" for bit in bits(PUMP_RATIO, 5))
+    rows = ["Vdd vdd 0 {vdd}", f"Vrun run 0 {steps(setup, [(RUN_AT, 1)])}",
             *[f"V_{name} {name} 0 {steps(setup, sorted(points))}" for name, points in changes.items()],
             f"V_upb upb 0 {steps(setup, [(t, 1 - v) for t, v in changes['up']], start=1)}",
             f"V_dnb dnb 0 {steps(setup, [(t, 1 - v) for t, v in changes['dn']], start=1)}",
             "Xbias run iunit ibias vpre vcal vdd 0 bias_beta",
-            "Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 pre cal vpre vcal iunit ibias vctrl vdd 0 charge_pump",
+            f"Xpump up upb dn dnb {ratio_nodes} g2 g1 g0 0 0 vpre vcal iunit ibias vctrl vdd 0 charge_pump",
             f"Vctrl vctrl 0 {pwl(volts)}",
             "Cwi iunit 0 {cwire}", "Cwb ibias 0 {cwire}", "Cwp vpre 0 {cwire}", "Cwc vcal 0 {cwire}",
-            ".save i(vctrl) v(vpre) v(vcal)"]
-    return rows, f".tran 10p {at:g} 0 200p", slots
+            f".ic v(vdd)={vdd:g}", ".save i(vctrl) v(vpre) v(vcal)"]
+    # the bias starts from zero with run (uic), because its operating point fails at ff
+    return rows, f".tran 10p {at:g} 0 200p uic", slots
 
 
 def preset_deck(setup, mid):
@@ -455,19 +458,24 @@ def cold_starts(setup, params):
 
 
 def linear_figures(params, runs):
+    """Per ratio: the RTL's choices, the Kvco estimate from its count difference against the slope of the
+    measured tuning curve at the lock point, and the linear loop with the g that the RTL chose."""
     rows = {}
     loop = model.Loop(params, model.Reference())
     for key, run in runs.items():
         n = int(key)
-        tune = loop.tuning[run["band"]]
-        slope = tune.slope(run["vctrl"])
-        estimate = model.kvco_estimate(run["a"], run["b"], n, n // 4, params.fref, params.dv)
+        slope = loop.tuning[run["band"]].slope(run["vctrl"])
+        # the sequencer's own difference where it can be read, else the model's pclk edges in the same windows
+        difference = run.get("d_rtl", run["a"] - run["b"])
+        estimate = model.kvco_estimate(difference, 0, n, n // 4, params.fref, params.dv)
         figures = model.loop_figures(params, slope, run["g"], n)
-        rows[n] = {"band": run["band"], "g": run["g"], "d": run["a"] - run["b"], "vctrl_v": run["vctrl"],
-                   "lock_time_us": run["lock_time"] * 1e6, "kvco_ghz": abs(slope) / 1e9,
+        rows[n] = {"band": run["band"], "g": run["g"], "d": difference, "d_edges": run["a"] - run["b"],
+                   "vctrl_v": run["vctrl"], "lock_time_us": run["lock_time"] * 1e6, "kvco_ghz": abs(slope) / 1e9,
                    "kvco_est_ghz": estimate / 1e9, "kvco_error_pct": 100 * (estimate / abs(slope) - 1),
                    "gk_ghz": model.gain(run["g"]) * abs(slope) / 1e9,
                    "bandwidth_mhz": figures["bandwidth"] / 1e6, "pm_deg": figures["phase_margin"]}
+        if "gate_time" in run:
+            rows[n]["gate_time_us"] = run["gate_time"] * 1e6
     return rows
 
 
@@ -502,8 +510,11 @@ def main():
         figures["bandwidth_min_mhz"] = min(row["bandwidth_mhz"] for row in rows.values())
         figures["bandwidth_max_mhz"] = max(row["bandwidth_mhz"] for row in rows.values())
         figures["phase_margin_min_deg"] = min(row["pm_deg"] for row in rows.values())
-    for name, value in results.get("figures", {}).items():
-        figures[name] = value
+    shifted = [row for row in results["shifted"] if math.isfinite(row["vctrl"])]
+    if shifted:
+        figures["shift_vctrl_min_v"] = min(row["vctrl"] for row in shifted)
+        figures["shift_vctrl_max_v"] = max(row["vctrl"] for row in shifted)
+    figures["shift_out_of_range"] = len(results["shifted"]) - len(shifted)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = time.process_time() - started + children.ru_utime + children.ru_stime
     for name, value in figures.items():

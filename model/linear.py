@@ -63,7 +63,8 @@ def bandwidth(gain_at, low=1e3, high=1e10):
         return abs(g / (1 + g)) - 1 / math.sqrt(2)
 
     grid = _grid(low, high)
-    values = np.array([excess(f) for f in grid])
+    g = gain_at(grid)
+    values = np.abs(g / (1 + g)) - 1 / math.sqrt(2)
     if values[0] < 0:
         raise ValueError("the closed loop is below -3 dB at the lowest frequency")
     below = np.nonzero(values < 0)[0]
