@@ -239,7 +239,7 @@ def pfd_deck(setup):
             "Cwv vctrl 0 {cwire}", "Cws slip 0 {cwire}", "Cwr ring 0 {cwire_fast}",
             f".ic v(vdd)={vdd:g} v(vctrl)=0.3",
             ".save v(ref_in) v(div) v(up) v(dn) v(slip)"]
-    return rows, f".tran 1p {stop:g} 0 5p uic", offsets, first, period
+    return rows, f".tran 1p {stop:g} 0 10p uic", offsets, first, period
 
 
 def filter_deck(setup):
@@ -369,10 +369,14 @@ def block_benches(setup):
     found["preset_current"], found["preset_tau"] = fit.preset_driver(
         waves["time"][before_cal], node[before_cal], vpre_held, found["c1"] + found["c2"], RUN_AT)
     found["preset_settle"] = fit.settle_time(waves["time"][before_cal], node[before_cal], vpre_held, 20e-3, RUN_AT)
+    # the calibration step, judged at C1's node against vcal from the pump deck
     during_cal = waves["time"] < CAL_END
-    vcal_held = float(np.mean(node[during_cal & (waves["time"] > CAL_END - 10e-9)]))
-    found["cal_settle"] = fit.settle_time(waves["time"][during_cal], node[during_cal], vcal_held, 2e-3, CAL_AT)
-    found["preset_vpre"], found["preset_vcal"] = vpre_held, vcal_held
+    found["cal_error"] = float(np.interp(CAL_END, waves["time"], node) - found["vcal"])
+    try:
+        found["cal_settle"] = fit.settle_time(waves["time"][during_cal], node[during_cal], found["vcal"], 5e-3, CAL_AT)
+    except fit.FitError:
+        found["cal_settle"] = None
+    found["preset_vpre"] = vpre_held
 
     # pfd
     waves = spice.read_raw(folder / "pfd.raw")
@@ -496,8 +500,10 @@ def main():
                "preset_settle_ns": found["preset_settle"] * 1e9,
                "model_preset_settle_ns": model_preset_settle(params) * 1e9,
                "first_count_ns": FIRST_COUNT / params.fref * 1e9,
-               "cal_settle_ns": found["cal_settle"] * 1e9,
+               "cal_error_mv": found["cal_error"] * 1e3,
                "fvpre_band0_ghz": loop_at(params, 0) / 1e9, "fvpre_band15_ghz": loop_at(params, BANDS - 1) / 1e9}
+    if found["cal_settle"] is not None:
+        figures["cal_settle_ns"] = found["cal_settle"] * 1e9
     results = cold_starts(setup, params)
     rows = linear_figures(params, results["runs"])
     for n, row in sorted(rows.items()):

@@ -160,3 +160,37 @@ Whole deck over 1.05 us
    transistors locking: the phase error at the PFD fell from 908 ps at 184 ns to 3.9 ps at 824 ns and -2.4 ps at
    1048 ns, vctrl settled at 0.2821 V, and the grid error over the last ten reference cycles before the stop was
    0.33 ps. The run now uses a 2 ps step, which makes it about 1.5 times longer.
+
+Model bench
+-----------
+
+Ring sweep too slow in one deck
+   The first model bench held 48 loaded rings in one deck, each vctrl on its own source. At tt it had used over
+   23 minutes of CPU without finishing, because the unrelated edges of many rings keep every time step short. Two
+   rings in a deck cost three times one ring. Each band now has a deck of its own, with vctrl stepped through five
+   levels.
+
+Corrector load on the band sweep
+   In a deck of one band, dcc_delay took 56 % of the CPU time (13.4 s with it, 5.9 s without, band 3 at tt) and
+   moved the frequency by less than 0.02 %, because the ring's output is buffered inside ring_vco. The band decks
+   load each ring with the prescaler alone. The divider deck runs the divider band again with the whole divider,
+   the PFD and dcc_delay, and the bench prints the largest difference between the two (``ring_load_effect_pct``).
+
+Ring decks stopped at a 5 ps step
+   With a 5 ps maximum step a band deck stopped with "timestep too small" at 1.3 ns (band 0, tt). The band decks
+   use 2.5 ps, about 50 steps a cycle at the fastest band.
+
+Ring windows too short at ss
+   At ss band 7 runs at 3.5 GHz and band 15 at 2.0 GHz at vctrl = 0.55 V, so windows sized from tt held only two
+   edges. Each step of vctrl now holds two periods or more at ss after 0.25 ns of settling, and the frequency is
+   taken over the whole periods inside it.
+
+Leakage at the first step
+   The first step of vctrl read -80 to -310 nA into vctrl, while the later steps read -60 to +55 nA, because the
+   ring's start-up charge is still flowing. The leakage is read from the later steps, as the median over the bands.
+
+Divider and pump decks stopped at ff
+   The divider deck stopped at 2.8 ps with "timestep too small" when the band inputs and the supply stood at vdd from
+   the start, and the pump deck failed at its first time point in bias_beta. The band and divider decks ramp the
+   supply from zero in 100 ps. The pump deck holds vdd from the start with ``uic`` and starts the bias with run, as
+   the preset deck does.

@@ -11,6 +11,8 @@ from .reference import Reference
 RATIOS = range(16, 25)
 COUNT_ERROR = 2
 PLAN_DV = 0.15
+# one pclk count of the search's last 64-cycle window, relative
+SEARCH_QUANTUM = 1 / (COUNT_WINDOW * 4)
 
 
 def target_count(k_target, fref, dv=PLAN_DV):
@@ -19,17 +21,17 @@ def target_count(k_target, fref, dv=PLAN_DV):
 
 
 def cases(params, target, count_error=COUNT_ERROR, ratios=RATIOS):
-    """Bandwidth and phase margin for every ratio, both bands that bracket N x fref at vpre, and the count
-    difference off by up to count_error either way."""
+    """Bandwidth and phase margin for every ratio, the bands that the search can keep, and the count difference
+    off by up to count_error either way."""
     loop = Loop(params, Reference())
     rows = []
     for n in ratios:
         m = n // 4
         wanted = n * params.fref
-        at_vpre = [tune(params.vpre) for tune in loop.tuning]
-        faster = [band for band, f in enumerate(at_vpre) if f >= wanted]
-        slower = [band for band, f in enumerate(at_vpre) if f < wanted]
-        bands = ([max(faster)] if faster else []) + ([min(slower)] if slower else [])
+        # the search keeps the nearer of the bracketing bands, and either one where the counts can't tell them apart
+        error = [abs(tune(params.vpre) / wanted - 1) for tune in loop.tuning]
+        nearest = min(error)
+        bands = [band for band, value in enumerate(error) if value <= nearest + SEARCH_QUANTUM]
         for band in bands:
             tune = loop.tuning[band]
             try:

@@ -78,11 +78,22 @@ def filter_values(freqs, impedance):
     return float(r), float(c1), float(c2)
 
 
+def preset_curve(time, start, v0, target, limit, tau, capacitance):
+    """The model's preset from v0 at start: a slew at the current limit, then an exponential of time constant tau."""
+    time = np.maximum(np.asarray(time, dtype=float) - start, 0.0)
+    error = target - v0
+    reach = limit * tau / capacitance
+    slew_end = max(abs(error) - reach, 0.0) / (limit / capacitance)
+    left = min(reach, abs(error))
+    return np.where(time < slew_end, v0 + math.copysign(limit / capacitance, error) * time,
+                    target - math.copysign(left, error) * np.exp(-(time - slew_end) / tau))
+
+
 def preset_driver(time, volts, target, capacitance, start, near=4e-3, close=1e-3, window=5e-9):
     """Current limit and time constant of the preset driver from C1's node pulled toward target from start.
 
-    The limit is the capacitance times the steepest slope, averaged over the window; the time constant comes from
-    the exponential tail between errors of near and close.
+    The first guess takes the limit from the steepest slope over the window and the time constant from the tail
+    between errors of near and close. Both are then fitted to the whole waveform by least squares.
     """
     time = np.asarray(time, dtype=float)
     volts = np.asarray(volts, dtype=float)
@@ -109,7 +120,15 @@ def preset_driver(time, volts, target, capacitance, start, near=4e-3, close=1e-3
     if t_close <= t_near:
         raise FitError("the preset tail is not an exponential")
     tau = (t_close - t_near) / math.log(near / close)
-    return limit, tau
+
+    def residual(logs):
+        return preset_curve(grid, start, sampled[0], target, *np.exp(logs), capacitance) - sampled
+
+    found = least_squares(residual, np.log([limit, tau]))
+    if not found.success:
+        raise FitError("the preset waveform does not fit a current limit and a time constant")
+    limit, tau = np.exp(found.x)
+    return float(limit), float(tau)
 
 
 def settle_time(time, volts, target, band, start):
