@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/cuyclock.toml
 CORNER ?= tt
 
-.PHONY: venv sim osc loop-whole plots test signoff lock clean
+.PHONY: venv sim osc model loop-whole plots test signoff lock clean
 
 venv: .venv/stamp
 
@@ -16,6 +16,9 @@ sim: venv
 
 osc: venv
 	signoff sim $(CONFIG) osc --corner $(CORNER)
+
+model: venv
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # the whole transistor deck for 1.2 us, about 100 minutes of CPU a corner
 loop-whole: venv

@@ -30,8 +30,9 @@ First review
        0.17 V over the whole search.
      - The pump's replica amplifier drives vctrl to vpre with 170 uA while pre is high, from the release of reset
        and at every ratio write.
-     - Pump bench prints the preset time from vctrl = vdd (``preset_ns``). Model bench preset transient at every
-       corner and cold start: **not built yet.**
+     - Pump bench prints the preset time from vctrl = vdd (``preset_ns``). The model bench runs the preset
+       transient from vdd at every corner, prints C1's settling within 20 mV of vpre against the first count, and
+       starts every cold start from it.
    * - R3
      - high
      - The duty detector hung on the gated pin, which is low through the trim, so both searches ended on an end
@@ -51,8 +52,8 @@ First review
      - A beta-multiplier unit current makes Icp x R follow mobility and temperature, and a 5 MHz crossover gave
        7.6 MHz of closed-loop bandwidth at tt, so bandwidth spanned 4.5 to 11.9 MHz over corners.
      - The unit current is vdd/4 across a resistor of the filter's kind. R = 2.7 kOhm, C1 = 70 pF, C2 = 1.6 pF.
-     - The cells carry the fix. Model bench bandwidth over every N with a unit test on a textbook type II loop:
-       **not built yet.**
+     - The cells carry the fix. The model bench prints the closed-loop bandwidth for every N at each corner, and
+       a unit test on a textbook type II loop (zeta = 0.707 gives 2.06 omega_n) keeps the crossover apart from it.
    * - R6
      - high
      - The reference-loss toggle aliased for div between 111 and 143 MHz, and gate_en could not drop while the
@@ -71,14 +72,15 @@ First review
      - Counting div at 1/32 can leave the band one step plus a count fast, which needs vctrl outside the pump's
        matched range at N = 24.
      - The search counts pclk with a target of 32 x M, and a fifth window keeps the nearer of two bands.
-     - The osc bench prints each band's reach on both sides of its vpre frequency. Model bench search sweep:
-       **not built yet.**
+     - The osc bench prints each band's reach on both sides of its vpre frequency. The model bench runs the
+       search at N = 16 and 24 with the band grid scaled by 1.00 to 1.07 and prints the range of lock points.
    * - R9
      - medium
      - The lock-time budget left out the preset, counted one lock window instead of four and gave a trim decision
        67 ns against a detector RC of 29 ns at ss.
      - Preset during the bias start, lock windows from the start of acquire, 120 ns a trim decision.
-     - Model bench cold start at ss. **Not built yet.**
+     - The model bench prints the lock time from reset at every corner and N, and the time to the gate opening
+       at N = 20.
    * - R10
      - medium
      - A 1.5 ps ring share needs a ring within 6 dB of the thermal bound.

@@ -100,3 +100,77 @@ The open-loop gain is G(s) = Icp |Kvco| Z(s) exp(-s Td) / (N s), with Icp the me
 N and k, Z(s) the filter's impedance and Td = 1 / (2 fref) for the sampling delay. The bandwidth is the frequency
 at which |G / (1 + G)| falls to 1 / sqrt(2), and the phase margin is read where |G| = 1. Kvco is the slope of the
 measured tuning curve of the chosen band at the vctrl where the model settled in lock.
+
+Model bench
+-----------
+
+The model bench (``benches/model.py``) is a command bench that runs at every corner with every leaf cell. It
+measures the blocks on the transistor-level schematic, fits ``Params`` to them and runs the RTL through the model.
+Its decks run two at a time inside the run's folder, and nothing is shared with another bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - What it measures
+   * - ``ring0`` to ``ring15``
+     - Each band's frequency at vctrl = 0.15, 0.25, 0.35, 0.45 and 0.55 V, stepped in one transient, with the
+       ring loaded by the prescaler. The current of the vctrl source over whole periods gives the ring's leakage.
+   * - ``divider``
+     - Band 7 into the prescaler, the swallow counter at N = 20 and the PFD, with dcc_delay also loading the ring.
+       It gives the prescaler's and the divider's delays, the division ratio and the effect of the full load.
+   * - ``pump``
+     - bias_beta and charge_pump with vctrl held at 0.3 V: the up and down currents at every k with n = 20, the
+       off-state current at 0.15, 0.30 and 0.45 V, and vpre and vcal.
+   * - ``preset``
+     - The cold start with vctrl and C1 at vdd, run and pre rising together, the ring attached and stopped, and a
+       calibration step 420 ns later. The current limit and time constant are fitted to C1's node.
+   * - ``pfd``
+     - Two clean cycles for the reset pulse, then div 30 to 70 ps either side of the reference. The slip threshold
+       is midway between the largest offset that reads low and the smallest that reads high, averaged over sides.
+   * - ``filter``
+     - The impedance of loop_filter from 1 kHz to 10 GHz, fitted to R in series with C1, both across C2.
+
+The RTL (``rtl/*.sv``) is then built with Icarus and ``model.cold_start`` runs in cocotb. For each N from 16 to 24
+it asserts reset with the ring stopped and vctrl and C1 at vdd, releases reset, writes the ratio 16 ns later and
+runs to the lock flag, with a bound of 6 us. At N = 20 it goes on to the gate opening. It then repeats the search
+and the calibration at N = 16 and 24 with every band's frequency scaled by 1.00 to 1.07, and takes the vctrl that
+the chosen band needs for N x fref.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``lock_time_us``
+     - Worst time over N from the release of reset to the lock flag
+   * - ``bandwidth_min_mhz``, ``bandwidth_max_mhz``
+     - Least and greatest closed-loop bandwidth over N, with the g that the RTL chose and Kvco at the lock point
+   * - ``phase_margin_min_deg``
+     - Least phase margin over N
+   * - ``nN_band``, ``nN_g``, ``nN_d``
+     - At ratio N: the band and gain code that the RTL chose and its count difference D
+   * - ``nN_kvco_est_ghz``, ``nN_kvco_ghz``, ``nN_kvco_error_pct``
+     - The Kvco estimate from D against the slope of the tuning curve at the lock point
+   * - ``nN_gk_ghz``
+     - g x |Kvco| at the lock point
+   * - ``n20_gate_time_us``
+     - Time from the release of reset to gate_en after the duty trim
+   * - ``preset_settle_ns``, ``model_preset_settle_ns``
+     - Time for C1's node to come within 20 mV of vpre on transistors and in the model, against ``first_count_ns``
+   * - ``shift_vctrl_min_v``, ``shift_vctrl_max_v``
+     - The range of lock points over the shifted band grids, against the pump's matched range of 0.15 to 0.45 V
+   * - ``ring_load_effect_pct``
+     - Largest frequency difference of band 7 between the full load and the prescaler alone
+   * - ``cpu_s``
+     - CPU time of the bench and its simulations
+
+The bench exits non-zero when a simulation fails, a fit fails, or the RTL does not lock at some N.
+
+Calibration target
+------------------
+
+The logic picks g so that g x D x N / M is nearest T, which sets g x |Kvco| near K_target = T x fref / (64 x 0.15 V).
+``python -m model.calibration RUN/params.json ...`` takes the fitted blocks of model bench runs and finds the T whose
+bandwidth span over every corner, N, band that the search can keep, and count difference off by up to 2 either way
+sits in the middle of 3 to 8 MHz on a log scale.
