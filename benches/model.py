@@ -152,31 +152,32 @@ def ring_deck(setup, band, with_divider):
 
 
 def pump_deck(setup):
-    """Pump currents at every gain code with vctrl held at vpre's nominal level, then its off-state leakage."""
+    """Pump currents with vctrl held at vpre's nominal level: at every n with k = 3 and at every k with n = 20, then
+    the off-state leakage."""
     vdd = setup["vdd"]
-    changes = {"up": [], "dn": [], "g2": [], "g1": [], "g0": []}
+    names = ("n4", "n3", "n2", "n1", "n0", "g2", "g1", "g0")
+    changes = {name: [] for name in ("up", "dn") + names}
+    settings = [(n, 3) for n in model.params.RATIOS] + [(PUMP_RATIO, code) for code in range(model.GAIN_CODES)]
     slots = []
     at = PUMP_SETTLE
-    for code in range(model.GAIN_CODES):
+    for n, code in settings:
         for direction in ("up", "dn"):
-            for index, name in enumerate(("g2", "g1", "g0")):
-                changes[name].append((at, bits(code, 3)[index]))
-            changes[direction].append((at, 1))
-            changes[direction].append((at + PUMP_SLOT, 0))
-            slots.append((code, direction, at))
+            for name, level in zip(names, bits(n, 5) + bits(code, 3)):
+                changes[name].append((at, level))
+            changes[direction] += [(at, 1), (at + PUMP_SLOT, 0)]
+            slots.append((n, code, direction, at))
             at += PUMP_SLOT
     volts = [(0, 0.3)]
     for volt in LEAK_VOLTS:
-        slots.append((None, volt, at))
+        slots.append((None, None, volt, at))
         volts += [(at, volts[-1][1]), (at + 1e-9, volt)]
         at += PUMP_SLOT
-    ratio_nodes = " ".join("vdd" if bit else "0" for bit in bits(PUMP_RATIO, 5))
     rows = ["Vdd vdd 0 {vdd}", f"Vrun run 0 {steps(setup, [(RUN_AT, 1)])}",
-            *[f"V_{name} {name} 0 {steps(setup, sorted(points))}" for name, points in changes.items()],
+            *[f"V_{name} {name} 0 {steps(setup, points)}" for name, points in changes.items()],
             f"V_upb upb 0 {steps(setup, [(t, 1 - v) for t, v in changes['up']], start=1)}",
             f"V_dnb dnb 0 {steps(setup, [(t, 1 - v) for t, v in changes['dn']], start=1)}",
             "Xbias run iunit ibias vpre vcal vdd 0 bias_beta",
-            f"Xpump up upb dn dnb {ratio_nodes} g2 g1 g0 0 0 vpre vcal iunit ibias vctrl vdd 0 charge_pump",
+            "Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 0 0 vpre vcal iunit ibias vctrl vdd 0 charge_pump",
             f"Vctrl vctrl 0 {pwl(volts)}",
             "Cwi iunit 0 {cwire}", "Cwb ibias 0 {cwire}", "Cwp vpre 0 {cwire}", "Cwc vcal 0 {cwire}",
             f".ic v(vdd)={vdd:g}", ".save i(vctrl) v(vpre) v(vcal)"]
@@ -335,17 +336,23 @@ def block_benches(setup):
     # pump
     waves = spice.read_raw(folder / "pump.raw")
     up, dn = [0.0] * model.GAIN_CODES, [0.0] * model.GAIN_CODES
+    by_ratio = {}
     pump_leak = []
-    for code, kind, at in pump[2]:
+    for n, code, kind, at in pump[2]:
         inside = (waves["time"] >= at + PUMP_SLOT - 10e-9) & (waves["time"] <= at + PUMP_SLOT - 1e-9)
         current = float(np.mean(waves["i(vctrl)"][inside]))
-        if kind == "up":
-            up[code] = -current / PUMP_RATIO
-        elif kind == "dn":
-            dn[code] = current / PUMP_RATIO
-        else:
+        if kind not in ("up", "dn"):
             pump_leak.append(current)
+            continue
+        magnitude = -current if kind == "up" else current
+        if n == PUMP_RATIO:
+            (up if kind == "up" else dn)[code] = magnitude / PUMP_RATIO
+        if code == 3:
+            by_ratio.setdefault(n, []).append(magnitude)
     found["up"], found["dn"] = up, dn
+    # each n's mean of up and down over n times that of n = 20
+    unit = np.mean(by_ratio[PUMP_RATIO]) / PUMP_RATIO
+    found["ratio_scale"] = tuple(float(np.mean(by_ratio[n]) / (n * unit)) for n in model.params.RATIOS)
     end = waves["time"] >= waves["time"][-1] - 10e-9
     found["vpre"] = float(np.mean(waves["v(vpre)"][end]))
     found["vcal"] = float(np.mean(waves["v(vcal)"][end]))
@@ -414,7 +421,8 @@ def fitted(setup, found):
         vpre=found["vpre"], vcal=found["vcal"], preset_current=found["preset_current"],
         preset_tau=found["preset_tau"], ring_volts=RING_VOLTS,
         ring_freq=tuple(tuple(float(f) for f in row) for row in found["ring_freq"]),
-        prescaler_delay=found["prescaler_delay"], divider_delay=found["divider_delay"])
+        prescaler_delay=found["prescaler_delay"], divider_delay=found["divider_delay"],
+        ratio_scale=found["ratio_scale"])
 
 
 def model_preset_settle(params):
@@ -492,6 +500,7 @@ def main():
                "c2_pf": params.c2 * 1e12, "icp_up_k3_ua": params.up[3] * PUMP_RATIO * 1e6,
                "icp_dn_k3_ua": params.dn[3] * PUMP_RATIO * 1e6, "icp_up_k7_ua": params.up[7] * PUMP_RATIO * 1e6,
                "icp_dn_k0_ua": params.dn[0] * PUMP_RATIO * 1e6,
+               "ratio_error_pct": 100 * max(abs(value - 1) for value in params.ratio_scale),
                "leak_vpre_na": float(np.interp(params.vpre, params.leak_volts, params.leak_amps)) * 1e9,
                "pfd_reset_ps": params.pfd_reset * 1e12, "slip_threshold_ps": params.slip_threshold * 1e12,
                "prescaler_delay_ps": params.prescaler_delay * 1e12, "divider_delay_ps": params.divider_delay * 1e12,

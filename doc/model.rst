@@ -22,7 +22,8 @@ PFD
 
 Pump and leakage
    While up is high the pump sinks n times the up current of its gain code k from vctrl, and while dn is high it
-   sources n times the down current. Both tables are per unit of n and are measured at every k. The leakage into
+   sources n times the down current. Both tables are per unit of n at n = 20 and are measured at every k. A factor
+   for each n from 16 to 24 carries the ratio DAC's own error. The leakage into
    vctrl is interpolated in vctrl and held at its end values outside the table.
 
 Filter
@@ -68,7 +69,8 @@ Interfaces
    * - ``Params``
      - One corner's blocks: fref, vdd, R, C1, C2, up and down currents per unit of n at each k, leakage table,
        PFD reset pulse and slip threshold, vpre, vcal, preset current limit and time constant, ring table per band,
-       prescaler and divider delays, input duty, duty step per code and comparator offset (in volts).
+       prescaler and divider delays, the ratio DAC's deviation at each n from 16 to 24 (``ratio_scale``), input
+       duty, duty step per code and comparator offset (in volts).
    * - ``nominal()``
      - The plan's typical values typed in, labelled ``source = "plan"``. They are not measured.
    * - ``Reference(fref, offset, steps, stop, restart, first)``
@@ -120,8 +122,8 @@ Its decks run two at a time inside the run's folder, and nothing is shared with 
      - Band 7 into the prescaler, the swallow counter at N = 20 and the PFD, with dcc_delay also loading the ring.
        It gives the prescaler's and the divider's delays, the division ratio and the effect of the full load.
    * - ``pump``
-     - bias_beta and charge_pump with vctrl held at 0.3 V: the up and down currents at every k with n = 20, the
-       off-state current at 0.15, 0.30 and 0.45 V, and vpre and vcal.
+     - bias_beta and charge_pump with vctrl held at 0.3 V: the up and down currents at every n with k = 3 and at
+       every k with n = 20, the off-state current at 0.15, 0.30 and 0.45 V, and vpre and vcal.
    * - ``preset``
      - The cold start with vctrl and C1 at vdd, run and pre rising together, the ring attached and stopped, and a
        calibration step 420 ns later. The current limit and time constant are fitted to C1's node.

@@ -235,9 +235,9 @@ class Loop:
         current = interpolate(self.leak_volts, self.leak_amps, self.v)
         if c.en and not self.dead_pump:
             if self.up:
-                current -= c.n * self.params.up[c.g]
+                current -= self.params.units(c.n) * self.params.up[c.g]
             if self.dn:
-                current += c.n * self.params.dn[c.g]
+                current += self.params.units(c.n) * self.params.dn[c.g]
         return current
 
     def decision(self, code, swap):

@@ -3,6 +3,7 @@ import math
 
 BANDS = 16
 GAIN_CODES = 8
+RATIOS = range(16, 25)
 
 
 def gain(code):
@@ -47,6 +48,9 @@ class Params:
     prescaler_delay: float
     divider_delay: float
 
+    # measured current at each n from 16 to 24 over n times the current at n = 20, at k = 3
+    ratio_scale: tuple = (1.0,) * 9
+
     # corrector
     duty_in: float = 0.5
     duty_step: float = 0.0045
@@ -80,6 +84,8 @@ class Params:
         for band, row in enumerate(self.ring_freq):
             if len(row) != len(self.ring_volts) or not all(math.isfinite(f) and f >= 0 for f in row):
                 raise ValueError(f"band {band} of the ring table is not {len(self.ring_volts)} frequencies")
+        if len(self.ratio_scale) != len(RATIOS) or not all(0.5 < value < 2 for value in self.ratio_scale):
+            raise ValueError(f"ratio_scale needs {len(RATIOS)} factors near 1, one for each n from 16 to 24")
         if not 0 < self.duty_in < 1:
             raise ValueError(f"input duty {self.duty_in} must lie between 0 and 1")
 
@@ -87,9 +93,13 @@ class Params:
     def dv(self):
         return self.vcal - self.vpre
 
+    def units(self, n):
+        """n in units of the current at n = 20, as the pump's ratio DAC sets it."""
+        return n * (self.ratio_scale[n - RATIOS[0]] if n in RATIOS else 1.0)
+
     def icp(self, n, code):
         """Mean of the up and down currents at ratio n and gain code k."""
-        return n * (self.up[code] + self.dn[code]) / 2
+        return self.units(n) * (self.up[code] + self.dn[code]) / 2
 
 
 def nominal():
