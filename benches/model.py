@@ -18,6 +18,8 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+# the bench writes nothing outside its run's folder, compiled Python included
+sys.dont_write_bytecode = True
 
 import model  # noqa: E402
 from cuyclock import spice  # noqa: E402
@@ -295,7 +297,8 @@ def measure_ring(setup, waves, plateaus):
 def block_benches(setup):
     mid = inner_node(setup)
     decks = {f"ring{band}": (f"band {band} against vctrl", *ring_deck(setup, band, False)) for band in range(BANDS)}
-    decks["divider"] = (f"band {DIVIDER_BAND} into the divider and the corrector", *ring_deck(setup, DIVIDER_BAND, True))
+    decks["divider"] = (f"band {DIVIDER_BAND} into the divider and the corrector",
+                        *ring_deck(setup, DIVIDER_BAND, True))
     pump = pump_deck(setup)
     preset = preset_deck(setup, mid)
     pfd = pfd_deck(setup)
@@ -329,7 +332,8 @@ def block_benches(setup):
     div_edges = fit.rising(divided["time"], divided["v(div)"], half)
     if div_edges.size < 2:
         raise fit.FitError(f"the divider gave {div_edges.size} div edges")
-    found["divider_ratio"] = int(np.searchsorted(ring_edges, div_edges[-1]) - np.searchsorted(ring_edges, div_edges[-2]))
+    found["divider_ratio"] = int(np.searchsorted(ring_edges, div_edges[-1])
+                                 - np.searchsorted(ring_edges, div_edges[-2]))
     found["prescaler_delay"] = fit.delay_after(ring_edges, pclk_edges[1:])
     found["divider_delay"] = fit.delay_after(pclk_edges, div_edges)
 
@@ -454,14 +458,14 @@ def cold_starts(setup, params):
     results = folder / "cold_start.json"
     results.unlink(missing_ok=True)
     shifts = " ".join(f"{1 + step / 100:g}" for step in range(SHIFT_STEPS))
+    env = {"PYTHONPATH": str(ROOT), "PYTHONDONTWRITEBYTECODE": "1", "MODEL_PARAMS": str(folder / "params.json"),
+           "MODEL_RESULTS": str(results), "MODEL_SHIFTS": shifts}
     runner = get_runner("icarus")
     try:
         runner.build(sources=sources, hdl_toplevel="cuyclock_ctrl", build_dir=build, always=True,
                      log_file=folder / "iverilog.log")
         runner.test(test_module="model.cold_start", hdl_toplevel="cuyclock_ctrl", build_dir=build, test_dir=build,
-                    seed=1, log_file=folder / "cocotb.log",
-                    extra_env={"PYTHONPATH": str(ROOT), "MODEL_PARAMS": str(folder / "params.json"),
-                               "MODEL_RESULTS": str(results), "MODEL_SHIFTS": shifts})
+                    seed=1, log_file=folder / "cocotb.log", extra_env=env)
     except (SystemExit, subprocess.CalledProcessError, RuntimeError) as error:
         raise spice.SimulationError(f"the cocotb run failed ({error}); see {folder / 'cocotb.log'}") from None
     if not results.is_file():
@@ -535,7 +539,8 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if missing or failed:
-        raise SystemExit(f"model: the RTL did not lock at N = {', '.join(map(str, sorted(set(missing) | set(failed))))}")
+        ratios = ", ".join(map(str, sorted(set(missing) | set(failed))))
+        raise SystemExit(f"model: the RTL did not lock at N = {ratios}")
 
 
 def loop_at(params, band):

@@ -6,7 +6,6 @@ import math
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from .params import BANDS
 
 # three-point gauss-legendre on [0, 1]
 NODES = (0.5 - math.sqrt(0.15), 0.5, 0.5 + math.sqrt(0.15))
