@@ -242,7 +242,7 @@ def pfd_deck(setup):
             "Cwv vctrl 0 {cwire}", "Cws slip 0 {cwire}", "Cwr ring 0 {cwire_fast}",
             f".ic v(vdd)={vdd:g} v(vctrl)=0.3",
             ".save v(ref_in) v(div) v(up) v(dn) v(slip)"]
-    return rows, f".tran 1p {stop:g} 0 10p uic", offsets, first, period
+    return rows, f".tran 1p {stop:g} 0 5p uic", offsets, first, period
 
 
 def filter_deck(setup):

@@ -194,3 +194,7 @@ Divider and pump decks stopped at ff
    the start, and the pump deck failed at its first time point in bias_beta. The band and divider decks ramp the
    supply from zero in 100 ps. The pump deck holds vdd from the start with ``uic`` and starts the bias with run, as
    the preset deck does.
+
+PFD deck stopped at a 10 ps step
+   A 10 ps maximum step halved the pfd deck's CPU time at tt, but at ff the deck stopped with "timestep too small"
+   at ref_in 20 ns in, at the first reference edge, as the loop bench's PFD runs did. The pfd deck uses 5 ps.
