@@ -53,7 +53,7 @@ FIRST_COUNT = 64
 
 # pfd deck: clean cycles for the reset pulse, then div offsets against the reference
 CLEAN_CYCLES = 2
-SLIP_OFFSETS = (30e-12, 40e-12, 50e-12, 60e-12, 70e-12, -30e-12, -40e-12, -50e-12, -60e-12, -70e-12)
+SLIP_OFFSETS = (30e-12, 50e-12, 70e-12, -30e-12, -50e-12, -70e-12)
 
 PUMP_SLOT = 25e-9
 PUMP_SETTLE = 300e-9
@@ -210,7 +210,7 @@ def preset_deck(setup, mid):
             "Cwv vctrl 0 {cwire}", "Cwr ring 0 {cwire_fast}",
             f".ic v(vdd)={vdd:g} v(vctrl)={vdd:g} v(xfilter.{mid})={vdd:g}",
             f".save v(vctrl) v(xfilter.{mid}) v(vpre) v(vcal)"]
-    return rows, f".tran 10p {PRESET_STOP:g} 0 100p uic"
+    return rows, f".tran 10p {PRESET_STOP:g} 0 250p uic"
 
 
 def pfd_deck(setup):

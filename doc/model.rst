@@ -128,8 +128,9 @@ Its decks run two at a time inside the run's folder, and nothing is shared with 
      - The cold start with vctrl and C1 at vdd, run and pre rising together, the ring attached and stopped, and a
        calibration step 420 ns later. The current limit and time constant are fitted to C1's node.
    * - ``pfd``
-     - Two clean cycles for the reset pulse, then div 30 to 70 ps either side of the reference. The slip threshold
-       is midway between the largest offset that reads low and the smallest that reads high, averaged over sides.
+     - Two clean cycles for the reset pulse, then div 30, 50 and 70 ps either side of the reference. The slip
+       threshold is midway between the largest offset that reads low and the smallest that reads high, averaged
+       over both sides.
    * - ``filter``
      - The impedance of loop_filter from 1 kHz to 10 GHz, fitted to R in series with C1, both across C2.
 
