@@ -266,18 +266,19 @@ def read_ac(path):
     """Frequency and complex v(vctrl) of a binary ngspice AC raw file."""
     data = pathlib.Path(path).read_bytes()
     at = data.find(b"Binary:\n")
-    if at < 0:
+    header = data[:max(at, 0)].decode("ascii", errors="replace")
+    count = re.search(r"No. Variables:\s*(\d+)", header)
+    points = re.search(r"No. Points:\s*(\d+)", header)
+    if at < 0 or not count or not points:
         raise spice.SimulationError(f"{path} is not a binary raw file")
-    header = data[:at].decode("ascii", errors="replace")
-    count = int(re.search(r"No. Variables:\s*(\d+)", header).group(1))
-    points = int(re.search(r"No. Points:\s*(\d+)", header).group(1))
-    names = re.findall(r"(?m)^\t\d+\t(\S+)\t", header.split("\nVariables:")[-1])
-    body = np.frombuffer(data[at + 8:], dtype="<c16")
-    if body.size < count * points:
-        raise spice.SimulationError(f"{path} is cut short")
+    count, points = int(count.group(1)), int(points.group(1))
+    names = [name.lower() for name in re.findall(r"(?m)^\t\d+\t(\S+)\t", header.split("\nVariables:")[-1])]
+    body = data[at + 8:]
+    body = np.frombuffer(body[:len(body) // 16 * 16], dtype="<c16")
+    if body.size < count * points or len(names) != count or not {"frequency", "v(vctrl)"} <= set(names):
+        raise spice.SimulationError(f"{path} is cut short or lacks v(vctrl)")
     table = body[:count * points].reshape(points, count)
-    columns = {name.lower(): table[:, index] for index, name in enumerate(names)}
-    return columns["frequency"].real, columns["v(vctrl)"]
+    return table[:, names.index("frequency")].real, table[:, names.index("v(vctrl)")]
 
 
 def measure_ring(setup, waves, plateaus):
