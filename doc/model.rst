@@ -160,9 +160,11 @@ the chosen band needs for N x fref.
    * - ``n20_gate_time_us``
      - Time from the release of reset to gate_en after the duty trim
    * - ``preset_settle_ns``, ``model_preset_settle_ns``
-     - Time for C1's node to come within 20 mV of vpre on transistors and in the model, against ``first_count_ns``
+     - Time for C1's node to come within 20 mV of vpre on transistors and in the model. The row
+       ``preset_first_count`` holds the first at most 256 ns, the start of the search's first count.
    * - ``shift_vctrl_min_v``, ``shift_vctrl_max_v``
-     - The range of lock points over the shifted band grids, against the pump's matched range of 0.15 to 0.45 V
+     - The range of lock points over the shifted band grids. The rows ``lock_point_low`` and ``lock_point_high``
+       hold it within the pump's matched range of 0.15 to 0.45 V.
    * - ``ring_load_effect_pct``
      - Largest frequency difference of band 7 between the full load and the prescaler alone
    * - ``cpu_s``
