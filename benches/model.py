@@ -44,7 +44,7 @@ DIVIDER_M, DIVIDER_S = 5, 0
 SIMULTANEOUS = 2
 SHIFT_STEPS = 8
 
-# preset deck: run rises at RUN_AT, cal is high over CAL_AT to CAL_END, pre falls at PRE_END
+# preset deck: run and pre rise at RUN_AT and cal is high from CAL_AT to CAL_END
 RUN_AT = 1e-9
 CAL_AT = 420e-9
 CAL_END = 520e-9
