@@ -78,8 +78,9 @@ Interfaces
    * - ``Loop(params, reference, vctrl, vmid, dead_pump, flat_tuning, band_scale, fixed_vctrl)``
      - The loop from cold start, or from the given voltages. The hooks make a pump that never acts, a ring that
        holds its vpre frequency, a factor on every band's frequency and a held vctrl.
-   * - ``Loop.in_lock(params, reference, controls, offset)``
-     - A loop started at the vctrl that gives N x fref, with the first div edge offset from the first reference edge.
+   * - ``Loop.in_lock(params, reference, controls, offset, vctrl)``
+     - A loop started at the vctrl that gives N x fref (or at the vctrl given), with the first div edge offset
+       from the first reference edge.
    * - ``loop.advance(t_stop, controls)``
      - Runs to t_stop with the logic's outputs held and returns the edges in (t, t_stop] as (time_s, name, level)
        for ref_clk, div_clk, pclk and slip.

@@ -62,6 +62,17 @@ def test_locked_loop_holds_n_times_fref():
     assert not any(level for _, name, level in edges if name == "slip")
 
 
+def test_in_lock_at_a_given_vctrl_starts_off_frequency():
+    params = model.nominal()
+    exact = model.Loop.in_lock(params, model.Reference(), LOCKED)
+    # 10 mV high is 41 MHz slow at -4.1 GHz/V, so div falls behind the reference
+    slow = model.Loop.in_lock(params, model.Reference(), LOCKED, vctrl=exact.v + 0.01, dead_pump=True)
+    run(slow, 40e-9, LOCKED)
+    errors = slow.phase_errors()
+    assert errors[0, 1] == pytest.approx(0, abs=1e-12)
+    assert errors[-1, 1] == pytest.approx(41e6 / 5e9 * 36e-9, rel=0.05)
+
+
 def test_phase_step_decays_and_reads_as_slip():
     reference = model.Reference(steps=[(200e-9, 100e-12)])
     loop = model.Loop.in_lock(model.nominal(), reference, LOCKED)
