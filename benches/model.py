@@ -68,8 +68,8 @@ def corner():
     env = os.environ
     try:
         return {"name": env["SIGNOFF_CORNER"], "vdd": float(env["SIGNOFF_VDD"]), "fref": float(env["SIGNOFF_FREF"]),
-                "header": pathlib.Path(env["SIGNOFF_HEADER"]), "netlist": pathlib.Path(env["SIGNOFF_NETLIST"]),
-                "folder": pathlib.Path(env["SIGNOFF_DIR"])}
+                "tedge": float(env["SIGNOFF_TEDGE"]), "header": pathlib.Path(env["SIGNOFF_HEADER"]),
+                "netlist": pathlib.Path(env["SIGNOFF_NETLIST"]), "folder": pathlib.Path(env["SIGNOFF_DIR"])}
     except KeyError as missing:
         raise SystemExit(f"model: {missing} is not set; run this bench through signoff") from None
 
@@ -89,7 +89,7 @@ def pwl(points):
 
 def steps(setup, changes, start=0):
     """A pwl of logic levels that changes at the given times with {tedge} edges."""
-    vdd, edge = setup["vdd"], 20e-12
+    vdd, edge = setup["vdd"], setup["tedge"]
     points, level = [(0, 0), (SUPPLY_RAMP, start * vdd)], start
     for at, value in changes:
         points += [(at, level * vdd), (at + edge, value * vdd)]
@@ -214,11 +214,11 @@ def preset_deck(setup, mid):
 
 
 def pfd_deck(setup):
-    """The pfd driving the pump, with div placed at each offset from the reference after a clean cycle."""
+    """The pfd driving the pump, with div placed at each offset from the reference after clean cycles."""
     vdd = setup["vdd"]
     period = 1 / setup["fref"]
     first = 20e-9
-    edge = 20e-12
+    edge = setup["tedge"]
     offsets = [0.0] * CLEAN_CYCLES + list(SLIP_OFFSETS)
     div_points = [(0, 0)]
     for index, offset in enumerate(offsets):
