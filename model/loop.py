@@ -6,7 +6,6 @@ import math
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from .params import BANDS
 
 # three-point gauss-legendre on [0, 1]
 NODES = (0.5 - math.sqrt(0.15), 0.5, 0.5 + math.sqrt(0.15))
@@ -180,15 +179,16 @@ class Loop:
         self.levels = {"ref_clk": 0, "div_clk": 0, "pclk": 0, "slip": 0}
         self.ref_edges = []
         self.div_edges = []
+        self.pclk_edges = []
         self.samples = []
 
     @classmethod
-    def in_lock(cls, params, reference, controls, offset=0.0, **hooks):
-        """A loop started at the vctrl that gives N x fref in the band, with the first div edge at the PFD offset
-        from the first reference edge (a positive offset is a late div)."""
+    def in_lock(cls, params, reference, controls, offset=0.0, vctrl=None, **hooks):
+        """A loop started at the vctrl that gives N x fref in the band, or at the vctrl given, with the first div
+        edge at the PFD offset from the first reference edge (a positive offset is a late div)."""
         loop = cls(params, reference, vctrl=params.vdd, **hooks)
-        target = (4 * controls.m + controls.s) * reference.period ** -1
-        vctrl = loop.vctrl_for(controls.band, target)
+        if vctrl is None:
+            vctrl = loop.vctrl_for(controls.band, (4 * controls.m + controls.s) / reference.period)
         if loop.fixed_vctrl is None:
             loop.v = loop.m = vctrl
         loop.controls = dataclasses.replace(controls)
@@ -234,9 +234,9 @@ class Loop:
         current = interpolate(self.leak_volts, self.leak_amps, self.v)
         if c.en and not self.dead_pump:
             if self.up:
-                current -= c.n * self.params.up[c.g]
+                current -= self.params.units(c.n) * self.params.up[c.g]
             if self.dn:
-                current += c.n * self.params.dn[c.g]
+                current += self.params.units(c.n) * self.params.dn[c.g]
         return current
 
     def decision(self, code, swap):
@@ -380,6 +380,8 @@ class Loop:
     def pending_event(self, event, edges):
         _, _, kind, level = event
         if kind in ("pclk", "div_clk"):
+            if kind == "pclk" and level:
+                self.pclk_edges.append(self.t)
             self.output(edges, kind, level)
         elif kind == "slip":
             self.output(edges, "slip", level)

@@ -1,0 +1,189 @@
+Loop model
+==========
+
+The loop model is an edge-by-edge time-domain model of the PLL in Python (package ``model``). It runs the logic's
+sequences far faster than the transistor deck, and the model bench fits it at every corner to block benches on the
+transistor-level schematic. Cocotb drives the RTL through it on Icarus.
+
+Blocks
+------
+
+The model holds the analog state between events: vctrl, the node between R and C1, the ring's phase in cycles, and
+the states of the PFD and the divider. Events are reference edges, div edges at the PFD, the end of the PFD's reset
+pulse, ring edges that make a pclk edge, and the end of the preset driver's current limit. Between two events every
+current is constant and the state is advanced exactly.
+
+PFD
+   A rising reference edge sets up and a div edge sets dn. When both are high they clear together after the reset
+   pulse, so each pulse lasts the phase error plus the reset pulse. The slip flag is collected over a reference
+   cycle and is updated at the falling reference edge. It is high when up and dn of a pair started more than the
+   slip threshold apart, or when one of them has been high alone for longer than the threshold. The harness drives
+   it 50 ps after that edge. While en is low, up and dn are held low and slip reads low.
+
+Pump and leakage
+   While up is high the pump sinks n times the up current of its gain code k from vctrl, and while dn is high it
+   sources n times the down current. Both tables are per unit of n at n = 20 and are measured at every k. A factor
+   for each n from 16 to 24 carries the ratio DAC's own error. The leakage into
+   vctrl is interpolated in vctrl and held at its end values outside the table.
+
+Filter
+   With pump current I into vctrl, the charge Q = C2 x vctrl + C1 x vmid grows as Q0 + I t, and the voltage across R
+   settles as d(t) = d_inf + (d0 - d_inf) exp(-t / tau) with tau = R C1 C2 / (C1 + C2) and d_inf = I tau / C2. Then
+   vctrl = (Q + C1 d) / (C1 + C2) and vmid = (Q - C2 d) / (C1 + C2).
+
+Preset
+   While pre is high, R is shorted and both capacitors are charged together. When pre rises, C1 and C2 share their
+   charge at once. The driver pulls toward vpre, or vcal while cal is high, at its current limit until it is within
+   Imax x tau / (C1 + C2) of the target, and then settles with the time constant tau.
+
+Ring
+   Each band's frequency against vctrl is a natural cubic spline through the measured points. Outside the table it
+   continues as a straight line with the end slope, and it never falls below zero. The phase over an interval is
+   the three-point Gauss-Legendre integral of the frequency at the filter's exact voltage, and an edge time is
+   found by Newton's method to 1e-9 cycles. The ring is stopped while run is low.
+
+Divider
+   A pclk edge follows every fifth ring edge for S pclk cycles and every fourth for the rest of the M cycles, after
+   the prescaler's delay. Its falling edge comes half a pclk period later. The div edge follows the last pclk edge
+   of each cycle after the divider's delay and falls one pclk period later. M and S are loaded at each div edge and
+   n and g at once.
+
+Reference
+   Rising edges lie on a grid of 1 / (fref (1 + offset)). A phase step of +d delays every later edge by d. Edges
+   whose grid time lies between the stop and the return are missing.
+
+Corrector
+   The duty at rep is the input duty plus (code - 64) times the duty step. The comparator decides on
+   (duty - 0.5) x vdd plus its offset, with the sign of the duty term inverted while swap is high.
+
+Cold start begins with vctrl and C1 at vdd and the ring stopped until run rises.
+
+Interfaces
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Use
+   * - ``Params``
+     - One corner's blocks: fref, vdd, R, C1, C2, up and down currents per unit of n at each k, leakage table,
+       PFD reset pulse and slip threshold, vpre, vcal, preset current limit and time constant, ring table per band,
+       prescaler and divider delays, the ratio DAC's deviation at each n from 16 to 24 (``ratio_scale``), input
+       duty, duty step per code and comparator offset (in volts).
+   * - ``nominal()``
+     - The plan's typical values typed in, labelled ``source = "plan"``. They are not measured.
+   * - ``Reference(fref, offset, steps, stop, restart, first)``
+     - Reference edges. ``steps`` is a list of (time, size) pairs.
+   * - ``Loop(params, reference, vctrl, vmid, dead_pump, flat_tuning, band_scale, fixed_vctrl)``
+     - The loop from cold start, or from the given voltages. The hooks make a pump that never acts, a ring that
+       holds its vpre frequency, a factor on every band's frequency and a held vctrl.
+   * - ``Loop.in_lock(params, reference, controls, offset, vctrl)``
+     - A loop started at the vctrl that gives N x fref (or at the vctrl given), with the first div edge offset
+       from the first reference edge.
+   * - ``loop.advance(t_stop, controls)``
+     - Runs to t_stop with the logic's outputs held and returns the edges in (t, t_stop] as (time_s, name, level)
+       for ref_clk, div_clk, pclk and slip.
+   * - ``loop.decision(code, swap)``
+     - The comparator's dec.
+   * - ``harness.run(dut, loop, t_stop, callback)``
+     - Drives a cuyclock_ctrl DUT from the loop in chunks of 0.5 ns, with dec 100 ps after each rising cmp_clk. The
+       callback runs after each chunk and ends the run early by returning true.
+   * - ``loop_figures(params, kvco, code, n)``
+     - Closed-loop -3 dB bandwidth, crossover and phase margin of the linear loop.
+   * - ``kvco_estimate(a, b, n, m, fref, dv)``
+     - The logic's Kvco estimate from the counts at vpre and vcal.
+   * - ``agreement_pct(measured, modelled, step_at, step, period)``
+     - The largest difference of the per-cycle phase error between two runs as a share of the phase step.
+
+Linear loop
+-----------
+
+The open-loop gain is G(s) = Icp |Kvco| Z(s) exp(-s Td) / (N s), with Icp the mean of the up and down currents at
+N and k, Z(s) the filter's impedance and Td = 1 / (2 fref) for the sampling delay. The bandwidth is the frequency
+at which |G / (1 + G)| falls to 1 / sqrt(2), and the phase margin is read where |G| = 1. Kvco is the slope of the
+measured tuning curve of the chosen band at the vctrl where the model settled in lock.
+
+Model bench
+-----------
+
+The model bench (``benches/model.py``) is a command bench that runs at every corner with every leaf cell. It
+measures the blocks on the transistor-level schematic, fits ``Params`` to them and runs the RTL through the model.
+Its decks run two at a time inside the run's folder, and nothing is shared with another bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - What it measures
+   * - ``ring0`` to ``ring15``
+     - Each band's frequency at vctrl = 0.15, 0.25, 0.35, 0.45 and 0.55 V, stepped in one transient, with the
+       ring loaded by the prescaler. The current of the vctrl source over whole periods gives the ring's leakage.
+   * - ``divider``
+     - Band 7 into the prescaler, the swallow counter at N = 20 and the PFD, with dcc_delay also loading the ring.
+       It gives the prescaler's and the divider's delays, the division ratio and the effect of the full load.
+   * - ``pump``
+     - bias_beta and charge_pump with vctrl held at 0.3 V: the up and down currents at every n with k = 3 and at
+       every k with n = 20, the off-state current at 0.15, 0.30 and 0.45 V, and vpre and vcal.
+   * - ``preset``
+     - The cold start with vctrl and C1 at vdd, run and pre rising together, the ring attached and stopped, and a
+       calibration step 420 ns later. The current limit and time constant are fitted to C1's node.
+   * - ``pfd``
+     - Two clean cycles for the reset pulse, then div 30, 50 and 70 ps either side of the reference. The slip
+       threshold is midway between the largest offset that reads low and the smallest that reads high, averaged
+       over both sides.
+   * - ``filter``
+     - The impedance of loop_filter from 1 kHz to 10 GHz, fitted to R in series with C1, both across C2.
+
+The RTL (``rtl/*.sv``) is then built with Icarus and ``model.cold_start`` runs in cocotb. For each N from 16 to 24
+it asserts reset with the ring stopped and vctrl and C1 at vdd, releases reset, writes the ratio 16 ns later and
+runs to the lock flag, with a bound of 6 us. At N = 20 it goes on to the gate opening. It then repeats the search
+and the calibration at N = 16 and 24 with every band's frequency scaled by 1.00 to 1.07, and takes the vctrl that
+the chosen band needs for N x fref.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``lock_time_us``
+     - Worst time over N from the release of reset to the lock flag
+   * - ``bandwidth_min_mhz``, ``bandwidth_max_mhz``
+     - Least and greatest closed-loop bandwidth over N, with the g that the RTL chose and Kvco at the lock point
+   * - ``phase_margin_min_deg``
+     - Least phase margin over N
+   * - ``nN_band``, ``nN_g``, ``nN_d``
+     - At ratio N: the band and gain code that the RTL chose and its count difference D
+   * - ``nN_kvco_est_ghz``, ``nN_kvco_ghz``, ``nN_kvco_error_pct``
+     - The Kvco estimate from D against the slope of the tuning curve at the lock point
+   * - ``nN_gk_ghz``
+     - g x |Kvco| at the lock point
+   * - ``n20_gate_time_us``
+     - Time from the release of reset to gate_en after the duty trim
+   * - ``preset_settle_ns``, ``model_preset_settle_ns``
+     - Time for C1's node to come within 20 mV of vpre on transistors and in the model. The row
+       ``preset_first_count`` holds the first at most 256 ns, the start of the search's first count.
+   * - ``shift_vctrl_min_v``, ``shift_vctrl_max_v``
+     - The range of lock points over the shifted band grids. The rows ``lock_point_low`` and ``lock_point_high``
+       hold it within the pump's matched range of 0.15 to 0.45 V.
+   * - ``ring_load_effect_pct``
+     - Largest frequency difference of band 7 between the full load and the prescaler alone
+   * - ``cpu_s``
+     - CPU time of the bench and its simulations
+
+The bench exits non-zero when a simulation fails, a fit fails, or the RTL does not lock at some N.
+
+Calibration target
+------------------
+
+The logic picks g so that g x D x N / M is nearest T, which sets g x |Kvco| near K_target = T x fref / (64 x 0.15 V).
+``python -m model.calibration RUN/params.json ...`` takes the fitted blocks of model bench runs and finds the T whose
+bandwidth span over every corner, N, band that the search can keep, and count difference off by up to 2 either way
+sits in the middle of 3 to 8 MHz on a log scale.
+
+The present value comes from the ring tables, filter values and vpre that the model bench measured at tt, ss and ff
+on the previous cells (given the new ports for the run), with the pump's currents taken from the plan
+(2 uA x g x vdd / 0.7 V / rscale per unit of n), because the new pump was not yet available. T = 154
+(K_target = 4.0 GHz/V) gives 3.95 to 6.42 MHz and a phase margin of at least 63.2 deg over 155 cases, with no
+calibration failure. T = 146 gives 3.33 to 6.15 MHz. Every T from 150 to 160 gives the same span, and 154 lies in
+its middle.
