@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Loop bench of cuyclock at one corner."""
 
-import os
 import pathlib
-import resource
 import sys
 import time
 
@@ -12,310 +10,257 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from cuyclock import measure, spice  # noqa: E402
+import model  # noqa: E402
+from cuyclock import bench, blocks, measure, spice  # noqa: E402
 
 RATIO, M, S = 20, 5, 0
-GAIN_CODE = 1
 CODE_MIDDLE = 64
-BANDS = 16
 
-SETTLE_TIME = 1.0e-6
-WHOLE_TIME = 1.2e-6
-SETTLE_VCTRL_OFFSET = 0.015
-SETTLE_PHASE_LAG = 1e-9
-LOCK_LEAD = 5e-12
-PROBES = 3
-SETTLE_AFTER = 20e-9
-WINDOW_CYCLES = 10
-# a larger step stops the PFD's reset edge with "timestep too small" (3 ps already does at ff in the whole deck)
-MAX_STEP = 3e-12
-LOCK_MAX_STEP = 2e-12
+# settling run: the search's worst frequency error and a phase error, run for a bounded time
+START_ERROR = 0.035
+START_LAG = 1e-9
+SETTLE_STOP = 1.6e-6
+SETTLED_WITHIN = 5e-12
+SETTLE_STEP = 5e-12
 
-SAVED = ["v(clk_out)", "v(div)", "v(ref_in)", "v(vctrl)", "i(vdd)"]
-PORTS = ["ref_in", "run", "en", "pre", "band3", "band2", "band1", "band0", "n4", "n3", "n2", "n1", "n0", "g1", "g0",
-         "m2", "m1", "m0", "s1", "s0", "gate_en", "rst", *[f"code{bit}" for bit in reversed(range(7))], "swap",
-         "cmp_clk", "clk_out", "div", "pclk", "dec", "vctrl", "vdd", "0"]
+# whole transistor deck
+RING_START = 12e-9
+FREE_PERIODS = 3
+EN_LEAD = 1.5e-9
+LOCK_CYCLES = 10
+PHASE_STEP = 100e-12
+STEP_CYCLES = 12
+DECK_STEP = 2e-12
 
-
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in reversed(range(width))]
-
-
-def corner():
-    env = os.environ
-    try:
-        return {"name": env["SIGNOFF_CORNER"], "vdd": float(env["SIGNOFF_VDD"]), "fref": float(env["SIGNOFF_FREF"]),
-                "header": pathlib.Path(env["SIGNOFF_HEADER"]), "netlist": pathlib.Path(env["SIGNOFF_NETLIST"]),
-                "folder": pathlib.Path(env["SIGNOFF_DIR"])}
-    except KeyError as missing:
-        raise SystemExit(f"loop: {missing} is not set; run this bench through signoff") from None
+SAVED = ["v(clk_out)", "v(div)", "v(ref_in)", "v(vctrl)", "v(xtop.ring)", "i(vdd)"]
+PORTS = ["ref_in", "run", "en", "pre", "cal", "band3", "band2", "band1", "band0", "n4", "n3", "n2", "n1", "n0",
+         "g2", "g1", "g0", "m2", "m1", "m0", "s1", "s0", "gate_en", "rst", *[f"code{bit}" for bit in reversed(range(7))],
+         "swap", "cmp_clk", "clk_out", "div", "pclk", "dec", "slip", "vctrl", "vdd", "0"]
 
 
-def deck(setup, title, body, analysis, control=()):
-    return "\n".join([f"* {title}", f".include {setup['header']}", f".include {setup['netlist']}", *body,
-                      analysis, ".control", "run", *control, "echo cuyclock_run_finished = 1", ".endc", ".end", ""])
+def logic_levels(band, gain):
+    """The logic's outputs in acquire with the gate open, as levels of 0 or 1."""
+    levels = {"pre": 0, "cal": 0, "gate_en": 1, "swap": 0, "cmp_clk": 0}
+    levels |= dict(zip(["band3", "band2", "band1", "band0"], bench.bits(band, 4)))
+    levels |= dict(zip(["n4", "n3", "n2", "n1", "n0"], bench.bits(RATIO, 5)))
+    levels |= dict(zip(["g2", "g1", "g0"], bench.bits(gain, 3)))
+    levels |= dict(zip(["m2", "m1", "m0"], bench.bits(M, 3)))
+    levels |= dict(zip(["s1", "s0"], bench.bits(S, 2)))
+    levels |= dict(zip([f"code{bit}" for bit in reversed(range(7))], bench.bits(CODE_MIDDLE, 7)))
+    return levels
 
 
-def simulate(setup, name, text):
-    return spice.values(spice.run(text, setup["folder"], name))
+def reference_rows(setup, rises):
+    """The reference pad: 50 % duty, {tedge} edges whose middles fall on the given times, through {rsource}."""
+    vdd, half, edge = setup["vdd"], 0.5 / setup["fref"], 20e-12
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        start = rise - edge / 2
+        points += [(start, 0.0), (start + edge, vdd), (start + half, vdd), (start + half + edge, 0.0)]
+    return ["Vref refsrc 0 " + bench.pwl(points), "Rref refsrc ref_in {rsource}", "Cpad ref_in 0 {cwire}"]
 
 
-# oscillator preset
-
-def band_nodes(band):
-    return " ".join(f"b{bit}" for bit in bits(band, 4))
+def ring_curve(params, band, scale):
+    return model.Loop(params, model.Reference(params.fref), band_scale=scale)
 
 
-def ring_rows(bands, vctrl_nodes, loaded):
-    rows = []
-    for index, (band, node) in enumerate(zip(bands, vctrl_nodes)):
-        rows.append(f"Xring{index} {node} {band_nodes(band)} en ring{index} vdd 0 ring_vco")
-        if loaded:
-            code = " ".join(f"b{bit}" for bit in bits(CODE_MIDDLE, 7))
-            rows += [f"Xpre{index} ring{index} 0 pclk{index} vdd 0 prescaler45",
-                     f"Xdcc{index} ring{index} {code} dclk{index} vdd 0 dcc_delay"]
-        else:
-            # 3 fF stands for the prescaler and corrector inputs in the coarse band pick
-            rows.append(f"Cload{index} ring{index} 0 3f")
-    return rows
+# settling run: transistor bias, pfd, pump and filter around an oscillator and divider fitted at the corner
 
-
-def ring_frequencies(setup, name, bands, volts, loaded, max_step=1e-12, periods=(8, 16), stop=6e-9):
-    """Frequency of each ring over the given rising edges, with every ring's vctrl held by its own source.
-
-    The rings start from zero (uic), because the operating point of many parked rings fails at ff; the first edges
-    are skipped while the output buffer's coupling settles.
-    """
-    vdd = setup["vdd"]
-    first, last = periods
-    rows = ["Vdd vdd 0 {vdd}", "Vb1 b1 0 {vdd}", "Vb0 b0 0 0", f"Ven en 0 pwl(0 0 20p {vdd:g})"]
-    rows += [f"Vc{index} vc{index} 0 {value:.6f}" for index, value in enumerate(volts)]
-    rows += ring_rows(bands, [f"vc{index}" for index in range(len(volts))], loaded)
-    rows += [f".ic v(vdd)={vdd:g}"]
-    control = []
-    for index in range(len(volts)):
-        control += [f"meas tran ta{index} when v(ring{index})={vdd / 2:g} rise={first}",
-                    f"meas tran tb{index} when v(ring{index})={vdd / 2:g} rise={last}",
-                    f"let fr{index} = {last - first}/(tb{index}-ta{index})", f"echo f{index} = $&fr{index}"]
-    found = simulate(setup, name, deck(setup, name, rows, f".tran 1p {stop:g} 0 {max_step:g} uic", control))
-    return np.array([found[f"f{index}"] for index in range(len(volts))])
-
-
-def vpre_of(setup):
-    # the pump's diode inputs load iunit and ibias
-    rows = ["Vdd vdd 0 {vdd}", "Xbias vdd iunit ibias vpre vdd 0 bias_beta", "Nlu iunit iunit 0 0 nmos_lvt nfin=2",
-            "Nlb ibias ibias 0 0 nmos_lvt nfin=2"]
-    return simulate(setup, "vpre", deck(setup, "vpre", rows, ".op", ["echo vpre = $&v(vpre)"]))["vpre"]
-
-
-def preset(setup, target):
-    """The band nearest the target at vpre, a fit of its tuning curve, and the vctrl that gives the target."""
-    vpre = vpre_of(setup)
-    # the slowest band runs near 2 GHz at ss
-    at_vpre = ring_frequencies(setup, "bands", list(range(BANDS)), [vpre] * BANDS, loaded=False, max_step=2e-12,
-                               periods=(5, 11), stop=7e-9)
-    band = int(np.argmin(np.abs(at_vpre - target)))
-
-    grid = np.linspace(0.15, 0.45, 5)
-    swept = ring_frequencies(setup, "sweep", [band] * grid.size, grid, loaded=False, max_step=2e-12)
-    if not swept.min() < target < swept.max():
-        raise spice.SimulationError(f"band {band} spans {swept.min() / 1e9:.3f} to {swept.max() / 1e9:.3f} GHz, "
-                                    f"which does not hold {target / 1e9:.3f} GHz")
-    order = np.argsort(swept)
-    vctrl = float(np.interp(target, swept[order], grid[order]))
-
-    # a parabola through three loaded rings
-    step = 0.004
-    points = vctrl + step * np.array([-1.0, 0.0, 1.0])
-    near = ring_frequencies(setup, "refine", [band] * 3, points, loaded=True)
-    local = np.polynomial.Polynomial.fit(points, near - target, 2)
-    roots = [root.real for root in local.roots() if abs(root.imag) < 1e-12 and abs(root.real - vctrl) < 3 * step]
-    if not roots:
-        raise spice.SimulationError(f"no vctrl near {vctrl:.4f} V gives {target / 1e9:.3f} GHz in band {band}")
-    vctrl = min(roots, key=lambda root: abs(root - vctrl))
-    return {"band": band, "vpre": vpre, "fvpre": at_vpre[band], "vctrl": vctrl,
-            "curve": np.polynomial.Polynomial.fit(grid, swept, 2)}
-
-
-# settling run: transistor bias, PFD, pump and filter around a behavioural oscillator and divider
-
-def settle(setup, found, target):
+def settle(setup, params, band, gain, scale):
     vdd, fref = setup["vdd"], setup["fref"]
-    curve = found["curve"]
-    # the fit is shifted so that it gives the target exactly at the refined vctrl
-    shift = target - curve(found["vctrl"])
-    # coefficients of div's excess frequency over fref, in GHz so that the phase node's current stays small
-    a0, a1, a2 = ((curve.convert().coef + np.array([shift, 0, 0])) / RATIO - np.array([fref, 0, 0])) / 1e9
-    start = found["vctrl"] + SETTLE_VCTRL_OFFSET
-    lag_cycles = SETTLE_PHASE_LAG * fref
-    sources, controls = pump_controls(setup)
-    rows = ["Vdd vdd 0 {vdd}", *reference_rows(setup, 1e-9), *sources, "Xbias vdd iunit ibias vpre vdd 0 bias_beta",
-            "Xpfd ref_in div vdd up upb dn dnb vdd 0 pfd",
-            f"Xpump up upb dn dnb {' '.join(controls)} 0 vpre iunit ibias vctrl vdd 0 charge_pump",
-            "Xfilter vctrl vdd vdd 0 loop_filter",
-            "* behavioural oscillator and divider: excess phase of div in cycles, against an ideal N x fref",
+    mid = blocks.inner_node(setup)
+    fitted = ring_curve(params, band, scale)
+    target = RATIO * fref
+    lock = fitted.vctrl_for(band, target)
+    start = fitted.vctrl_for(band, target * (1 - START_ERROR))
+
+    # div's excess frequency over fref, a parabola through the fitted curve between start and lock, in GHz so that
+    # the phase node's current stays small beside the solver's tolerance
+    volts = np.linspace(min(lock, start) - 0.02, max(lock, start) + 0.02, 9)
+    curve = np.polynomial.Polynomial.fit(volts, [fitted.tuning[band](v) * scale for v in volts], 2).convert()
+    a0, a1, a2 = (curve.coef / RATIO - np.array([fref, 0, 0])) / 1e9
+    levels = logic_levels(band, gain)
+    pump_inputs = ("n4", "n3", "n2", "n1", "n0", "g2", "g1", "g0", "pre", "cal")
+    parked = " ".join("vdd" if levels[name] else "0" for name in ("band3", "band2", "band1", "band0"))
+    rows = ["Vdd vdd 0 {vdd}", *reference_rows(setup, 1e-9 + np.arange(round(SETTLE_STOP * fref)) / fref),
+            *[f"V_{name} {name} 0 {vdd * levels[name]:g}" for name in pump_inputs],
+            "Xbias vdd iunit ibias vpre vcal vdd 0 bias_beta",
+            "Xpfd ref_in div vdd up upb dn dnb slip vdd 0 pfd",
+            "Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 pre cal vpre vcal iunit ibias vctrl vdd 0 charge_pump",
+            "Xfilter vctrl vdd pre vdd 0 loop_filter",
+            # the parked ring stays on vctrl as its load and leakage
+            f"Xring vctrl {parked} 0 ring vdd 0 ring_vco",
+            "Cw_vctrl vctrl 0 {cwire}", "Cw_div div 0 {cwire}",
+            "* behavioural oscillator and divider: excess phase of div in cycles against an ideal N x fref grid",
             f"Bexcess 0 excess I = {a0:.9e} + {a1:.9e}*v(vctrl) + {a2:.9e}*v(vctrl)*v(vctrl)",
             "Cexcess excess 0 1n",
-            # the rising edge of div sits where the sine crosses zero upward, a PFD input of about 20 ps edges
-            f"Bdiv div 0 V = {vdd / 2:g}*(1 + tanh(40*sin(6.283185307*({fref:.9e}*time - 0.25 + v(excess)))))",
-            "Cdiv div 0 1f",
-            f".ic v(vdd)={vdd:g} v(vctrl)={start:.6f} v(xfilter.mid)={start:.6f} v(excess)={-lag_cycles:.6f}",
-            ".save v(div) v(ref_in) v(vctrl)"]
-    text = deck(setup, "settling run", rows, f".tran 1p {SETTLE_TIME:g} 0 {MAX_STEP:g} uic",
-                ["set filetype=binary", "write settle.raw"])
-    simulate(setup, "settle", text)
+            f"Bdiv divb 0 V = {vdd / 2:g}*(1 + tanh(40*sin(6.283185307*({fref:.9e}*time - 0.25 + v(excess)))))",
+            "Rdiv divb div {rsource}",
+            f".ic v(vdd)={vdd:g} v(vctrl)={start:.6f} v(xfilter.{mid})={start:.6f} v(excess)={-START_LAG * fref:.6f}",
+            f".save v(div) v(ref_in) v(vctrl) v(xfilter.{mid})"]
+    bench.simulate(setup, "settle", "settling run", rows, f".tran 1p {SETTLE_STOP:g} 0 {SETTLE_STEP:g} uic", raw=True)
     waves = spice.read_raw(setup["folder"] / "settle.raw")
-    errors = measure.reference_phase_errors(waves, setup["vdd"], setup["fref"])
-    final = errors[-WINDOW_CYCLES:, 1].mean()
-    outside = np.nonzero(np.abs(errors[:, 1] - final) > 5e-12)[0]
+    errors = measure.reference_phase_errors(waves, vdd, fref)
+    final = errors[-LOCK_CYCLES:, 1].mean()
+    outside = np.nonzero(np.abs(errors[:, 1] - final) > SETTLED_WITHIN)[0]
+    if outside.size and outside[-1] >= errors.shape[0] - 2 * LOCK_CYCLES:
+        raise measure.MeasureError(f"the settling run had not settled within {SETTLED_WITHIN * 1e12:g} ps "
+                                   f"by {SETTLE_STOP * 1e6:g} us")
     settled_at = errors[outside[-1] + 1, 0] if outside.size else errors[0, 0]
-    return {"settle_time_ns": settled_at * 1e9, "settle_offset_ps": final * 1e12,
-            "settle_start_error_ps": errors[0, 1] * 1e12, "settle_vctrl_v": float(waves["v(vctrl)"][-1])}
+    end = waves["time"] >= waves["time"][-1] - 1 / fref
+    return {"settle_time_ns": settled_at * 1e9, "settle_offset_ps": final * 1e12, "settle_start_vctrl_v": start,
+            "settle_vctrl_v": float(np.mean(waves["v(vctrl)"][end])),
+            "settle_mid_v": float(np.mean(waves[f"v(xfilter.{mid})"][end])), "fitted_lock_vctrl_v": lock}
 
 
-# ten reference cycles of the whole transistor deck, started in lock
+# whole transistor deck
 
-def pump_controls(setup):
-    """Sources for the pump's ratio and gain inputs, and their nodes in port order."""
-    names = ["n4", "n3", "n2", "n1", "n0", "g1", "g0"]
-    levels = bits(RATIO, 5) + bits(GAIN_CODE, 2)
-    return [f"Vc_{name} {name} 0 {setup['vdd'] * level:g}" for name, level in zip(names, levels)], names
-
-
-def reference_rows(setup, first_edge):
-    period = 1 / setup["fref"]
-    return [f"Vref refsrc 0 pulse(0 {{vdd}} {first_edge:.6e} {{tedge}} {{tedge}} {period / 2:g} {period:g})",
-            "Rref refsrc ref_in {rsource}", "Cpad ref_in 0 {cwire}"]
-
-
-def whole_deck(setup, band, vctrl, en_at, first_edge, stop, saved, max_step=LOCK_MAX_STEP):
+def whole_deck(setup, band, gain, vctrl, vmid, en_at, reference, stop, saved):
     vdd = setup["vdd"]
-    levels = {"pre": 0, "gate_en": 1, "swap": 0}
-    levels |= dict(zip(["band3", "band2", "band1", "band0"], bits(band, 4)))
-    levels |= dict(zip(["n4", "n3", "n2", "n1", "n0"], bits(RATIO, 5)))
-    levels |= dict(zip(["g1", "g0"], bits(GAIN_CODE, 2)))
-    levels |= dict(zip(["m2", "m1", "m0"], bits(M, 3)))
-    levels |= dict(zip(["s1", "s0"], bits(S, 2)))
-    levels |= dict(zip([f"code{bit}" for bit in reversed(range(7))], bits(CODE_MIDDLE, 7)))
-    period = 1 / setup["fref"]
-    rows = [f".include {ROOT / 'cells' / 'cuyclock_top.sp'}", "Vdd vdd 0 {vdd}"]
-    rows += reference_rows(setup, first_edge) if first_edge else ["Vref ref_in 0 0"]
-    rows += ["* inputs that the logic will drive, set by sources here"]
-    rows += [f"Vc_{name} {name} 0 {vdd * value:g}" for name, value in levels.items()]
+    mid = blocks.inner_node(setup)
+    rows = [f".include {ROOT / 'cells' / 'cuyclock_top.sp'}", "Vdd vdd 0 {vdd}", *reference,
+            "* inputs that the logic drives, set by sources here"]
+    rows += [f"Vc_{name} {name} 0 {vdd * value:g}" for name, value in logic_levels(band, gain).items()]
     rows += [f"Vc_run run 0 pwl(0 0 20p {vdd:g})",
              f"Vc_en en 0 pwl(0 0 {en_at:.6e} 0 {en_at + 20e-12:.6e} {vdd:g})",
              f"Vc_rst rst 0 pwl(0 {vdd:g} 0.5n {vdd:g} 0.52n 0)",
-             f"Vc_cmp cmp_clk 0 pulse(0 {vdd:g} 2n 20p 20p {period:g} {2 * period:g})",
              "Xtop " + " ".join(PORTS) + " cuyclock_top",
              "Cload clk_out 0 {50f*cscale}",
              # uic starts every node at zero but these, so the filter capacitors hold vctrl against vdd
-             f".ic v(vdd)={vdd:g} v(vctrl)={vctrl:.6f} v(xtop.xfilter.mid)={vctrl:.6f}",
+             f".ic v(vdd)={vdd:g} v(vctrl)={vctrl:.6f} v(xtop.xfilter.{mid})={vmid:.6f}",
              ".save " + " ".join(saved)]
-    return rows, f".tran 1p {stop:.6e} 0 {max_step:g} uic"
+    return rows, f".tran 1p {stop:.6e} 0 {DECK_STEP:g} uic"
 
 
-def probe(setup, found, vctrl, name):
-    """Divider edges of the whole deck with the pump off, and the ring frequency over its last three div periods."""
+def free_run(setup, name, band, gain, vctrl, vmid):
+    """The whole deck with the pump off: its div edges after the start, and its ring's mean frequency over them."""
     vdd, fref = setup["vdd"], setup["fref"]
-    stop = SETTLE_AFTER + 3 / fref
-    rows, analysis = whole_deck(setup, found["band"], vctrl, stop, 0, stop, ["v(div)"])
-    simulate(setup, name, deck(setup, "divider phase with the pump off", rows, analysis,
-                               ["set filetype=binary", f"write {name}.raw"]))
+    stop = RING_START + (FREE_PERIODS + 1.5) / fref
+    rows, analysis = whole_deck(setup, band, gain, vctrl, vmid, stop, ["Vref ref_in 0 0"], stop,
+                                ["v(div)", "v(xtop.ring)"])
+    bench.simulate(setup, name, "whole deck with the pump off", rows, analysis, raw=True)
     waves = spice.read_raw(setup["folder"] / f"{name}.raw")
     div = measure.crossings(waves["time"], waves["v(div)"], vdd / 2)
-    if div.size < 5 or div[-1] < SETTLE_AFTER:
-        raise measure.MeasureError(f"the divider gave {div.size} edges in {stop * 1e9:.1f} ns")
-    return div, RATIO * 3 / (div[-1] - div[-4])
+    div = div[div > RING_START]
+    if div.size < FREE_PERIODS + 1:
+        raise measure.MeasureError(f"the deck with the pump off gave {div.size} div edges after "
+                                   f"{RING_START * 1e9:g} ns")
+    ring = measure.crossings(waves["time"], waves["v(xtop.ring)"], vdd / 2)
+    counted = np.count_nonzero((ring >= div[0]) & (ring < div[-1]))
+    return div, counted / (div[-1] - div[0])
 
 
-def in_lock(setup, found, target, offset):
-    """Ten reference cycles of the whole deck, started on a div edge at the settled phase offset less a small lead.
+def ring_counts(ring, div):
+    """Ring edges in each div period."""
+    return np.diff(np.searchsorted(ring, div))
 
-    The ring in the whole deck runs a little off the preset's frequency at the same vctrl, so the start of vctrl is
-    corrected from the pump-off probes before the reference is started.
-    """
+
+def in_lock(setup, params, band, gain, scale, settled):
+    """The whole deck started in lock at the settled state, then a reference phase step, against the model."""
     vdd, fref = setup["vdd"], setup["fref"]
-    slope = found["curve"].deriv()(found["vctrl"])
-    vctrl, tried = found["vctrl"], []
-    for index in range(PROBES):
-        div, frequency = probe(setup, found, vctrl, f"probe{index}")
-        tried.append((vctrl, frequency))
-        if index == PROBES - 1:
-            break
-        # a secant through the last two probes, once there are two
-        if len(tried) > 1:
-            (v0, f0), (v1, f1) = tried[-2:]
-            slope = (f1 - f0) / (v1 - v0)
-        vctrl -= (frequency - target) / slope
-    align = div[div > SETTLE_AFTER][0]
-    # the source edge crosses half supply about half an edge after it starts
-    first_edge = align - offset - LOCK_LEAD - 10e-12
-    stop = align + WINDOW_CYCLES / fref + 0.5e-9
-    rows, analysis = whole_deck(setup, found["band"], vctrl, align - 1.5e-9, first_edge, stop, SAVED)
-    simulate(setup, "lock", deck(setup, "whole transistor deck started in lock", rows, analysis,
-                                 ["set filetype=binary", "write lock.raw"]))
+    period = 1 / fref
+    target = RATIO * fref
+    vctrl, vmid, offset = settled["settle_vctrl_v"], settled["settle_mid_v"], settled["settle_offset_ps"] * 1e-12
+
+    # the deck's own free-running frequency at the start, beside the fitted one
+    div, free = free_run(setup, "free_start", band, gain, vctrl, vmid)
+    fitted = ring_curve(params, band, scale).tuning[band](vctrl) * scale
+    figures = {"deck_free_ghz": free / 1e9, "fitted_free_ghz": fitted / 1e9,
+               "deck_against_fit_ppm": (free / fitted - 1) * 1e6, "free_error_ppm": (free / target - 1) * 1e6}
+
+    # reference edges on the deck's div edges at the settled offset, the step after LOCK_CYCLES of them
+    first = div[0] - offset
+    rises = first + period * np.arange(LOCK_CYCLES + STEP_CYCLES + 1)
+    step_at = rises[LOCK_CYCLES] - period / 2
+    rises[LOCK_CYCLES:] += PHASE_STEP
+    stop = rises[-1] + period / 4
+    saved = SAVED + [f"v(xtop.xfilter.{blocks.inner_node(setup)})"]
+    rows, analysis = whole_deck(setup, band, gain, vctrl, vmid, first - EN_LEAD, reference_rows(setup, rises), stop,
+                                saved)
+    bench.simulate(setup, "lock", "whole transistor deck started in lock, then a reference phase step", rows,
+                   analysis, raw=True)
     waves = spice.read_raw(setup["folder"] / "lock.raw")
 
-    errors = measure.reference_phase_errors(waves, setup["vdd"], setup["fref"])
-    errors = errors[errors[:, 0] > align - 1e-9]
-    start = errors[0, 0]
-    window_stop = start + WINDOW_CYCLES / fref
-    edges = measure.crossings(waves["time"], waves["v(clk_out)"], vdd / 2)
-    inside = edges[(edges >= start) & (edges < window_stop)]
-    div_inside = measure.crossings(waves["time"], waves["v(div)"], vdd / 2)
-    div_inside = div_inside[(div_inside >= start - 1e-9) & (div_inside < window_stop - 1e-9)]
-    vctrl_start = float(np.interp(start, waves["time"], waves["v(vctrl)"]))
-    vctrl_end = float(np.interp(window_stop, waves["time"], waves["v(vctrl)"]))
-    # div lagging the reference on average needs a faster ring, which is a lower vctrl here
-    mean_error = errors[:WINDOW_CYCLES, 1].mean() - offset
-    right_sign = int(np.sign(vctrl_end - vctrl_start) == -np.sign(mean_error))
-    return {"grid_error_ps": measure.grid_error(edges, 1 / target, start, window_stop) * 1e12,
-            "edges_in_window": inside.size, "div_edges_in_window": div_inside.size,
-            "probe_error_ppm": (frequency / target - 1) * 1e6, "vctrl_start_v": vctrl,
-            "fout_ghz": (inside.size - 1) / (inside[-1] - inside[0]) / 1e9,
-            "lock_start_error_ps": errors[0, 1] * 1e12, "lock_end_error_ps": errors[-1, 1] * 1e12,
-            "vctrl_step_mv": (vctrl_end - vctrl_start) * 1e3, "correction_right_sign": right_sign,
-            "power_mw": measure.mean_power(waves["time"], waves["i(vdd)"], vdd, start, window_stop) * 1e3}
+    errors = measure.reference_phase_errors(waves, vdd, fref)
+    errors = errors[errors[:, 0] > first - period / 2]
+    if errors.shape[0] < LOCK_CYCLES + STEP_CYCLES:
+        raise measure.MeasureError(f"{errors.shape[0]} reference cycles with a div edge, where "
+                                   f"{LOCK_CYCLES + STEP_CYCLES} are expected")
+    start, window_stop = errors[0, 0], errors[0, 0] + LOCK_CYCLES * period
+    out_edges = measure.crossings(waves["time"], waves["v(clk_out)"], vdd / 2)
+    ring = measure.crossings(waves["time"], waves["v(xtop.ring)"], vdd / 2)
+    div_edges = measure.crossings(waves["time"], waves["v(div)"], vdd / 2)
+    div_edges = div_edges[div_edges > first - period / 2]
+    counts = ring_counts(ring, div_edges)
+    figures |= {"grid_error_ps": measure.grid_error(out_edges, 1 / target, start, window_stop) * 1e12,
+                "count_errors": int(np.count_nonzero(counts != RATIO)), "counted_periods": counts.size,
+                "power_mw": measure.mean_power(waves["time"], waves["i(vdd)"], vdd, start, window_stop) * 1e3,
+                "lock_start_error_ps": errors[0, 1] * 1e12}
+
+    # step response: a later reference needs a slower ring, which is a higher vctrl
+    before = errors[errors[:, 0] < step_at]
+    after = errors[errors[:, 0] >= step_at][:STEP_CYCLES]
+    vctrl_at = lambda time: float(np.interp(time, waves["time"], waves["v(vctrl)"]))  # noqa: E731
+    moved = vctrl_at(after[-1, 0]) - vctrl_at(after[0, 0])
+    base = before[-LOCK_CYCLES // 2:, 1].mean()
+    shrinking = abs(after[-1, 1] - base) < abs(after[0, 1] - base)
+    figures |= {"step_first_error_ps": (after[0, 1] - base) * 1e12, "step_last_error_ps": (after[-1, 1] - base) * 1e12,
+                "step_vctrl_mv": moved * 1e3,
+                "correction_right_sign": int(shrinking and np.sign(moved) == np.sign(PHASE_STEP))}
+
+    # the model from the same start, with the deck's free-running frequency
+    figures |= agreement(setup, params, band, gain, free / fitted * scale, before, after, waves)
+    return figures
 
 
-def whole(setup, found, target):
-    """The whole transistor deck for 1.2 us from the preset band, a vctrl offset and a phase error."""
-    vdd, fref = setup["vdd"], setup["fref"]
-    start = found["vctrl"] + SETTLE_VCTRL_OFFSET
-    rows, analysis = whole_deck(setup, found["band"], start, 1e-9, SETTLE_AFTER, WHOLE_TIME + SETTLE_AFTER, SAVED)
-    simulate(setup, "whole", deck(setup, "whole transistor deck", rows, analysis,
-                                  ["set filetype=binary", "write whole.raw"]))
-    waves = spice.read_raw(setup["folder"] / "whole.raw")
-    stop = waves["time"][-1]
-    window = stop - WINDOW_CYCLES / fref
-    edges = measure.crossings(waves["time"], waves["v(clk_out)"], vdd / 2)
-    errors = measure.reference_phase_errors(waves, setup["vdd"], setup["fref"])
-    return {"whole_grid_error_ps": measure.grid_error(edges, 1 / target, window, stop) * 1e12,
-            "whole_start_error_ps": errors[0, 1] * 1e12, "whole_end_error_ps": errors[-1, 1] * 1e12,
-            "whole_vctrl_start_v": start, "whole_vctrl_end_v": float(waves["v(vctrl)"][-1]),
-            "whole_power_mw": measure.mean_power(waves["time"], waves["i(vdd)"], vdd, window, stop) * 1e3}
+def agreement(setup, params, band, gain, scale, before, after, waves):
+    """The model started at the last reference edge before the step, at the deck's vctrl, C1 and phase error."""
+    fref = setup["fref"]
+    last = before[-1]
+    period = 1 / fref
+    shift = last[0] - 1e-9
+    mid = blocks.inner_node(setup)
+    at = lambda name: float(np.interp(last[0], waves["time"], waves[name]))  # noqa: E731
+    reference = model.Reference(fref, steps=[(after[0, 0] - shift - period / 2, PHASE_STEP)], first=1e-9)
+    controls = model.Controls(run=1, en=1, band=band, g=gain, n=RATIO, m=M, s=S)
+    loop = model.Loop.in_lock(params, reference, controls, offset=last[1], band_scale=scale,
+                              vctrl=at("v(vctrl)"), vmid=at(f"v(xtop.xfilter.{mid})"))
+    loop.advance(1e-9 + (STEP_CYCLES + 1.5) * period, controls)
+    modelled = loop.phase_errors()
+    measured = np.vstack([before[-1:], after]) - np.array([shift, 0])
+    return {"agreement_pct": model.agreement_pct(measured, modelled, after[0, 0] - shift, PHASE_STEP, period),
+            "model_step_last_error_ps": float(modelled[-1, 1] - last[1]) * 1e12}
 
 
 def main():
-    setup = corner()
+    setup = bench.corner("loop")
     started = time.process_time()
     target = RATIO * setup["fref"]
-    found = preset(setup, target)
-    figures = {"band": found["band"], "vpre_v": found["vpre"], "fvpre_ghz": found["fvpre"] / 1e9,
-               "vctrl_lock_v": found["vctrl"]}
-    if "--whole" in sys.argv[1:]:
-        figures |= whole(setup, found, target)
-    else:
-        figures |= settle(setup, found, target)
-        figures |= in_lock(setup, found, target, figures["settle_offset_ps"] * 1e-12)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = time.process_time() - started + children.ru_utime + children.ru_stime
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+
+    # the blocks at this corner, the model fitted to them, and the band and gain that the logic picks
+    params = blocks.fitted(setup, blocks.block_benches(setup))
+    chosen = blocks.cold_starts(setup, params, ratios=[RATIO], shifts=False)["runs"]
+    if str(RATIO) not in chosen and RATIO not in chosen:
+        raise measure.MeasureError(f"the logic did not lock at N = {RATIO} on the model")
+    run = chosen.get(str(RATIO), chosen.get(RATIO))
+    band, gain = run["band"], run["g"]
+    figures = {"band": band, "g_code": gain, "vpre_v": params.vpre}
+
+    # the deck's ring against the fit at the fitted lock point, then the oscillator of the settling run scaled to it
+    lock = ring_curve(params, band, 1.0).vctrl_for(band, target)
+    _, free = free_run(setup, "free_fit", band, gain, lock, lock)
+    scale = free / target
+    figures |= {"fitted_lock_vctrl_v": lock, "deck_scale_ppm": (scale - 1) * 1e6}
+
+    settled = settle(setup, params, band, gain, scale)
+    figures |= settled
+    figures |= in_lock(setup, params, band, gain, scale, settled)
+    figures["cpu_s"] = bench.cpu_seconds(started)
+    bench.report(figures)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, ValueError) as error:
         raise SystemExit(f"loop: {error}") from None

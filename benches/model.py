@@ -1,16 +1,8 @@
 #!/usr/bin/env python3
 """Model bench of cuyclock at one corner."""
 
-import concurrent.futures
-import dataclasses
-import json
 import math
-import os
 import pathlib
-import re
-import resource
-import shutil
-import subprocess
 import sys
 import time
 
@@ -22,456 +14,8 @@ sys.path.insert(0, str(ROOT))
 sys.dont_write_bytecode = True
 
 import model  # noqa: E402
-from cuyclock import spice  # noqa: E402
+from cuyclock import bench, blocks, spice  # noqa: E402
 from model import fit  # noqa: E402
-
-BANDS = model.BANDS
-RING_VOLTS = (0.15, 0.25, 0.35, 0.45, 0.55)
-SUPPLY_RAMP = 100e-12
-RING_START = 1.5e-9
-RING_RAMP = 50e-12
-RING_SETTLE = 0.25e-9
-# dwell on each step of vctrl for bands 0 to 7 and 8 to 15, two periods or more at ss after the settling
-RING_DWELL = (0.95e-9, 1.45e-9)
-RING_STEP = 2.5e-12
-RING_PERIODS_MIN = 1
-# the divider band dwells long enough for two div periods in the deck
-DIVIDER_DWELL = 2.0e-9
-PUMP_RATIO = 20
-CODE_MIDDLE = 64
-DIVIDER_BAND = 7
-DIVIDER_M, DIVIDER_S = 5, 0
-SIMULTANEOUS = 2
-SHIFT_STEPS = 8
-
-# preset deck: run and pre rise at RUN_AT and cal is high from CAL_AT to CAL_END
-RUN_AT = 1e-9
-CAL_AT = 420e-9
-CAL_END = 520e-9
-PRESET_STOP = 540e-9
-FIRST_COUNT = 64
-
-# pfd deck: clean cycles for the reset pulse, then div offsets against the reference
-CLEAN_CYCLES = 2
-SLIP_OFFSETS = (30e-12, 50e-12, 70e-12, -30e-12, -50e-12, -70e-12)
-
-PUMP_SLOT = 25e-9
-PUMP_SETTLE = 300e-9
-LEAK_VOLTS = (0.15, 0.30, 0.45)
-
-
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in reversed(range(width))]
-
-
-def corner():
-    env = os.environ
-    try:
-        return {"name": env["SIGNOFF_CORNER"], "vdd": float(env["SIGNOFF_VDD"]), "fref": float(env["SIGNOFF_FREF"]),
-                "tedge": float(env["SIGNOFF_TEDGE"]), "header": pathlib.Path(env["SIGNOFF_HEADER"]),
-                "netlist": pathlib.Path(env["SIGNOFF_NETLIST"]), "folder": pathlib.Path(env["SIGNOFF_DIR"])}
-    except KeyError as missing:
-        raise SystemExit(f"model: {missing} is not set; run this bench through signoff") from None
-
-
-def deck(setup, title, body, analysis, control=()):
-    return "\n".join([f"* {title}", f".include {setup['header']}", f".include {setup['netlist']}", *body,
-                      analysis, ".control", "run", *control, "echo cuyclock_run_finished = 1", ".endc", ".end", ""])
-
-
-def level_sources(setup, levels):
-    return [f"V_{name} {name} 0 {setup['vdd'] * value:g}" for name, value in levels.items()]
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
-
-
-def steps(setup, changes, start=0):
-    """A pwl of logic levels that changes at the given times with {tedge} edges."""
-    vdd, edge = setup["vdd"], setup["tedge"]
-    points, level = [(0, 0), (SUPPLY_RAMP, start * vdd)], start
-    for at, value in changes:
-        points += [(at, level * vdd), (at + edge, value * vdd)]
-        level = value
-    return pwl(points)
-
-
-def inner_node(setup):
-    """The node between R and C1 inside loop_filter, read from the corner's netlist."""
-    text = setup["netlist"].read_text()
-    found = re.search(r"(?ims)^\.subckt\s+loop_filter\s+(.*?)$(.*?)^\.ends", text)
-    if not found:
-        raise spice.SimulationError("loop_filter is not in the netlist")
-    ports = found.group(1).split()
-    for line in found.group(2).splitlines():
-        fields = line.split()
-        if fields and fields[0][0].lower() == "c" and len(fields) >= 4 and ports[1] in fields[1:3]:
-            other = fields[2] if fields[1] == ports[1] else fields[1]
-            if other not in ports:
-                return other
-    raise spice.SimulationError("no capacitor of loop_filter runs from an inner node to vtop")
-
-
-# decks
-
-def ring_deck(setup, band, with_divider):
-    """One band over a staircase of vctrl, loaded by the prescaler. The divider deck runs the divider band again
-    with the whole divider into the PFD and the corrector's delay as well, for the divider's delays and the effect
-    of the full load.
-
-    A deck a ring is cheaper than many rings in one deck, whose unrelated edges keep every time step short.
-    """
-    vdd = setup["vdd"]
-    dwell = DIVIDER_DWELL if with_divider else RING_DWELL[band >= BANDS // 2]
-    band_nodes = " ".join("vdd" if bit else "lo" for bit in bits(band, 4))
-    points, plateaus = [(0, RING_VOLTS[0])], []
-    at = RING_START
-    for index, volts in enumerate(RING_VOLTS):
-        if index:
-            points += [(at, RING_VOLTS[index - 1]), (at + RING_RAMP, volts)]
-        plateaus.append((at + RING_SETTLE, at + dwell))
-        at += dwell
-    rows = [f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:g} {vdd:g})", "Vlo lo 0 0", f"Vc vc 0 {pwl(points)}",
-            f"Xring vc {band_nodes} vdd ring vdd 0 ring_vco",
-            "Cwr ring 0 {cwire_fast}", "Cwp pclk 0 {cwire_fast}", "Cwv vc 0 {cwire}"]
-    saved = ["v(ring)", "i(vc)"]
-    if with_divider:
-        code = " ".join("vdd" if bit else "lo" for bit in bits(CODE_MIDDLE, 7))
-        ratio = " ".join("vdd" if bit else "lo" for bit in bits(DIVIDER_M, 3) + bits(DIVIDER_S, 2))
-        rows += [".options rshunt=1e12", "Xpre ring mc pclk vdd 0 prescaler45",
-                 f"Xswallow pclk {ratio} mc div vdd 0 pulse_swallow",
-                 "Xpfd lo div lo up upb dn dnb slip vdd 0 pfd",
-                 f"Xdcc ring {code} dclk vdd 0 dcc_delay",
-                 "Cwmc mc 0 {cwire_fast}", "Cwdiv div 0 {cwire}", "Cwd dclk 0 {cwire}"]
-        saved += ["v(pclk)", "v(div)"]
-    else:
-        rows += ["Xpre ring lo pclk vdd 0 prescaler45"]
-    rows += [".save " + " ".join(saved)]
-    # a supply ramp from zero (uic), because the operating point of a parked ring can fail at ff and a step of the
-    # supply stops the divider deck at ff
-    return rows, f".tran 1p {at:g} 0 {RING_STEP:g} uic", plateaus
-
-
-def pump_deck(setup):
-    """Pump currents with vctrl held at vpre's nominal level: at every n with k = 3 and at every k with n = 20, then
-    the off-state leakage."""
-    vdd = setup["vdd"]
-    names = ("n4", "n3", "n2", "n1", "n0", "g2", "g1", "g0")
-    changes = {name: [] for name in ("up", "dn") + names}
-    settings = [(n, 3) for n in model.params.RATIOS] + [(PUMP_RATIO, code) for code in range(model.GAIN_CODES)]
-    slots = []
-    at = PUMP_SETTLE
-    for n, code in settings:
-        for direction in ("up", "dn"):
-            for name, level in zip(names, bits(n, 5) + bits(code, 3)):
-                changes[name].append((at, level))
-            changes[direction] += [(at, 1), (at + PUMP_SLOT, 0)]
-            slots.append((n, code, direction, at))
-            at += PUMP_SLOT
-    volts = [(0, 0.3)]
-    for volt in LEAK_VOLTS:
-        slots.append((None, None, volt, at))
-        volts += [(at, volts[-1][1]), (at + 1e-9, volt)]
-        at += PUMP_SLOT
-    rows = ["Vdd vdd 0 {vdd}", f"Vrun run 0 {steps(setup, [(RUN_AT, 1)])}",
-            *[f"V_{name} {name} 0 {steps(setup, points)}" for name, points in changes.items()],
-            f"V_upb upb 0 {steps(setup, [(t, 1 - v) for t, v in changes['up']], start=1)}",
-            f"V_dnb dnb 0 {steps(setup, [(t, 1 - v) for t, v in changes['dn']], start=1)}",
-            "Xbias run iunit ibias vpre vcal vdd 0 bias_beta",
-            "Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 0 0 vpre vcal iunit ibias vctrl vdd 0 charge_pump",
-            f"Vctrl vctrl 0 {pwl(volts)}",
-            "Cwi iunit 0 {cwire}", "Cwb ibias 0 {cwire}", "Cwp vpre 0 {cwire}", "Cwc vcal 0 {cwire}",
-            f".ic v(vdd)={vdd:g}", ".save i(vctrl) v(vpre) v(vcal)"]
-    # the bias starts from zero with run (uic), because its operating point fails at ff
-    return rows, f".tran 10p {at:g} 0 200p uic", slots
-
-
-def preset_deck(setup, mid):
-    """Cold start of the preset: vctrl and C1 at vdd, run and pre rise together, then a calibration step.
-
-    The ring is attached with its enable low and the reference is held, so the V-to-I gates load vctrl while the
-    time step stays long. The pfd's en is low throughout, as the logic holds it during the preset.
-    """
-    vdd = setup["vdd"]
-    ratio = dict(zip(("n4", "n3", "n2", "n1", "n0"), bits(PUMP_RATIO, 5)))
-    gains = dict(zip(("g2", "g1", "g0"), bits(3, 3)))
-    rows = ["Vdd vdd 0 {vdd}", f"Vrun run 0 {steps(setup, [(RUN_AT, 1)])}",
-            f"Vpre pre 0 {steps(setup, [(RUN_AT, 1), (PRESET_STOP + 1e-9, 0)])}",
-            f"Vcal cal 0 {steps(setup, [(CAL_AT, 1), (CAL_END, 0)])}",
-            *level_sources(setup, ratio | gains | {"en": 0, "div": 0, "ref_in": 0, "lo": 0}),
-            "Xbias run iunit ibias vpre vcal vdd 0 bias_beta",
-            "Xpfd ref_in div en up upb dn dnb slip vdd 0 pfd",
-            "Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 pre cal vpre vcal iunit ibias vctrl vdd 0 charge_pump",
-            "Xfilter vctrl vdd pre vdd 0 loop_filter",
-            "Xring vctrl lo lo lo lo lo ring vdd 0 ring_vco",
-            "Cwi iunit 0 {cwire}", "Cwb ibias 0 {cwire}", "Cwp vpre 0 {cwire}", "Cwc vcal 0 {cwire}",
-            "Cwu up 0 {cwire}", "Cwub upb 0 {cwire}", "Cwd dn 0 {cwire}", "Cwdb dnb 0 {cwire}",
-            "Cwv vctrl 0 {cwire}", "Cwr ring 0 {cwire_fast}",
-            f".ic v(vdd)={vdd:g} v(vctrl)={vdd:g} v(xfilter.{mid})={vdd:g}",
-            f".save v(vctrl) v(xfilter.{mid}) v(vpre) v(vcal)"]
-    return rows, f".tran 10p {PRESET_STOP:g} 0 250p uic"
-
-
-def pfd_deck(setup):
-    """The pfd driving the pump, with div placed at each offset from the reference after clean cycles."""
-    vdd = setup["vdd"]
-    period = 1 / setup["fref"]
-    first = 20e-9
-    edge = setup["tedge"]
-    offsets = [0.0] * CLEAN_CYCLES + list(SLIP_OFFSETS)
-    div_points = [(0, 0)]
-    for index, offset in enumerate(offsets):
-        rise = first + index * period + offset
-        div_points += [(rise, 0), (rise + edge, vdd), (rise + period / 2, vdd), (rise + period / 2 + edge, 0)]
-    stop = first + len(offsets) * period + period / 2
-    ratio = dict(zip(("n4", "n3", "n2", "n1", "n0"), bits(PUMP_RATIO, 5)))
-    gains = dict(zip(("g2", "g1", "g0"), bits(3, 3)))
-    rows = ["Vdd vdd 0 {vdd}", f"Ven en 0 {steps(setup, [(first - period / 2, 1)])}",
-            *level_sources(setup, ratio | gains | {"pre": 0, "cal": 0, "lo": 0, "run": 1}),
-            f"Vref refsrc 0 pulse(0 {{vdd}} {first:g} {{tedge}} {{tedge}} {period / 2 - edge:g} {period:g})",
-            "Rref refsrc ref_in {rsource}",
-            f"Vdiv divsrc 0 {pwl(div_points)}", "Rdiv divsrc div {rsource}",
-            "Xbias run iunit ibias vpre vcal vdd 0 bias_beta",
-            "Xpfd ref_in div en up upb dn dnb slip vdd 0 pfd",
-            "Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 pre cal vpre vcal iunit ibias vctrl vdd 0 charge_pump",
-            "Xfilter vctrl vdd pre vdd 0 loop_filter",
-            "Xring vctrl lo lo lo lo lo ring vdd 0 ring_vco",
-            "Cwi iunit 0 {cwire}", "Cwb ibias 0 {cwire}", "Cwp vpre 0 {cwire}", "Cwc vcal 0 {cwire}",
-            "Cwu up 0 {cwire}", "Cwub upb 0 {cwire}", "Cwd dn 0 {cwire}", "Cwdb dnb 0 {cwire}",
-            "Cwv vctrl 0 {cwire}", "Cws slip 0 {cwire}", "Cwr ring 0 {cwire_fast}",
-            f".ic v(vdd)={vdd:g} v(vctrl)=0.3",
-            ".save v(ref_in) v(div) v(up) v(dn) v(slip)"]
-    return rows, f".tran 1p {stop:g} 0 5p uic", offsets, first, period
-
-
-def filter_deck(setup):
-    rows = ["Vdd vdd 0 {vdd}", "Vtop vtop 0 {vdd}", "Vpre pre 0 0",
-            "Xfilter vctrl vtop pre vdd 0 loop_filter",
-            # a DC path for the operating point, far above any impedance of the sweep
-            "Rdc vctrl vtop 1e13",
-            "Iac 0 vctrl dc 0 ac 1", ".save v(vctrl)"]
-    return rows, ".ac dec 10 1k 10g"
-
-
-# runs
-
-def run_deck(setup, name, title, rows, analysis, write=True):
-    control = ["set filetype=binary", f"write {name}.raw"] if write else []
-    text = spice.run(deck(setup, title, rows, analysis, control), setup["folder"], name)
-    return text
-
-
-def read_ac(path):
-    """Frequency and complex v(vctrl) of a binary ngspice AC raw file."""
-    data = pathlib.Path(path).read_bytes()
-    at = data.find(b"Binary:\n")
-    header = data[:max(at, 0)].decode("ascii", errors="replace")
-    count = re.search(r"No. Variables:\s*(\d+)", header)
-    points = re.search(r"No. Points:\s*(\d+)", header)
-    if at < 0 or not count or not points:
-        raise spice.SimulationError(f"{path} is not a binary raw file")
-    count, points = int(count.group(1)), int(points.group(1))
-    names = [name.lower() for name in re.findall(r"(?m)^\t\d+\t(\S+)\t", header.split("\nVariables:")[-1])]
-    body = data[at + 8:]
-    body = np.frombuffer(body[:len(body) // 16 * 16], dtype="<c16")
-    if body.size < count * points or len(names) != count or not {"frequency", "v(vctrl)"} <= set(names):
-        raise spice.SimulationError(f"{path} is cut short or lacks v(vctrl)")
-    table = body[:count * points].reshape(points, count)
-    return table[:, names.index("frequency")].real, table[:, names.index("v(vctrl)")]
-
-
-def measure_ring(setup, waves, plateaus):
-    """Frequency and leakage into vctrl on every plateau, over the whole periods inside it."""
-    edges = fit.rising(waves["time"], waves["v(ring)"], setup["vdd"] / 2)
-    freqs, leaks = [], []
-    for start, stop in plateaus:
-        inside = edges[(edges >= start) & (edges <= stop)]
-        if inside.size < RING_PERIODS_MIN + 1:
-            raise fit.FitError(f"{inside.size} ring edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
-        freqs.append(fit.frequency(inside, inside.size - 1))
-        window = (waves["time"] >= inside[0]) & (waves["time"] <= inside[-1])
-        leaks.append(np.trapezoid(waves["i(vc)"][window], waves["time"][window]) / (inside[-1] - inside[0]))
-    return freqs, leaks
-
-
-def block_benches(setup):
-    mid = inner_node(setup)
-    decks = {f"ring{band}": (f"band {band} against vctrl", *ring_deck(setup, band, False)) for band in range(BANDS)}
-    decks["divider"] = (f"band {DIVIDER_BAND} into the divider and the corrector",
-                        *ring_deck(setup, DIVIDER_BAND, True))
-    pump = pump_deck(setup)
-    preset = preset_deck(setup, mid)
-    pfd = pfd_deck(setup)
-    decks |= {"pump": ("pump currents at every gain code and the off-state leakage", *pump[:2]),
-              "preset": ("preset from vdd and a calibration step", *preset),
-              "pfd": ("pfd reset and slip against div offsets", *pfd[:2]),
-              "filter": ("loop filter impedance", *filter_deck(setup))}
-    with concurrent.futures.ThreadPoolExecutor(SIMULTANEOUS) as pool:
-        futures = [pool.submit(run_deck, setup, name, job[0], job[1], job[2]) for name, job in decks.items()]
-        for future in futures:
-            future.result()
-    folder = setup["folder"]
-    found = {}
-    half = setup["vdd"] / 2
-
-    # ring frequency and leakage
-    freqs, ring_leak = np.zeros((BANDS, len(RING_VOLTS))), np.zeros((BANDS, len(RING_VOLTS)))
-    for band in range(BANDS):
-        waves = spice.read_raw(folder / f"ring{band}.raw")
-        freqs[band], ring_leak[band] = measure_ring(setup, waves, decks[f"ring{band}"][3])
-    found["ring_freq"] = freqs
-
-    # the full load against the prescaler alone
-    divided = spice.read_raw(folder / "divider.raw")
-    loaded, _ = measure_ring(setup, divided, decks["divider"][3])
-    found["load_effect"] = float(np.max(np.abs(np.array(loaded) / freqs[DIVIDER_BAND] - 1)))
-
-    # divider delays
-    ring_edges = fit.rising(divided["time"], divided["v(ring)"], half)
-    pclk_edges = fit.rising(divided["time"], divided["v(pclk)"], half)
-    div_edges = fit.rising(divided["time"], divided["v(div)"], half)
-    if div_edges.size < 2:
-        raise fit.FitError(f"the divider gave {div_edges.size} div edges")
-    found["divider_ratio"] = int(np.searchsorted(ring_edges, div_edges[-1])
-                                 - np.searchsorted(ring_edges, div_edges[-2]))
-    found["prescaler_delay"] = fit.delay_after(ring_edges, pclk_edges[1:])
-    found["divider_delay"] = fit.delay_after(pclk_edges, div_edges)
-
-    # pump
-    waves = spice.read_raw(folder / "pump.raw")
-    up, dn = [0.0] * model.GAIN_CODES, [0.0] * model.GAIN_CODES
-    by_ratio = {}
-    pump_leak = []
-    for n, code, kind, at in pump[2]:
-        inside = (waves["time"] >= at + PUMP_SLOT - 10e-9) & (waves["time"] <= at + PUMP_SLOT - 1e-9)
-        current = float(np.mean(waves["i(vctrl)"][inside]))
-        if kind not in ("up", "dn"):
-            pump_leak.append(current)
-            continue
-        magnitude = -current if kind == "up" else current
-        if n == PUMP_RATIO:
-            (up if kind == "up" else dn)[code] = magnitude / PUMP_RATIO
-        if code == 3:
-            by_ratio.setdefault(n, []).append(magnitude)
-    found["up"], found["dn"] = up, dn
-    # each n's mean of up and down over n times that of n = 20
-    unit = np.mean(by_ratio[PUMP_RATIO]) / PUMP_RATIO
-    found["ratio_scale"] = tuple(float(np.mean(by_ratio[n]) / (n * unit)) for n in model.params.RATIOS)
-    end = waves["time"] >= waves["time"][-1] - 10e-9
-    found["vpre"] = float(np.mean(waves["v(vpre)"][end]))
-    found["vcal"] = float(np.mean(waves["v(vcal)"][end]))
-
-    # leakage into vctrl: the ring's median over the bands with the pump's off state. The first step carries the
-    # ring's start-up charge, so the leakage is read from the later steps.
-    ring_median = np.median(ring_leak[:, 1:], axis=0)
-    pump_at_ring = np.interp(RING_VOLTS[1:], LEAK_VOLTS, pump_leak)
-    found["leak_volts"] = RING_VOLTS[1:]
-    found["leak_amps"] = tuple(float(value) for value in ring_median + pump_at_ring)
-
-    # filter
-    freqs, volts = read_ac(folder / "filter.raw")
-    found["r"], found["c1"], found["c2"] = fit.filter_values(freqs, volts)
-
-    # preset
-    waves = spice.read_raw(folder / "preset.raw")
-    node = waves[f"v(xfilter.{mid})"]
-    before_cal = waves["time"] < CAL_AT
-    vpre_held = float(np.mean(node[before_cal & (waves["time"] > CAL_AT - 10e-9)]))
-    found["preset_current"], found["preset_tau"] = fit.preset_driver(
-        waves["time"][before_cal], node[before_cal], vpre_held, found["c1"] + found["c2"], RUN_AT)
-    found["preset_settle"] = fit.settle_time(waves["time"][before_cal], node[before_cal], vpre_held, 20e-3, RUN_AT)
-    # the calibration step, judged at C1's node against vcal from the pump deck
-    during_cal = waves["time"] < CAL_END
-    found["cal_error"] = float(np.interp(CAL_END, waves["time"], node) - found["vcal"])
-    try:
-        found["cal_settle"] = fit.settle_time(waves["time"][during_cal], node[during_cal], found["vcal"], 5e-3, CAL_AT)
-    except fit.FitError:
-        found["cal_settle"] = None
-    found["preset_vpre"] = vpre_held
-
-    # pfd
-    waves = spice.read_raw(folder / "pfd.raw")
-    offsets, first, period = pfd[2], pfd[3], pfd[4]
-    ref_edges = fit.rising(waves["time"], waves["v(ref_in)"], half)
-    up_rise = fit.rising(waves["time"], waves["v(up)"], half)
-    up_fall = fit.rising(waves["time"], -waves["v(up)"], -half)
-    clean = []
-    for index, offset in enumerate(offsets):
-        start = first + index * period
-        falls = up_fall[(up_fall > start) & (up_fall < start + period / 2)]
-        if offset == 0 and falls.size == 1:
-            clean.append(falls[0] - up_rise[up_rise < falls[0]][-1])
-    if not clean:
-        raise fit.FitError("no up pulse in the clean cycles of the pfd deck")
-    found["pfd_reset"] = float(np.mean(clean))
-    readings = []
-    for index, offset in enumerate(offsets):
-        if offset != 0:
-            # slip is updated at the falling reference edge and read just before the next rising edge
-            at = first + (index + 0.9) * period
-            readings.append(int(np.interp(at, waves["time"], waves["v(slip)"]) > half))
-    measured = [offset for offset in offsets if offset != 0]
-    found["slip_threshold"], found["slip_sides"] = fit.slip_threshold(measured, readings)
-    found["ref_edges"] = ref_edges.size
-    return found
-
-
-def fitted(setup, found):
-    return model.Params(
-        source=f"{setup['name']} block benches", fref=setup["fref"], vdd=setup["vdd"],
-        r=found["r"], c1=found["c1"], c2=found["c2"], up=tuple(found["up"]), dn=tuple(found["dn"]),
-        leak_volts=tuple(found["leak_volts"]), leak_amps=tuple(found["leak_amps"]),
-        pfd_reset=found["pfd_reset"], slip_threshold=found["slip_threshold"],
-        vpre=found["vpre"], vcal=found["vcal"], preset_current=found["preset_current"],
-        preset_tau=found["preset_tau"], ring_volts=RING_VOLTS,
-        ring_freq=tuple(tuple(float(f) for f in row) for row in found["ring_freq"]),
-        prescaler_delay=found["prescaler_delay"], divider_delay=found["divider_delay"],
-        ratio_scale=found["ratio_scale"])
-
-
-def model_preset_settle(params):
-    """Time for the model's cold start to bring vctrl within 20 mV of vpre."""
-    loop = model.Loop(params, model.Reference())
-    controls = model.Controls(run=1, pre=1)
-    step = 1e-9
-    for index in range(2000):
-        loop.advance(loop.t + step, controls)
-        if abs(loop.v - params.vpre) <= 20e-3:
-            return loop.t
-    raise fit.FitError("the model's preset never came within 20 mV of vpre")
-
-
-# cold start through the RTL
-
-def cold_starts(setup, params):
-    """Cold starts of the RTL through the model in cocotb on Icarus, built inside the run's folder."""
-    from cocotb_tools.runner import get_runner
-
-    folder = setup["folder"]
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
-    if not sources:
-        raise spice.SimulationError("no RTL under rtl/")
-    build = folder / "sim_build"
-    if build.exists():
-        shutil.rmtree(build)
-    (folder / "params.json").write_text(json.dumps(dataclasses.asdict(params)))
-    results = folder / "cold_start.json"
-    results.unlink(missing_ok=True)
-    shifts = " ".join(f"{1 + step / 100:g}" for step in range(SHIFT_STEPS))
-    env = {"PYTHONPATH": str(ROOT), "PYTHONDONTWRITEBYTECODE": "1", "MODEL_PARAMS": str(folder / "params.json"),
-           "MODEL_RESULTS": str(results), "MODEL_SHIFTS": shifts}
-    runner = get_runner("icarus")
-    try:
-        runner.build(sources=sources, hdl_toplevel="cuyclock_ctrl", build_dir=build, always=True,
-                     log_file=folder / "iverilog.log")
-        runner.test(test_module="model.cold_start", hdl_toplevel="cuyclock_ctrl", build_dir=build, test_dir=build,
-                    seed=1, log_file=folder / "cocotb.log", extra_env=env)
-    except (SystemExit, subprocess.CalledProcessError, RuntimeError) as error:
-        raise spice.SimulationError(f"the cocotb run failed ({error}); see {folder / 'cocotb.log'}") from None
-    if not results.is_file():
-        raise spice.SimulationError(f"the cocotb run wrote no results; see {folder / 'cocotb.log'}")
-    return json.loads(results.read_text())
 
 
 def linear_figures(params, runs):
@@ -497,14 +41,14 @@ def linear_figures(params, runs):
 
 
 def main():
-    setup = corner()
+    setup = bench.corner("model")
     started = time.process_time()
-    found = block_benches(setup)
-    params = fitted(setup, found)
+    found = blocks.block_benches(setup)
+    params = blocks.fitted(setup, found)
     figures = {"vpre_v": params.vpre, "vcal_v": params.vcal, "r_kohm": params.r / 1e3, "c1_pf": params.c1 * 1e12,
-               "c2_pf": params.c2 * 1e12, "icp_up_k3_ua": params.up[3] * PUMP_RATIO * 1e6,
-               "icp_dn_k3_ua": params.dn[3] * PUMP_RATIO * 1e6, "icp_up_k7_ua": params.up[7] * PUMP_RATIO * 1e6,
-               "icp_dn_k0_ua": params.dn[0] * PUMP_RATIO * 1e6,
+               "c2_pf": params.c2 * 1e12, "icp_up_k3_ua": params.up[3] * blocks.PUMP_RATIO * 1e6,
+               "icp_dn_k3_ua": params.dn[3] * blocks.PUMP_RATIO * 1e6, "icp_up_k7_ua": params.up[7] * blocks.PUMP_RATIO * 1e6,
+               "icp_dn_k0_ua": params.dn[0] * blocks.PUMP_RATIO * 1e6,
                "ratio_error_pct": 100 * max(abs(value - 1) for value in params.ratio_scale),
                "leak_vpre_na": float(np.interp(params.vpre, params.leak_volts, params.leak_amps)) * 1e9,
                "pfd_reset_ps": params.pfd_reset * 1e12, "slip_threshold_ps": params.slip_threshold * 1e12,
@@ -512,13 +56,13 @@ def main():
                "divider_ratio": found["divider_ratio"], "ring_load_effect_pct": found["load_effect"] * 100,
                "preset_current_ua": params.preset_current * 1e6, "preset_tau_ns": params.preset_tau * 1e9,
                "preset_settle_ns": found["preset_settle"] * 1e9,
-               "model_preset_settle_ns": model_preset_settle(params) * 1e9,
-               "first_count_ns": FIRST_COUNT / params.fref * 1e9,
+               "model_preset_settle_ns": blocks.model_preset_settle(params) * 1e9,
+               "first_count_ns": blocks.FIRST_COUNT / params.fref * 1e9,
                "cal_error_mv": found["cal_error"] * 1e3,
-               "fvpre_band0_ghz": loop_at(params, 0) / 1e9, "fvpre_band15_ghz": loop_at(params, BANDS - 1) / 1e9}
+               "fvpre_band0_ghz": loop_at(params, 0) / 1e9, "fvpre_band15_ghz": loop_at(params, blocks.BANDS - 1) / 1e9}
     if found["cal_settle"] is not None:
         figures["cal_settle_ns"] = found["cal_settle"] * 1e9
-    results = cold_starts(setup, params)
+    results = blocks.cold_starts(setup, params)
     rows = linear_figures(params, results["runs"])
     for n, row in sorted(rows.items()):
         for name, value in row.items():
@@ -535,10 +79,8 @@ def main():
         figures["shift_vctrl_min_v"] = min(row["vctrl"] for row in shifted)
         figures["shift_vctrl_max_v"] = max(row["vctrl"] for row in shifted)
     figures["shift_out_of_range"] = len(results["shifted"]) - len(shifted)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = time.process_time() - started + children.ru_utime + children.ru_stime
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures["cpu_s"] = bench.cpu_seconds(started)
+    bench.report(figures)
     if missing or failed:
         ratios = ", ".join(map(str, sorted(set(missing) | set(failed))))
         raise SystemExit(f"model: the RTL did not lock at N = {ratios}")

@@ -183,14 +183,15 @@ class Loop:
         self.samples = []
 
     @classmethod
-    def in_lock(cls, params, reference, controls, offset=0.0, vctrl=None, **hooks):
-        """A loop started at the vctrl that gives N x fref in the band, or at the vctrl given, with the first div
-        edge at the PFD offset from the first reference edge (a positive offset is a late div)."""
+    def in_lock(cls, params, reference, controls, offset=0.0, vctrl=None, vmid=None, **hooks):
+        """A loop started at the vctrl that gives N x fref in the band, or at the vctrl (and C1's node) given, with
+        the first div edge at the PFD offset from the first reference edge (a positive offset is a late div)."""
         loop = cls(params, reference, vctrl=params.vdd, **hooks)
         if vctrl is None:
             vctrl = loop.vctrl_for(controls.band, (4 * controls.m + controls.s) / reference.period)
         if loop.fixed_vctrl is None:
-            loop.v = loop.m = vctrl
+            loop.v = vctrl
+            loop.m = vctrl if vmid is None else vmid
         loop.controls = dataclasses.replace(controls)
         loop.ratio = (controls.m, controls.s)
         loop.pclk_index = controls.m - 1

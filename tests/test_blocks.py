@@ -1,25 +1,22 @@
-import importlib.util
 import pathlib
 
 import numpy as np
 import pytest
 
 from cuyclock.spice import SimulationError
+from cuyclock import blocks
 from model.fit import FitError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
 
 
 def test_inner_node_of_the_filter(tmp_path):
-    assert bench.inner_node({"netlist": CASES / "filter_netlist.spice"}) == "inner"
+    assert blocks.inner_node({"netlist": CASES / "filter_netlist.spice"}) == "inner"
     plain = tmp_path / "plain.spice"
     plain.write_text(".subckt loop_filter vctrl vtop pre vdd vss\nR1 vctrl vtop 1k\n.ends\n")
     with pytest.raises(SimulationError):
-        bench.inner_node({"netlist": plain})
+        blocks.inner_node({"netlist": plain})
 
 
 def test_ring_plateaus_give_frequency_and_leakage():
@@ -28,11 +25,11 @@ def test_ring_plateaus_give_frequency_and_leakage():
     # 5 GHz, then 4 GHz from 3 ns, with 20 nA into the source
     phase = np.where(time < 3e-9, 5e9 * time, 15 + 4e9 * (time - 3e-9))
     waves = {"time": time, "v(ring)": 0.7 * (np.sin(2 * np.pi * phase) > 0), "i(vc)": np.full(time.size, 20e-9)}
-    freqs, leaks = bench.measure_ring({"vdd": 0.7}, waves, [(0.5e-9, 2.9e-9), (3.3e-9, 5.9e-9)])
+    freqs, leaks = blocks.measure_ring({"vdd": 0.7}, waves, [(0.5e-9, 2.9e-9), (3.3e-9, 5.9e-9)])
     assert freqs == pytest.approx([5e9, 4e9], rel=2e-3)
     assert leaks == pytest.approx([20e-9, 20e-9], rel=1e-3)
     with pytest.raises(FitError):
-        bench.measure_ring({"vdd": 0.7}, waves, [(0.5e-9, 0.6e-9)])
+        blocks.measure_ring({"vdd": 0.7}, waves, [(0.5e-9, 0.6e-9)])
 
 
 def test_ac_raw_round_trip_and_garbled(tmp_path):
@@ -42,12 +39,12 @@ def test_ac_raw_round_trip_and_garbled(tmp_path):
               "\t0\tfrequency\tfrequency grid=3\n\t1\tv(vctrl)\tvoltage\nBinary:\n")
     table = np.column_stack([freqs.astype(complex), values]).astype("<c16")
     (tmp_path / "a.raw").write_bytes(header.encode() + table.tobytes())
-    found_f, found_v = bench.read_ac(tmp_path / "a.raw")
+    found_f, found_v = blocks.read_ac(tmp_path / "a.raw")
     assert found_f == pytest.approx(freqs)
     assert found_v == pytest.approx(values)
     (tmp_path / "b.raw").write_bytes(header.encode() + table.tobytes()[:40])
     with pytest.raises(SimulationError):
-        bench.read_ac(tmp_path / "b.raw")
+        blocks.read_ac(tmp_path / "b.raw")
     (tmp_path / "c.raw").write_text("Title: t\n")
     with pytest.raises(SimulationError):
-        bench.read_ac(tmp_path / "c.raw")
+        blocks.read_ac(tmp_path / "c.raw")
