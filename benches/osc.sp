@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 Vddb vddb 0 pwl(0 0 100n {vdd})
 
 * bias with the pump's diode loads
-Xbias vddb iunit ibias vpre vddb 0 bias_beta
+Xbias vddb iunit ibias vpre vcal vddb 0 bias_beta
 Vmu iunit iunit_load 0
 Nlu iunit_load iunit_load 0 0 nmos_lvt nfin=2
 Vmb ibias ibias_load 0
