@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from cuyclock import measure, spice  # noqa: E402
 
 RATIO, M, S = 20, 5, 0
-GAIN_CODE = 1
+GAIN_CODE = 3
 CODE_MIDDLE = 64
 BANDS = 16
 
@@ -32,9 +32,9 @@ MAX_STEP = 3e-12
 LOCK_MAX_STEP = 2e-12
 
 SAVED = ["v(clk_out)", "v(div)", "v(ref_in)", "v(vctrl)", "i(vdd)"]
-PORTS = ["ref_in", "run", "en", "pre", "band3", "band2", "band1", "band0", "n4", "n3", "n2", "n1", "n0", "g1", "g0",
-         "m2", "m1", "m0", "s1", "s0", "gate_en", "rst", *[f"code{bit}" for bit in reversed(range(7))], "swap",
-         "cmp_clk", "clk_out", "div", "pclk", "dec", "vctrl", "vdd", "0"]
+PORTS = ["ref_in", "run", "en", "pre", "cal", "band3", "band2", "band1", "band0", "n4", "n3", "n2", "n1", "n0", "g2", "g1",
+         "g0", "m2", "m1", "m0", "s1", "s0", "gate_en", "rst", *[f"code{bit}" for bit in reversed(range(7))], "swap",
+         "cmp_clk", "clk_out", "div", "pclk", "dec", "slip", "vctrl", "vdd", "0"]
 
 
 def bits(value, width):
@@ -103,7 +103,7 @@ def ring_frequencies(setup, name, bands, volts, loaded, max_step=1e-12, periods=
 
 def vpre_of(setup):
     # the pump's diode inputs load iunit and ibias
-    rows = ["Vdd vdd 0 {vdd}", "Xbias vdd iunit ibias vpre vdd 0 bias_beta", "Nlu iunit iunit 0 0 nmos_lvt nfin=2",
+    rows = ["Vdd vdd 0 {vdd}", "Xbias vdd iunit ibias vpre vcal vdd 0 bias_beta", "Nlu iunit iunit 0 0 nmos_lvt nfin=2",
             "Nlb ibias ibias 0 0 nmos_lvt nfin=2"]
     return simulate(setup, "vpre", deck(setup, "vpre", rows, ".op", ["echo vpre = $&v(vpre)"]))["vpre"]
 
@@ -149,10 +149,10 @@ def settle(setup, found, target):
     start = found["vctrl"] + SETTLE_VCTRL_OFFSET
     lag_cycles = SETTLE_PHASE_LAG * fref
     sources, controls = pump_controls(setup)
-    rows = ["Vdd vdd 0 {vdd}", *reference_rows(setup, 1e-9), *sources, "Xbias vdd iunit ibias vpre vdd 0 bias_beta",
-            "Xpfd ref_in div vdd up upb dn dnb vdd 0 pfd",
-            f"Xpump up upb dn dnb {' '.join(controls)} 0 vpre iunit ibias vctrl vdd 0 charge_pump",
-            "Xfilter vctrl vdd vdd 0 loop_filter",
+    rows = ["Vdd vdd 0 {vdd}", *reference_rows(setup, 1e-9), *sources,
+            "Xbias vdd iunit ibias vpre vcal vdd 0 bias_beta", "Xpfd ref_in div vdd up upb dn dnb slip vdd 0 pfd",
+            f"Xpump up upb dn dnb {' '.join(controls)} 0 0 vpre vcal iunit ibias vctrl vdd 0 charge_pump",
+            "Xfilter vctrl vdd 0 vdd 0 loop_filter",
             "* behavioural oscillator and divider: excess phase of div in cycles, against an ideal N x fref",
             f"Bexcess 0 excess I = {a0:.9e} + {a1:.9e}*v(vctrl) + {a2:.9e}*v(vctrl)*v(vctrl)",
             "Cexcess excess 0 1n",
@@ -177,8 +177,8 @@ def settle(setup, found, target):
 
 def pump_controls(setup):
     """Sources for the pump's ratio and gain inputs, and their nodes in port order."""
-    names = ["n4", "n3", "n2", "n1", "n0", "g1", "g0"]
-    levels = bits(RATIO, 5) + bits(GAIN_CODE, 2)
+    names = ["n4", "n3", "n2", "n1", "n0", "g2", "g1", "g0"]
+    levels = bits(RATIO, 5) + bits(GAIN_CODE, 3)
     return [f"Vc_{name} {name} 0 {setup['vdd'] * level:g}" for name, level in zip(names, levels)], names
 
 
@@ -190,10 +190,10 @@ def reference_rows(setup, first_edge):
 
 def whole_deck(setup, band, vctrl, en_at, first_edge, stop, saved, max_step=LOCK_MAX_STEP):
     vdd = setup["vdd"]
-    levels = {"pre": 0, "gate_en": 1, "swap": 0}
+    levels = {"pre": 0, "cal": 0, "gate_en": 1, "swap": 0}
     levels |= dict(zip(["band3", "band2", "band1", "band0"], bits(band, 4)))
     levels |= dict(zip(["n4", "n3", "n2", "n1", "n0"], bits(RATIO, 5)))
-    levels |= dict(zip(["g1", "g0"], bits(GAIN_CODE, 2)))
+    levels |= dict(zip(["g2", "g1", "g0"], bits(GAIN_CODE, 3)))
     levels |= dict(zip(["m2", "m1", "m0"], bits(M, 3)))
     levels |= dict(zip(["s1", "s0"], bits(S, 2)))
     levels |= dict(zip([f"code{bit}" for bit in reversed(range(7))], bits(CODE_MIDDLE, 7)))

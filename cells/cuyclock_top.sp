@@ -1,11 +1,11 @@
-.subckt cuyclock_top ref_in run en pre band3 band2 band1 band0 n4 n3 n2 n1 n0 g1 g0 m2 m1 m0 s1 s0
-+ gate_en rst code6 code5 code4 code3 code2 code1 code0 swap cmp_clk clk_out div pclk dec vctrl vdd vss
+.subckt cuyclock_top ref_in run en pre cal band3 band2 band1 band0 n4 n3 n2 n1 n0 g2 g1 g0 m2 m1 m0 s1 s0
++ gate_en rst code6 code5 code4 code3 code2 code1 code0 swap cmp_clk clk_out div pclk dec slip vctrl vdd vss
 
 * bias and reference path
-Xbias run iunit ibias vpre vdd vss bias_beta
-Xpfd ref_in div en up upb dn dnb vdd vss pfd
-Xpump up upb dn dnb n4 n3 n2 n1 n0 g1 g0 pre vpre iunit ibias vctrl vdd vss charge_pump
-Xfilter vctrl vdd vdd vss loop_filter
+Xbias run iunit ibias vpre vcal vdd vss bias_beta
+Xpfd ref_in div en up upb dn dnb slip vdd vss pfd
+Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 pre cal vpre vcal iunit ibias vctrl vdd vss charge_pump
+Xfilter vctrl vdd pre vdd vss loop_filter
 
 * oscillator and divider
 Xring vctrl band3 band2 band1 band0 run ring vdd vss ring_vco
@@ -22,6 +22,7 @@ Xcmp vp vn swap cmp_clk dec vdd vss chop_comparator
 Cw_iunit iunit vss {cwire}
 Cw_ibias ibias vss {cwire}
 Cw_vpre vpre vss {cwire}
+Cw_vcal vcal vss {cwire}
 Cw_up up vss {cwire}
 Cw_upb upb vss {cwire}
 Cw_dn dn vss {cwire}
