@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 Vddb vddb 0 pwl(0 0 100n {vdd})
 
 * bias with the pump's diode loads
-Xbias vddb iunit ibias vpre vddb 0 bias_beta
+Xbias vddb iunit ibias vpre vcal vddb 0 bias_beta
 Vmu iunit iunit_load 0
 Nlu iunit_load iunit_load 0 0 nmos_lvt nfin=2
 Vmb ibias ibias_load 0
@@ -21,15 +21,20 @@ Ven en 0 pwl(0 0 1 0)
 Xvco vctrl band3 band2 band1 band0 en ring vdd 0 ring_vco
 Cload ring 0 3f
 
+* every run starts from zero with uic, so no operating point is solved with nodes that the
+* parked ring and the unpowered bias leave floating
+.ic v(vdd)={vdd}
+
 .control
 set num_threads=1
 
 * bias start on a 100 ns supply ramp, ring parked
-tran 0.1n 400n 0 0.1n
+tran 0.1n 400n 0 0.1n uic
 set tp = "$curplot"
 meas tran iunit_end find i(Vmu) at=399n
 meas tran ibias_end find i(Vmb) at=399n
 meas tran vpre_end find v(vpre) at=399n
+meas tran vcal_end find v(vcal) at=399n
 let outside = abs(i(Vmu) - iunit_end) gt 0.05*iunit_end
 let start = vecmax(time*outside)*1e9
 let supply = vecmax(v(vdd))
@@ -42,17 +47,18 @@ let bias_start_ns = {$tp}.start
 let iunit_ua = {$tp}.iunit_end*1e6
 let ibias_ua = {$tp}.ibias_end*1e6
 let vpre_v = {$tp}.vpre_end
+let vcal_v = {$tp}.vcal_end
 echo "vpre_v = $&vpre_v"
+echo "vcal_v = $&vcal_v"
 echo "iunit_ua = $&iunit_ua"
 echo "ibias_ua = $&ibias_ua"
 echo "bias_start_ns = $&bias_start_ns"
+destroy $tp
 
-* hold the bias at its final state for the band sweep
-let flat = vector(4)
-let flat[1] = vsup
-let flat[2] = 1
-let flat[3] = vsup
-alter @Vddb[pwl] = flat
+* the ring needs no bias, so the bias stays unpowered through the band sweep
+let off = vector(4)
+let off[2] = 1
+alter @Vddb[pwl] = off
 let rise = vector(6)
 let rise[2] = 20p
 let rise[3] = vsup
@@ -61,24 +67,26 @@ let rise[5] = vsup
 alter @Ven[pwl] = rise
 
 * levels per band: vpre first, then 0.15 to 0.45 V
-let levels = vector(8)
+let levels = vector(7)
 let levels[0] = vpre_v
 let levels[1] = 0.15
 let levels[2] = 0.20
 let levels[3] = 0.25
-let levels[4] = 0.30
-let levels[5] = 0.35
-let levels[6] = 0.40
-let levels[7] = 0.45
-let freq = vector(128)*0
+let levels[4] = 0.35
+let levels[5] = 0.40
+let levels[6] = 0.45
+let freq = vector(112)*0
+let leak = vector(112)*0
 let power = vector(16)*0
 
-* each level settles for 0.1 ns plus about two periods and is measured over ten periods.
-* The window and time step come from the previous band, which is always faster.
-let fslow = 6e9
+* each level settles for 0.1 ns plus 1.5 periods and is measured over six, on the ring's own
+* node n3, because the AC-coupled output buffer takes a few ns after a start to find its bias and
+* moves the output edges while it does. The level's window and the time step come from the
+* previous band, which is always faster. The first level starts 0.3 ns after the enable.
+let fprev = vector(7)*0 + 6e9
 let ffast = 12e9
 let band = 0
-while band < 16
+while band lt 16
   setplot const
   let bit3 = floor(band/8)%2*vsup
   let bit2 = floor(band/4)%2*vsup
@@ -88,48 +96,61 @@ while band < 16
   alter Vb2 dc=$&bit2
   alter Vb1 dc=$&bit1
   alter Vb0 dc=$&bit0
-  let tlevel = 0.1n + 13/(0.9*fslow)
-  let tstart = 0.1n
-  let tend = tstart + 8*tlevel
-  let tstep = 1/(52*ffast)
-  let vpwl = vector(34)
+  let tbegin = vector(8)
+  let tbegin[0] = 0.3n
+  let j = 0
+  while j lt 7
+    let tbegin[j+1] = tbegin[j] + 0.1n + 9/(0.85*fprev[j])
+    let j = j + 1
+  end
+  let tend = tbegin[7]
+  let tstep = 1/(45*ffast)
+  let vpwl = vector(30)
   let vpwl[1] = levels[0]
   let j = 0
-  while j < 8
-    let ta = tstart + j*tlevel
+  while j lt 7
     let i0 = 2 + 4*j
-    let vpwl[i0] = ta
+    let vpwl[i0] = tbegin[j]
     let vpwl[i0+1] = levels[j]
-    let vpwl[i0+2] = ta + tlevel - 10p
+    let vpwl[i0+2] = tbegin[j+1] - 10p
     let vpwl[i0+3] = levels[j]
     let j = j + 1
   end
   alter @Vc[pwl] = vpwl
-  tran $&tstep $&tend 0 $&tstep
+  tran $&tstep $&tend 0 $&tstep uic
   set tp = "$curplot"
-  let flevel = vector(8)
+  let flevel = vector(7)
+  let ilevel = vector(7)
   let n = 0
-  while n < 8
-    let td = tstart + n*tlevel + 0.1n + 1.5/(0.9*fslow)
-    meas tran tten trig v(ring) val=$&vh td=$&td rise=1 targ v(ring) val=$&vh td=$&td rise=11
-    let flevel[n] = 10/tten
-    if n = 0
-      let tw = td + tten
-      meas tran isupply avg i(Vdd) from=$&td to=$&tw
+  while n lt 7
+    let td = tbegin[n] + 0.1n + 1.5/(0.85*fprev[n])
+    meas tran tten trig v(xvco.n3) val=0.12 td=$&td rise=1 targ v(xvco.n3) val=0.12 td=$&td rise=7
+    let flevel[n] = 6/tten
+    meas tran tfirst when v(xvco.n3)=0.12 td=$&td rise=1
+    let tw = tfirst + tten
+    meas tran ivc avg i(Vc) from=$&tfirst to=$&tw
+    let ilevel[n] = ivc
+    if n eq 0
+      meas tran isupply avg i(Vdd) from=$&tfirst to=$&tw
       let pwr = -isupply*vsup
     end
     let n = n + 1
   end
   setplot const
-  let k0 = band*8
+  let k0 = band*7
   let j = 0
-  while j < 8
+  while j lt 7
     let freq[k0+j] = {$tp}.flevel[j]
+    let leak[k0+j] = {$tp}.ilevel[j]
     let j = j + 1
   end
   let power[band] = {$tp}.pwr
   destroy $tp
-  let fslow = freq[k0+7]
+  let j = 0
+  while j lt 7
+    let fprev[j] = freq[k0+j]
+    let j = j + 1
+  end
   let ffast = freq[k0+1]
   let band = band + 1
 end
@@ -138,64 +159,98 @@ end
 setplot const
 let fmin_ghz = vecmin(freq)/1e9
 let fmax_ghz = vecmax(freq)/1e9
+let leak_na = vecmax(abs(leak))*1e9
 let overlap_min_pct = 1e3
 let step_max_pct = 0
 let kvco_min_ghz_per_v = 1e3
 let kvco_max_ghz_per_v = 0
+let kvco_lock_min_ghz_per_v = 1e3
+let kvco_lock_max_ghz_per_v = 0
 let reach_up_min_pct = 1e3
 let reach_down_min_pct = 1e3
+let order = vector(7)
+let order[0] = 1
+let order[1] = 2
+let order[2] = 3
+let order[3] = 0
+let order[4] = 4
+let order[5] = 5
+let order[6] = 6
 let best = 1e12
 let ring_power_mw = 0
 let band = 0
-while band < 16
-  let k0 = band*8
+while band lt 16
+  let k0 = band*7
   let fpre = freq[k0]
   let fhigh = freq[k0+1]
-  let flow = freq[k0+7]
+  let flow = freq[k0+6]
   let f25 = freq[k0+3]
-  let f30 = freq[k0+4]
-  let f35 = freq[k0+5]
-  let dv = vpre_v - 0.30
-  let kvco = ((f35 - f25)/0.1 + (f35 - 2*f30 + f25)/0.0025*dv)/1e9
+  let f35 = freq[k0+4]
+
+  * slope at vpre of the parabola through 0.25 V, vpre and 0.35 V
+  let x0 = 0.25
+  let x1 = vpre_v
+  let x2 = 0.35
+  let kvco = (f25*(x1-x2)/((x0-x1)*(x0-x2)) + fpre*(2*x1-x0-x2)/((x1-x0)*(x1-x2)) + f35*(x1-x0)/((x2-x0)*(x2-x1)))/1e9
   let kmag = abs(kvco)
-  if kmag < kvco_min_ghz_per_v
+  if kmag lt kvco_min_ghz_per_v
     let kvco_min_ghz_per_v = kmag
   end
-  if kmag > kvco_max_ghz_per_v
+  if kmag gt kvco_max_ghz_per_v
     let kvco_max_ghz_per_v = kmag
   end
+
+  * slopes between neighbouring levels of a band that a lock at 4 to 6 GHz can use
+  if fhigh gt 4e9
+    if flow lt 6e9
+      let j = 0
+      while j lt 6
+        let a = order[j]
+        let b = order[j+1]
+        let slope = abs(freq[k0+b] - freq[k0+a])/(levels[b] - levels[a])/1e9
+        if slope lt kvco_lock_min_ghz_per_v
+          let kvco_lock_min_ghz_per_v = slope
+        end
+        if slope gt kvco_lock_max_ghz_per_v
+          let kvco_lock_max_ghz_per_v = slope
+        end
+        let j = j + 1
+      end
+    end
+  end
+
   let up = (fhigh - fpre)/fpre*100
   let down = (fpre - flow)/fpre*100
-  if up < reach_up_min_pct
+  if up lt reach_up_min_pct
     let reach_up_min_pct = up
   end
-  if down < reach_down_min_pct
+  if down lt reach_down_min_pct
     let reach_down_min_pct = down
   end
   let distance = abs(fpre - 5e9)
-  if distance < best
+  if distance lt best
     let best = distance
     let ring_power_mw = power[band]*1e3
   end
-  if band < 15
-    let fnext_pre = freq[k0+8]
-    let fnext_high = freq[k0+9]
-    let fnext_low = freq[k0+15]
+  if band lt 15
+    let fnext_pre = freq[k0+7]
+    let fnext_high = freq[k0+8]
+    let fnext_low = freq[k0+13]
     let narrow = fhigh - flow
-    if fnext_high - fnext_low < narrow
+    if fnext_high - fnext_low lt narrow
       let narrow = fnext_high - fnext_low
     end
     let overlap = (fnext_high - flow)/narrow*100
-    if overlap < overlap_min_pct
+    if overlap lt overlap_min_pct
       let overlap_min_pct = overlap
     end
     let step = (fpre - fnext_pre)/fpre*100
-    if step > step_max_pct
+    if step gt step_max_pct
       let step_max_pct = step
     end
   end
   let fpre_ghz = fpre/1e9
-  if band < 10
+  if band lt 10
     echo "fpre_b0{$&band}_ghz = $&fpre_ghz"
     echo "kvco_b0{$&band}_ghz_per_v = $&kvco"
   else
@@ -210,9 +265,13 @@ echo "overlap_min_pct = $&overlap_min_pct"
 echo "step_max_pct = $&step_max_pct"
 echo "kvco_min_ghz_per_v = $&kvco_min_ghz_per_v"
 echo "kvco_max_ghz_per_v = $&kvco_max_ghz_per_v"
+echo "kvco_lock_min_ghz_per_v = $&kvco_lock_min_ghz_per_v"
+echo "kvco_lock_max_ghz_per_v = $&kvco_lock_max_ghz_per_v"
 echo "reach_up_min_pct = $&reach_up_min_pct"
 echo "reach_down_min_pct = $&reach_down_min_pct"
+echo "leak_na = $&leak_na"
 echo "ring_power_mw = $&ring_power_mw"
 shell python3 -c "import os;st=lambda q:open('/proc/%d/stat'%q).read().rsplit(')',1)[1].split();q=[p for p in (os.getppid(),int(st(os.getppid())[1])) if 'ngspice' in open('/proc/%d/comm'%p).read()][0];t=st(q);print('cpu_s', chr(61), sum(map(int,t[11:13]))/os.sysconf('SC_CLK_TCK'))"
+echo "cuyclock_run_finished = 1"
 .endc
 .end
