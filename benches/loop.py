@@ -66,7 +66,7 @@ def ring_curve(params, band, scale):
 
 # settling run: transistor bias, pfd, pump and filter around an oscillator and divider fitted at the corner
 
-def settle(setup, params, band, gain, scale):
+def settle(setup, params, ring_leak, band, gain, scale):
     vdd, fref = setup["vdd"], setup["fref"]
     mid = blocks.inner_node(setup)
     fitted = ring_curve(params, band, scale)
@@ -81,15 +81,16 @@ def settle(setup, params, band, gain, scale):
     a0, a1, a2 = (curve.coef / RATIO - np.array([fref, 0, 0])) / 1e9
     levels = logic_levels(band, gain)
     pump_inputs = ("n4", "n3", "n2", "n1", "n0", "g2", "g1", "g0", "pre", "cal")
-    parked = " ".join("vdd" if levels[name] else "0" for name in ("band3", "band2", "band1", "band0"))
+    leak_table = ", ".join(f"{volts:g}, {amps:.6e}" for volts, amps in zip(*ring_leak))
     rows = ["Vdd vdd 0 {vdd}", *reference_rows(setup, 1e-9 + np.arange(round(SETTLE_STOP * fref)) / fref),
             *[f"V_{name} {name} 0 {vdd * levels[name]:g}" for name in pump_inputs],
             "Xbias vdd iunit ibias vpre vcal vdd 0 bias_beta",
             "Xpfd ref_in div vdd up upb dn dnb slip vdd 0 pfd",
             "Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 pre cal vpre vcal iunit ibias vctrl vdd 0 charge_pump",
             "Xfilter vctrl vdd pre vdd 0 loop_filter",
-            # the parked ring stays on vctrl as its load and leakage
-            f"Xring vctrl {parked} 0 ring vdd 0 ring_vco",
+            # the ring's fitted vctrl current stands in for its V-to-I gates, because a parked ring leaks
+            # otherwise than a running one and doubles the run's cost
+            f"Bleak 0 vctrl I = pwl(v(vctrl), {leak_table})",
             "Cw_vctrl vctrl 0 {cwire}", "Cw_div div 0 {cwire}",
             "* behavioural oscillator and divider: excess phase of div in cycles against an ideal N x fref grid",
             f"Bexcess 0 excess I = {a0:.9e} + {a1:.9e}*v(vctrl) + {a2:.9e}*v(vctrl)*v(vctrl)",
@@ -238,7 +239,8 @@ def main():
     target = RATIO * setup["fref"]
 
     # the blocks at this corner, the model fitted to them, and the band and gain that the logic picks
-    params = blocks.fitted(setup, blocks.block_benches(setup))
+    found = blocks.block_benches(setup)
+    params = blocks.fitted(setup, found)
     chosen = blocks.cold_starts(setup, params, ratios=[RATIO], shifts=False)["runs"]
     if str(RATIO) not in chosen and RATIO not in chosen:
         raise measure.MeasureError(f"the logic did not lock at N = {RATIO} on the model")
@@ -252,7 +254,7 @@ def main():
     scale = free / target
     figures |= {"fitted_lock_vctrl_v": lock, "deck_scale_ppm": (scale - 1) * 1e6}
 
-    settled = settle(setup, params, band, gain, scale)
+    settled = settle(setup, params, (found["leak_volts"], found["ring_leak_amps"]), band, gain, scale)
     figures |= settled
     figures |= in_lock(setup, params, band, gain, scale, settled)
     figures["cpu_s"] = bench.cpu_seconds(started)

@@ -36,8 +36,10 @@ DIVIDER_M, DIVIDER_S = 5, 0
 SIMULTANEOUS = 2
 SHIFT_STEPS = 8
 
-# preset deck: run and pre rise at RUN_AT and cal is high from CAL_AT to CAL_END
-RUN_AT = 1e-9
+# preset deck: the supply ramps up over PRESET_RAMP with C1 and vctrl carried up to vdd by the filter's
+# capacitors, run and pre rise at RUN_AT and cal is high from CAL_AT to CAL_END
+PRESET_RAMP = 20e-9
+RUN_AT = 25e-9
 CAL_AT = 420e-9
 CAL_END = 520e-9
 PRESET_STOP = 540e-9
@@ -48,6 +50,10 @@ CLEAN_CYCLES = 2
 SLIP_OFFSETS = (30e-12, 50e-12, 70e-12, -30e-12, -50e-12, -70e-12)
 
 PUMP_SLOT = 25e-9
+# codes change with both switches off, as the logic changes them only while the pfd is held; a g step while the
+# switches swap stopped the time step at tt
+PUMP_GAP = 2e-9
+PUMP_STEP = 20e-12
 PUMP_SETTLE = 300e-9
 LEAK_VOLTS = (0.15, 0.30, 0.45)
 
@@ -56,10 +62,10 @@ def level_sources(setup, levels):
     return [f"V_{name} {name} 0 {setup['vdd'] * value:g}" for name, value in levels.items()]
 
 
-def steps(setup, changes, start=0):
+def steps(setup, changes, start=0, ramp=SUPPLY_RAMP):
     """A pwl of logic levels that changes at the given times with {tedge} edges."""
     vdd, edge = setup["vdd"], setup["tedge"]
-    points, level = [(0, 0), (SUPPLY_RAMP, start * vdd)], start
+    points, level = [(0, 0), (ramp, start * vdd)], start
     for at, value in changes:
         points += [(at, level * vdd), (at + edge, value * vdd)]
         level = value
@@ -135,7 +141,7 @@ def pump_deck(setup):
         for direction in ("up", "dn"):
             for name, level in zip(names, bits(n, 5) + bits(code, 3)):
                 changes[name].append((at, level))
-            changes[direction] += [(at, 1), (at + PUMP_SLOT, 0)]
+            changes[direction] += [(at + PUMP_GAP, 1), (at + PUMP_SLOT - PUMP_GAP / 4, 0)]
             slots.append((n, code, direction, at))
             at += PUMP_SLOT
     volts = [(0, 0.3)]
@@ -152,12 +158,14 @@ def pump_deck(setup):
             f"Vctrl vctrl 0 {pwl(volts)}",
             "Cwi iunit 0 {cwire}", "Cwb ibias 0 {cwire}", "Cwp vpre 0 {cwire}", "Cwc vcal 0 {cwire}",
             f".ic v(vdd)={vdd:g}", ".save i(vctrl) v(vpre) v(vcal)"]
-    # the bias starts from zero with run (uic), because its operating point fails at ff
-    return rows, f".tran 10p {at:g} 0 200p uic", slots
+    # the bias starts from zero with run (uic), because its operating point fails at ff. A g step stopped the time
+    # step at a 200 ps maximum step and runs at 20 ps.
+    return rows, f".tran 10p {at:g} 0 {PUMP_STEP:g} uic", slots
 
 
 def preset_deck(setup, mid):
-    """Cold start of the preset: vctrl and C1 at vdd, run and pre rise together, then a calibration step.
+    """Cold start of the preset: vctrl and C1 at vdd after the supply ramp, run and pre rise together, then a
+    calibration step.
 
     The ring is attached with its enable low and the reference is held, so the V-to-I gates load vctrl while the
     time step stays long. The pfd's en is low throughout, as the logic holds it during the preset.
@@ -165,10 +173,12 @@ def preset_deck(setup, mid):
     vdd = setup["vdd"]
     ratio = dict(zip(("n4", "n3", "n2", "n1", "n0"), bits(PUMP_RATIO, 5)))
     gains = dict(zip(("g2", "g1", "g0"), bits(3, 3)))
-    rows = ["Vdd vdd 0 {vdd}", f"Vrun run 0 {steps(setup, [(RUN_AT, 1)])}",
-            f"Vpre pre 0 {steps(setup, [(RUN_AT, 1), (PRESET_STOP + 1e-9, 0)])}",
-            f"Vcal cal 0 {steps(setup, [(CAL_AT, 1), (CAL_END, 0)])}",
-            *level_sources(setup, ratio | gains | {"en": 0, "div": 0, "ref_in": 0, "lo": 0}),
+    levels = ratio | gains | {"en": 0, "div": 0, "ref_in": 0, "lo": 0}
+    rows = [f"Vdd vdd 0 pwl(0 0 {PRESET_RAMP:g} {vdd:g})",
+            f"Vrun run 0 {steps(setup, [(RUN_AT, 1)], ramp=PRESET_RAMP)}",
+            f"Vpre pre 0 {steps(setup, [(RUN_AT, 1), (PRESET_STOP + 1e-9, 0)], ramp=PRESET_RAMP)}",
+            f"Vcal cal 0 {steps(setup, [(CAL_AT, 1), (CAL_END, 0)], ramp=PRESET_RAMP)}",
+            *[f"V_{name} {name} 0 {steps(setup, [], start=value, ramp=PRESET_RAMP)}" for name, value in levels.items()],
             "Xbias run iunit ibias vpre vcal vdd 0 bias_beta",
             "Xpfd ref_in div en up upb dn dnb slip vdd 0 pfd",
             "Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 pre cal vpre vcal iunit ibias vctrl vdd 0 charge_pump",
@@ -177,7 +187,6 @@ def preset_deck(setup, mid):
             "Cwi iunit 0 {cwire}", "Cwb ibias 0 {cwire}", "Cwp vpre 0 {cwire}", "Cwc vcal 0 {cwire}",
             "Cwu up 0 {cwire}", "Cwub upb 0 {cwire}", "Cwd dn 0 {cwire}", "Cwdb dnb 0 {cwire}",
             "Cwv vctrl 0 {cwire}", "Cwr ring 0 {cwire_fast}",
-            f".ic v(vdd)={vdd:g} v(vctrl)={vdd:g} v(xfilter.{mid})={vdd:g}",
             f".save v(vctrl) v(xfilter.{mid}) v(vpre) v(vcal)"]
     return rows, f".tran 10p {PRESET_STOP:g} 0 250p uic"
 
@@ -337,6 +346,7 @@ def block_benches(setup):
     pump_at_ring = np.interp(RING_VOLTS[1:], LEAK_VOLTS, pump_leak)
     found["leak_volts"] = RING_VOLTS[1:]
     found["leak_amps"] = tuple(float(value) for value in ring_median + pump_at_ring)
+    found["ring_leak_amps"] = tuple(float(value) for value in ring_median)
 
     # filter
     freqs, volts = read_ac(folder / "filter.raw")
