@@ -21,6 +21,11 @@ START_ERROR = 0.035
 START_LAG = 1e-9
 SETTLE_STOP = 1.6e-6
 SETTLED_WITHIN = 5e-12
+FIRST_REFERENCE = 2e-9
+EN_AT = 0.5e-9
+# the transistor run lasts the model's settling time and this much more, which holds the twenty cycles that judge it
+SETTLE_MARGIN = 0.2e-6
+# the pfd stops a larger maximum step at its edges
 SETTLE_STEP = 5e-12
 
 # whole transistor deck
@@ -29,7 +34,7 @@ FREE_PERIODS = 3
 EN_LEAD = 1.5e-9
 LOCK_CYCLES = 10
 PHASE_STEP = 100e-12
-STEP_CYCLES = 12
+STEP_CYCLES = 10
 DECK_STEP = 2e-12
 
 SAVED = ["v(clk_out)", "v(div)", "v(ref_in)", "v(vctrl)", "v(xtop.ring)", "i(vdd)"]
@@ -66,6 +71,26 @@ def ring_curve(params, band, scale):
 
 # settling run: transistor bias, pfd, pump and filter around an oscillator and divider fitted at the corner
 
+def settled_time(errors, stop):
+    """The reference edge after which the phase error stays within SETTLED_WITHIN of its final mean."""
+    final = errors[-LOCK_CYCLES:, 1].mean()
+    outside = np.nonzero(np.abs(errors[:, 1] - final) > SETTLED_WITHIN)[0]
+    if outside.size and outside[-1] >= errors.shape[0] - 2 * LOCK_CYCLES:
+        raise measure.MeasureError(f"the settling run had not settled within {SETTLED_WITHIN * 1e12:g} ps "
+                                   f"by {stop * 1e6:.3g} us")
+    return (errors[outside[-1] + 1, 0] if outside.size else errors[0, 0]), final
+
+
+def model_settle(params, band, gain, scale, start):
+    """The model's settling time from the same start, which sets the length of the transistor run."""
+    reference = model.Reference(params.fref, first=FIRST_REFERENCE)
+    controls = model.Controls(run=1, en=1, band=band, g=gain, n=RATIO, m=M, s=S)
+    loop = model.Loop.in_lock(params, reference, controls, offset=START_LAG, band_scale=scale, vctrl=start,
+                              vmid=start)
+    loop.advance(SETTLE_STOP, controls)
+    return settled_time(loop.phase_errors(), SETTLE_STOP)[0]
+
+
 def settle(setup, params, ring_leak, band, gain, scale):
     vdd, fref = setup["vdd"], setup["fref"]
     mid = blocks.inner_node(setup)
@@ -73,19 +98,25 @@ def settle(setup, params, ring_leak, band, gain, scale):
     target = RATIO * fref
     lock = fitted.vctrl_for(band, target)
     start = fitted.vctrl_for(band, target * (1 - START_ERROR))
+    expected = model_settle(params, band, gain, scale, start)
+    stop = min(SETTLE_STOP, expected + SETTLE_MARGIN)
 
     # div's excess frequency over fref, a parabola through the fitted curve between start and lock, in GHz so that
     # the phase node's current stays small beside the solver's tolerance
     volts = np.linspace(min(lock, start) - 0.02, max(lock, start) + 0.02, 9)
     curve = np.polynomial.Polynomial.fit(volts, [fitted.tuning[band](v) * scale for v in volts], 2).convert()
     a0, a1, a2 = (curve.coef / RATIO - np.array([fref, 0, 0])) / 1e9
+    # div rises START_LAG after each reference edge and falls half a period earlier, never at the start
+    phase = -FIRST_REFERENCE * fref
     levels = logic_levels(band, gain)
     pump_inputs = ("n4", "n3", "n2", "n1", "n0", "g2", "g1", "g0", "pre", "cal")
     leak_table = ", ".join(f"{volts:g}, {amps:.6e}" for volts, amps in zip(*ring_leak))
-    rows = ["Vdd vdd 0 {vdd}", *reference_rows(setup, 1e-9 + np.arange(round(SETTLE_STOP * fref)) / fref),
+    rows = ["Vdd vdd 0 {vdd}", *reference_rows(setup, FIRST_REFERENCE + np.arange(round(stop * fref)) / fref),
             *[f"V_{name} {name} 0 {vdd * levels[name]:g}" for name in pump_inputs],
+            # en low through the operating point, so that the pfd starts reset
+            f"V_en en 0 pwl(0 0 {EN_AT:g} 0 {EN_AT + setup['tedge']:g} {vdd:g})",
             "Xbias vdd iunit ibias vpre vcal vdd 0 bias_beta",
-            "Xpfd ref_in div vdd up upb dn dnb slip vdd 0 pfd",
+            "Xpfd ref_in div en up upb dn dnb slip vdd 0 pfd",
             "Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 pre cal vpre vcal iunit ibias vctrl vdd 0 charge_pump",
             "Xfilter vctrl vdd pre vdd 0 loop_filter",
             # the ring's fitted vctrl current stands in for its V-to-I gates, because a parked ring leaks
@@ -95,21 +126,17 @@ def settle(setup, params, ring_leak, band, gain, scale):
             "* behavioural oscillator and divider: excess phase of div in cycles against an ideal N x fref grid",
             f"Bexcess 0 excess I = {a0:.9e} + {a1:.9e}*v(vctrl) + {a2:.9e}*v(vctrl)*v(vctrl)",
             "Cexcess excess 0 1n",
-            f"Bdiv divb 0 V = {vdd / 2:g}*(1 + tanh(40*sin(6.283185307*({fref:.9e}*time - 0.25 + v(excess)))))",
+            f"Bdiv divb 0 V = {vdd / 2:g}*(1 + tanh(40*sin(6.283185307*({fref:.9e}*time + {phase:.6f} + v(excess)))))",
             "Rdiv divb div {rsource}",
-            f".ic v(vdd)={vdd:g} v(vctrl)={start:.6f} v(xfilter.{mid})={start:.6f} v(excess)={-START_LAG * fref:.6f}",
+            f".ic v(vctrl)={start:.6f} v(xfilter.{mid})={start:.6f} v(excess)={-START_LAG * fref:.6f}",
             f".save v(div) v(ref_in) v(vctrl) v(xfilter.{mid})"]
-    bench.simulate(setup, "settle", "settling run", rows, f".tran 1p {SETTLE_STOP:g} 0 {SETTLE_STEP:g} uic", raw=True)
+    bench.simulate(setup, "settle", "settling run", rows, f".tran 1p {stop:g} 0 {SETTLE_STEP:g}", raw=True)
     waves = spice.read_raw(setup["folder"] / "settle.raw")
     errors = measure.reference_phase_errors(waves, vdd, fref)
-    final = errors[-LOCK_CYCLES:, 1].mean()
-    outside = np.nonzero(np.abs(errors[:, 1] - final) > SETTLED_WITHIN)[0]
-    if outside.size and outside[-1] >= errors.shape[0] - 2 * LOCK_CYCLES:
-        raise measure.MeasureError(f"the settling run had not settled within {SETTLED_WITHIN * 1e12:g} ps "
-                                   f"by {SETTLE_STOP * 1e6:g} us")
-    settled_at = errors[outside[-1] + 1, 0] if outside.size else errors[0, 0]
+    settled_at, final = settled_time(errors, stop)
     end = waves["time"] >= waves["time"][-1] - 1 / fref
-    return {"settle_time_ns": settled_at * 1e9, "settle_offset_ps": final * 1e12, "settle_start_vctrl_v": start,
+    return {"settle_time_ns": settled_at * 1e9, "model_settle_time_ns": expected * 1e9, "settle_stop_ns": stop * 1e9,
+            "settle_offset_ps": final * 1e12, "settle_start_vctrl_v": start,
             "settle_vctrl_v": float(np.mean(waves["v(vctrl)"][end])),
             "settle_mid_v": float(np.mean(waves[f"v(xfilter.{mid})"][end])), "fitted_lock_vctrl_v": lock}
 
@@ -127,7 +154,8 @@ def whole_deck(setup, band, gain, vctrl, vmid, en_at, reference, stop, saved):
              f"Vc_rst rst 0 pwl(0 {vdd:g} 0.5n {vdd:g} 0.52n 0)",
              "Xtop " + " ".join(PORTS) + " cuyclock_top",
              "Cload clk_out 0 {50f*cscale}",
-             # uic starts every node at zero but these, so the filter capacitors hold vctrl against vdd
+             # uic starts every node at zero but these, so the filter capacitors hold vctrl against vdd; the
+             # whole deck's operating point fails in the bias
              f".ic v(vdd)={vdd:g} v(vctrl)={vctrl:.6f} v(xtop.xfilter.{mid})={vmid:.6f}",
              ".save " + " ".join(saved)]
     return rows, f".tran 1p {stop:.6e} 0 {DECK_STEP:g} uic"

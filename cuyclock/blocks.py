@@ -40,21 +40,22 @@ SHIFT_STEPS = 8
 # capacitors, run and pre rise at RUN_AT and cal is high from CAL_AT to CAL_END
 PRESET_RAMP = 20e-9
 RUN_AT = 25e-9
-CAL_AT = 420e-9
-CAL_END = 520e-9
-PRESET_STOP = 540e-9
+CAL_AT = 250e-9
+CAL_END = 350e-9
+PRESET_STOP = 370e-9
 FIRST_COUNT = 64
 
 # pfd deck: clean cycles for the reset pulse, then div offsets against the reference
 CLEAN_CYCLES = 2
 SLIP_OFFSETS = (30e-12, 50e-12, 70e-12, -30e-12, -50e-12, -70e-12)
 
-PUMP_SLOT = 25e-9
+PUMP_SLOT = 12e-9
 # codes change with both switches off, as the logic changes them only while the pfd is held; a g step while the
 # switches swap stopped the time step at tt
 PUMP_GAP = 2e-9
+# the pump and preset decks stopped at a g step (tt) and in the bias's start-up (ff) at a maximum step of 200 ps
 PUMP_STEP = 20e-12
-PUMP_SETTLE = 300e-9
+PUMP_SETTLE = 150e-9
 LEAK_VOLTS = (0.15, 0.30, 0.45)
 
 
@@ -158,8 +159,7 @@ def pump_deck(setup):
             f"Vctrl vctrl 0 {pwl(volts)}",
             "Cwi iunit 0 {cwire}", "Cwb ibias 0 {cwire}", "Cwp vpre 0 {cwire}", "Cwc vcal 0 {cwire}",
             f".ic v(vdd)={vdd:g}", ".save i(vctrl) v(vpre) v(vcal)"]
-    # the bias starts from zero with run (uic), because its operating point fails at ff. A g step stopped the time
-    # step at a 200 ps maximum step and runs at 20 ps.
+    # the bias starts from zero with run (uic), because its operating point fails at ff
     return rows, f".tran 10p {at:g} 0 {PUMP_STEP:g} uic", slots
 
 
@@ -188,7 +188,7 @@ def preset_deck(setup, mid):
             "Cwu up 0 {cwire}", "Cwub upb 0 {cwire}", "Cwd dn 0 {cwire}", "Cwdb dnb 0 {cwire}",
             "Cwv vctrl 0 {cwire}", "Cwr ring 0 {cwire_fast}",
             f".save v(vctrl) v(xfilter.{mid}) v(vpre) v(vcal)"]
-    return rows, f".tran 10p {PRESET_STOP:g} 0 250p uic"
+    return rows, f".tran 10p {PRESET_STOP:g} 0 {PUMP_STEP:g} uic"
 
 
 def pfd_deck(setup):
@@ -322,7 +322,7 @@ def block_benches(setup):
     by_ratio = {}
     pump_leak = []
     for n, code, kind, at in pump[2]:
-        inside = (waves["time"] >= at + PUMP_SLOT - 10e-9) & (waves["time"] <= at + PUMP_SLOT - 1e-9)
+        inside = (waves["time"] >= at + PUMP_SLOT - 5e-9) & (waves["time"] <= at + PUMP_SLOT - 1e-9)
         current = float(np.mean(waves["i(vctrl)"][inside]))
         if kind not in ("up", "dn"):
             pump_leak.append(current)
