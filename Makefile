@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/cuyclock.toml
 CORNER ?= tt
 
-.PHONY: venv sim osc model loop-whole logic lint plots test signoff lock clean
+.PHONY: venv sim osc model loop logic lint plots test signoff lock clean
 
 venv: .venv/stamp
 
@@ -11,8 +11,9 @@ venv: .venv/stamp
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
+# the model bench: block decks, the fitted model and the RTL's cold starts (about 10 minutes of CPU)
 sim: venv
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 osc: venv
 	signoff sim $(CONFIG) osc --corner $(CORNER)
@@ -27,13 +28,13 @@ lint:
 	verilator --lint-only -Wall --top-module cuyclock_ctrl rtl/*.sv
 	yosys -q -p "read_slang rtl/*.sv; synth -top cuyclock_ctrl; check -assert"
 
-# the whole transistor deck for 1.2 us, about 100 minutes of CPU a corner
-loop-whole: venv
-	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
+# the loop bench's settling run and transistor run, about an hour of CPU a corner
+loop: venv
+	signoff sim $(CONFIG) loop_long --corner $(CORNER) --out build/loop-$(CORNER)
 
-# plots for the documents, from the last sign-off and a loop_whole run
+# plots for the documents, from the last sign-off and a loop run at tt
 plots: venv
-	$(PYTHON) doc/plots.py --signoff build/signoff/cuyclock --whole build/signoff/cuyclock.sim.loop_whole/spec/loop_whole/tt/whole.raw
+	$(PYTHON) doc/plots.py --signoff build/signoff/cuyclock --loop build/loop-tt/spec/loop_long/tt
 
 test: venv
 	$(PYTHON) -m pytest -q tests

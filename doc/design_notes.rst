@@ -200,6 +200,43 @@ Whole deck over 1.05 us
    1048 ns, vctrl settled at 0.2821 V, and the grid error over the last ten reference cycles before the stop was
    0.33 ps. The run now uses a 2 ps step, which makes it about 1.5 times longer.
 
+Settling run from an operating point
+   With the new PFD, the settling run stopped at its first steps under ``uic`` (at 14 ps at tt, "timestep too
+   small" at ref_in), and its operating point failed with en high, where the PFD's reset loop has no single DC
+   state. The run now starts from an operating point with en low, which resets the PFD, and raises en 0.5 ns in.
+
+Behavioural divider edge at time zero
+   The behavioural div was placed so that its falling edge came exactly at time zero, where the operating point
+   put the PFD's receivers at half supply, and the run stopped at 10 ps. The reference now starts at 2 ns and the
+   div's phase is shifted with it, so that the run starts in the middle of div's low phase.
+
+PFD stops every step above 5 ps
+   The settling run at a 20 ps maximum step stopped at every edge (en, div and ref_in), and the PFD alone between
+   the same sources stopped at 6, 8, 10 and 20 ps as well. Even two of the PFD's input inverters, unloaded, stopped
+   at 20 ps. Wire capacitance up to 3 fF on every net, ngspice's ``cshunt`` and gear integration only delayed the
+   stop, and no node left the rails by more than 50 mV before it, so the cause lies in how ngspice solves these
+   devices across a fast edge, not in one node of the PFD. The settling run stays at the 5 ps that the PFD's
+   storage capacitors allow.
+
+Parked ring doubled the settling run's cost
+   The settling run carried a parked ring_vco on vctrl as its load and leakage, which nearly doubled its CPU time,
+   and a parked ring does not leak as a running one does. The ring's fitted vctrl current from the block decks
+   now stands in for its V-to-I gates.
+
+Loop bench beyond CI's budget
+   At tt the settling run took 277 s of CPU for 200 ns at 5 ps, and the model's settling time from a 3.5 % error
+   is about 0.82 us, so the run needs about 1400 s. The whole deck took 440 s for 30 ns at 2 ps (free run with the
+   pump off), so the run in lock with its phase step costs about 1400 s and its two free runs about 800 s. With
+   the block decks the bench needs about an hour of CPU a corner, against about 120 CPU minutes for the whole of
+   CI on a machine of two cores. The bench is a long run (``make loop``), and the loop rows stand in
+   ``signoff/pending`` with the figures of its last run. The settling run stops 0.2 us after the settling time
+   that the model gives for the same start, and the bench fails if the last twenty cycles have not settled.
+
+Whole deck from an operating point
+   An operating point for the whole deck, with vctrl, C1 and one ring node held, would have saved the 12 ns of
+   start-up in each whole-deck run, but it failed in bias_beta (xbias.pm1) under gmin and source stepping. The
+   whole deck still starts with ``uic``.
+
 Model bench
 -----------
 
@@ -237,6 +274,19 @@ Divider and pump decks stopped at ff
 PFD deck stopped at a 10 ps step
    A 10 ps maximum step halved the pfd deck's CPU time at tt, but at ff the deck stopped with "timestep too small"
    at ref_in 20 ns in, at the first reference edge, as the loop bench's PFD runs did. The pfd deck uses 5 ps.
+
+Pump deck stopped at a gain step
+   With the new charge_pump, the pump deck stopped with "timestep too small" (reported at xbias.pm1) 1 ns after g
+   stepped from 1 to 2 while up and dn swapped (tt, 200 ps maximum step). A small deck reproduced it for a step
+   from 3 to 4 with both switches off, and ran at a 20 ps step. Capacitors of 5 to 20 fF on the switch tree's
+   nodes did not help. The codes now change with both switches off, as the logic changes g only while the PFD is
+   held, and the pump and preset decks run at 20 ps.
+
+Preset deck stopped in the bias start
+   The preset deck stopped at 28 ps under ``uic`` with the supply at full value, in bias_beta, once the new pump
+   was in it. The supply now ramps over 20 ns with vctrl and C1 carried up by the filter's capacitors, which
+   return to vdd, and run and pre rise at 25 ns. At ff the ramp then stopped at 7.6 ns with a 250 ps maximum
+   step, which the 20 ps step cures.
 
 Logic
 -----

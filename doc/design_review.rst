@@ -161,6 +161,87 @@ Review of the first transistor loop
      - Failing case
      - Fix
      - Test or run
+   * - R11
+     - high
+     - The oscillator gain spans 1.9 to 6.8 GHz/V over the corners, so at a fixed pump gain the bandwidth is 2.3
+       to 2.8 MHz at ss and 7.4 to 8.8 MHz at ff.
+     - Loop-gain calibration. After the search the logic counts the band at vpre and at vcal and sets the 3-bit g
+       so that g x Kvco holds its target.
+     - Model bench at every corner, bandwidth and phase margin over every N with the g that the RTL chose (rows
+       bandwidth_low, bandwidth_high and phase_margin). Unit tests of the Kvco estimate from two counts. Logic
+       bench cases of a ring that does not tune and of both ends of the gain table.
+   * - R12
+     - high
+     - The lock rows could not tell a locked loop from a free-running ring tuned by probes with the pump off.
+     - The transistor run takes a 100 ps reference phase step and must follow the model's per-cycle phase error,
+       and its free-running frequency is measured, not tuned away.
+     - Loop bench (``make loop``), figures agreement_pct, correction_right_sign and deck_against_fit_ppm. Unit
+       test that the agreement measurement fails on an open loop's edges. The bench is outside CI (see R23).
+   * - R13
+     - medium
+     - The ring in the whole deck ran 0.47 % faster than in the preset deck at the same vctrl.
+     - The whole deck's ring is measured with the pump off at the fitted lock point and at the settled start, and
+       the model and the settling run take the measured frequency.
+     - Loop bench prints deck_against_fit_ppm and the deck's and fitted free-running frequencies. See the design
+       notes for the cause.
+   * - R14
+     - medium
+     - The preset was judged at vctrl, which settles long before C1's inner node.
+     - Presets are judged at C1's inner node, and the filter's switch across R lets the pump drive C1 directly.
+     - Model bench row preset_first_count (C1's node within 20 mV of vpre against the search's first count) and
+       pump bench figures at C1's node.
+   * - R15
+     - medium
+     - The pump bench loaded vctrl with an ideal capacitor, not the ring's leaking V-to-I gates.
+     - vctrl is loaded with ring_vco, the leakage is printed and enters the model, and the static phase offset
+       stays within 10 ps at N = 16.
+     - Pump bench with a running ring_vco on vctrl (leakage and static phase offset), osc bench row
+       vctrl_leakage, model bench leakage table. Spur bench: **not built yet.**
+   * - R16
+     - medium
+     - With a maximum step over 3 ps the PFD's reset edge stopped the run.
+     - Storage capacitance on the PFD's dynamic nodes, which were kicked past the rails with wire capacitance
+       alone. The PFD and the decks that hold it run at a 5 ps maximum step.
+     - Pump bench and the loop bench's settling run at 5 ps. Steps of 6 ps and more still stop the PFD (design
+       notes). ``make loop-whole`` and the spur bench: **not built yet.**
+   * - R18
+     - low
+     - The PFD's reset pulse was 34.5 ps at ff against a planned 40 to 60 ps.
+     - The budget is 30 to 60 ps, and the pulse is set by a resistor into a gate so that it moves only with R.
+     - Pump bench row on the reset pulse at every corner; model bench figure pfd_reset_ps. Spur bench at ss:
+       **not built yet.**
+   * - R19
+     - high
+     - Two short windows after a 100 mV step left Kvco known only within 22 to 26 %.
+     - The search's last 64-cycle window serves as the first count and one more at vcal = vpre + 150 mV gives
+       about 21 counts at the lowest Kvco. g runs from 0.59 to 2.0.
+     - Model bench prints the count difference, the Kvco estimate against the ring's slope and g x Kvco at every
+       corner and N. Logic bench cases at both ends of the gain table.
+   * - R20
+     - high
+     - Holding vctrl at vcal moved C1's node through R, which then needed up to 0.66 us more at vpre.
+     - A switch across R, closed while pre is high.
+     - Model bench preset deck and pump bench, calibration step judged at C1's inner node.
+   * - R21
+     - high
+     - Four count windows of 32 passed any steady error below 0.78 %, so a dead pump left 0.2 % off was declared
+       locked.
+     - The PFD gives slip for each cycle whose error exceeds about 50 ps. Lock needs 64 clean cycles and a
+       matching count, loss is slip in 4 of 8 cycles or a count difference of 2.
+     - Logic bench case of a dead pump 0.2 % off (no lock, cal_fail after three tries). Pump bench slip check at
+       +-30 and +-70 ps and the model bench's slip threshold.
+   * - R22
+     - high
+     - A band's drift from -40 to 125 C exceeded its reach.
+     - The ring's fixed current tracks temperature so that a band moves at most 2 % at vpre.
+     - Drift bench at every corner, rows drift_reach and drift. See ``signoff/pending`` for its state.
+   * - R23
+     - high
+     - A whole-deck run long enough to settle costs over 80 CPU minutes a microsecond.
+     - Two runs: a settling run with the transistor bias, PFD, pump and filter around an oscillator and divider
+       fitted at the corner, then the whole deck started in lock with a 100 ps phase step.
+     - Loop bench, at about an hour of CPU a corner, outside CI's budget: ``make loop`` runs it and the rows
+       lock_typical, lock, model_agreement and power stand in ``signoff/pending`` with its figures.
    * - R17
      - low
      - The divider ran up to 16 GHz at ff but never at its slow end (2.09 GHz at ss and 125 C), where the TSPC
@@ -173,4 +254,9 @@ Review of the first transistor loop
      - signoff runs no bench that no row uses, so the pump, divider and outpath benches never ran in CI.
      - The key figures of each bench are rows of the project's own configuration.
      - Rows divider_ratios, prescaler_fmax, detector_gain, dcc_reach_short, dcc_reach_long, dcc_monotonic,
-       comparator_decisions and output_low_in_reset in every CI run. Pump rows: **not built yet.**
+       comparator_decisions and output_low_in_reset, and the pump bench's rows, in every CI run.
+   * - R25
+     - low
+     - The osc bench's operating point converged only through ngspice's transient fallback.
+     - The osc bench starts from a supply ramp with its initial conditions stated.
+     - The note is gone from the osc bench's runs.

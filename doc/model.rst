@@ -181,9 +181,8 @@ The logic picks g so that g x D x N / M is nearest T, which sets g x |Kvco| near
 bandwidth span over every corner, N, band that the search can keep, and count difference off by up to 2 either way
 sits in the middle of 3 to 8 MHz on a log scale.
 
-The present value comes from the ring tables, filter values and vpre that the model bench measured at tt, ss and ff
-on the previous cells (given the new ports for the run), with the pump's currents taken from the plan
-(2 uA x g x vdd / 0.7 V / rscale per unit of n), because the new pump was not yet available. T = 154
-(K_target = 4.0 GHz/V) gives 3.95 to 6.42 MHz and a phase margin of at least 63.2 deg over 155 cases, with no
-calibration failure. T = 146 gives 3.33 to 6.15 MHz. Every T from 150 to 160 gives the same span, and 154 lies in
-its middle.
+The RTL's T = 146 was checked on the fitted blocks of the model bench runs at tt, ss and ff on the present cells
+(``signoff sim signoff/cuyclock.toml model`` at each corner, transistor blocks, model loop). Over 155 cases of
+corner, N, band and a count difference off by up to 2 either way, T = 146 (K_target = 3.80 GHz/V) gives 3.51 to
+6.30 MHz and a phase margin of at least 62.9 deg, with no calibration failure. The centred value is T = 148, whose
+span is 3.51 to 6.49 MHz, so T stays at 146.

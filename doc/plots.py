@@ -19,22 +19,18 @@ from cuyclock import measure, spice  # noqa: E402
 HERE = pathlib.Path(__file__).resolve().parent
 
 
-def lock_transient(settle, whole, out):
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    for raw, label in ((whole, "whole transistor deck"), (settle, "settling run, behavioural ring and divider")):
-        if raw is None:
-            continue
-        waves = spice.read_raw(raw)
+def lock_transient(loop, out):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8))
+    for name, label in (("settle", "settling run, behavioural ring and divider"),
+                        ("lock", "whole transistor deck in lock, 100 ps step")):
+        waves = spice.read_raw(loop / f"{name}.raw")
         errors = measure.reference_phase_errors(waves, 0.7, 250e6)
-        top.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, label=label)
-        bottom.plot(waves["time"][::50] * 1e6, waves["v(vctrl)"][::50], label=label)
-    top.set_ylabel("div - ref (ps)")
-    top.set_ylim(-100, 1100)
-    top.legend(fontsize=8)
-    top.grid(alpha=0.3)
-    bottom.set_ylabel("vctrl (V)")
-    bottom.set_xlabel("time (us)")
-    bottom.grid(alpha=0.3)
+        axis = top if name == "settle" else bottom
+        axis.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, marker=".", label=label)
+        axis.set_ylabel("div - ref (ps)")
+        axis.set_xlabel("time (us)")
+        axis.legend(fontsize=8)
+        axis.grid(alpha=0.3)
     figure.suptitle("Lock at tt, N = 20, schematic transistors", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
@@ -61,10 +57,10 @@ def band_map(osc_folder, out):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--signoff", type=pathlib.Path, required=True, help="a signoff run's folder, build/signoff/cuyclock")
-    parser.add_argument("--whole", type=pathlib.Path, help="whole.raw of a loop_whole run at tt")
+    parser.add_argument("--loop", type=pathlib.Path, required=True, help="the tt folder of a loop_long run")
     args = parser.parse_args()
     try:
-        lock_transient(args.signoff / "spec/loop/tt/settle.raw", args.whole, HERE / "lock_transient.png")
+        lock_transient(args.loop, HERE / "lock_transient.png")
         band_map(args.signoff / "spec/osc", HERE / "bands.png")
     except (spice.SimulationError, measure.MeasureError, OSError) as error:
         raise SystemExit(f"plots: {error}") from None
