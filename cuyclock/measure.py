@@ -89,3 +89,127 @@ def reference_phase_errors(waves, vdd, fref):
     half = vdd / 2
     return phase_errors(crossings(waves["time"], waves["v(ref_in)"], half),
                         crossings(waves["time"], waves["v(div)"], half), 1 / fref)
+
+
+def _checked(time, signal):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasureError("time and signal must be equal arrays of two points or more")
+    if not (np.all(np.isfinite(signal)) and np.all(np.isfinite(time))) or np.any(np.diff(time) < 0):
+        raise MeasureError("the waveform holds a non-finite value or time runs backwards")
+    return time, signal
+
+
+def _inside(time, start, stop):
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run")
+
+
+def window_mean(time, signal, start, stop):
+    """Time average of a signal over [start, stop]."""
+    time, signal = _checked(time, signal)
+    _inside(time, start, stop)
+    keep = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[keep], [stop]])
+    v = np.concatenate([[np.interp(start, time, signal)], signal[keep], [np.interp(stop, time, signal)]])
+    return float(np.trapezoid(v, t) / (stop - start))
+
+
+def settle_time(time, signal, target, tolerance, start, stop):
+    """Time from start until the signal last entered target +- tolerance, within [start, stop].
+
+    A signal that is still outside the band at stop has not settled, which raises.
+    """
+    time, signal = _checked(time, signal)
+    _inside(time, start, stop)
+    keep = (time >= start) & (time <= stop)
+    t, v = time[keep], signal[keep]
+    outside = np.abs(v - target) > tolerance
+    if abs(np.interp(stop, time, signal) - target) > tolerance:
+        raise MeasureError(f"the signal is {np.interp(stop, time, signal) - target:+.4g} from its target at the end")
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last + 1 == t.size:
+        return float(stop - start)
+    # the crossing back into the band, by linear interpolation
+    edge = target + np.sign(v[last] - target) * tolerance
+    t0, t1, v0, v1 = t[last], t[last + 1], v[last], v[last + 1]
+    return float(t0 + (edge - v0) * (t1 - t0) / (v1 - v0) - start)
+
+
+def high_pulses(time, signal, level, start, stop):
+    """(rise, width) of every complete high pulse whose rise lies in [start, stop)."""
+    rises = crossings(time, signal, level, rising=True)
+    falls = crossings(time, signal, level, rising=False)
+    pulses = []
+    for rise in rises[(rises >= start) & (rises < stop)]:
+        later = falls[falls > rise]
+        if later.size:
+            pulses.append((float(rise), float(later[0] - rise)))
+    return pulses
+
+
+def decay_time_constant(time, signal, final, upper, lower, start=None):
+    """Time constant of an exponential approach to final, from the distance crossing upper to crossing lower."""
+    time, signal = _checked(time, signal)
+    if not 0 < lower < upper:
+        raise MeasureError("the distances must satisfy 0 < lower < upper")
+    distance = np.abs(signal - final)
+    begin = 0 if start is None else int(np.searchsorted(time, start))
+    below_upper = np.nonzero(distance[begin:] <= upper)[0]
+    if not below_upper.size:
+        raise MeasureError(f"the signal never comes within {upper:g} of {final:g}")
+    first = begin + below_upper[0]
+    below_lower = np.nonzero(distance[first:] <= lower)[0]
+    if not below_lower.size:
+        raise MeasureError(f"the signal never comes within {lower:g} of {final:g}")
+    second = first + below_lower[0]
+    if second == first:
+        raise MeasureError("the approach is not resolved between the two distances")
+    return float((time[second] - time[first]) / np.log(upper / lower))
+
+
+def largest_slope(time, signal, start, stop, span):
+    """Largest magnitude of the mean slope over any interval of length span within [start, stop]."""
+    time, signal = _checked(time, signal)
+    _inside(time, start, stop)
+    if not 0 < span < stop - start:
+        raise MeasureError("the span must be positive and shorter than the window")
+    grid = np.linspace(start, stop, int(np.ceil((stop - start) / span * 20)) + 1)
+    values = np.interp(grid, time, signal)
+    step = int(round(span / (grid[1] - grid[0])))
+    return float(np.max(np.abs(values[step:] - values[:-step])) / (grid[step] - grid[0]))
+
+
+def match_error(up, down):
+    """Difference of the up and down currents in % of their mean."""
+    if not (up > 0 and down > 0):
+        raise MeasureError(f"pump currents {up:g} and {down:g} A must both be positive")
+    return float(200 * abs(up - down) / (up + down))
+
+
+def static_phase_offset(leakage, icp, fref):
+    """Phase offset in s at which the pump replaces the charge that leaks from vctrl in one reference period."""
+    if not icp > 0:
+        raise MeasureError(f"the pump current {icp:g} A must be positive")
+    return float(abs(leakage) / icp / fref)
+
+
+def slip_errors(readings, errors, low, high):
+    """Wrong slip readings: at a phase error of at most low (either sign) slip must read low, at high or more it
+    must read high. Cycles in between are not judged, and a cycle without a reading counts as wrong."""
+    readings = list(readings)
+    errors = np.asarray(errors, dtype=float)
+    if len(readings) != errors.size or not errors.size:
+        raise MeasureError(f"{len(readings)} slip readings for {errors.size} phase errors")
+    wrong = 0
+    for reading, error in zip(readings, errors):
+        if reading is None:
+            wrong += 1
+        elif abs(error) <= low and reading:
+            wrong += 1
+        elif abs(error) >= high and not reading:
+            wrong += 1
+    return wrong
