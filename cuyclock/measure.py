@@ -116,6 +116,16 @@ def window_mean(time, signal, start, stop):
     return float(np.trapezoid(v, t) / (stop - start))
 
 
+def cycle_mean(time, signal, edges, start, stop):
+    """Time average of a signal over the whole cycles that the edges mark within [start, stop]."""
+    time, signal = _checked(time, signal)
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise MeasureError(f"{inside.size} edges between {start:g} and {stop:g} s, where at least 3 are needed")
+    return window_mean(time, signal, inside[0], inside[-1])
+
+
 def settle_time(time, signal, target, tolerance, start, stop):
     """Time from start until the signal last entered target +- tolerance, within [start, stop].
 
@@ -137,6 +147,17 @@ def settle_time(time, signal, target, tolerance, start, stop):
     edge = target + np.sign(v[last] - target) * tolerance
     t0, t1, v0, v1 = t[last], t[last + 1], v[last], v[last + 1]
     return float(t0 + (edge - v0) * (t1 - t0) / (v1 - v0) - start)
+
+
+def held_level(time, signal, at, span, drift):
+    """Level of the signal at a time, which must have moved by at most drift over the span before it."""
+    time, signal = _checked(time, signal)
+    _inside(time, at - span, at)
+    level = float(np.interp(at, time, signal))
+    moved = level - float(np.interp(at - span, time, signal))
+    if abs(moved) > drift:
+        raise MeasureError(f"the signal moved {moved:+.4g} over the {span:g} s before {at:g} s, so it is not held")
+    return level
 
 
 def high_pulses(time, signal, level, start, stop):

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from cuyclock.measure import (MeasureError, decay_time_constant, high_pulses, largest_slope, match_error,
-                              settle_time, slip_errors, static_phase_offset, window_mean)
+from cuyclock.measure import (MeasureError, cycle_mean, decay_time_constant, held_level, high_pulses, largest_slope,
+                              match_error, settle_time, slip_errors, static_phase_offset, window_mean)
 
 
 def approach(start, final, tau, stop=400e-9, step=0.1e-9):
@@ -30,6 +30,17 @@ def test_window_mean_fails_outside_the_run_or_on_garbage():
         window_mean(time, np.ones(100), 1e-9, 2e-9)
 
 
+def test_cycle_mean_removes_a_large_ripple():
+    # 2 uA of ripple at 5 GHz on a 20 nA mean; a 1 ns window that is not whole cycles misses by far more
+    time = np.arange(0, 4e-9, 0.2e-12)
+    current = 20e-9 + 2e-6 * np.sin(2 * np.pi * 5e9 * time)
+    edges = 0.1e-9 + 0.2e-9 * np.arange(19)
+    assert cycle_mean(time, current, edges, 0.5e-9, 3.6e-9) == pytest.approx(20e-9, abs=0.5e-9)
+    assert abs(window_mean(time, current, 0.55e-9, 1.6e-9) - 20e-9) > 50e-9
+    with pytest.raises(MeasureError):
+        cycle_mean(time, current, edges, 0.5e-9, 0.8e-9)
+
+
 def test_settle_time_from_above_and_below():
     # 0.4 V to within 20 mV of the target takes tau x ln(20)
     time, falling = approach(0.7, 0.3, 20e-9)
@@ -54,6 +65,18 @@ def test_settle_time_fails_when_not_settled():
         settle_time(time, signal, 0.3, 0.02, 0, 300e-9)
     with pytest.raises(MeasureError):
         settle_time(time, signal, 0.3, 0.02, 0, 500e-9)
+
+
+def test_held_level_of_a_settled_and_a_moving_signal():
+    time, signal = approach(0.45, 0.30, 10e-9)
+    assert held_level(time, signal, 200e-9, 20e-9, 1e-3) == pytest.approx(0.30, abs=1e-6)
+    time, signal = approach(0.15, 0.30, 30e-9)
+    # 10 mV short of 0.30 V and still rising 10 mV over the last 20 ns
+    with pytest.raises(MeasureError):
+        held_level(time, signal, 80e-9, 20e-9, 1e-3)
+    assert held_level(time, signal, 300e-9, 20e-9, 1e-3) == pytest.approx(0.30, abs=1e-5)
+    with pytest.raises(MeasureError):
+        held_level(time, signal, 500e-9, 20e-9, 1e-3)
 
 
 def test_high_pulses_give_rise_and_width():

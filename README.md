@@ -82,8 +82,8 @@ packages into `.venv`, runs the tests and the whole sign-off, and prints `signof
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit a block, with the reason for each size beside the device; `cuyclock_top.sp` wires them |
-| `benches/` | ngspice decks (`osc`, `pump`, `divider`, `outpath`) and the loop bench (`loop.py`) |
-| `cuyclock/` | the measurement code that the loop bench uses |
+| `benches/` | ngspice decks (`osc`, `divider`, `outpath`) and the command benches (`pump.py`, `loop.py`) |
+| `cuyclock/` | the measurement code that the command benches use |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
 | `doc/` | the design review, the design notes and the records of attempts |
