@@ -113,14 +113,14 @@ Nfb2p fb preb vctrl vdd pmos_lvt nfin=1
 Nat ta vbp vdd vdd pmos_lvt nfin=4
 Nbs tbs vbp vdd vdd pmos_lvt nfin=12 $ tail boost for the preset
 Nbe ta preb tbs vdd pmos_lvt nfin=12
-Na1 a1 inp ta vdd pmos_slvt nfin=8
-Na2 a2 fb ta vdd pmos_slvt nfin=8
+Na1 a1 inp ta vdd pmos_slvt nfin=32 $ wide for a low vsg, so the tail keeps its headroom at vcal at ss
+Na2 a2 fb ta vdd pmos_slvt nfin=32
 Na3 a1 a1 vss vss nmos_lvt nfin=2
 Na4 a2 a2 vss vss nmos_lvt nfin=2
-Na5 vdum a1 vss vss nmos_lvt nfin=80 $ 40x mirrors, about 300 ua at most in preset
+Na5 vdum a1 vss vss nmos_lvt nfin=160 $ 80x mirrors set the preset's settling at ss, up to about 1.6 ma at ff
 Na6 a6 a2 vss vss nmos_lvt nfin=2
 Na7 a6 a6 vdd vdd pmos_lvt nfin=2
-Na8 vdum a6 vdd vdd pmos_lvt nfin=80
+Na8 vdum a6 vdd vdd pmos_lvt nfin=160
 Cdum vdum vss {0.2p*cscale}
 Npo vctrl pre vdum vss nmos_slvt nfin=48
 Npp vctrl preb vdum vdd pmos_slvt nfin=48
