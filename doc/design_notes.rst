@@ -27,12 +27,50 @@ Preset too slow
    48-fin SLVT device (92 ns at tt, 173 ns at ss in the pump bench).
 
 Time step too small at the enable edge
-   The down-current run stopped with a 20 ps maximum step at the en edge. The current runs use a 5 ps maximum
-   step.
+   The down-current run stopped with a 20 ps maximum step at the en edge. The current runs drive the pump's
+   switch inputs from sources and use a 50 ps maximum step, and runs that hold the PFD use 5 ps.
 
 CPU time not printed
    ``rusage totcputime`` printed nothing, and ngspice's ``shell`` splits its arguments at commas. The pump bench
-   reads its CPU time from /proc in a one-line Python call.
+   is a Python command bench, which adds its children's CPU time to its own.
+
+Calibration step too slow at ss
+   At ss C1's inner node was still 13 mV short of vcal 90 ns after the calibration step, with a time constant
+   of about 40 ns, where the logic waits 20 reference cycles (80 ns). At vcal (0.43 V) the 8-fin
+   input pair of the preset amplifier needed so much source-gate voltage that its tail source kept about 55 mV
+   at vdd = 0.665 V, and the 40 times output mirrors gave about 2 mS into C1 (84 pF). The input pair has 32
+   fins and the output mirrors are 80 times, which lets the preset draw up to about 1.6 mA at ff. The step now
+   settles in 56 ns at ss (pump bench).
+
+Pump currents read before the replica loop settled
+   The pump bench read a 2.02 % mismatch at ss at N = 16 and k = 0, and the worst was at vctrl = 0.30 V, not
+   at the ends of the range. At 16 uA the replica loop rings for several nanoseconds after vctrl moves, and the
+   5 ns segments ended inside that ringing. A segment that follows a step of vctrl lasts 15 ns.
+
+Ring ripple in the leakage figure
+   The vctrl leakage read 112 nA in one run at tt and -154 nA in the next, because the ring's V-to-I gates
+   carry microamps of ripple at the ring frequency, and a 1 ns window is not a whole number of cycles. The
+   pump and ring currents also take about 2 ns to settle after a step of vctrl. Each vctrl level is held for
+   6 ns, and the leakage is averaged over the whole ring cycles of the last 3 ns.
+
+PFD dynamic nodes past the rails
+   With a maximum step over 3 ps, decks that hold the PFD stopped with "timestep too small" at its clock and reset
+   edges. The flip-flops' precharge node (x) and stack nodes (m, k) and the reset gate's stack nodes carried only
+   wire capacitance, so each clock edge coupled through the device capacitances and drove x about 60 mV below
+   ground (k moved at up to 190 V/ns), as the start-up edge had done in the bias. Storage capacitors of 0.1 fF on
+   x and 0.3 fF on the stack nodes fix it. A deck of the PFD, pump, bias and filter with phase errors from -500 to
+   500 ps now runs at a 5 ps maximum step at tt, ss and ff, and without the capacitors it stops at ff at a falling
+   reference edge. The pump bench runs every deck that holds the PFD at 5 ps.
+
+Operating point of the PFD at ff
+   The operating point of a deck with the PFD enabled failed at ff under gmin and source stepping, because the
+   flip-flops hold no defined state at DC. en is low through the operating point and rises 0.5 ns later,
+   which is also the order of the start-up sequence.
+
+Operating point with the ring parked at ff
+   With ring_vco parked (en low), its supply nodes float and the operating point of the pump's current run
+   failed at ff, although the ring alone converged through the transient fallback. The ring runs through the
+   operating point and is parked 0.2 ns later.
 
 Bias
 ----
@@ -134,7 +172,8 @@ PFD reset edge stops a large time step
    With a maximum step of 5 ps or more, a run of the PFD alone stopped at the reset edge with "timestep too small"
    at ref_in, whatever the tolerances, source impedance or integration method. The settling run uses a 3 ps maximum
    step, which ran 100 ns of the PFD cleanly. The whole deck in lock stopped the same way at ff at 3 ps, at a
-   reference edge 8 ns after the first, so the whole-deck runs use 2 ps.
+   reference edge 8 ns after the first, so the whole-deck runs use 2 ps. The cause and its fix are in the note on
+   the PFD's dynamic nodes under Charge pump and PFD.
 
 Behavioural phase node lost convergence
    The settling run's excess phase was first a current of about 3e8 A into 1 F, the difference of two large
