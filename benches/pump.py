@@ -36,8 +36,8 @@ LOCK_ERRORS_PS = [0, 0, 30, 30, -30, -30, 70, 70, -70, -70, 0]
 SLIP_LOW_PS, SLIP_HIGH_PS = 30, 70
 SPO_RATIO, SPO_CODE = 16, 0
 
-RAMP = 20e-9
-CAL_RISE, CAL_FALL, PRESET_STOP = 300e-9, 420e-9, 540e-9
+PRESET_START = 1e-9
+CAL_RISE, CAL_FALL, PRESET_STOP = 281e-9, 401e-9, 521e-9
 PRESET_TOLERANCE = 0.020
 CAL_TOLERANCE = 0.005
 HOLD_SPAN, HOLD_DRIFT = 20e-9, 0.001
@@ -260,20 +260,22 @@ def lock(setup):
 def preset(setup):
     vdd = setup["vdd"]
     rows = pump_rows(setup, [(20, 3)], [0], None)
-    rows[0] = f"Vdd vdd 0 pwl(0 0 {RAMP:g} {vdd:g})"
+    # the run starts from an operating point with vctrl and C1 held at vdd, as after power-up, because the
+    # bias start on a supply ramp stopped the run at ff
     rows += ["Vref refsrc 0 0", "Rref refsrc ref_in {rsource}", "Vdiv divsrc 0 0", "Rdiv divsrc div {rsource}",
              "Ven en 0 0", "Xpfd ref_in div en up upb dn dnb slip vdd 0 pfd", "Cslip slip 0 1f",
-             f"Vpre presrc 0 pwl(0 0 {RAMP:g} {vdd:g})", "Rpre presrc pre 1k",
+             f"Vpre presrc 0 {pwl([0, PRESET_START], [0, vdd])}", "Rpre presrc pre 1k",
              f"Vcal calsrc 0 {pwl([0, CAL_RISE, CAL_FALL], [0, vdd, 0])}", "Rcal calsrc cal 1k",
-             *ring_rows("0"), ".ic v(vdd)=0"]
+             *ring_rows("run"), "Vrun run 0 pwl(0 {vdd} 0.1n {vdd} 0.9n 0)",
+             f".ic v(vctrl)={vdd:g} v(xlf.mid)={vdd:g}"]
     saved = ["v(vctrl)", "v(xlf.mid)", "v(vpre)", "v(vcal)"]
-    waves = simulate(setup, "preset", rows, f".tran 1p {PRESET_STOP:.6e} 0 {PRESET_STEP:g} uic", saved)
+    waves = simulate(setup, "preset", rows, f".tran 1p {PRESET_STOP:.6e} 0 {PRESET_STEP:g}", saved)
     t, mid, vctrl = waves["time"], waves["v(xlf.mid)"], waves["v(vctrl)"]
     vpre = float(np.interp(CAL_RISE - 1e-9, t, waves["v(vpre)"]))
     vcal = float(np.interp(CAL_FALL - 1e-9, t, waves["v(vcal)"]))
 
-    preset_c1 = measure.settle_time(t, mid, vpre, PRESET_TOLERANCE, RAMP, CAL_RISE - 1e-9)
-    preset_vctrl = measure.settle_time(t, vctrl, vpre, PRESET_TOLERANCE, RAMP, CAL_RISE - 1e-9)
+    preset_c1 = measure.settle_time(t, mid, vpre, PRESET_TOLERANCE, PRESET_START, CAL_RISE - 1e-9)
+    preset_vctrl = measure.settle_time(t, vctrl, vpre, PRESET_TOLERANCE, PRESET_START, CAL_RISE - 1e-9)
     held_pre = measure.held_level(t, mid, CAL_RISE - 1e-9, HOLD_SPAN, HOLD_DRIFT)
     held_cal = measure.held_level(t, mid, CAL_FALL - 1e-9, HOLD_SPAN, HOLD_DRIFT)
     held_back = measure.held_level(t, mid, PRESET_STOP - 1e-9, HOLD_SPAN, HOLD_DRIFT)
@@ -281,7 +283,7 @@ def preset(setup):
     cal_up = measure.settle_time(t, mid, held_cal, CAL_TOLERANCE, CAL_RISE, CAL_FALL - 1e-9)
     cal_down = measure.settle_time(t, mid, held_back, CAL_TOLERANCE, CAL_FALL, PRESET_STOP - 1e-9)
     cscale = setup["cscale"]
-    slew = measure.largest_slope(t, mid, RAMP, CAL_RISE - 1e-9, 10e-9) * 70e-12 * cscale
+    slew = measure.largest_slope(t, mid, PRESET_START, CAL_RISE - 1e-9, 10e-9) * 70e-12 * cscale
     tau = measure.decay_time_constant(t, mid, held_cal, 0.030, 0.005, start=CAL_RISE)
     return {"vpre_v": vpre, "vcal_v": vcal, "cal_step_v": vcal - vpre, "preset_c1_ns": preset_c1 * 1e9,
             "preset_vctrl_ns": preset_vctrl * 1e9, "preset_error_mv": (held_pre - vpre) * 1e3,

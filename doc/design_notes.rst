@@ -80,6 +80,13 @@ Time step collapsed during the supply ramp
    ran on nodes that carried only wire capacitance. The start-up pull-up is fed from en, and pb and na carry
    100 fF and 50 fF.
 
+Preset run stopped on the supply ramp at ff
+   The pump bench's preset run started on a 20 ns supply ramp with a 100 ps maximum step, and at ff it stopped
+   with "timestep too small" at about 8 ns, at a bias node, while the bias started. Whether it stopped depended
+   on small changes in the pump, so the cause was not isolated further. The run now starts from an operating
+   point with vctrl and C1 held at vdd, the state that power-up leaves, and pre rises 1 ns later. The osc
+   bench still starts the bias on a 100 ns supply ramp.
+
 Unit current 36 % high at ss
    The resistor node sat at 0.226 V against 0.166 V, because the LVT output mirror needed so little gate drive
    that the amplifier output reached its tail node. The output and iunit mirrors are single-fin RVT stacks, the
