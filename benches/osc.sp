@@ -79,7 +79,7 @@ let freq = vector(112)*0
 let leak = vector(112)*0
 let power = vector(16)*0
 
-* each level settles for 0.1 ns plus 1.5 periods and is measured over six, on the ring's own
+* each level settles for 0.1 ns plus 1.5 periods and is measured over five, on the ring's own
 * node n3, because the AC-coupled output buffer takes a few ns after a start to find its bias and
 * moves the output edges while it does. The level's window and the time step come from the
 * previous band, which is always faster. The first level starts 0.3 ns after the enable.
@@ -100,11 +100,11 @@ while band lt 16
   let tbegin[0] = 0.3n
   let j = 0
   while j lt 7
-    let tbegin[j+1] = tbegin[j] + 0.1n + 9/(0.85*fprev[j])
+    let tbegin[j+1] = tbegin[j] + 0.1n + 7.5/(0.85*fprev[j])
     let j = j + 1
   end
   let tend = tbegin[7]
-  let tstep = 1/(45*ffast)
+  let tstep = 1/(42*ffast)
   let vpwl = vector(30)
   let vpwl[1] = levels[0]
   let j = 0
@@ -124,10 +124,10 @@ while band lt 16
   let n = 0
   while n lt 7
     let td = tbegin[n] + 0.1n + 1.5/(0.85*fprev[n])
-    meas tran tten trig v(xvco.n3) val=0.12 td=$&td rise=1 targ v(xvco.n3) val=0.12 td=$&td rise=7
-    let flevel[n] = 6/tten
+    meas tran tcycles trig v(xvco.n3) val=0.12 td=$&td rise=1 targ v(xvco.n3) val=0.12 td=$&td rise=6
+    let flevel[n] = 5/tcycles
     meas tran tfirst when v(xvco.n3)=0.12 td=$&td rise=1
-    let tw = tfirst + tten
+    let tw = tfirst + tcycles
     meas tran ivc avg i(Vc) from=$&tfirst to=$&tw
     let ilevel[n] = ivc
     if n eq 0

@@ -1,4 +1,4 @@
-.subckt bias_beta en iunit ibias vpre vdd vss
+.subckt bias_beta en iunit ibias vpre vcal vdd vss
 
 * beta multiplier
 Np1a pm1 pb vdd vdd pmos_lvt nfin=2 $ two-fin stacks for output resistance
@@ -51,9 +51,10 @@ Rset x vss {87.5k*rscale}
 Nmua mu gate vdd vdd pmos_rvt nfin=1
 Nmub iunit gate mu vdd pmos_rvt nfin=1
 
-* vctrl preset
-Rp1 vdd vpre {400k*rscale}
-Rp2 vpre vss {300k*rscale}
+* vctrl preset and calibration levels, taps of one divider so that vcal - vpre is 3/14 of vdd
+Rp1 vdd vcal {250k*rscale}
+Rp2 vcal vpre {150k*rscale}
+Rp3 vpre vss {300k*rscale}
 
 * wire loads
 Cw_pb pb vss {cwire}

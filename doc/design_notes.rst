@@ -67,6 +67,30 @@ Loop variables lost in the osc bench
    Every ``tran`` opens a new plot in ngspice, so scalars set before it were lost. They are kept in the const plot
    and results are copied out of each transient's plot.
 
+Band frequency 6.4 % faster at 125 C than at -40 C
+   With the band held, band 7 at tt ran at 5.15 GHz at -40 C and 5.49 GHz at 125 C at vpre. At a fixed current
+   the ring itself runs faster when hot, because its starved rail vr settles lower as the thresholds fall, and
+   the resistor-set fixed current rose as vr fell. The always-on share of the fixed current is now a resistor
+   beside a two-high SLVT PMOS stack with its gates at vss, which is held by mobility at that overdrive, so its
+   current falls as the die warms. The legs that the band code removes are a resistor, a degenerated SLVT leg
+   gated at 3/7 of vdd and a V-to-I leg each.
+
+Drift 2.08 % at ss
+   With the cold-current stack at 34 fins, band 5 at ss moved 2.08 % from -40 to 125 C at vpre. The drift rose by
+   about 0.4 % a band, from -3.5 % at band 0 to +2.8 % at band 15 at tt (drift bench), because the ring's own
+   drift at a fixed current is larger in the slow bands, where the bank capacitance dominates. The search at ss
+   picks among the six fastest bands, where the slope is steepest. The stack has 35 fins, which lowers every
+   band's drift by about 0.2 %.
+
+Band step 7.01 % at ss
+   Steps that carry into bit 1 were about 0.3 % larger than steps that set bit 0, because the bit 0 weight leg and
+   V-to-I leg have 1 and 2 fins where their binary share is 1.5 and 2.5. Rfast0 is 9.34 kOhm instead of twice
+   Rfast1 (8.95 kOhm overshot and made the step from band 0 the largest, at 7.003 %).
+
+osc bench over 4 minutes of CPU
+   The osc bench took 257 s at tt and 280 s at ff, and up to 340 s on a loaded machine. Each level is measured over
+   five periods instead of six, with a maximum step of 1/42 of the fastest period of the band before.
+
 Divider
 -------
 
