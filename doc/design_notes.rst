@@ -172,10 +172,19 @@ Band pick loaded vpre
 
 Ring off frequency in the whole deck
    The first run of ten cycles in lock gave a grid error of 73.8 ps, because the ring in the whole deck ran
-   0.47 % faster than the preset deck at the same vctrl (div period 3981.4 ps against 4000 ps). The cause was not
-   isolated. In the preset deck a source holds vctrl, while in the loop only the filter holds it against the
-   ring's coupling. The loop bench now runs the whole deck with the pump off (probes) and corrects the starting
-   vctrl by a secant through the last two probes before it starts the reference.
+   0.47 % faster than the preset deck at the same vctrl (div period 3981.4 ps against 4000 ps). The preset deck
+   started its rings from an operating point in which the output buffer's coupled node sat at 0.379 V, against
+   0.350 V in steady oscillation, and timed rises 4 to 12 of the ring output while that node settled through
+   Rfb and Cac. With the cells of that loop, band 7 at 0.28 V at tt read 5.2933 GHz there and 5.3214 GHz in
+   steady oscillation (0.53 % apart), while the ring's own node n3 read 5.3198 GHz over the same rises. The
+   load and the drive of vctrl hardly matter: the prescaler and dcc_delay inputs in place of 3 fF moved the
+   frequency by less than 0.001 %, and the loop filter in place of a stiff source by 0.007 % once the enable's
+   kick on vctrl had decayed (about 20 ns). A block run reproduces the whole deck when vctrl is held by a
+   source, the ring is loaded by 3 fF and started from zero with uic at the whole deck's maximum step, and
+   either node n3 or the ring output after 6 ns is timed (80 periods from 10 ns at a 2 ps step gave 5.3205 GHz
+   with the prescaler and dcc_delay as load, against 5.3198 GHz in the whole deck). Rises 8 to 16 of the ring
+   output after a uic start still read 0.15 % fast. The loop bench also corrects the starting vctrl from
+   pump-off probes of the whole deck.
 
 Whole deck over 1.05 us
    ``make loop-whole`` ran the whole transistor deck at tt with a 3 ps maximum step from the preset band, a
