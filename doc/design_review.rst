@@ -138,4 +138,5 @@ Second review
      - A band chosen cold at N = 24 has about 4.5 % of reach left, so a die that warms to 125 C with the band held
        can run out of range.
      - The ring's drift from -40 to 125 C is budgeted within each band's reach in both directions.
-     - Oscillator check across temperature with the band held. See ``signoff/pending`` for its state.
+     - The drift bench at every corner picks each band at one end of -40 to 125 C and runs it at the other with
+       the band held (rows drift and drift_reach).
