@@ -20,7 +20,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BANDS = model.BANDS
 RING_VOLTS = (0.15, 0.25, 0.35, 0.45, 0.55)
 SUPPLY_RAMP = 100e-12
-RING_START = 1.5e-9
+# the output buffer's coupled node settles for about 6 ns after a start from zero, and a ring timed before
+# then reads up to 0.5 % fast against the whole deck
+RING_START = 6e-9
 RING_RAMP = 50e-12
 RING_SETTLE = 0.25e-9
 # dwell on each step of vctrl for bands 0 to 7 and 8 to 15, two periods or more at ss after the settling
