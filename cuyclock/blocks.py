@@ -165,6 +165,14 @@ def pump_deck(setup):
     return rows, f".tran 10p {at:g} 0 {PUMP_STEP:g} uic", slots
 
 
+# bias, pfd, pump and filter with a parked ring on vctrl, as the preset and pfd decks hold them
+LOOP_CORE = ["Xbias run iunit ibias vpre vcal vdd 0 bias_beta", "Xpfd ref_in div en up upb dn dnb slip vdd 0 pfd",
+             "Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 pre cal vpre vcal iunit ibias vctrl vdd 0 charge_pump",
+             "Xfilter vctrl vdd pre vdd 0 loop_filter", "Xring vctrl lo lo lo lo lo ring vdd 0 ring_vco",
+             "Cwi iunit 0 {cwire}", "Cwb ibias 0 {cwire}", "Cwp vpre 0 {cwire}", "Cwc vcal 0 {cwire}",
+             "Cwu up 0 {cwire}", "Cwub upb 0 {cwire}", "Cwd dn 0 {cwire}", "Cwdb dnb 0 {cwire}"]
+
+
 def preset_deck(setup, mid):
     """Cold start of the preset: vctrl and C1 at vdd after the supply ramp, run and pre rise together, then a
     calibration step.
@@ -181,13 +189,7 @@ def preset_deck(setup, mid):
             f"Vpre pre 0 {steps(setup, [(RUN_AT, 1), (PRESET_STOP + 1e-9, 0)], ramp=PRESET_RAMP)}",
             f"Vcal cal 0 {steps(setup, [(CAL_AT, 1), (CAL_END, 0)], ramp=PRESET_RAMP)}",
             *[f"V_{name} {name} 0 {steps(setup, [], start=value, ramp=PRESET_RAMP)}" for name, value in levels.items()],
-            "Xbias run iunit ibias vpre vcal vdd 0 bias_beta",
-            "Xpfd ref_in div en up upb dn dnb slip vdd 0 pfd",
-            "Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 pre cal vpre vcal iunit ibias vctrl vdd 0 charge_pump",
-            "Xfilter vctrl vdd pre vdd 0 loop_filter",
-            "Xring vctrl lo lo lo lo lo ring vdd 0 ring_vco",
-            "Cwi iunit 0 {cwire}", "Cwb ibias 0 {cwire}", "Cwp vpre 0 {cwire}", "Cwc vcal 0 {cwire}",
-            "Cwu up 0 {cwire}", "Cwub upb 0 {cwire}", "Cwd dn 0 {cwire}", "Cwdb dnb 0 {cwire}",
+            *LOOP_CORE,
             "Cwv vctrl 0 {cwire}", "Cwr ring 0 {cwire_fast}",
             f".save v(vctrl) v(xfilter.{mid}) v(vpre) v(vcal)"]
     return rows, f".tran 10p {PRESET_STOP:g} 0 {PUMP_STEP:g} uic"
@@ -212,13 +214,7 @@ def pfd_deck(setup):
             f"Vref refsrc 0 pulse(0 {{vdd}} {first:g} {{tedge}} {{tedge}} {period / 2 - edge:g} {period:g})",
             "Rref refsrc ref_in {rsource}",
             f"Vdiv divsrc 0 {pwl(div_points)}", "Rdiv divsrc div {rsource}",
-            "Xbias run iunit ibias vpre vcal vdd 0 bias_beta",
-            "Xpfd ref_in div en up upb dn dnb slip vdd 0 pfd",
-            "Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 pre cal vpre vcal iunit ibias vctrl vdd 0 charge_pump",
-            "Xfilter vctrl vdd pre vdd 0 loop_filter",
-            "Xring vctrl lo lo lo lo lo ring vdd 0 ring_vco",
-            "Cwi iunit 0 {cwire}", "Cwb ibias 0 {cwire}", "Cwp vpre 0 {cwire}", "Cwc vcal 0 {cwire}",
-            "Cwu up 0 {cwire}", "Cwub upb 0 {cwire}", "Cwd dn 0 {cwire}", "Cwdb dnb 0 {cwire}",
+            *LOOP_CORE,
             "Cwv vctrl 0 {cwire}", "Cws slip 0 {cwire}", "Cwr ring 0 {cwire_fast}",
             f".ic v(vdd)={vdd:g} v(vctrl)=0.3",
             ".save v(ref_in) v(div) v(up) v(dn) v(slip)"]
