@@ -25,8 +25,8 @@ FIRST_REFERENCE = 2e-9
 EN_AT = 0.5e-9
 # the transistor run lasts the model's settling time and this much more, which holds the twenty cycles that judge it
 SETTLE_MARGIN = 0.2e-6
-# the pfd stops a larger maximum step at its edges
-SETTLE_STEP = 5e-12
+# the pfd stops a larger maximum step at its edges (5 ps stopped at tt after 528 ns)
+SETTLE_STEP = 3e-12
 
 # whole transistor deck
 RING_START = 12e-9

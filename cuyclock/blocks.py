@@ -57,7 +57,7 @@ PUMP_SLOT = 12e-9
 PUMP_GAP = 2e-9
 # the pump and preset decks stopped at a g step (tt) and in the bias's start-up (ff) at a maximum step of 200 ps
 PUMP_STEP = 20e-12
-PUMP_SETTLE = 150e-9
+PUMP_SETTLE = 300e-9
 LEAK_VOLTS = (0.15, 0.30, 0.45)
 
 
