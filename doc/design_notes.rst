@@ -268,8 +268,9 @@ Ring off frequency in the whole deck
    source, the ring is loaded by 3 fF and started from zero with uic at the whole deck's maximum step, and
    either node n3 or the ring output after 6 ns is timed (80 periods from 10 ns at a 2 ps step gave 5.3205 GHz
    with the prescaler and dcc_delay as load, against 5.3198 GHz in the whole deck). Rises 8 to 16 of the ring
-   output after a uic start still read 0.15 % fast. The loop bench also corrects the starting vctrl from
-   pump-off probes of the whole deck.
+   output after a uic start still read 0.15 % fast. The model's block decks now time each ring from 6 ns after
+   its start, and the loop bench measures the whole deck with the pump off at the fitted lock point and at the
+   settled start, and gives that frequency to the settling run and the model.
 
 Whole deck over 1.05 us
    ``make loop-whole`` ran the whole transistor deck at tt with a 3 ps maximum step from the preset band, a

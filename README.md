@@ -2,25 +2,33 @@
 
 cuyclock is a 4.0 to 6.0 GHz integer-N charge-pump PLL for the PHY of a wide stacked-memory interface on the
 ASAP7 predictive FinFET kit. It multiplies a 250 MHz reference by N = 4M + S (16 to 24). The oscillator is a
-three-stage current-starved ring with a 4-bit capacitor band bank, the divider is a TSPC 4/5 prescaler with main
-and swallow counters, and a duty-cycle corrector and a glitch-free clock gate drive the output. It is a
-pre-layout design: every block is a transistor-level SPICE subcircuit under `cells/`.
+three-stage current-starved ring with a 4-bit capacitor band bank and a temperature-compensated fixed current,
+the divider is a TSPC 4/5 prescaler with main and swallow counters, and a duty-cycle corrector and a glitch-free
+clock gate drive the output. The control logic `cuyclock_ctrl` starts the loop, searches the band, calibrates the
+loop gain, detects phase lock and a lost reference, and trims the duty. It is a pre-layout design: every analog
+block is a transistor-level SPICE subcircuit under `cells/`, and the logic is synthesisable SystemVerilog under
+`rtl/`.
 
 ```
  ref_in --50R--> [pfd] --up/dn--> [charge_pump] --icp--> [loop_filter] --vctrl--> [ring_vco] --ring--+
-  (250 MHz)        ^       Icp = n x g x iunit         R, C1, C2 to vdd     V-to-I, band[3:0]       |
-                   |              ^ iunit = (vdd/4)/R [bias_beta]                                   |
-                   +--div-- [pulse_swallow] <--pclk/mc-- [prescaler45] <----------------------------+
-                              M, S                                                                  |
-   clk_out <-- [out_buffer: sync, gate, driver, rep] <-- [dcc_delay] <------------------------------+
-                          | rep                               ^ code[6:0]
-                          +--> [duty_detector] --> [chop_comparator] --> dec (to the duty trim)
+  (250 MHz)       | ^ slip   Icp = n x g x iunit   R (shorted by pre), C1, C2        band[3:0]       |
+                  | |              ^ pre, cal: vctrl to vpre or vcal [bias_beta]                     |
+                  | +--div-- [pulse_swallow] <--pclk/mc-- [prescaler45] <----------------------------+
+                  |            M, S                                                                  |
+   clk_out <------|---- [out_buffer: sync, gate, driver, rep] <-- [dcc_delay] <----------------------+
+                  |          | rep                   gate_en, rst     ^ code[6:0]
+                  |          +--> [duty_detector] --> [chop_comparator] --dec--+
+                  v                                                            v
+          [cuyclock_ctrl: sequencer, band search by pclk count, gain calibration (g), lock and loss,
+           reference-loss detector, registers, duty trim] --> run, en, pre, cal, band, g, n, M, S, code
 ```
 
 The oscillator gain is negative: the V-to-I is a PMOS whose gate is vctrl, and the filter returns to vdd, so up
 sinks current from the filter and dn sources it. The pump's unit current is vdd/4 across a resistor of the
-filter's kind, and the pump current is N times that unit, so Icp x R / N follows only the supply. The band bank
-switches tuning current together with its capacitors, which keeps Kvco in Hz/V nearly flat over the bands.
+filter's kind, and the pump current is N times that unit, so Icp x R / N follows only the supply. The logic
+measures the chosen band's gain by counting it at vpre and at vcal and sets the 3-bit g (0.59 to 2.0) so that
+g x Kvco holds its target over the corners. Lock needs 64 reference cycles without slip (a phase error over
+about 50 ps at the PFD) and a matching count.
 
 ## Results
 
