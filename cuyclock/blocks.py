@@ -51,7 +51,7 @@ FIRST_COUNT = 64
 CLEAN_CYCLES = 2
 SLIP_OFFSETS = (30e-12, 50e-12, 70e-12, -30e-12, -50e-12, -70e-12)
 
-PUMP_SLOT = 12e-9
+PUMP_SLOT = 25e-9
 # codes change with both switches off, as the logic changes them only while the pfd is held; a g step while the
 # switches swap stopped the time step at tt
 PUMP_GAP = 2e-9
@@ -320,7 +320,7 @@ def block_benches(setup):
     by_ratio = {}
     pump_leak = []
     for n, code, kind, at in pump[2]:
-        inside = (waves["time"] >= at + PUMP_SLOT - 5e-9) & (waves["time"] <= at + PUMP_SLOT - 1e-9)
+        inside = (waves["time"] >= at + PUMP_SLOT - 10e-9) & (waves["time"] <= at + PUMP_SLOT - 1e-9)
         current = float(np.mean(waves["i(vctrl)"][inside]))
         if kind not in ("up", "dn"):
             pump_leak.append(current)

@@ -368,6 +368,11 @@ Preset deck stopped in the bias start
    return to vdd, and run and pre rise at 25 ns. At ff the ramp then stopped at 7.6 ns with a 250 ps maximum
    step, which the 20 ps step cures.
 
+Pump deck read n = 16 low
+   Slots of 12 ns, timed 7 to 11 ns after each code change, read the first current (n = 16 up) 31 % low at tt and
+   13 % low at ss, because the replica loop still settles after the long idle before the first slot. The slots
+   are 25 ns again, timed 15 to 24 ns after the change.
+
 Logic
 -----
 
