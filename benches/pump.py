@@ -95,7 +95,10 @@ def pump_rows(setup, codes, segments, switches):
     vdd = setup["vdd"]
     rows = ["Vdd vdd 0 {vdd}", "Xbias vdd iunit ibias vpre vcal vdd 0 bias_beta",
             "Xcp up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 pre cal vpre vcal iunit ibias vcp vdd 0 charge_pump",
-            "Vam vcp vctrl 0", "Xlf vctrl vdd pre vdd 0 loop_filter"]
+            "Vam vcp vctrl 0", "Xlf vctrl vdd pre vdd 0 loop_filter",
+            # the beta multiplier also has a state without current, and the lock run's operating point failed at
+            # ff in it with the temperature-compensated ring attached, so the operating point is steered
+            ".nodeset v(xbias.pb)=0.45 v(xbias.na)=0.28"]
     for index, name in enumerate(["n4", "n3", "n2", "n1", "n0"]):
         rows.append(f"V{name} {name} 0 {pwl(segments, [vdd * bits(n, 5)[index] for n, _ in codes])}")
     for index, name in enumerate(["g2", "g1", "g0"]):
@@ -267,7 +270,7 @@ def preset(setup):
              f"Vpre presrc 0 {pwl([0, PRESET_START], [0, vdd])}", "Rpre presrc pre 1k",
              f"Vcal calsrc 0 {pwl([0, CAL_RISE, CAL_FALL], [0, vdd, 0])}", "Rcal calsrc cal 1k",
              *ring_rows("run"), "Vrun run 0 pwl(0 {vdd} 0.1n {vdd} 0.9n 0)",
-             f".ic v(vctrl)={vdd:g} v(xlf.mid)={vdd:g}"]
+             f".ic v(vctrl)={vdd:g} v(xlf.mid)={vdd:g}", ".nodeset v(xring.n1)=0"]
     saved = ["v(vctrl)", "v(xlf.mid)", "v(vpre)", "v(vcal)"]
     waves = simulate(setup, "preset", rows, f".tran 1p {PRESET_STOP:.6e} 0 {PRESET_STEP:g}", saved)
     t, mid, vctrl = waves["time"], waves["v(xlf.mid)"], waves["v(vctrl)"]

@@ -72,6 +72,12 @@ Operating point with the ring parked at ff
    failed at ff, although the ring alone converged through the transient fallback. The ring runs through the
    operating point and is parked 0.2 ns later.
 
+Pump bench operating point at ff with the new ring
+   With the temperature-compensated ring_vco on vctrl, the pump bench's lock run failed its operating point at ff
+   (xbias.pm1, under gmin and source stepping), and so did its preset run once that was mended. A nodeset of the
+   beta multiplier's pb and na near their running levels steers every operating point of the bench away from the
+   state without current, and the preset run also sets one ring node low.
+
 Bias
 ----
 

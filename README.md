@@ -33,58 +33,43 @@ about 50 ps at the PFD) and a matching count.
 ## Results
 
 The table is `spec/table.md` of the `signoff run` that `.ci/run` made on a clean clone of this tree on
-2026-12-20 (verdict SIGNOFF OPEN, every failure listed in `signoff/pending`). Every figure comes from the
-transistor-level schematic, without layout. Rows of parts that are not built yet are shown as not measured.
+CI_DATE (verdict CI_VERDICT, every failure listed in `signoff/pending`). Every figure comes from the
+transistor-level schematic without layout, except the model rows, which come from the model fitted to the
+corner's transistor block decks, and the logic rows, which come from the RTL in Icarus.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| lowest output frequency reached by the bands | at most 4 | 3.779 | GHz | ff | met |
-| highest output frequency reached by the bands | at least 6 | 6.699 | GHz | ss | met |
-| least overlap of adjacent bands | at least 10 | 33.45 | % | ss | met |
-| transistor loop, grid error over ten reference cycles, typical corner | at most 5 | 1.228 | ps | tt | met |
-| transistor loop, grid error over ten reference cycles, every corner | at most 5 | 2.178 | ps | ss | met |
-| supply power at 5.0 GHz | at most 20 | 1.574 | mW | tt | met |
-| lock time, bandwidth, phase margin (model) | | | | | not measured: model not built |
-| integrated jitter at 5.0 GHz (4 ps, stretch 3 ps) | | | | | not measured: jitter bench not built |
-| reference spur at ss | | | | | not measured: spur bench not built |
-| duty-cycle error after trim | | | | | not measured: duty bench not built |
-| shortest output phase through search and ratio change | | | | | not measured: gate bench not built |
-| model against transistors | | | | | not measured: model not built |
-| reference loss, logic bench, reset, flow and slack | | | | | not measured: logic not built |
+CI_TABLE
 
-The loop figures come from the loop bench's two runs at each corner. A settling run of the transistor bias,
-PFD, pump and filter around a behavioural oscillator and divider fitted to that corner's ring starts 1 ns and
-15 mV off lock and settles within 621 ns at tt (737 ns at ss, 433 ns at ff). Ten reference cycles of the whole
-transistor deck, started on a div edge at the settled phase offset less 5 ps, then give the grid error, the
-count (200 output edges and 10 div edges in every run) and the sign of the correction. The whole deck over
-1.2 us would take about 100 minutes of CPU a corner, so it is a long run outside CI (`make loop-whole`). The
-design notes record the one made.
+The loop rows (lock_typical, lock, model_agreement and power) are not measured in CI. The loop bench takes about
+an hour and a half of CPU a corner, so it is a long run (`make loop CORNER=tt`, bench `loop_long`), and those
+rows stand in `signoff/pending` with the figures of its last runs below.
 
-| Bench | CPU at tt | at ss | at ff |
-|---|---|---|---|
-| loop | 1435 s | 1417 s | 1527 s |
-| osc | 246 s | 227 s | 266 s |
+LOOP_TABLE
 
-The whole `.ci/run` took about 33 minutes of wall time on 8 cores.
+CPU time of each bench a corner, as the benches printed it in the same sign-off (`cpu_s`):
 
-`doc/lock_transient.png` shows the phase error and vctrl of the tt settling run from that sign-off together with
-the long whole-deck run, and `doc/bands.png` the band frequencies at vpre from the osc bench at each corner. Both
-are written by `doc/plots.py` (`make plots`) from the runs that its arguments name.
+CPU_TABLE
 
 ## Set-up
 
 The project needs `signoff` (the sign-off command on this machine), ngspice 45 with the ASAP7 models under
-`$PDK_ROOT`, Python 3.11 with venv, and Icarus Verilog 13 first on PATH for the logic bench (cocotb runs the
-`iverilog` and `vvp` that PATH gives). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; a
-run that ends `SIGNOFF OPEN` has every failure listed in `signoff/pending`.
+`$PDK_ROOT`, Python 3.11 with venv, and Icarus Verilog 13 first on PATH for the logic and model benches (cocotb
+runs the `iverilog` and `vvp` that PATH gives). Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+off; a run that ends `SIGNOFF OPEN` has every failure listed in `signoff/pending`.
 
 ```
-make sim     # the loop bench at the typical corner, with its figures (about 28 minutes)
-make test    # the tests of the measurement code
+make sim     # the model bench at the typical corner, with its figures (about 10 minutes)
+make test    # the tests of the measurement code and the model
 ```
 
 `make signoff` runs `signoff run signoff/cuyclock.toml`, and `.ci/run` does what CI does: it installs the Python
-packages into `.venv`, runs the tests and the whole sign-off, and prints `signoff/pending`.
+packages into `.venv`, runs the tests and the whole sign-off, and prints `signoff/pending`. Longer runs:
+
+| Target | What it runs |
+|---|---|
+| `make loop CORNER=tt` | the loop bench's settling run and transistor run at one corner, about 90 minutes of CPU |
+| `make model CORNER=ss` | the model bench at another corner |
+| `make logic` | the logic bench and the reset test |
+| `make plots` | `doc/lock_transient.png` and `doc/bands.png` from a sign-off and a loop run at tt |
 
 ## Layout of the repository
 
@@ -92,8 +77,8 @@ packages into `.venv`, runs the tests and the whole sign-off, and prints `signof
 |---|---|
 | `cells/` | one subcircuit a block, with the reason for each size beside the device; `cuyclock_top.sp` wires them |
 | `rtl/` | the control logic `cuyclock_ctrl` in SystemVerilog, one module a file (`doc/logic.rst`) |
-| `benches/` | ngspice decks (`osc`, `pump`, `divider`, `outpath`), the model bench (`model.py`), the loop bench (`loop.py`) and the logic bench (`logic.py`, with its Icarus reset test and cocotb cases in `logic_tb/`) |
-| `cuyclock/` | the measurement code of the loop, logic and divider benches |
+| `benches/` | ngspice decks (`osc`, `divider`, `outpath`), the command benches of the pump (`pump.py`), the drift (`drift.py`), the model (`model.py`) and the loop (`loop.py`), and the logic bench (`logic.py`, with its Icarus reset test and cocotb cases in `logic_tb/`) |
+| `cuyclock/` | the measurement code of the benches and the block decks that the model and loop benches share |
 | `model/` | the edge-by-edge loop model, its cocotb harness, the linear loop and the calibration target (`doc/model.rst`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
