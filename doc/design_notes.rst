@@ -301,8 +301,8 @@ PFD stops every step above 5 ps
    the same sources stopped at 6, 8, 10 and 20 ps as well. Even two of the PFD's input inverters, unloaded, stopped
    at 20 ps. Wire capacitance up to 3 fF on every net, ngspice's ``cshunt`` and gear integration only delayed the
    stop, and no node left the rails by more than 50 mV before it, so the cause lies in how ngspice solves these
-   devices across a fast edge, not in one node of the PFD. The settling run stays at the 5 ps that the PFD's
-   storage capacitors allow.
+   devices across a fast edge, not in one node of the PFD. At 5 ps the settling run at tt still stopped after
+   528 ns, at a reference edge, so it runs at 3 ps.
 
 Parked ring doubled the settling run's cost
    The settling run carried a parked ring_vco on vctrl as its load and leakage, which nearly doubled its CPU time,
@@ -311,12 +311,13 @@ Parked ring doubled the settling run's cost
 
 Loop bench beyond CI's budget
    At tt the settling run took 277 s of CPU for 200 ns at 5 ps, and the model's settling time from a 3.5 % error
-   is about 0.82 us, so the run needs about 1400 s. The whole deck took 440 s for 30 ns at 2 ps (free run with the
-   pump off), so the run in lock with its phase step costs about 1400 s and its two free runs about 800 s. With
-   the block decks the bench needs about an hour of CPU a corner, against about 120 CPU minutes for the whole of
-   CI on a machine of two cores. The bench is a long run (``make loop``), and the loop rows stand in
-   ``signoff/pending`` with the figures of its last run. The settling run stops 0.2 us after the settling time
-   that the model gives for the same start, and the bench fails if the last twenty cycles have not settled.
+   is about 0.82 us (1.27 us at ss), so at the 3 ps that the PFD needs the run costs about 40 minutes at tt. The
+   whole deck took 440 s for 30 ns at 2 ps (free run with the pump off), so the run in lock with its phase step
+   costs about 1400 s and its two free runs about 800 s. With the block decks the bench needs about an hour and a
+   half of CPU a corner, against about 120 CPU minutes for the whole of CI on a machine of two cores. The bench is
+   a long run (``make loop``), and the loop rows stand in ``signoff/pending``. The settling run stops 0.2 us after
+   the settling time that the model gives for the same start, and the bench fails if the last twenty cycles have
+   not settled.
 
 Whole deck from an operating point
    An operating point for the whole deck, with vctrl, C1 and one ring node held, would have saved the 12 ns of
