@@ -257,7 +257,10 @@ def agreement(setup, params, band, gain, scale, before, after, waves):
     loop.advance(1e-9 + (STEP_CYCLES + 1.5) * period, controls)
     modelled = loop.phase_errors()
     measured = np.vstack([before[-1:], after]) - np.array([shift, 0])
-    return {"agreement_pct": model.agreement_pct(measured, modelled, after[0, 0] - shift, PHASE_STEP, period),
+    # both runs are judged from half a period before the first stepped edge, because the two step times can differ
+    # in the last bit
+    step_at = after[0, 0] - shift - period / 2
+    return {"agreement_pct": model.agreement_pct(measured, modelled, step_at, PHASE_STEP, period),
             "model_step_last_error_ps": float(modelled[-1, 1] - last[1]) * 1e12}
 
 

@@ -181,8 +181,8 @@ The logic picks g so that g x D x N / M is nearest T, which sets g x |Kvco| near
 bandwidth span over every corner, N, band that the search can keep, and count difference off by up to 2 either way
 sits in the middle of 3 to 8 MHz on a log scale.
 
-The RTL's T = 146 was checked on the fitted blocks of the model bench runs at tt, ss and ff on the present cells
-(``signoff sim signoff/cuyclock.toml model`` at each corner, transistor blocks, model loop). Over 155 cases of
-corner, N, band and a count difference off by up to 2 either way, T = 146 (K_target = 3.80 GHz/V) gives 3.51 to
-6.30 MHz and a phase margin of at least 62.9 deg, with no calibration failure. The centred value is T = 148, whose
-span is 3.51 to 6.49 MHz, so T stays at 146.
+The RTL's T = 146 was checked on the fitted blocks of the model bench runs at tt, ss and ff in the clean-clone
+sign-off of 2026-12-20 (transistor blocks, model loop). Over 145 cases of corner, N, band and a count difference
+off by up to 2 either way, T = 146 (K_target = 3.80 GHz/V) gives 4.53 to 6.81 MHz and a phase margin of at least
+63.4 deg, with no calibration failure. The centred value on these cells is T = 128 (3.81 to 6.30 MHz). T stays at
+146, whose span lies inside 3 to 8 MHz with 1.5 MHz to spare at the bottom and 1.2 MHz at the top.
