@@ -33,11 +33,60 @@ about 50 ps at the PFD) and a matching count.
 ## Results
 
 The table is `spec/table.md` of the `signoff run` that `.ci/run` made on a clean clone of this tree on
-CI_DATE (verdict CI_VERDICT, every failure listed in `signoff/pending`). Every figure comes from the
+2026-12-20 (verdict SIGNOFF OPEN, every failure listed in `signoff/pending`). Every figure comes from the
 transistor-level schematic without layout, except the model rows, which come from the model fitted to the
 corner's transistor block decks, and the logic rows, which come from the RTL in Icarus.
 
-CI_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| lowest output frequency reached by the bands | at most 4 | 3.859 | GHz | ff | 1.7426 | 3.859 | met on the schematic |
+| highest output frequency reached by the bands | at least 6 | 6.0743 | GHz | ss | 6.0743 | 11.376 | met on the schematic |
+| least overlap of adjacent bands, as a share of a band's range | at least 10 | 61.345 | % | ss | 61.345 | 77.874 | met on the schematic |
+| lock time from reset, band search included (model) | at most 3 | 2.6815 | us | ss | 2.1295 | 2.6815 | met on the schematic |
+| least loop bandwidth over every ratio (model) | at least 3 | 4.5662 | MHz | ss | 4.5662 | 5.1093 | met on the schematic |
+| greatest loop bandwidth over every ratio (model) | at most 8 | 6.5248 | MHz | ff | 5.4132 | 6.5248 | met on the schematic |
+| least phase margin over every ratio (model) | at least 55 | 63.371 | deg | ff | 63.371 | 70.228 | met on the schematic |
+| integrated jitter, 10 kHz to 125 MHz, at 5.0 GHz (estimate from .noise and impulse sensitivity) | at most 4 |  | ps |  |  |  | not measured |
+| integrated jitter, stretch target | at most 3 |  | ps |  |  |  | not measured (stretch) |
+| reference spur at 250 MHz offset | at most -35 |  | dBc |  |  |  | not measured |
+| duty-cycle error after trim, worst over inputs 40 to 60 % and mismatch seeds | at most 2 |  | % |  |  |  | not measured |
+| shortest high or low phase at the output through band search and ratio change | at least 67 |  | ps |  |  |  | not measured |
+| transistor loop: output edges against an ideal N x fref grid, last ten reference cycles | at most 5 |  | ps |  |  |  | not measured |
+| transistor loop: output edges against an ideal N x fref grid, last ten reference cycles | at most 5 |  | ps |  |  |  | not measured |
+| model against transistors on the phase-step response, largest difference as a share of the step | at most 20 |  | % |  |  |  | not measured |
+| supply power of the whole IP at 5.0 GHz (transistors) | at most 20 |  | mW |  |  |  | not measured |
+| divided-clock cycles from the last reference edge to the loss flag (logic bench on the model) | at most 16 | 6 | cycles | tt | 6 | 6 | met |
+| failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing and DRC violations of the logic after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| worst setup and hold slack of the routed logic at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst setup and hold slack of the routed logic at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| ratios from 16 to 24 that the divider missed at 1.8, 5 and 15 GHz | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| highest input frequency up to which every tested ratio divides, against 1.3 times the ring's fastest | at least 15 | 20 | GHz | tt | 20 | 20 | met on the schematic |
+| duty detector output per 1 % of duty at rep, vdd/100 over the supply range | at least 6, at most 8 | 6.5918 | mV/% | ss | 6.5918 | 7.3503 | met on the schematic |
+| dcc_delay shortening reach, 25 ps for a 60 % input at 4 GHz plus the 3-sigma comparator offset | at least 47 | 47.806 | ps | ff | 47.806 | 71.806 | met on the schematic |
+| dcc_delay lengthening reach, 25 ps for a 40 % input at 4 GHz plus the 3-sigma comparator offset | at least 47 | 51.47 | ps | ff | 51.47 | 57.48 | met on the schematic |
+| dcc_delay high phase rises with the code at the end codes, the centre and the largest carries | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| wrong chop_comparator decisions at +2 and -2 mV, inputs straight and swapped | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| out_buffer output rising above half supply while rst is high | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| C1's node within 20 mV of vpre from the release of reset, against the search's first count (transistors) | at most 256 | 58.544 | ns | ss | 20.257 | 58.544 | met on the schematic |
+| lowest lock point over band grids shifted by 0 to 7 % at N = 16 and 24 (model) | at least 0.15 | 0.17213 | V | ss | 0.17213 | 0.2905 | met on the schematic |
+| highest lock point over band grids shifted by 0 to 7 % at N = 16 and 24 (model) | at most 0.45 | 0.52401 | V | ff | 0.3194 | 0.52401 | missed on the schematic |
+| div periods of the whole transistor deck in lock that do not hold exactly N ring edges | at most 0 |  |  |  |  |  | not measured |
+| the whole deck's phase error shrinks and vctrl rises after a 100 ps reference phase step | at least 1 |  |  |  |  |  | not measured |
+| largest frequency step between adjacent bands at vpre | at most 7 | 6.9712 | % | ss | 5.6981 | 6.9712 | met on the schematic |
+| least oscillator gain over vctrl 0.15 to 0.45 V in the bands that a lock at 4 to 6 GHz can use | at least 1.8 | 1.8914 | GHz/V | ss | 1.8914 | 3.2283 | met on the schematic |
+| greatest oscillator gain over vctrl 0.15 to 0.45 V in the bands that a lock at 4 to 6 GHz can use | at most 6.8 | 6.615 | GHz/V | ff | 3.8925 | 6.615 | met on the schematic |
+| current that the running ring draws from vctrl, worst over vctrl 0.15 to 0.45 V and every band | at most 45 | 31.857 | nA | ff | 10.798 | 31.857 | met on the schematic |
+| least distance from 0.15 V or 0.45 V of the vctrl that holds 4, 5 or 6 GHz at one end of -40 to 125 C in the band picked at the other end | at least 0 | 0.0075663 | V | ff | 0.0075663 | 0.090743 | met on the schematic |
+| largest move from -40 to 125 C of a picked band's frequency at vpre | at most 2 | 1.926 | % | ss | 1.0576 | 1.926 | met on the schematic |
+| worst up/down current mismatch over vctrl 0.15 to 0.45 V, N = 16 and 24, k = 0 and 7 (schematic) | at most 2 | 1.0246 | % | ss | 0.22709 | 1.0246 | met on the schematic |
+| preset from vdd to within 20 mV of vpre at C1's inner node, within the 64 reference cycles before the band search | at most 256 | 97.607 | ns | ss | 26.884 | 97.607 | met on the schematic |
+| calibration step from vpre to vcal and back at C1's inner node, within the 20 reference cycles that the logic waits | at most 80 | 55.541 | ns | ss | 16.597 | 55.541 | met on the schematic |
+| shortest PFD reset pulse at zero phase error | at least 30 | 35.087 | ps | ff | 35.087 | 55.319 | met on the schematic |
+| longest PFD reset pulse at zero phase error | at most 60 | 55.322 | ps | ss | 35.088 | 55.322 | met on the schematic |
+| wrong slip readings at 0, +-30 ps (low) and +-70 ps (high) of phase error | at least 0, at most 0 | 0 | readings | tt | 0 | 0 | met on the schematic |
+| static phase offset from the vctrl leakage with the ring attached, at N = 16 and the smallest g | at most 10 | 1.5042 | ps | ss | 0.2079 | 1.5042 | met on the schematic |
 
 The loop rows (lock_typical, lock, model_agreement and power) are not measured in CI. The loop bench takes about
 an hour and a half of CPU a corner, so it is a long run (`make loop CORNER=tt`, bench `loop_long`), and those
@@ -47,7 +96,19 @@ LOOP_TABLE
 
 CPU time of each bench a corner, as the benches printed it in the same sign-off (`cpu_s`):
 
-CPU_TABLE
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| osc | 215 s | 206 s | 233 s |
+| drift | 161 s | 167 s | 166 s |
+| pump | 248 s | 219 s | 252 s |
+| divider | 311 s | 280 s | 293 s |
+| outpath | 188 s | 175 s | 190 s |
+| model | 800 s | 776 s | 847 s |
+| logic | 92 s | | |
+
+The faults reran the model bench at every corner and the logic bench once (518 s of wall time). The whole
+`.ci/run` took 27 minutes of wall time and 140 minutes of CPU on 8 cores, while three loop runs shared the
+machine; a machine of two cores would need about 70 minutes.
 
 ## Set-up
 
