@@ -203,8 +203,9 @@ Review of the first transistor loop
      - With a maximum step over 3 ps the PFD's reset edge stopped the run.
      - Storage capacitance on the PFD's dynamic nodes, which were kicked past the rails with wire capacitance
        alone. The PFD and the decks that hold it run at a 5 ps maximum step.
-     - Pump bench and the loop bench's settling run at 5 ps. Steps of 6 ps and more still stop the PFD (design
-       notes). ``make loop-whole`` and the spur bench: **not built yet.**
+     - Pump bench at 5 ps at every corner. Steps of 6 ps and more still stop the PFD, and a 5 ps settling run
+       stopped after 528 ns at tt, so the loop bench's settling run uses 3 ps (design notes). ``make loop-whole``
+       and the spur bench: **not built yet.**
    * - R18
      - low
      - The PFD's reset pulse was 34.5 ps at ff against a planned 40 to 60 ps.
