@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/cuyclock.toml
 CORNER ?= tt
 
-.PHONY: venv sim osc model loop logic lint plots test signoff lock clean
+.PHONY: venv sim osc model loop loop-measure logic lint plots test signoff lock clean
 
 venv: .venv/stamp
 
@@ -31,6 +31,10 @@ lint:
 # the loop bench's settling run and transistor run, about an hour of CPU a corner
 loop: venv
 	signoff sim $(CONFIG) loop_long --corner $(CORNER) --out build/loop-$(CORNER)
+
+# the loop bench's measurements again, on the waveforms of a finished loop run
+loop-measure: venv
+	$(PYTHON) benches/loop.py --measure build/loop-$(CORNER)/spec/loop_long/$(CORNER)
 
 # plots for the documents, from the last sign-off and a loop run at tt
 plots: venv

@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """Loop bench of cuyclock at one corner."""
 
+import json
+import os
 import pathlib
+import re
 import sys
 import time
 
@@ -37,10 +40,20 @@ PHASE_STEP = 100e-12
 STEP_CYCLES = 10
 DECK_STEP = 2e-12
 
+# set by --measure: the decks of a finished run in $SIGNOFF_DIR are read again, and nothing is simulated
+REMEASURE = False
+
 SAVED = ["v(clk_out)", "v(div)", "v(ref_in)", "v(vctrl)", "v(xtop.ring)", "i(vdd)"]
 PORTS = ["ref_in", "run", "en", "pre", "cal", "band3", "band2", "band1", "band0", "n4", "n3", "n2", "n1", "n0",
          "g2", "g1", "g0", "m2", "m1", "m0", "s1", "s0", "gate_en", "rst", *[f"code{bit}" for bit in reversed(range(7))],
          "swap", "cmp_clk", "clk_out", "div", "pclk", "dec", "slip", "vctrl", "vdd", "0"]
+
+
+def run(setup, name, title, rows, analysis):
+    """Simulate one deck and read its waveforms, or only read them when the bench measures a finished run again."""
+    if not REMEASURE:
+        bench.simulate(setup, name, title, rows, analysis, raw=True)
+    return spice.read_raw(setup["folder"] / f"{name}.raw")
 
 
 def logic_levels(band, gain):
@@ -110,7 +123,7 @@ def settle(setup, params, ring_leak, band, gain, scale):
     phase = -FIRST_REFERENCE * fref
     levels = logic_levels(band, gain)
     pump_inputs = ("n4", "n3", "n2", "n1", "n0", "g2", "g1", "g0", "pre", "cal")
-    leak_table = ", ".join(f"{volts:g}, {amps:.6e}" for volts, amps in zip(*ring_leak))
+    leak_table = ", ".join(f"{volts:g}, {amps:.6e}" for volts, amps in zip(*ring_leak)) if ring_leak else "0, 0"
     rows = ["Vdd vdd 0 {vdd}", *reference_rows(setup, FIRST_REFERENCE + np.arange(round(stop * fref)) / fref),
             *[f"V_{name} {name} 0 {vdd * levels[name]:g}" for name in pump_inputs],
             # en low through the operating point, so that the pfd starts reset
@@ -130,8 +143,7 @@ def settle(setup, params, ring_leak, band, gain, scale):
             "Rdiv divb div {rsource}",
             f".ic v(vctrl)={start:.6f} v(xfilter.{mid})={start:.6f} v(excess)={-START_LAG * fref:.6f}",
             f".save v(div) v(ref_in) v(vctrl) v(xfilter.{mid})"]
-    bench.simulate(setup, "settle", "settling run", rows, f".tran 1p {stop:g} 0 {SETTLE_STEP:g}", raw=True)
-    waves = spice.read_raw(setup["folder"] / "settle.raw")
+    waves = run(setup, "settle", "settling run", rows, f".tran 1p {stop:g} 0 {SETTLE_STEP:g}")
     errors = measure.reference_phase_errors(waves, vdd, fref)
     settled_at, final = settled_time(errors, stop)
     end = waves["time"] >= waves["time"][-1] - 1 / fref
@@ -167,8 +179,7 @@ def free_run(setup, name, band, gain, vctrl, vmid):
     stop = RING_START + (FREE_PERIODS + 1.5) / fref
     rows, analysis = whole_deck(setup, band, gain, vctrl, vmid, stop, ["Vref ref_in 0 0"], stop,
                                 ["v(div)", "v(xtop.ring)"])
-    bench.simulate(setup, name, "whole deck with the pump off", rows, analysis, raw=True)
-    waves = spice.read_raw(setup["folder"] / f"{name}.raw")
+    waves = run(setup, name, "whole deck with the pump off", rows, analysis)
     div = measure.crossings(waves["time"], waves["v(div)"], vdd / 2)
     div = div[div > RING_START]
     if div.size < FREE_PERIODS + 1:
@@ -206,9 +217,7 @@ def in_lock(setup, params, band, gain, scale, settled):
     saved = SAVED + [f"v(xtop.xfilter.{blocks.inner_node(setup)})"]
     rows, analysis = whole_deck(setup, band, gain, vctrl, vmid, first - EN_LEAD, reference_rows(setup, rises), stop,
                                 saved)
-    bench.simulate(setup, "lock", "whole transistor deck started in lock, then a reference phase step", rows,
-                   analysis, raw=True)
-    waves = spice.read_raw(setup["folder"] / "lock.raw")
+    waves = run(setup, "lock", "whole transistor deck started in lock, then a reference phase step", rows, analysis)
 
     errors = measure.reference_phase_errors(waves, vdd, fref)
     errors = errors[errors[:, 0] > first - period / 2]
@@ -226,15 +235,16 @@ def in_lock(setup, params, band, gain, scale, settled):
                 "power_mw": measure.mean_power(waves["time"], waves["i(vdd)"], vdd, start, window_stop) * 1e3,
                 "lock_start_error_ps": errors[0, 1] * 1e12}
 
-    # step response: a later reference needs a slower ring, which is a higher vctrl
+    # step response: a later reference needs a slower ring, which is a higher vctrl, so C1's node must rise. vctrl
+    # itself is read inside the pump's pulse at a reference edge, where C2 carries the pulse's charge.
     before = errors[errors[:, 0] < step_at]
     after = errors[errors[:, 0] >= step_at][:STEP_CYCLES]
-    vctrl_at = lambda time: float(np.interp(time, waves["time"], waves["v(vctrl)"]))  # noqa: E731
-    moved = vctrl_at(after[-1, 0]) - vctrl_at(after[0, 0])
+    c1 = waves[f"v(xtop.xfilter.{blocks.inner_node(setup)})"]
+    moved = float(np.interp(after[-1, 0], waves["time"], c1) - np.interp(before[-1, 0], waves["time"], c1))
     base = before[-LOCK_CYCLES // 2:, 1].mean()
     shrinking = abs(after[-1, 1] - base) < abs(after[0, 1] - base)
     figures |= {"step_first_error_ps": (after[0, 1] - base) * 1e12, "step_last_error_ps": (after[-1, 1] - base) * 1e12,
-                "step_vctrl_mv": moved * 1e3,
+                "step_c1_mv": moved * 1e3,
                 "correction_right_sign": int(shrinking and np.sign(moved) == np.sign(PHASE_STEP))}
 
     # the model from the same start, with the deck's free-running frequency
@@ -264,15 +274,40 @@ def agreement(setup, params, band, gain, scale, before, after, waves):
             "model_step_last_error_ps": float(modelled[-1, 1] - last[1]) * 1e12}
 
 
+def finished_run(folder):
+    """The corner settings of a finished run, read from the header that signoff wrote in its folder."""
+    folder = pathlib.Path(folder).resolve()
+    header = (folder / "header.spice").read_text()
+    values = dict(re.findall(r"(?m)^\.param (\w+)=(\S+)$", header))
+    corner = re.match(r"\* (\w+)", header)
+    if not corner or not {"vdd", "fref", "tedge"} <= set(values):
+        raise measure.MeasureError(f"{folder / 'header.spice'} does not give the corner, vdd, fref and tedge")
+    os.environ.update(SIGNOFF_CORNER=corner.group(1), SIGNOFF_VDD=values["vdd"], SIGNOFF_FREF=values["fref"],
+                      SIGNOFF_TEDGE=values["tedge"], SIGNOFF_HEADER=str(folder / "header.spice"),
+                      SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder))
+
+
 def main():
+    global REMEASURE
+    if sys.argv[1:2] == ["--measure"] and len(sys.argv) == 3:
+        REMEASURE = True
+        finished_run(sys.argv[2])
+    elif sys.argv[1:]:
+        raise SystemExit("usage: loop.py [--measure RUN_FOLDER]")
     setup = bench.corner("loop")
     started = time.process_time()
     target = RATIO * setup["fref"]
 
     # the blocks at this corner, the model fitted to them, and the band and gain that the logic picks
-    found = blocks.block_benches(setup)
-    params = blocks.fitted(setup, found)
-    chosen = blocks.cold_starts(setup, params, ratios=[RATIO], shifts=False)["runs"]
+    if REMEASURE:
+        params = model.Params(**json.loads((setup["folder"] / "params.json").read_text()))
+        chosen = json.loads((setup["folder"] / "cold_start.json").read_text())["runs"]
+        ring_leak = None
+    else:
+        found = blocks.block_benches(setup)
+        params = blocks.fitted(setup, found)
+        chosen = blocks.cold_starts(setup, params, ratios=[RATIO], shifts=False)["runs"]
+        ring_leak = (found["leak_volts"], found["ring_leak_amps"])
     if str(RATIO) not in chosen and RATIO not in chosen:
         raise measure.MeasureError(f"the logic did not lock at N = {RATIO} on the model")
     run = chosen.get(str(RATIO), chosen.get(RATIO))
@@ -285,10 +320,12 @@ def main():
     scale = free / target
     figures |= {"fitted_lock_vctrl_v": lock, "deck_scale_ppm": (scale - 1) * 1e6}
 
-    settled = settle(setup, params, (found["leak_volts"], found["ring_leak_amps"]), band, gain, scale)
+    settled = settle(setup, params, ring_leak, band, gain, scale)
     figures |= settled
     figures |= in_lock(setup, params, band, gain, scale, settled)
     figures["cpu_s"] = bench.cpu_seconds(started)
+    if REMEASURE:
+        figures["measured_again"] = 1
     bench.report(figures)
 
 

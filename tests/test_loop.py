@@ -43,3 +43,19 @@ def test_ring_counts_per_div_period():
     ring = np.arange(0, 100) * 0.2e-9
     div = np.array([0.05e-9, 4.05e-9, 8.05e-9, 12.25e-9])
     assert list(loop.ring_counts(ring, div)) == [20, 20, 21]
+
+
+def test_finished_run_reads_the_corner_from_its_header(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.os, "environ", {})
+    (tmp_path / "header.spice").write_text("* ss\n.param vdd=0.665\n.param fref=250000000.0\n.param tedge=2e-11\n")
+    loop.finished_run(tmp_path)
+    assert loop.os.environ["SIGNOFF_CORNER"] == "ss"
+    assert float(loop.os.environ["SIGNOFF_VDD"]) == pytest.approx(0.665)
+    assert loop.os.environ["SIGNOFF_DIR"] == str(tmp_path.resolve())
+
+
+def test_finished_run_refuses_a_header_without_vdd(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.os, "environ", {})
+    (tmp_path / "header.spice").write_text("* tt\n.param fref=250000000.0\n.param tedge=2e-11\n")
+    with pytest.raises(measure.MeasureError):
+        loop.finished_run(tmp_path)
