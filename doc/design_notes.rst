@@ -324,6 +324,19 @@ Whole deck from an operating point
    start-up in each whole-deck run, but it failed in bias_beta (xbias.pm1) under gmin and source stepping. The
    whole deck still starts with ``uic``.
 
+Agreement lost its first cycle
+   The first complete run at ff failed its agreement measurement with "a measured cycle has no modelled cycle",
+   although the model followed the transistors within 0.12 ps a cycle. Both runs were cut at the time of the
+   first stepped edge, and the model's copy of that edge fell below it in the last bit. Both are now cut half a
+   period earlier.
+
+Sign of the correction read inside the pump pulse
+   The same run read vctrl 1.4 mV lower ten cycles after a 100 ps reference step than at the step, and printed a
+   correction of the wrong sign, while the phase error fell from 100 ps to 31 ps. vctrl was read at reference
+   edges, inside the pump's pulse, whose charge sits on C2 (3.1 mV for the first, 100 ps pulse against 1 mV for
+   the last). C1's node rose by 0.48 mV, as it must. The sign is now taken from C1's node, and ``loop.py
+   --measure`` (``make loop-measure``) reads a finished run's waveforms again with the present measurements.
+
 Model bench
 -----------
 
