@@ -337,6 +337,13 @@ Sign of the correction read inside the pump pulse
    the last). C1's node rose by 0.48 mV, as it must. The sign is now taken from C1's node, and ``loop.py
    --measure`` (``make loop-measure``) reads a finished run's waveforms again with the present measurements.
 
+Grid error at tt from the PFD's enable
+   The transistor run at tt gave a grid error of 6.20 ps over its first ten cycles, against 3.27 ps at ff. The
+   PFD is enabled 1.5 ns before the first reference edge, and at tt that edge took 2.5 mV off vctrl (C1's node
+   moved by 0.05 mV), so the ring ran fast and the phase error went from -1.9 ps to -11.9 ps in three cycles
+   before the loop pulled it back. The first pulse after the enable carries charge that no later pulse does; its
+   source in the PFD or the pump is not found yet, and the lock rows stay in ``signoff/pending``.
+
 Model bench
 -----------
 

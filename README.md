@@ -90,9 +90,23 @@ corner's transistor block decks, and the logic rows, which come from the RTL in 
 
 The loop rows (lock_typical, lock, model_agreement and power) are not measured in CI. The loop bench takes about
 an hour and a half of CPU a corner, so it is a long run (`make loop CORNER=tt`, bench `loop_long`), and those
-rows stand in `signoff/pending` with the figures of its last runs below.
+rows stand in `signoff/pending`. Its settling run holds the transistor bias, PFD, pump and filter around a
+behavioural ring and divider fitted to the corner's blocks, and starts from the search's preset 3.5 % slow with
+div 1 ns late. The transistor run then starts the whole deck at the settled vctrl, C1 and phase offset, judges
+the first ten reference cycles, and follows a 100 ps reference phase step for ten more, against the model
+started from the same state with the deck's own ring frequency.
+
+The table gives the runs of `make loop` at each corner on the cells of this tree (schematic transistors,
+behavioural ring and divider in the settling run only). The runs printed the sign of the correction from vctrl
+read inside the pump's pulse, so every figure below is from `make loop-measure` on the same runs' waveforms,
+which reads the sign from C1's node (design notes); the other figures are unchanged by it.
 
 LOOP_TABLE
+
+The grid error misses its 5 ps at tt. When the PFD is enabled 1.5 ns before the first reference edge, that edge
+takes 2.5 mV off vctrl at tt (0.8 mV onto it at ff), so the ring runs fast for a few cycles and the phase error
+moves from -1.9 ps to -11.9 ps before the loop pulls it back to -5.5 ps by the tenth cycle. The transistor run
+does not yet start cleanly in lock at tt.
 
 CPU time of each bench a corner, as the benches printed it in the same sign-off (`cpu_s`):
 
