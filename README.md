@@ -89,7 +89,7 @@ corner's transistor block decks, and the logic rows, which come from the RTL in 
 | static phase offset from the vctrl leakage with the ring attached, at N = 16 and the smallest g | at most 10 | 1.5042 | ps | ss | 0.2079 | 1.5042 | met on the schematic |
 
 The loop rows (lock_typical, lock, model_agreement and power) are not measured in CI. The loop bench takes about
-an hour and a half of CPU a corner, so it is a long run (`make loop CORNER=tt`, bench `loop_long`), and those
+an hour to an hour and a half of CPU a corner, so it is a long run (`make loop CORNER=tt`, bench `loop_long`), and those
 rows stand in `signoff/pending`. Its settling run holds the transistor bias, PFD, pump and filter around a
 behavioural ring and divider fitted to the corner's blocks, and starts from the search's preset 3.5 % slow with
 div 1 ns late. The transistor run then starts the whole deck at the settled vctrl, C1 and phase offset, judges
@@ -101,9 +101,25 @@ behavioural ring and divider in the settling run only). The runs printed the sig
 read inside the pump's pulse, so every figure below is from `make loop-measure` on the same runs' waveforms,
 which reads the sign from C1's node (design notes); the other figures are unchanged by it.
 
-LOOP_TABLE
+| Figure | Unit | tt | ss | ff |
+|---|---|---|---|---|
+| settling time of the settling run | ns | 794 | 1222 | 382 |
+| model's settling time from the same start | ns | 842 | 1266 | 374 |
+| static phase offset at the end of the settling run | ps | -1.85 | -1.62 | -6.43 |
+| whole deck's ring against the block fit at the lock point | ppm | -501 | -157 | -952 |
+| whole deck's ring against the scaled fit at the settled start | ppm | -38 | -51 | 62 |
+| grid error over the first ten cycles in lock | ps | 6.201 | 6.604 | 3.267 |
+| div periods without exactly 20 ring edges |  | 0 | 0 | 0 |
+| div periods counted |  | 20 | 20 | 20 |
+| phase error in the first cycle after the 100 ps step | ps | -98.2 | -98.5 | -99.7 |
+| phase error ten cycles after the step | ps | -32.1 | -31.3 | -31.0 |
+| C1's node ten cycles after the step, against before it | mV | 0.376 | 0.390 | 0.479 |
+| correction of the right sign |  | 1 | 1 | 1 |
+| largest difference from the model, share of the step | % | 1.56 | 1.83 | 0.12 |
+| supply power in lock | mW | 1.551 | 1.386 | 1.824 |
+| CPU time of the bench | s | 4223 | 4840 | 3689 |
 
-The grid error misses its 5 ps at tt. When the PFD is enabled 1.5 ns before the first reference edge, that edge
+The grid error misses its 5 ps at tt and ss. When the PFD is enabled 1.5 ns before the first reference edge, that edge
 takes 2.5 mV off vctrl at tt (0.8 mV onto it at ff), so the ring runs fast for a few cycles and the phase error
 moves from -1.9 ps to -11.9 ps before the loop pulls it back to -5.5 ps by the tenth cycle. The transistor run
 does not yet start cleanly in lock at tt.
