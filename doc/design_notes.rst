@@ -316,9 +316,8 @@ Loop bench beyond CI's budget
    costs about 1400 s and its two free runs about 800 s. With the block decks the bench needs about an hour and a
    half of CPU a corner, against about 120 CPU minutes for the whole of CI on a machine of two cores. The bench is
    a long run (``make loop``), and the loop rows stand in ``signoff/pending``. The runs took 61 minutes of CPU at
-   ff, 70 at tt and 81 at ss. The settling run stops 0.2 us after
-   the settling time that the model gives for the same start, and the bench fails if the last twenty cycles have
-   not settled.
+   ff, 70 at tt and 81 at ss. The settling run stops 0.2 us after the settling time that the model gives for the
+   same start, and the bench fails if the last twenty cycles have not settled.
 
 Whole deck from an operating point
    An operating point for the whole deck, with vctrl, C1 and one ring node held, would have saved the 12 ns of
