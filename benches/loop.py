@@ -17,7 +17,6 @@ import model  # noqa: E402
 from cuyclock import bench, blocks, measure, spice  # noqa: E402
 
 RATIO, M, S = 20, 5, 0
-CODE_MIDDLE = 64
 
 # settling run: the search's worst frequency error and a phase error, run for a bounded time
 START_ERROR = 0.035
@@ -64,7 +63,7 @@ def logic_levels(band, gain):
     levels |= dict(zip(["g2", "g1", "g0"], bench.bits(gain, 3)))
     levels |= dict(zip(["m2", "m1", "m0"], bench.bits(M, 3)))
     levels |= dict(zip(["s1", "s0"], bench.bits(S, 2)))
-    levels |= dict(zip([f"code{bit}" for bit in reversed(range(7))], bench.bits(CODE_MIDDLE, 7)))
+    levels |= dict(zip([f"code{bit}" for bit in reversed(range(7))], bench.bits(blocks.CODE_MIDDLE, 7)))
     return levels
 
 
