@@ -3,7 +3,6 @@
 
 import os
 import pathlib
-import resource
 import sys
 import time
 
@@ -12,7 +11,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from cuyclock import measure, spice  # noqa: E402
+from cuyclock import bench, measure, spice  # noqa: E402
+from cuyclock.bench import bits  # noqa: E402
 
 BAND = 7
 LEVELS = (0.15, 0.30, 0.45)
@@ -43,10 +43,6 @@ CAL_TOLERANCE = 0.005
 HOLD_SPAN, HOLD_DRIFT = 20e-9, 0.001
 
 
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in reversed(range(width))]
-
-
 def gain(code):
     return 2 ** ((code - 3) / 4)
 
@@ -62,14 +58,9 @@ def corner():
         raise SystemExit(f"pump: {missing} is not set; run this bench through signoff") from None
 
 
-def deck(setup, title, body, analysis, saved):
-    return "\n".join([f"* {title}", f".include {setup['header']}", f".include {setup['netlist']}", *body, analysis,
-                      ".control", "run", "set filetype=binary", f"write {title}.raw {' '.join(saved)}",
-                      "echo cuyclock_run_finished = 1", ".endc", ".end", ""])
-
-
 def simulate(setup, name, body, analysis, saved):
-    spice.run(deck(setup, name, body, analysis, saved), setup["folder"], name)
+    writes = ["set filetype=binary", f"write {name}.raw {' '.join(saved)}"]
+    bench.simulate(setup, name, name, body, analysis, control=writes)
     return spice.read_raw(setup["folder"] / f"{name}.raw")
 
 
@@ -318,13 +309,11 @@ def main():
     figures |= lock(setup)
     figures |= preset(setup)
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = time.process_time() - started + children.ru_utime + children.ru_stime
+    figures["cpu_s"] = bench.cpu_seconds(started)
     broken = [name for name, value in figures.items() if not np.isfinite(value)]
     if broken:
         raise measure.MeasureError(f"no finite value for {', '.join(broken)}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    bench.report(figures)
 
 
 if __name__ == "__main__":
