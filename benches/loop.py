@@ -83,6 +83,15 @@ def ring_curve(params, band, scale):
 
 # settling run: transistor bias, pfd, pump and filter around an oscillator and divider fitted at the corner
 
+def loop_blocks(setup, band, gain):
+    levels = logic_levels(band, gain)
+    pump_inputs = ("n4", "n3", "n2", "n1", "n0", "g2", "g1", "g0", "pre", "cal")
+    return [*[f"V_{name} {name} 0 {setup['vdd'] * levels[name]:g}" for name in pump_inputs],
+            "Xbias vdd iunit ibias vpre vcal vdd 0 bias_beta",
+            "Xpfd ref_in div en up upb dn dnb slip vdd 0 pfd",
+            "Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 pre cal vpre vcal iunit ibias vctrl vdd 0 charge_pump",
+            "Xfilter vctrl vdd pre vdd 0 loop_filter"]
+
 def settled_time(errors, stop):
     """The reference edge after which the phase error stays within SETTLED_WITHIN of its final mean."""
     final = errors[-LOCK_CYCLES:, 1].mean()
@@ -120,17 +129,11 @@ def settle(setup, params, ring_leak, band, gain, scale):
     a0, a1, a2 = (curve.coef / RATIO - np.array([fref, 0, 0])) / 1e9
     # div rises START_LAG after each reference edge and falls half a period earlier, never at the start
     phase = -FIRST_REFERENCE * fref
-    levels = logic_levels(band, gain)
-    pump_inputs = ("n4", "n3", "n2", "n1", "n0", "g2", "g1", "g0", "pre", "cal")
     leak_table = ", ".join(f"{volts:g}, {amps:.6e}" for volts, amps in zip(*ring_leak)) if ring_leak else "0, 0"
     rows = ["Vdd vdd 0 {vdd}", *reference_rows(setup, FIRST_REFERENCE + np.arange(round(stop * fref)) / fref),
-            *[f"V_{name} {name} 0 {vdd * levels[name]:g}" for name in pump_inputs],
             # en low through the operating point, so that the pfd starts reset
             f"V_en en 0 pwl(0 0 {EN_AT:g} 0 {EN_AT + setup['tedge']:g} {vdd:g})",
-            "Xbias vdd iunit ibias vpre vcal vdd 0 bias_beta",
-            "Xpfd ref_in div en up upb dn dnb slip vdd 0 pfd",
-            "Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 pre cal vpre vcal iunit ibias vctrl vdd 0 charge_pump",
-            "Xfilter vctrl vdd pre vdd 0 loop_filter",
+            *loop_blocks(setup, band, gain),
             # the ring's fitted vctrl current stands in for its V-to-I gates, because a parked ring leaks
             # otherwise than a running one and doubles the run's cost
             f"Bleak 0 vctrl I = pwl(v(vctrl), {leak_table})",
@@ -154,7 +157,29 @@ def settle(setup, params, ring_leak, band, gain, scale):
 
 # whole transistor deck
 
-def whole_deck(setup, band, gain, vctrl, vmid, en_at, reference, stop, saved):
+def quiescent(setup, name, band, gain, vctrl):
+    """Initial conditions for the whole deck's bias, pfd and pump: their operating point with vctrl held and en low.
+
+    From zero the bias and the pump's replica loop take tens of nanoseconds to settle, and their first pulses
+    then carry a mismatch that the settled loop never sees (2.4 mV off vctrl at tt)."""
+    rows = ["Vdd vdd 0 {vdd}", "Vref ref_in 0 0", "Vdiv div 0 0", "V_en en 0 0", f"Vhold vctrl 0 {vctrl:.6f}",
+            *loop_blocks(setup, band, gain)]
+    # the first point of a short transient is the operating point, and a raw file needs two points
+    waves = run(setup, name, "bias, pfd and pump at rest with vctrl held", rows, ".tran 1p 2p")
+    ports = {"iunit", "ibias", "vpre", "vcal", "up", "upb", "dn", "dnb"}
+    nodes = {}
+    for name, values in waves.items():
+        node = name[2:-1] if name.startswith("v(") else None
+        if node and (node in ports or node.split(".")[0] in ("xbias", "xpfd", "xpump")):
+            nodes[f"xtop.{node}"] = float(values[0])
+    if not {"xtop.iunit", "xtop.vpre"} <= set(nodes):
+        raise measure.MeasureError(f"{name}: the run at rest wrote no bias nodes")
+    names = sorted(nodes)
+    return [".ic " + " ".join(f"v({name})={nodes[name]:.6f}" for name in names[at:at + 8])
+            for at in range(0, len(names), 8)]
+
+
+def whole_deck(setup, band, gain, vctrl, vmid, en_at, reference, stop, saved, start):
     vdd = setup["vdd"]
     mid = blocks.inner_node(setup)
     rows = [f".include {ROOT / 'cells' / 'cuyclock_top.sp'}", "Vdd vdd 0 {vdd}", *reference,
@@ -167,17 +192,17 @@ def whole_deck(setup, band, gain, vctrl, vmid, en_at, reference, stop, saved):
              "Cload clk_out 0 {50f*cscale}",
              # uic starts every node at zero but these, so the filter capacitors hold vctrl against vdd; the
              # whole deck's operating point fails in the bias
-             f".ic v(vdd)={vdd:g} v(vctrl)={vctrl:.6f} v(xtop.xfilter.{mid})={vmid:.6f}",
+             f".ic v(vdd)={vdd:g} v(vctrl)={vctrl:.6f} v(xtop.xfilter.{mid})={vmid:.6f}", *start,
              ".save " + " ".join(saved)]
     return rows, f".tran 1p {stop:.6e} 0 {DECK_STEP:g} uic"
 
 
-def free_run(setup, name, band, gain, vctrl, vmid):
+def free_run(setup, name, band, gain, vctrl, vmid, start):
     """The whole deck with the pump off: its div edges after the start, and its ring's mean frequency over them."""
     vdd, fref = setup["vdd"], setup["fref"]
     stop = RING_START + (FREE_PERIODS + 1.5) / fref
     rows, analysis = whole_deck(setup, band, gain, vctrl, vmid, stop, ["Vref ref_in 0 0"], stop,
-                                ["v(div)", "v(xtop.ring)"])
+                                ["v(div)", "v(xtop.ring)"], start)
     waves = run(setup, name, "whole deck with the pump off", rows, analysis)
     div = measure.crossings(waves["time"], waves["v(div)"], vdd / 2)
     div = div[div > RING_START]
@@ -202,7 +227,8 @@ def in_lock(setup, params, band, gain, scale, settled):
     vctrl, vmid, offset = settled["settle_vctrl_v"], settled["settle_mid_v"], settled["settle_offset_ps"] * 1e-12
 
     # the deck's own free-running frequency at the start, beside the fitted one
-    div, free = free_run(setup, "free_start", band, gain, vctrl, vmid)
+    rest = quiescent(setup, "rest_start", band, gain, vctrl)
+    div, free = free_run(setup, "free_start", band, gain, vctrl, vmid, rest)
     fitted = ring_curve(params, band, scale).tuning[band](vctrl) * scale
     figures = {"deck_free_ghz": free / 1e9, "fitted_free_ghz": fitted / 1e9,
                "deck_against_fit_ppm": (free / fitted - 1) * 1e6, "free_error_ppm": (free / target - 1) * 1e6}
@@ -215,7 +241,7 @@ def in_lock(setup, params, band, gain, scale, settled):
     stop = rises[-1] + period / 4
     saved = SAVED + [f"v(xtop.xfilter.{blocks.inner_node(setup)})"]
     rows, analysis = whole_deck(setup, band, gain, vctrl, vmid, first - EN_LEAD, reference_rows(setup, rises), stop,
-                                saved)
+                                saved, rest)
     waves = run(setup, "lock", "whole transistor deck started in lock, then a reference phase step", rows, analysis)
 
     errors = measure.reference_phase_errors(waves, vdd, fref)
@@ -315,7 +341,7 @@ def main():
 
     # the deck's ring against the fit at the fitted lock point, then the oscillator of the settling run scaled to it
     lock = ring_curve(params, band, 1.0).vctrl_for(band, target)
-    _, free = free_run(setup, "free_fit", band, gain, lock, lock)
+    _, free = free_run(setup, "free_fit", band, gain, lock, lock, quiescent(setup, "rest_fit", band, gain, lock))
     scale = free / target
     figures |= {"fitted_lock_vctrl_v": lock, "deck_scale_ppm": (scale - 1) * 1e6}
 

@@ -84,6 +84,9 @@ def main():
     if missing or failed:
         ratios = ", ".join(map(str, sorted(set(missing) | set(failed))))
         raise SystemExit(f"model: the RTL did not lock at N = {ratios}")
+    if figures["shift_out_of_range"]:
+        raise SystemExit(f"model: {figures['shift_out_of_range']} shifted band grids leave N x fref beyond the "
+                         "chosen band's reach at any vctrl")
 
 
 def loop_at(params, band):

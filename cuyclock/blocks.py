@@ -435,7 +435,7 @@ def cold_starts(setup, params, ratios=range(16, 25), shifts=True):
     (folder / "params.json").write_text(json.dumps(dataclasses.asdict(params)))
     results = folder / "cold_start.json"
     results.unlink(missing_ok=True)
-    scales = " ".join(f"{1 + step / 100:g}" for step in range(SHIFT_STEPS)) if shifts else ""
+    scales = " ".join(f"{step / 100:g}" for step in range(SHIFT_STEPS)) if shifts else ""
     env = {"PYTHONPATH": str(ROOT), "PYTHONDONTWRITEBYTECODE": "1", "MODEL_PARAMS": str(folder / "params.json"),
            "MODEL_RESULTS": str(results), "MODEL_SHIFTS": scales, "MODEL_RATIOS": " ".join(map(str, ratios))}
     runner = get_runner("icarus")

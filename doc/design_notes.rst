@@ -322,7 +322,8 @@ Loop bench beyond CI's budget
 Whole deck from an operating point
    An operating point for the whole deck, with vctrl, C1 and one ring node held, would have saved the 12 ns of
    start-up in each whole-deck run, but it failed in bias_beta (xbias.pm1) under gmin and source stepping. The
-   whole deck still starts with ``uic``.
+   whole deck still starts with ``uic``, and only its bias, PFD and pump take their nodes from the operating point
+   of a smaller deck.
 
 Agreement lost its first cycle
    The first complete run at ff failed its agreement measurement with "a measured cycle has no modelled cycle",
@@ -341,8 +342,12 @@ Grid error at tt from the PFD's enable
    The transistor run at tt gave a grid error of 6.20 ps over its first ten cycles, against 3.27 ps at ff. The
    PFD is enabled 1.5 ns before the first reference edge, and at tt that edge took 2.5 mV off vctrl (C1's node
    moved by 0.05 mV), so the ring ran fast and the phase error went from -1.9 ps to -11.9 ps in three cycles
-   before the loop pulled it back. The first pulse after the enable carries charge that no later pulse does; its
-   source in the PFD or the pump is not found yet, and the lock rows stay in ``signoff/pending``.
+   before the loop pulled it back. A run of the first 22 ns with the bias and pump nodes saved showed the cause.
+   Started from zero, the bias and the pump's replica loop were still far from rest at the first edge (iunit at
+   285 mV against 235 mV, vrep at 41 mV against 319 mV), so the first pulses sank far more charge than they
+   sourced. The whole deck's bias, PFD and pump now start at their operating point with vctrl held at the
+   settled value and en low, taken from a deck of those blocks alone. From there vctrl stayed within 0.05 mV of
+   C1's node through the first edges (tt, 22 ns).
 
 Model bench
 -----------
@@ -399,6 +404,14 @@ Pump deck read n = 16 low
    Slots of 12 ns, timed 7 to 11 ns after each code change, read the first current (n = 16 up) 31 % low at tt and
    13 % low at ss, because the replica loop still settles after the long idle before the first slot. The slots
    are 25 ns again, timed 15 to 24 ns after the change.
+
+Lock point study outside the range at ff
+   The study of shifted band grids scaled every band by 1.00 to 1.07 at N = 16 and 24, and gave a highest lock
+   point of 0.524 V at ff against 0.45 V. At N = 16 a grid 7 % faster asks the slowest band for 3.74 GHz of its
+   own, outside the 4.0 to 6.0 GHz range, and band 15 reaches only 3.86 GHz at ff (osc bench). The grid now
+   moves inwards at each end, slower at N = 16 and faster at N = 24, so that the target still crosses one band
+   step while it stays inside the range. The range rows keep the ends. The highest lock point is then 0.406 V at
+   ff (model bench at ff). An unreachable lock point in the study now fails the bench instead of being left out.
 
 Logic
 -----

@@ -75,8 +75,8 @@ First review
        matched range at N = 24.
      - The search counts pclk with a target of 32 x M, and a fifth window keeps the nearer of two bands.
      - The osc bench prints each band's reach on both sides of its vpre frequency. The model bench runs the
-       search at N = 16 and 24 with the band grid scaled by 1.00 to 1.07 and prints the range of lock points. The
-       logic bench shifts the band grid across one step in 1 % increments and checks that the nearer band is kept.
+       search at N = 16 and 24 with the band grid moved inwards by 0 to 7 % (slower at N = 16, faster at N = 24)
+       and prints the range of lock points. The logic bench shifts the band grid across one step in 1 % increments and checks that the nearer band is kept.
    * - R9
      - medium
      - The lock-time budget left out the preset, counted one lock window instead of four and gave a trim decision

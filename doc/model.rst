@@ -164,7 +164,8 @@ the chosen band needs for N x fref.
      - Time for C1's node to come within 20 mV of vpre on transistors and in the model. The row
        ``preset_first_count`` holds the first at most 256 ns, the start of the search's first count.
    * - ``shift_vctrl_min_v``, ``shift_vctrl_max_v``
-     - The range of lock points over the shifted band grids. The rows ``lock_point_low`` and ``lock_point_high``
+     - The range of lock points over the band grids moved inwards by 0 to 7 % in 1 % steps, slower at N = 16
+       and faster at N = 24, so that every target stays within 4.0 to 6.0 GHz. The rows ``lock_point_low`` and ``lock_point_high``
        hold it within the pump's matched range of 0.15 to 0.45 V.
    * - ``ring_load_effect_pct``
      - Largest frequency difference of band 7 between the full load and the prescaler alone

@@ -98,9 +98,11 @@ async def cold_starts(dut):
         else:
             unlocked.append(n)
 
-    # the band grid moved across one step: the vctrl that the chosen band needs for N x fref
+    # the band grid moved across one step towards the inside of the range, so that every target stays within
+    # 4.0 to 6.0 GHz: slower at the lowest ratio, faster at the others
     for n in shift_ratios:
-        for scale in shifts:
+        for shift in shifts:
+            scale = (1 + shift) ** (-1 if n == min(shift_ratios) else 1)
             result, loop = await start(dut, params, n, band_scale=scale, until="calibration")
             try:
                 vctrl = loop.vctrl_for(result["band"], n * params.fref)

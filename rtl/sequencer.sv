@@ -139,6 +139,13 @@ module sequencer #(
     .finished (trim_finished)
   );
 
+  task automatic load_ratio();
+    load_m      <= ratio_m;
+    load_s      <= ratio_s;
+    load_req    <= !load_req;
+    ratio_dirty <= 1'b0;
+  endtask
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state            <= IDLE;
@@ -191,10 +198,7 @@ module sequencer #(
       end else if (ratio_write && state != IDLE && state != RATIO_LOAD && state != REF_WAIT &&
                    state != GATE_CLOSE) begin
         state       <= RATIO_LOAD;
-        load_m      <= ratio_m;
-        load_s      <= ratio_s;
-        load_req    <= !load_req;
-        ratio_dirty <= 1'b0;
+        load_ratio();
         band_valid  <= 1'b0;
         failures    <= '0;
         cal_fail    <= 1'b0;
@@ -215,10 +219,7 @@ module sequencer #(
               timer    <= '0;
               if (ratio_dirty) begin
                 state       <= RATIO_LOAD;
-                load_m      <= ratio_m;
-                load_s      <= ratio_s;
-                load_req    <= !load_req;
-                ratio_dirty <= 1'b0;
+                load_ratio();
               end else begin
                 state <= PRESET;
               end
@@ -229,10 +230,7 @@ module sequencer #(
             if (load_ack == load_req) begin
               timer <= '0;
               if (ratio_dirty) begin
-                load_m      <= ratio_m;
-                load_s      <= ratio_s;
-                load_req    <= !load_req;
-                ratio_dirty <= 1'b0;
+                load_ratio();
               end else begin
                 state <= PRESET;
               end
@@ -391,10 +389,7 @@ module sequencer #(
                 pre   <= 1'b1;
               end else if (ratio_dirty) begin
                 state       <= RATIO_LOAD;
-                load_m      <= ratio_m;
-                load_s      <= ratio_s;
-                load_req    <= !load_req;
-                ratio_dirty <= 1'b0;
+                load_ratio();
                 band_valid  <= 1'b0;
                 pre         <= 1'b1;
               end else if (band_valid) begin
