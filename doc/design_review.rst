@@ -242,9 +242,10 @@ Review of the first transistor loop
      - A whole-deck run long enough to settle costs over 80 CPU minutes a microsecond.
      - Two runs: a settling run with the transistor bias, PFD, pump and filter around an oscillator and divider
        fitted at the corner, then the whole deck started in lock with a 100 ps phase step.
-     - Loop bench, at 61 to 81 minutes of CPU a corner, outside CI's budget: ``make loop`` runs it and the rows
-       lock_typical, lock, model_agreement and power stand in ``signoff/pending`` with its figures (grid error
-       6.6 ps at ss and 6.2 ps at tt, agreement within 1.9 % at every corner).
+     - Loop bench, at 51 to 71 minutes of CPU a corner, outside CI's budget: ``make loop`` runs it and the rows
+       lock_typical, lock, model_agreement, power, loop_count and loop_correction_sign stand in
+       ``signoff/pending`` with its figures (grid error at most 2.3 ps, agreement within 7.6 %, every one met in
+       those runs).
    * - R17
      - low
      - The divider ran up to 16 GHz at ff but never at its slow end (2.09 GHz at ss and 125 C), where the TSPC

@@ -88,41 +88,41 @@ corner's transistor block decks, and the logic rows, which come from the RTL in 
 | wrong slip readings at 0, +-30 ps (low) and +-70 ps (high) of phase error | at least 0, at most 0 | 0 | readings | tt | 0 | 0 | met on the schematic |
 | static phase offset from the vctrl leakage with the ring attached, at N = 16 and the smallest g | at most 10 | 1.5042 | ps | ss | 0.2079 | 1.5042 | met on the schematic |
 
-The loop rows (lock_typical, lock, model_agreement and power) are not measured in CI. The loop bench takes about
-an hour to an hour and a half of CPU a corner, so it is a long run (`make loop CORNER=tt`, bench `loop_long`), and those
-rows stand in `signoff/pending`. Its settling run holds the transistor bias, PFD, pump and filter around a
-behavioural ring and divider fitted to the corner's blocks, and starts from the search's preset 3.5 % slow with
-div 1 ns late. The transistor run then starts the whole deck at the settled vctrl, C1 and phase offset, judges
-the first ten reference cycles, and follows a 100 ps reference phase step for ten more, against the model
-started from the same state with the deck's own ring frequency.
+The loop rows (lock_typical, lock, model_agreement, power, loop_count and loop_correction_sign) are not measured
+in CI. The loop bench takes 51 to 71 minutes of CPU a corner in runs that must follow one another, so it is a
+long run (`make loop CORNER=tt`, bench `loop_long`), and those rows stand in `signoff/pending`. Its settling run
+holds the transistor bias, PFD, pump and filter around a behavioural ring and divider fitted to the corner's
+blocks, and starts from the search's preset 3.5 % slow with div 1 ns late. The transistor run then starts the
+whole deck at the settled vctrl, C1 and phase offset, with the bias, PFD and pump at their operating point,
+judges the first ten reference cycles, and follows a 100 ps reference phase step for ten more, against the
+model started from the same state with the deck's own ring frequency.
 
 The table gives the runs of `make loop` at each corner on the cells of this tree (schematic transistors,
-behavioural ring and divider in the settling run only). The runs printed the sign of the correction from vctrl
-read inside the pump's pulse, so every figure below is from `make loop-measure` on the same runs' waveforms,
-which reads the sign from C1's node (design notes); the other figures are unchanged by it.
+behavioural ring and divider in the settling run only). Every loop row is met in them.
 
 | Figure | Unit | tt | ss | ff |
 |---|---|---|---|---|
 | settling time of the settling run | ns | 794 | 1222 | 382 |
 | model's settling time from the same start | ns | 842 | 1266 | 374 |
 | static phase offset at the end of the settling run | ps | -1.85 | -1.62 | -6.43 |
-| whole deck's ring against the block fit at the lock point | ppm | -501 | -157 | -952 |
-| whole deck's ring against the scaled fit at the settled start | ppm | -38 | -51 | 62 |
-| grid error over the first ten cycles in lock | ps | 6.201 | 6.604 | 3.267 |
+| whole deck's ring against the block fit at the lock point | ppm | -495 | -160 | -942 |
+| whole deck's ring against the scaled fit at the settled start | ppm | -38 | -53 | 59 |
+| grid error over the first ten cycles in lock | ps | 0.637 | 2.299 | 1.518 |
 | div periods without exactly 20 ring edges |  | 0 | 0 | 0 |
 | div periods counted |  | 20 | 20 | 20 |
-| phase error in the first cycle after the 100 ps step | ps | -98.2 | -98.5 | -99.7 |
-| phase error ten cycles after the step | ps | -32.1 | -31.3 | -31.0 |
-| C1's node ten cycles after the step, against before it | mV | 0.376 | 0.390 | 0.479 |
+| phase error in the first cycle after the 100 ps step | ps | -100.1 | -101.5 | -99.2 |
+| phase error ten cycles after the step | ps | -36.2 | -43.1 | -29.5 |
+| C1's node ten cycles after the step, against before it | mV | 0.360 | 0.342 | 0.487 |
 | correction of the right sign |  | 1 | 1 | 1 |
-| largest difference from the model, share of the step | % | 1.56 | 1.83 | 0.12 |
-| supply power in lock | mW | 1.551 | 1.386 | 1.824 |
-| CPU time of the bench | s | 4223 | 4840 | 3689 |
+| largest difference from the model, share of the step | % | 2.24 | 7.57 | 0.23 |
+| supply power in lock | mW | 1.501 | 1.333 | 1.788 |
+| CPU time of the bench | s | 3615 | 4287 | 3051 |
 
-The grid error misses its 5 ps at tt and ss. When the PFD is enabled 1.5 ns before the first reference edge, that edge
-takes 2.5 mV off vctrl at tt (0.8 mV onto it at ff), so the ring runs fast for a few cycles and the phase error
-moves from -1.9 ps to -11.9 ps before the loop pulls it back to -5.5 ps by the tenth cycle. The transistor run
-does not yet start cleanly in lock at tt.
+At ss the transistors correct the step more slowly than the model (a phase error of 46.5 ps against 38.9 ps ten
+cycles after it). The model takes the pump deck's steady currents at vctrl = 0.30 V, and the loop at ss locks at
+0.24 V. Started from zero, the whole deck's bias and pump replica loop were still settling at the first
+reference edge, which took 2.5 mV off vctrl at tt and gave grid errors of 6.20 ps at tt and 6.60 ps at ss
+(doc/attempts/loop-1.rst); the operating-point start cured it (doc/attempts/loop-2.rst).
 
 CPU time of each bench a corner, as the benches printed it in the same sign-off (`cpu_s`):
 
@@ -157,7 +157,7 @@ packages into `.venv`, runs the tests and the whole sign-off, and prints `signof
 
 | Target | What it runs |
 |---|---|
-| `make loop CORNER=tt` | the loop bench's settling run and transistor run at one corner, about 90 minutes of CPU |
+| `make loop CORNER=tt` | the loop bench's settling run and transistor run at one corner, 51 to 71 minutes of CPU |
 | `make model CORNER=ss` | the model bench at another corner |
 | `make logic` | the logic bench and the reset test |
 | `make plots` | `doc/lock_transient.png` and `doc/bands.png` from a sign-off and a loop run at tt |
