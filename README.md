@@ -32,8 +32,8 @@ about 50 ps at the PFD) and a matching count.
 
 ## Results
 
-The table is `spec/table.md` of the `signoff run` that `.ci/run` made on a clean clone of this tree on
-2026-12-20 (verdict SIGNOFF OPEN, every failure listed in `signoff/pending`). Every figure comes from the
+The table is `spec/table.md` of the `signoff run` that `.ci/run` made on a clean clone of this tree at commit
+11ce6e5 on 2026-12-21 (verdict SIGNOFF OPEN, every failure listed in `signoff/pending`). Every figure comes from the
 transistor-level schematic without layout, except the model rows, which come from the model fitted to the
 corner's transistor block decks, and the logic rows, which come from the RTL in Icarus.
 
@@ -70,8 +70,8 @@ corner's transistor block decks, and the logic rows, which come from the RTL in 
 | wrong chop_comparator decisions at +2 and -2 mV, inputs straight and swapped | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | out_buffer output rising above half supply while rst is high | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | C1's node within 20 mV of vpre from the release of reset, against the search's first count (transistors) | at most 256 | 58.544 | ns | ss | 20.257 | 58.544 | met on the schematic |
-| lowest lock point over band grids shifted by 0 to 7 % at N = 16 and 24 (model) | at least 0.15 | 0.17213 | V | ss | 0.17213 | 0.2905 | met on the schematic |
-| highest lock point over band grids shifted by 0 to 7 % at N = 16 and 24 (model) | at most 0.45 | 0.52401 | V | ff | 0.3194 | 0.52401 | missed on the schematic |
+| lowest lock point over band grids shifted by 0 to 7 % inwards, slower at N = 16 and faster at N = 24 (model) | at least 0.15 | 0.17213 | V | ss | 0.17213 | 0.2905 | met on the schematic |
+| highest lock point over band grids shifted by 0 to 7 % inwards, slower at N = 16 and faster at N = 24 (model) | at most 0.45 | 0.4057 | V | ff | 0.31779 | 0.4057 | met on the schematic |
 | div periods of the whole transistor deck in lock that do not hold exactly N ring edges | at most 0 |  |  |  |  |  | not measured |
 | the whole deck's phase error shrinks and vctrl rises after a 100 ps reference phase step | at least 1 |  |  |  |  |  | not measured |
 | largest frequency step between adjacent bands at vpre | at most 7 | 6.9712 | % | ss | 5.6981 | 6.9712 | met on the schematic |
@@ -128,17 +128,17 @@ CPU time of each bench a corner, as the benches printed it in the same sign-off 
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 215 s | 206 s | 233 s |
-| drift | 161 s | 167 s | 166 s |
-| pump | 248 s | 219 s | 252 s |
-| divider | 311 s | 280 s | 293 s |
-| outpath | 188 s | 175 s | 190 s |
-| model | 800 s | 776 s | 847 s |
+| osc | 226 s | 208 s | 240 s |
+| drift | 182 s | 184 s | 183 s |
+| pump | 282 s | 251 s | 314 s |
+| divider | 332 s | 320 s | 320 s |
+| outpath | 216 s | 208 s | 227 s |
+| model | 877 s | 851 s | 930 s |
 | logic | 92 s | | |
 
-The faults reran the model bench at every corner and the logic bench once (518 s of wall time). The whole
-`.ci/run` took 27 minutes of wall time and 140 minutes of CPU on 8 cores, while three loop runs shared the
-machine; a machine of two cores would need about 70 minutes.
+The faults reran the model bench at every corner and the logic bench once (478 s of wall time). The whole
+`.ci/run` took 26 minutes of wall time and 153 minutes of CPU on 8 cores, so a machine of two cores would need
+about 77 minutes.
 
 ## Set-up
 
