@@ -168,8 +168,8 @@ def quiescent(setup, name, band, gain, vctrl):
     waves = run(setup, name, "bias, pfd and pump at rest with vctrl held", rows, ".tran 1p 2p")
     ports = {"iunit", "ibias", "vpre", "vcal", "up", "upb", "dn", "dnb"}
     nodes = {}
-    for name, values in waves.items():
-        node = name[2:-1] if name.startswith("v(") else None
+    for vector, values in waves.items():
+        node = vector[2:-1] if vector.startswith("v(") else None
         if node and (node in ports or node.split(".")[0] in ("xbias", "xpfd", "xpump")):
             nodes[f"xtop.{node}"] = float(values[0])
     if not {"xtop.iunit", "xtop.vpre"} <= set(nodes):
@@ -335,8 +335,8 @@ def main():
         ring_leak = (found["leak_volts"], found["ring_leak_amps"])
     if str(RATIO) not in chosen and RATIO not in chosen:
         raise measure.MeasureError(f"the logic did not lock at N = {RATIO} on the model")
-    run = chosen.get(str(RATIO), chosen.get(RATIO))
-    band, gain = run["band"], run["g"]
+    picked = chosen.get(str(RATIO), chosen.get(RATIO))
+    band, gain = picked["band"], picked["g"]
     figures = {"band": band, "g_code": gain, "vpre_v": params.vpre}
 
     # the deck's ring against the fit at the fitted lock point, then the oscillator of the settling run scaled to it
