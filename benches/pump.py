@@ -48,12 +48,9 @@ def gain(code):
 
 
 def corner():
-    env = os.environ
+    setup = bench.corner("pump")
     try:
-        return {"name": env["SIGNOFF_CORNER"], "vdd": float(env["SIGNOFF_VDD"]), "fref": float(env["SIGNOFF_FREF"]),
-                "rscale": float(env["SIGNOFF_RSCALE"]), "cscale": float(env["SIGNOFF_CSCALE"]),
-                "header": pathlib.Path(env["SIGNOFF_HEADER"]), "netlist": pathlib.Path(env["SIGNOFF_NETLIST"]),
-                "folder": pathlib.Path(env["SIGNOFF_DIR"])}
+        return setup | {"rscale": float(os.environ["SIGNOFF_RSCALE"]), "cscale": float(os.environ["SIGNOFF_CSCALE"])}
     except KeyError as missing:
         raise SystemExit(f"pump: {missing} is not set; run this bench through signoff") from None
 
