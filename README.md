@@ -33,7 +33,7 @@ about 50 ps at the PFD) and a matching count.
 ## Results
 
 The table is `spec/table.md` of the `signoff run` that `.ci/run` made on a clean clone of this tree at commit
-11ce6e5 on 2026-12-21 (verdict SIGNOFF OPEN, every failure listed in `signoff/pending`). Every figure comes from the
+e340266 on 2026-12-21 (verdict SIGNOFF OPEN, every failure listed in `signoff/pending`). Every figure comes from the
 transistor-level schematic without layout, except the model rows, which come from the model fitted to the
 corner's transistor block decks, and the logic rows, which come from the RTL in Icarus.
 
@@ -128,17 +128,17 @@ CPU time of each bench a corner, as the benches printed it in the same sign-off 
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 226 s | 208 s | 240 s |
-| drift | 182 s | 184 s | 183 s |
-| pump | 282 s | 251 s | 314 s |
-| divider | 332 s | 320 s | 320 s |
-| outpath | 216 s | 208 s | 227 s |
-| model | 877 s | 851 s | 930 s |
-| logic | 92 s | | |
+| osc | 184 s | 172 s | 208 s |
+| drift | 173 s | 185 s | 186 s |
+| pump | 289 s | 253 s | 315 s |
+| divider | 287 s | 275 s | 292 s |
+| outpath | 197 s | 192 s | 215 s |
+| model | 770 s | 750 s | 807 s |
+| logic | 76 s | | |
 
-The faults reran the model bench at every corner and the logic bench once (478 s of wall time). The whole
-`.ci/run` took 26 minutes of wall time and 153 minutes of CPU on 8 cores, so a machine of two cores would need
-about 77 minutes.
+The faults reran the model bench at every corner and the logic bench once (433 s of wall time). The whole
+`.ci/run` took 23 minutes of wall time and 139 minutes of CPU on 8 cores, so a machine of two cores would need
+about 70 minutes.
 
 ## Set-up
 
