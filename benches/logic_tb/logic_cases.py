@@ -876,6 +876,125 @@ async def registers_and_ratio_writes(dut):
         monitor.close()
 
 
+LEGAL_RATIOS = [(m, s) for m in range(4, 7) for s in range(4) if legal(m, s)]
+
+
+async def write_pair(dut, first, second, gap):
+    """Two RATIO writes taken gap reference edges apart. Returns the state that the sequencer is in when the
+    second write reaches it."""
+    await write(dut, RATIO, first)
+    for _ in range(gap - 1):
+        await FallingEdge(dut.ref_clk)
+    dut.reg_addr.value = RATIO
+    dut.reg_wdata.value = second
+    dut.reg_we.value = 1
+    await FallingEdge(dut.ref_clk)
+    dut.reg_we.value = 0
+    dut.reg_addr.value = STATUS
+    return state(dut)
+
+
+def ratio_in_use(dut):
+    return value(dut.m), value(dut.s), value(dut.n)
+
+
+async def load_finished(dut, limit_cycles=100):
+    """Wait until the sequencer has left RATIO_LOAD with no load in flight; False after limit_cycles."""
+    for _ in range(limit_cycles):
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        if state(dut) not in (IDLE, RATIO_LOAD, REF_WAIT) and \
+                value(dut.control.load_req) == value(dut.load_ack_sync):
+            await RisingEdge(dut.ref_clk)
+            return True
+    return False
+
+
+async def ratio_matches(dut, case, label):
+    """The ratio in use against the RATIO register once the load has finished."""
+    finished = await load_finished(dut)
+    word = await read(dut, RATIO)
+    m, s = word & 7, (word >> 4) & 3
+    used = ratio_in_use(dut)
+    case.check(finished and used == (m, s, 4 * m + s),
+               f"{label}: m, s, n {used} against RATIO M {m} S {s} ({STATE_NAMES[state(dut)]})")
+    return used
+
+
+@cocotb.test()
+async def second_ratio_write(dut):
+    case = Case("second legal ratio write on each of the 16 edges after the first, loaded after it")
+    with recorded(case):
+        await reset_direct(dut)
+        monitor = Monitor(dut, case)
+        await write(dut, CONTROL, FORCED)
+        await ref_cycles(dut, 20)
+        landed = {}
+        for gap in range(1, 17):
+            first = LEGAL_RATIOS[(3 * gap + 1) % len(LEGAL_RATIOS)]
+            second = LEGAL_RATIOS[(3 * gap + 5) % len(LEGAL_RATIOS)]
+            landed[gap] = STATE_NAMES[await write_pair(dut, ratio_word(*first), ratio_word(*second), gap)]
+            await ratio_matches(dut, case, f"second write {gap} cycles after the first")
+            await ref_cycles(dut, 4)
+        case.figure("second_write_states", landed)
+        monitor.stop()
+        monitor.close()
+
+
+@cocotb.test()
+async def ratio_write_across_ref_wait_exit(dut):
+    case = Case("legal ratio write on each edge across REF_WAIT's exit, loaded after the reference returns")
+    with recorded(case):
+        clocks = await reset_direct(dut)
+        reference = clocks.reference
+        monitor = Monitor(dut, case)
+        await write(dut, CONTROL, FORCED)
+
+        async def stop_and_return():
+            """Stop the reference in ACQUIRE or LOCKED, return it on the grid, and give the edges counted from the
+            return, with the sequencer's state after each."""
+            reached = await until_state(dut, (ACQUIRE, LOCKED), 400)
+            await FallingEdge(dut.ref_clk)
+            reference.stop(reference.last + 1)
+            await Timer(120, "ns")
+            reference.resume(((now_ps() // REF_PS) + 1) * REF_PS + 3000)
+            return reached
+
+        async def exit_edge(states):
+            """The edge, counted from the return, on which the sequencer leaves REF_WAIT."""
+            for edge in range(1, 60):
+                await RisingEdge(dut.ref_clk)
+                await ReadOnly()
+                states.append(state(dut))
+                if len(states) > 1 and states[-2] == REF_WAIT and states[-1] != REF_WAIT:
+                    return edge
+            return None
+
+        # the exit's edge on the bench's clocks, without a write
+        case.check(await stop_and_return(), "ACQUIRE or LOCKED before the stop")
+        exit_at = await exit_edge([])
+        case.check(exit_at is not None, "REF_WAIT left after the return")
+        exit_at = exit_at or 12
+
+        case.figure("ref_wait_exit_edge", exit_at)
+        for index, offset in enumerate(range(-6, 7)):
+            ratio = LEGAL_RATIOS[(4 * index + 1) % len(LEGAL_RATIOS)]
+            case.check(await stop_and_return(), f"ACQUIRE or LOCKED before the stop for offset {offset}")
+            # the write is taken on edge exit_at - 1 + offset, so offset 0 reaches the sequencer on the exit edge
+            states = []
+            watcher = cocotb.start_soon(exit_edge(states))
+            for _ in range(exit_at - 3 + offset):
+                await FallingEdge(dut.ref_clk)
+            await write(dut, RATIO, ratio_word(*ratio))
+            seen_exit = await watcher
+            case.check(seen_exit == exit_at, f"REF_WAIT left on edge {seen_exit} for offset {offset}, "
+                                             f"expected {exit_at}")
+            await ratio_matches(dut, case, f"write {offset:+d} edges from REF_WAIT's exit")
+        monitor.stop()
+        monitor.close()
+        refloss_checks(case, monitor, 14)
+
+
 @cocotb.test()
 async def skew_sweep(dut):
     case = Case("ref-to-div skew swept through zero both ways in lock")
