@@ -91,6 +91,7 @@ module sequencer #(
   logic [1:0]        failures;
   logic              band_valid;
   logic              ratio_dirty;
+  logic              ratio_pending;
   logic [4:0]        ratio_n;
   logic              trim_finished;
   logic              lock_found;
@@ -98,6 +99,7 @@ module sequencer #(
   logic [1:0]        bit_number;
 
   assign ratio_n       = {load_m, 2'b00} + {3'b000, load_s};
+  assign ratio_pending = ratio_dirty || ratio_write;
   assign target        = {3'b000, load_m, 4'b0000};
   assign window_length = (step == STEP_LONG) ? LONG_WINDOW : SHORT_WINDOW;
   assign window_end    = timer == BAND_SETTLE + window_length;
@@ -198,7 +200,6 @@ module sequencer #(
       end else if (ratio_write && state != IDLE && state != RATIO_LOAD && state != REF_WAIT &&
                    state != GATE_CLOSE) begin
         state       <= RATIO_LOAD;
-        load_ratio();
         band_valid  <= 1'b0;
         failures    <= '0;
         cal_fail    <= 1'b0;
@@ -217,23 +218,16 @@ module sequencer #(
               failures <= '0;
               cal_fail <= 1'b0;
               timer    <= '0;
-              if (ratio_dirty) begin
-                state       <= RATIO_LOAD;
-                load_ratio();
-              end else begin
-                state <= PRESET;
-              end
+              state    <= ratio_pending ? RATIO_LOAD : PRESET;
             end
           end
 
           RATIO_LOAD: begin
+            // a write that lands during a load, or on the edge that sees its acknowledgement, is loaded next
             if (load_ack == load_req) begin
               timer <= '0;
-              if (ratio_dirty) begin
-                load_ratio();
-              end else begin
-                state <= PRESET;
-              end
+              if (ratio_pending) load_ratio();
+              else               state <= PRESET;
             end
           end
 
@@ -384,14 +378,15 @@ module sequencer #(
               timer    <= '0;
               if (!run_enable) begin
                 state <= GATE_CLOSE;
+              end else if (ratio_pending) begin
+                state      <= RATIO_LOAD;
+                band_valid <= 1'b0;
+                failures   <= '0;
+                cal_fail   <= 1'b0;
+                pre        <= 1'b1;
               end else if (cal_fail) begin
                 state <= FAIL;
                 pre   <= 1'b1;
-              end else if (ratio_dirty) begin
-                state       <= RATIO_LOAD;
-                load_ratio();
-                band_valid  <= 1'b0;
-                pre         <= 1'b1;
               end else if (band_valid) begin
                 state <= ACQUIRE;
                 en    <= 1'b1;
