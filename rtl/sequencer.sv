@@ -63,6 +63,7 @@ module sequencer #(
   localparam logic [9:0] SHORT_WINDOW   = 10'd16;
   localparam logic [9:0] LONG_WINDOW    = 10'd64;
   localparam logic [9:0] CAL_SETTLE     = 10'd20;
+  localparam logic [9:0] CAPTURE_LAG    = 10'd2;
   localparam logic [9:0] ACQUIRE_CYCLES = 10'd512;
   localparam logic [9:0] CLOSE_CYCLES   = 10'd4;
   localparam logic [1:0] ATTEMPTS       = 2'd3;
@@ -288,8 +289,10 @@ module sequencer #(
           end
 
           CALIBRATE: begin
-            if (timer == CAL_SETTLE) window_start <= pclk_count;
-            if (timer == CAL_SETTLE + LONG_WINDOW) begin
+            // pclk_count holds the sample taken 2.5 cycles earlier, so the window opens CAPTURE_LAG cycles later
+            // and counts only edges from 20.5 cycles (82 ns) after cal rises
+            if (timer == CAL_SETTLE + CAPTURE_LAG) window_start <= pclk_count;
+            if (timer == CAL_SETTLE + CAPTURE_LAG + LONG_WINDOW) begin
               difference       <= $signed({1'b0, count_a}) - $signed({1'b0, window_count});
               difference_ready <= 1'b1;
             end
