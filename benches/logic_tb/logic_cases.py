@@ -997,22 +997,42 @@ async def ratio_write_across_ref_wait_exit(dut):
 
 @cocotb.test()
 async def skew_sweep(dut):
-    case = Case("ref-to-div skew swept through zero both ways in lock")
+    case = Case("div falling edge swept through the reference edge both ways in lock")
     with recorded(case):
         clocks = await reset_direct(dut)
-        divided = clocks.divided
+        reference, divided = clocks.reference, clocks.divided
         monitor = Monitor(dut, case)
         case.check(await lock_direct(dut), f"locked on the bench's clocks ({STATE_NAMES[state(dut)]})")
-        steps = [-5] * 60 + [5] * 120 + [-5] * 60
+        # div falls 800 ps after the reference edge in lock. It moves 5 ps a cycle to 300 ps before the edge, back
+        # to 300 ps after it, and ends on the edge, while div's rising edge keeps clear of the count's sample.
+        start = divided.period // divided.modulus
+        steps = [-5] * ((start + 300) // 5) + [5] * 120 + [-5] * 60
+        offsets = []
         held = {"broken": None}
+
+        async def falls():
+            while True:
+                await FallingEdge(dut.div_clk)
+                offsets.append((now_ps() - reference.last + REF_PS // 2) % REF_PS - REF_PS // 2)
+
+        task = cocotb.start_soon(falls())
         divided.shift = lambda: steps.pop(0) if steps else 0
         while steps:
             await RisingEdge(dut.ref_clk)
             if not (value(dut.lock) and value(dut.gate_en) and value(dut.en)) and held["broken"] is None:
                 held["broken"] = now_ps()
         await ref_cycles(dut, 20)
+        task.cancel()
+        signs = [offset > 0 for offset in offsets if offset != 0]
+        earlier = sum(1 for before, after in zip(signs, signs[1:]) if before and not after)
+        later = sum(1 for before, after in zip(signs, signs[1:]) if after and not before)
+        case.check(min(offsets) <= -300 and max(offsets) >= 300 and 0 in offsets,
+                   f"div fell from {min(offsets)} to {max(offsets)} ps about the reference edge")
+        case.check(earlier >= 1 and later >= 1, f"div's falling edge crossed the reference edge {earlier} times "
+                                                f"earlier and {later} times later")
         case.check(held["broken"] is None, f"lock, en and gate_en held through the sweep (broken at {held['broken']})")
         case.check(not monitor.refloss and not value(dut.ref_lost), "no reference loss")
+        case.figure("skew_fall_ps", f"{min(offsets)} to {max(offsets)}")
         monitor.stop()
         monitor.close()
 
@@ -1241,6 +1261,43 @@ async def gain_table_ends(dut):
             case.check(reached and got == expected, f"N {ratio_n}, D {d}: code {got}, expected {expected}")
             codes[f"{ratio_n}/{d}"] = got
         case.figure("codes", codes)
+        monitor.stop()
+        monitor.close()
+
+
+@cocotb.test()
+async def calibration_wait(dut):
+    case = Case("first pclk edge of count B 80 ns or more after cal rises")
+    with recorded(case):
+        # pclk at 1.25 GHz, so the first counted edge is found within 0.8 ns
+        await reset_direct(dut, pclk_count=320)
+        monitor = Monitor(dut, case)
+        edge_times = {}
+
+        async def pclk_edges():
+            while True:
+                await RisingEdge(dut.pclk)
+                await ReadOnly()
+                edge_times[value(dut.pclk_counter.binary)] = now_ps()
+
+        task = cocotb.start_soon(pclk_edges())
+        await write(dut, CONTROL, RUN | BAND_FORCE | (8 << 8))
+        waits = []
+        for _ in range(2):
+            await RisingEdge(dut.cal)
+            risen = now_ps()
+            await ValueChange(dut.control.window_start)
+            await ReadOnly()
+            first = edge_times.get((value(dut.control.window_start) + 1) % 1024)
+            waits.append(None if first is None or first < risen else (first - risen) / 1000)
+            await RisingEdge(dut.ref_clk)
+            # flat counts fail the calibration, and a ratio write starts it again
+            await until_state(dut, FAIL, 200)
+            await write(dut, RATIO, ratio_word(5, 0))
+        task.cancel()
+        for wait in waits:
+            case.check(wait is not None and 80 <= wait <= 84, f"first counted edge {wait} ns after cal rose")
+        case.figure("cal_first_edge_ns", max(wait for wait in waits) if None not in waits else None)
         monitor.stop()
         monitor.close()
 
