@@ -75,9 +75,10 @@ Interfaces
      - The plan's typical values typed in, labelled ``source = "plan"``. They are not measured.
    * - ``Reference(fref, offset, steps, stop, restart, first)``
      - Reference edges. ``steps`` is a list of (time, size) pairs.
-   * - ``Loop(params, reference, vctrl, vmid, dead_pump, flat_tuning, band_scale, fixed_vctrl)``
-     - The loop from cold start, or from the given voltages. The hooks make a pump that never acts, a ring that
-       holds its vpre frequency, a factor on every band's frequency and a held vctrl.
+   * - ``Loop(params, reference, vctrl, vmid, band_scale, fixed_vctrl)``
+     - The loop from cold start, or from the given voltages. ``band_scale`` is a factor on every band's frequency
+       and ``fixed_vctrl`` holds vctrl. A pump that never acts and a ring that does not tune are parameter sets
+       (zero pump currents, a flat ring table), which the logic bench builds.
    * - ``Loop.in_lock(params, reference, controls, offset, vctrl)``
      - A loop started at the vctrl that gives N x fref (or at the vctrl given), with the first div edge offset
        from the first reference edge.

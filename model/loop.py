@@ -137,21 +137,15 @@ class Segment:
 class Loop:
     """Edge-by-edge model of the PLL around the logic.
 
-    Hooks for test cases: dead_pump (the pump never acts), flat_tuning (the ring holds its vpre frequency at any
-    vctrl), band_scale (a factor on every band's frequency) and fixed_vctrl (vctrl held at that voltage).
+    band_scale is a factor on every band's frequency and fixed_vctrl holds vctrl at that voltage.
     """
 
-    def __init__(self, params, reference, vctrl=None, vmid=None, dead_pump=False, flat_tuning=False,
-                 band_scale=1.0, fixed_vctrl=None):
+    def __init__(self, params, reference, vctrl=None, vmid=None, band_scale=1.0, fixed_vctrl=None):
         self.params = params
         self.reference = reference
-        self.dead_pump = dead_pump
         self.band_scale = band_scale
         self.fixed_vctrl = fixed_vctrl
         self.tuning = [Tuning(params.ring_volts, row) for row in params.ring_freq]
-        if flat_tuning:
-            self.tuning = [Tuning(params.ring_volts, [tune(params.vpre)] * len(params.ring_volts))
-                           for tune in self.tuning]
         self.leak_volts = list(params.leak_volts)
         self.leak_amps = list(params.leak_amps)
 
@@ -233,7 +227,7 @@ class Loop:
     def pump_current(self):
         c = self.controls
         current = interpolate(self.leak_volts, self.leak_amps, self.v)
-        if c.en and not self.dead_pump:
+        if c.en:
             if self.up:
                 current -= self.params.units(c.n) * self.params.up[c.g]
             if self.dn:

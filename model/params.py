@@ -73,8 +73,8 @@ class Params:
             raise ValueError(f"vpre {self.vpre} and vcal {self.vcal} must lie in order inside the supply")
         if len(self.up) != GAIN_CODES or len(self.dn) != GAIN_CODES:
             raise ValueError(f"up and dn need {GAIN_CODES} currents, one a gain code")
-        if min(self.up) <= 0 or min(self.dn) <= 0:
-            raise ValueError("pump currents must be positive")
+        if min(self.up) < 0 or min(self.dn) < 0:
+            raise ValueError("pump currents must not be negative")
         if len(self.leak_volts) != len(self.leak_amps) or len(self.leak_volts) < 1:
             raise ValueError("the leakage table needs as many currents as volts")
         if len(self.ring_freq) != BANDS:

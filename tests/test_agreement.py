@@ -9,9 +9,11 @@ LOCKED = model.Controls(run=1, en=1, band=7, g=3, n=20, m=5, s=0)
 STEP_AT, STEP = 100e-9, 100e-12
 
 
-def step_response(**hooks):
+def step_response(pump=True):
     params = dataclasses.replace(model.nominal(), leak_amps=(0.0, 0.0))
-    loop = model.Loop.in_lock(params, model.Reference(steps=[(STEP_AT, STEP)]), LOCKED, **hooks)
+    if not pump:
+        params = dataclasses.replace(params, up=(0.0,) * model.GAIN_CODES, dn=(0.0,) * model.GAIN_CODES)
+    loop = model.Loop.in_lock(params, model.Reference(steps=[(STEP_AT, STEP)]), LOCKED)
     while loop.t < 600e-9:
         loop.advance(loop.t + 0.5e-9, LOCKED)
     return loop.phase_errors()
@@ -27,7 +29,7 @@ def test_a_run_agrees_with_itself_and_with_a_small_offset():
 
 def test_an_open_loop_fails_agreement():
     closed = step_response()
-    open_loop = step_response(dead_pump=True)
+    open_loop = step_response(pump=False)
     # the step never decays without the pump, so the runs part by most of the step
     assert model.agreement_pct(open_loop, closed, STEP_AT, STEP, 4e-9) > 80
     assert model.agreement_pct(closed, open_loop, STEP_AT, STEP, 4e-9) > 80

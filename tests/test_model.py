@@ -15,6 +15,10 @@ def run(loop, stop, controls, chunk=0.5e-9):
     return edges
 
 
+def without_pump(params):
+    return dataclasses.replace(params, up=(0.0,) * model.GAIN_CODES, dn=(0.0,) * model.GAIN_CODES)
+
+
 def test_nominal_is_the_plan():
     params = model.nominal()
     assert params.source == "plan"
@@ -29,6 +33,8 @@ def test_params_refuse_garbled_values():
         dataclasses.replace(params, c1=-70e-12)
     with pytest.raises(ValueError):
         dataclasses.replace(params, up=params.up[:7])
+    with pytest.raises(ValueError):
+        dataclasses.replace(params, dn=(-1e-6,) + params.dn[1:])
     with pytest.raises(ValueError):
         dataclasses.replace(params, ring_freq=params.ring_freq[:15])
     with pytest.raises(ValueError):
@@ -66,7 +72,7 @@ def test_in_lock_at_a_given_vctrl_starts_off_frequency():
     params = model.nominal()
     exact = model.Loop.in_lock(params, model.Reference(), LOCKED)
     # 10 mV high is 41 MHz slow at -4.1 GHz/V, so div falls behind the reference
-    slow = model.Loop.in_lock(params, model.Reference(), LOCKED, vctrl=exact.v + 0.01, dead_pump=True)
+    slow = model.Loop.in_lock(without_pump(params), model.Reference(), LOCKED, vctrl=exact.v + 0.01)
     run(slow, 40e-9, LOCKED)
     errors = slow.phase_errors()
     assert errors[0, 1] == pytest.approx(0, abs=1e-12)
@@ -91,7 +97,7 @@ def test_dead_pump_keeps_the_step():
     reference = model.Reference(steps=[(200e-9, 100e-12)])
     # without leakage, which would otherwise walk vctrl away
     params = dataclasses.replace(model.nominal(), leak_amps=(0.0, 0.0))
-    loop = model.Loop.in_lock(params, reference, LOCKED, dead_pump=True)
+    loop = model.Loop.in_lock(without_pump(params), reference, LOCKED)
     run(loop, 600e-9, LOCKED)
     after = loop.phase_errors()
     after = after[after[:, 0] > 250e-9, 1]
@@ -130,8 +136,6 @@ def test_decision_follows_duty_and_swap():
 
 def test_hooks():
     params = model.nominal()
-    flat = model.Loop(params, model.Reference(), flat_tuning=True)
-    assert flat.tuning[7](0.2) == pytest.approx(flat.tuning[7](0.4))
     scaled = model.Loop(params, model.Reference(), band_scale=1.1)
     scaled.controls.run = 1
     plain = model.Loop(params, model.Reference())

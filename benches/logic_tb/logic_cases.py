@@ -378,6 +378,19 @@ class GappedReference(model.Reference):
         return not any(stop <= at < restart for stop, restart in self.gaps)
 
 
+def without_pump(params):
+    """A pump that never acts: no current at any gain code, with the leakage kept."""
+    zero = (0.0,) * model.GAIN_CODES
+    return dataclasses.replace(params, up=zero, dn=zero)
+
+
+def flat_tuning(params):
+    """A ring that holds each band's frequency at vpre over the whole of vctrl."""
+    rows = tuple((model.loop.Tuning(params.ring_volts, row)(params.vpre),) * len(params.ring_volts)
+                 for row in params.ring_freq)
+    return dataclasses.replace(params, ring_freq=rows)
+
+
 def band_frequencies(params, scale=1.0):
     return [model.loop.Tuning(params.ring_volts, row)(params.vpre) * scale for row in params.ring_freq]
 
@@ -620,7 +633,7 @@ async def drift_after_lock(dut, run, case):
     monitor = Monitor(dut, case)
     loop = run.loop
     start = loop.t
-    loop.dead_pump = True
+    loop.params = without_pump(loop.params)
     loop.band_scale *= 1.01
     lost = {}
 
@@ -1131,7 +1144,7 @@ async def dead_pump(dut, offset):
         frequencies = band_frequencies(params)
         band = min(range(len(frequencies)), key=lambda index: abs(frequencies[index] - target))
         scale = target * (1 + offset) / frequencies[band]
-        loop = model.Loop(params, model.Reference(params.fref), dead_pump=True, band_scale=scale)
+        loop = model.Loop(without_pump(params), model.Reference(params.fref), band_scale=scale)
         run = await start_model(dut, loop)
         monitor = Monitor(dut, case)
         bands = []
@@ -1224,7 +1237,7 @@ async def ring_without_tuning(dut):
     case = Case("ring that does not tune (cal_fail, gate closed)")
     with recorded(case):
         params = model.nominal()
-        loop = model.Loop(params, model.Reference(params.fref), flat_tuning=True)
+        loop = model.Loop(flat_tuning(params), model.Reference(params.fref))
         run = await start_model(dut, loop)
         monitor = Monitor(dut, case)
         run.watchers.append(lambda dut, loop: state(dut) == FAIL and loop.t > run.path[-1][0] + 200e-9)
