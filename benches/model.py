@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.dont_write_bytecode = True
 
 import model  # noqa: E402
-from cuyclock import bench, blocks, spice  # noqa: E402
+from cuyclock import bench, blocks, ratio_write, spice  # noqa: E402
 from model import fit  # noqa: E402
 
 
@@ -79,6 +79,7 @@ def main():
         figures["shift_vctrl_min_v"] = min(row["vctrl"] for row in shifted)
         figures["shift_vctrl_max_v"] = max(row["vctrl"] for row in shifted)
     figures["shift_out_of_range"] = len(results["shifted"]) - len(shifted)
+    figures |= ratio_write.figures(setup, params)
     figures["cpu_s"] = bench.cpu_seconds(started)
     bench.report(figures)
     if missing or failed:
