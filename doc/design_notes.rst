@@ -622,3 +622,20 @@ vctrl not held through a reference stop
    the missing reference edges until the detector tri-states it about six divided cycles later, and vctrl also
    carried the I x R step of that current. The bench judges the hold by the charge on C1 and C2 from the flag to
    the return (within 1 mV) and prints the step before the flag, 8.5 mV on the plan's values at N = 20.
+
+Ratio loading and calibration wait
+----------------------------------
+
+Second ratio write lost
+   In the logic bench a second legal write taken 5 reference cycles after the first left m, s and n at the first
+   ratio (23 against a RATIO of 18), and a write that reached the sequencer on the edge of REF_WAIT's exit left
+   the loop in ACQUIRE at the old ratio. On both edges the sequencer tested ratio_dirty, which the write of that
+   same edge had not set yet, and moved on to PRESET or ACQUIRE with the write still pending. RATIO_LOAD and
+   REF_WAIT's exit now test that edge's write as well, and RATIO_LOAD starts a load only while the handshake with
+   div_clk is idle, so a write that lands during a load is loaded after it. At REF_WAIT's exit a pending write
+   goes ahead of FAIL.
+
+Count B began 74 ns after cal rose
+   The logic bench read the first pclk edge of count B 74.0 ns after cal rose, against the 80 ns that the pump's
+   calibration step is allowed. The window opened 20 cycles after cal, but pclk_count holds the falling-edge sample
+   taken 2.5 cycles before it is read. The window now opens two cycles later, and the bench reads 82.6 ns.

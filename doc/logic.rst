@@ -101,7 +101,7 @@ Sequence
    * - 1
      - RATIO_LOAD
      - run, pre
-     - until div_clk acknowledges the new M, S and n
+     - until div_clk acknowledges the new M, S and n, and again for a write that came meanwhile
      - PRESET
    * - 2
      - PRESET
@@ -116,7 +116,7 @@ Sequence
    * - 4
      - CALIBRATE
      - run, pre, cal
-     - 20 + 64 + 1 cycles
+     - 22 + 64 + 1 cycles
      - CAL_RETURN, or FAIL if D is outside the table
    * - 5
      - CAL_RETURN
@@ -147,7 +147,8 @@ Sequence
      - REF_WAIT
      - run
      - until the detector lets go
-     - ACQUIRE if the band came from a finished calibration, FAIL after a failure, else PRESET
+     - RATIO_LOAD after a ratio write, ACQUIRE if the band came from a finished calibration, FAIL after a
+       failure, else PRESET
    * - 11
      - FAIL
      - run, pre, cal_fail
@@ -158,6 +159,14 @@ A clear of run in any running state closes the gate first (GATE_CLOSE), so the r
 after gate_en falls. gate_rst follows run one cycle later on a start and rises with run's fall on a stop, and it
 is high in reset. A legal ratio write drops gate_en and raises pre on the next cycle. The new M, S and n are
 loaded on a falling edge of div_clk, which leaves the divider most of a count before it reloads.
+
+RATIO_LOAD starts a load only while the handshake with div_clk is idle, and it leaves for PRESET only on an edge
+that brings no write and finds none pending. A write that lands during a load, or on the edge where the
+acknowledgement is seen, is therefore loaded after it, and once RATIO_LOAD has handed over to PRESET the ratio in
+use (m, s and n) equals the RATIO register. A write taken in REF_WAIT, or on the edge where REF_WAIT is left, is
+loaded in the same way when the reference has returned, ahead of FAIL, and clears cal_fail like any legal write.
+Every load is followed by the whole of PRESET, 64 cycles with pre high, before the search's first window, so a
+preset from either end of vctrl has settled and the search keeps the band that a cold start keeps.
 
 Counts
 ------
@@ -172,7 +181,11 @@ on the other side of the target, and a fifth 16-cycle count in that neighbour ke
 nearer 16 M (the fourth step's band on a tie). Every band change is followed by 4 cycles of settling before the
 count. The chosen band is then counted over 64 cycles (count A).
 
-The calibration raises cal, waits 20 cycles and counts 64 cycles at vcal (count B). D = A - B selects the gain
+The calibration raises cal and counts 64 cycles at vcal (count B) once the pump's calibration step has had 80 ns
+to settle. The wait is counted from the rising edge of ref_clk that raises cal to the falling-edge sample that
+opens count B, because only pclk edges after that sample are counted. A count read on a rising edge holds the
+sample taken 2.5 cycles earlier, so count B is opened by the reading 22 cycles after cal rises, whose sample was
+taken 20.5 cycles (82 ns) after it, the first sample at 80 ns or later. D = A - B selects the gain
 code k by comparing D x N / M with the bounds below, which are the geometric midpoints between adjacent g taken
 over the target T (parameter ``T``, default 146), written as multiples of T / 4096. A bound belongs to the code
 above it. The table as built for T = 146:
@@ -329,14 +342,18 @@ and the figures in the table below.
 
 The cases on the model are the cold starts at N = 16, 20 and 24, a ratio change from 20 to 24 in lock, a 1 %
 frequency error after lock with the pump dead, stops of the reference in PRESET, SEARCH, CALIBRATE, CAL_RETURN,
-ACQUIRE, TRIM and LOCKED, a dead pump with the chosen band 0.2 % slow and 0.2 % fast (no lock, cal_fail after
-three acquires), the band grid shifted in 1 % steps over one band step (the nearer band kept), and a ring that
-does not tune. The cases on clocks driven from the bench are the registers with every legal and illegal ratio
-write, stops in FAIL, RATIO_LOAD, REF_WAIT, GATE_CLOSE and IDLE, the ref-to-div skew swept from -300 to 300 ps
-in lock, returns of the reference 5 to 600 ps before a div falling edge, a 1 % div error either way with slip
-low, window counts at div/ref of 0.9, 1.0 and 1.1, both ends of the gain table and every bound at N = 20, the
-duty trim at 40 and 60 % input duty with 10 mV of comparator offset either way and at 20 % (an end code), div
-from 10 to 750 MHz with the reference present, and a stop and restart of the ring.
+ACQUIRE, TRIM and LOCKED, a dead pump with the chosen band 0.2 % slow and 0.2 % fast (no lock, cal_fail after three
+acquires), the band grid shifted in 1 % steps over one band step (the nearer band kept), and a ring that does not
+tune. The dead pump is a parameter set with no pump current at any gain code, and the ring that does not tune is
+one whose table holds each band's vpre frequency at every vctrl. The cases on clocks driven from the bench are the
+registers with every legal and illegal ratio write, a second legal write on each of the 16 edges after a first and
+a write on each edge from 6 before to 6 after REF_WAIT's exit (m, s and n against the RATIO register once the load
+has finished), stops in FAIL, RATIO_LOAD, REF_WAIT, GATE_CLOSE and IDLE, div's falling edge moved in 5 ps steps
+from 800 ps after the reference edge to 300 ps before it, to 300 ps after it and back onto it in lock, the first
+pclk edge of count B at 80 to 84 ns after cal rises, returns of the reference 5 to 600 ps before a div falling
+edge, a 1 % div error either way with slip low, window counts at div/ref of 0.9, 1.0 and 1.1, both ends of the gain
+table and every bound at N = 20, the duty trim at 40 and 60 % input duty with 10 mV of comparator offset either way
+and at 20 % (an end code), div from 10 to 750 MHz with the reference present, and a stop and restart of the ring.
 
 The planted fault (``tests/faults/refloss_rising_clear.patch``) clears the flag from the rising edge of div_clk.
 
