@@ -1297,11 +1297,20 @@ async def calibration_wait(dut):
         await write(dut, CONTROL, RUN | BAND_FORCE | (8 << 8))
         waits = []
         for _ in range(2):
-            await RisingEdge(dut.cal)
-            risen = now_ps()
-            await ValueChange(dut.control.window_start)
-            await ReadOnly()
-            first = edge_times.get((value(dut.control.window_start) + 1) % 1024)
+            risen = first = None
+            for _ in range(400):
+                await RisingEdge(dut.ref_clk)
+                await ReadOnly()
+                if value(dut.cal):
+                    risen = now_ps()
+                    break
+            opened = value(dut.control.window_start)
+            for _ in range(40 if risen is not None else 0):
+                await RisingEdge(dut.ref_clk)
+                await ReadOnly()
+                if value(dut.control.window_start) != opened:
+                    first = edge_times.get((value(dut.control.window_start) + 1) % 1024)
+                    break
             waits.append(None if first is None or first < risen else (first - risen) / 1000)
             await RisingEdge(dut.ref_clk)
             # flat counts fail the calibration, and a ratio write starts it again
