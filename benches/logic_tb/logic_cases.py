@@ -920,6 +920,8 @@ async def load_finished(dut, limit_cycles=100):
                 value(dut.control.load_req) == value(dut.load_ack_sync):
             await RisingEdge(dut.ref_clk)
             return True
+    # leave the read-only phase, so that the caller can drive the register port
+    await RisingEdge(dut.ref_clk)
     return False
 
 
