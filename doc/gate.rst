@@ -79,7 +79,7 @@ the transistors almost nothing, because the bridges see only the logic's outputs
        in compressed time, 2 ns after the gate closed.
    * - ratio
      - A write of M = 4 and S = 2 (N = 18) while locked with the gate open, taken at the last compressed edge.
-       gate_en falls at the first live edge, and the new ratio is loaded at the third live div falling edge.
+       gate_en falls at the first live edge, and the new ratio is loaded at the fourth live div falling edge.
      - The clocks are handed back 0.5 ns after the reload, and the new search runs in compressed time to the
        start of the calibration.
    * - startup
@@ -123,8 +123,10 @@ two synchroniser stages and the latch need up to three clock edges when the firs
 Results
 -------
 
-Runs of ``signoff sim signoff/cuyclock.toml gate --corner CORNER`` on the transistor-level schematic of this
-tree, two windows at a time.
+Runs of ``signoff sim signoff/cuyclock.toml gate --corner CORNER`` on the transistor-level schematic, two windows
+at a time. The tt column is from the run after RATIO_LOAD began to wait a cycle for an idle handshake, which moved
+the ratio window's reload from the third live div falling edge to the fourth. The ss and ff columns are from the
+runs before that change.
 
 .. list-table::
    :header-rows: 1
@@ -135,19 +137,19 @@ tree, two windows at a time.
      - ss
      - ff
    * - min_phase_ps (at least 67)
-     - 78.81
+     - 78.75
      - 72.10
      - 75.03
    * - Window of the shortest phase
-     - opening
+     - ratio
      - ratio
      - ratio
    * - opening_min_phase_ps
-     - 78.81
+     - 78.76
      - 73.60
      - 75.35
    * - ratio_min_phase_ps
-     - 78.91
+     - 78.75
      - 72.10
      - 75.03
    * - early_pulses (none allowed)
@@ -167,7 +169,7 @@ tree, two windows at a time.
      - 2.00
      - 2.00
    * - cpu_s
-     - 213
+     - 209
      - 200
      - 236
 

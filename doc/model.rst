@@ -170,8 +170,20 @@ the chosen band needs for N x fref.
        hold it within the pump's matched range of 0.15 to 0.45 V.
    * - ``ring_load_effect_pct``
      - Largest frequency difference of band 7 between the full load and the prescaler alone
+   * - ``ratio_write_band_errors``
+     - Ratio writes from either end of vctrl whose search kept another band than the cold start, or that left
+       another ratio in use. The row ``ratio_write_band`` holds it at 0.
+   * - ``ratio_write_vctrl_error_mv``
+     - Largest difference of vctrl at the start of the search between those writes and the cold start
    * - ``cpu_s``
      - CPU time of the bench and its simulations
+
+The ratio writes are a run of their own (``cuyclock.ratio_write`` with ``model.ratio_write`` in cocotb). At N = 16,
+20 and 24 the RTL is released from reset and the ratio is written 16 ns later, once as in a cold start and once each
+with vctrl and C1's node set to 0.15 V and to 0.45 V as the write reaches the sequencer, which is where a write in
+lock leaves them when pre rises. Each run stops as cal rises, and the band is compared with the cold start's. Two
+adjacent bands whose distances from N x fref at vpre differ by less than two counts of a 16-cycle window are a tie
+that the counts' quantisation decides, so either one matches. The nine runs took 5 s of wall time in the model bench at tt.
 
 The bench exits non-zero when a simulation fails, a fit fails, or the RTL does not lock at some N.
 
