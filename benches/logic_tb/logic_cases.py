@@ -966,8 +966,8 @@ async def ratio_write_across_ref_wait_exit(dut):
         await write(dut, CONTROL, FORCED)
 
         async def stop_and_return():
-            """Stop the reference in ACQUIRE or LOCKED, return it on the grid, and give the edges counted from the
-            return, with the sequencer's state after each."""
+            """Stop the reference in ACQUIRE or LOCKED and return it on its grid 120 ns later. False if neither
+            state came."""
             reached = await until_state(dut, (ACQUIRE, LOCKED), 400)
             await FallingEdge(dut.ref_clk)
             reference.stop(reference.last + 1)
@@ -975,8 +975,9 @@ async def ratio_write_across_ref_wait_exit(dut):
             reference.resume(((now_ps() // REF_PS) + 1) * REF_PS + 3000)
             return reached
 
-        async def exit_edge(states):
+        async def exit_edge():
             """The edge, counted from the return, on which the sequencer leaves REF_WAIT."""
+            states = []
             for edge in range(1, 60):
                 await RisingEdge(dut.ref_clk)
                 await ReadOnly()
@@ -987,17 +988,15 @@ async def ratio_write_across_ref_wait_exit(dut):
 
         # the exit's edge on the bench's clocks, without a write
         case.check(await stop_and_return(), "ACQUIRE or LOCKED before the stop")
-        exit_at = await exit_edge([])
+        exit_at = await exit_edge()
         case.check(exit_at is not None, "REF_WAIT left after the return")
-        exit_at = exit_at or 12
-
         case.figure("ref_wait_exit_edge", exit_at)
-        for index, offset in enumerate(range(-6, 7)):
+        offsets = range(max(-6, 3 - exit_at), 7) if exit_at is not None else []
+        for index, offset in enumerate(offsets):
             ratio = LEGAL_RATIOS[(4 * index + 1) % len(LEGAL_RATIOS)]
             case.check(await stop_and_return(), f"ACQUIRE or LOCKED before the stop for offset {offset}")
             # the write is taken on edge exit_at - 1 + offset, so offset 0 reaches the sequencer on the exit edge
-            states = []
-            watcher = cocotb.start_soon(exit_edge(states))
+            watcher = cocotb.start_soon(exit_edge())
             for _ in range(exit_at - 3 + offset):
                 await FallingEdge(dut.ref_clk)
             await write(dut, RATIO, ratio_word(*ratio))
@@ -1007,7 +1006,7 @@ async def ratio_write_across_ref_wait_exit(dut):
             await ratio_matches(dut, case, f"write {offset:+d} edges from REF_WAIT's exit")
         monitor.stop()
         monitor.close()
-        refloss_checks(case, monitor, 14)
+        refloss_checks(case, monitor, 1 + len(offsets))
 
 
 @cocotb.test()
