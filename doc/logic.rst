@@ -360,7 +360,8 @@ The planted fault (``tests/faults/refloss_rising_clear.patch``) clears the flag 
 Results
 -------
 
-From the logic bench at tt on ``model.nominal()`` (the plan's values, not measured). Every case passed.
+From the logic bench at tt on ``model.nominal()`` (the plan's values, not measured), run by
+``signoff sim signoff/cuyclock.toml logic --corner tt`` on commit 916ad3a. Every case passed.
 
 .. list-table::
    :header-rows: 1
@@ -375,14 +376,18 @@ From the logic bench at tt on ``model.nominal()`` (the plan's values, not measur
    * - unknown_outputs
      - 0
    * - lock time at N = 16, 20, 24
-     - 2.209, 2.078, 1.862 us
+     - 2.321, 1.826, 1.982 us
    * - gate opening at N = 16, 20, 24
-     - 3.953, 3.821, 3.605 us
+     - 4.065, 3.569, 3.725 us
    * - relock after the change from 20 to 24
-     - 2.152 us
+     - 1.856 us
    * - loss of lock after a 1 % error with slip low
      - 156 and 110 reference cycles
    * - pump step on vctrl before the flag (stored charge)
-     - 8.49 mV
+     - 10.4 mV
+   * - first pclk edge of count B after cal rises
+     - 82.6 ns
+   * - edge of REF_WAIT's exit after the reference returns
+     - 9
    * - cpu_s
-     - 67 s
+     - 50 s
