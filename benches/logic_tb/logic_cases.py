@@ -378,6 +378,19 @@ class GappedReference(model.Reference):
         return not any(stop <= at < restart for stop, restart in self.gaps)
 
 
+def without_pump(params):
+    """A pump that never acts: no current at any gain code, with the leakage kept."""
+    zero = (0.0,) * model.GAIN_CODES
+    return dataclasses.replace(params, up=zero, dn=zero)
+
+
+def flat_tuning(params):
+    """A ring that holds each band's frequency at vpre over the whole of vctrl."""
+    rows = tuple((model.loop.Tuning(params.ring_volts, row)(params.vpre),) * len(params.ring_volts)
+                 for row in params.ring_freq)
+    return dataclasses.replace(params, ring_freq=rows)
+
+
 def band_frequencies(params, scale=1.0):
     return [model.loop.Tuning(params.ring_volts, row)(params.vpre) * scale for row in params.ring_freq]
 
@@ -620,7 +633,7 @@ async def drift_after_lock(dut, run, case):
     monitor = Monitor(dut, case)
     loop = run.loop
     start = loop.t
-    loop.dead_pump = True
+    loop.params = without_pump(loop.params)
     loop.band_scale *= 1.01
     lost = {}
 
@@ -876,24 +889,164 @@ async def registers_and_ratio_writes(dut):
         monitor.close()
 
 
+LEGAL_RATIOS = [(m, s) for m in range(4, 7) for s in range(4) if legal(m, s)]
+
+
+async def write_pair(dut, first, second, gap):
+    """Two RATIO writes taken gap reference edges apart. Returns the state that the sequencer is in when the
+    second write reaches it."""
+    await write(dut, RATIO, first)
+    for _ in range(gap - 1):
+        await FallingEdge(dut.ref_clk)
+    dut.reg_addr.value = RATIO
+    dut.reg_wdata.value = second
+    dut.reg_we.value = 1
+    await FallingEdge(dut.ref_clk)
+    dut.reg_we.value = 0
+    dut.reg_addr.value = STATUS
+    return state(dut)
+
+
+def ratio_in_use(dut):
+    return value(dut.m), value(dut.s), value(dut.n)
+
+
+async def load_finished(dut, limit_cycles=100):
+    """Wait until the sequencer has left RATIO_LOAD with no load in flight; False after limit_cycles."""
+    for _ in range(limit_cycles):
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        if state(dut) not in (IDLE, RATIO_LOAD, REF_WAIT) and \
+                value(dut.control.load_req) == value(dut.load_ack_sync):
+            await RisingEdge(dut.ref_clk)
+            return True
+    # leave the read-only phase, so that the caller can drive the register port
+    await RisingEdge(dut.ref_clk)
+    return False
+
+
+async def ratio_matches(dut, case, label):
+    """The ratio in use against the RATIO register once the load has finished."""
+    finished = await load_finished(dut)
+    word = await read(dut, RATIO)
+    m, s = word & 7, (word >> 4) & 3
+    used = ratio_in_use(dut)
+    case.check(finished and used == (m, s, 4 * m + s),
+               f"{label}: m, s, n {used} against RATIO M {m} S {s} ({STATE_NAMES[state(dut)]})")
+    return used
+
+
 @cocotb.test()
-async def skew_sweep(dut):
-    case = Case("ref-to-div skew swept through zero both ways in lock")
+async def second_ratio_write(dut):
+    case = Case("second legal ratio write on each of the 16 edges after the first, loaded after it")
+    with recorded(case):
+        await reset_direct(dut)
+        monitor = Monitor(dut, case)
+        await write(dut, CONTROL, FORCED)
+        await ref_cycles(dut, 20)
+        landed = {}
+        for gap in range(1, 17):
+            first = LEGAL_RATIOS[(3 * gap + 1) % len(LEGAL_RATIOS)]
+            second = LEGAL_RATIOS[(3 * gap + 5) % len(LEGAL_RATIOS)]
+            landed[gap] = STATE_NAMES[await write_pair(dut, ratio_word(*first), ratio_word(*second), gap)]
+            await ratio_matches(dut, case, f"second write {gap} cycles after the first")
+            await ref_cycles(dut, 4)
+        case.figure("second_write_states", landed)
+        monitor.stop()
+        monitor.close()
+
+
+@cocotb.test()
+async def ratio_write_across_ref_wait_exit(dut):
+    case = Case("legal ratio write on each edge across REF_WAIT's exit, loaded after the reference returns")
     with recorded(case):
         clocks = await reset_direct(dut)
-        divided = clocks.divided
+        reference = clocks.reference
+        monitor = Monitor(dut, case)
+        await write(dut, CONTROL, FORCED)
+
+        async def stop_and_return():
+            """Stop the reference in ACQUIRE or LOCKED and return it on its grid 120 ns later. False if neither
+            state came."""
+            reached = await until_state(dut, (ACQUIRE, LOCKED), 400)
+            await FallingEdge(dut.ref_clk)
+            reference.stop(reference.last + 1)
+            await Timer(120, "ns")
+            reference.resume(((now_ps() // REF_PS) + 1) * REF_PS + 3000)
+            return reached
+
+        async def exit_edge():
+            """The edge, counted from the return, on which the sequencer leaves REF_WAIT."""
+            states = []
+            for edge in range(1, 60):
+                await RisingEdge(dut.ref_clk)
+                await ReadOnly()
+                states.append(state(dut))
+                if len(states) > 1 and states[-2] == REF_WAIT and states[-1] != REF_WAIT:
+                    return edge
+            return None
+
+        # the exit's edge on the bench's clocks, without a write
+        case.check(await stop_and_return(), "ACQUIRE or LOCKED before the stop")
+        exit_at = await exit_edge()
+        case.check(exit_at is not None, "REF_WAIT left after the return")
+        case.figure("ref_wait_exit_edge", exit_at)
+        offsets = range(max(-6, 3 - exit_at), 7) if exit_at is not None else []
+        for index, offset in enumerate(offsets):
+            ratio = LEGAL_RATIOS[(4 * index + 1) % len(LEGAL_RATIOS)]
+            case.check(await stop_and_return(), f"ACQUIRE or LOCKED before the stop for offset {offset}")
+            # the write is taken on edge exit_at - 1 + offset, so offset 0 reaches the sequencer on the exit edge
+            watcher = cocotb.start_soon(exit_edge())
+            for _ in range(exit_at - 3 + offset):
+                await FallingEdge(dut.ref_clk)
+            await write(dut, RATIO, ratio_word(*ratio))
+            seen_exit = await watcher
+            case.check(seen_exit == exit_at, f"REF_WAIT left on edge {seen_exit} for offset {offset}, "
+                                             f"expected {exit_at}")
+            await ratio_matches(dut, case, f"write {offset:+d} edges from REF_WAIT's exit")
+        monitor.stop()
+        monitor.close()
+        refloss_checks(case, monitor, 1 + len(offsets))
+
+
+@cocotb.test()
+async def skew_sweep(dut):
+    case = Case("div falling edge swept through the reference edge both ways in lock")
+    with recorded(case):
+        clocks = await reset_direct(dut)
+        reference, divided = clocks.reference, clocks.divided
         monitor = Monitor(dut, case)
         case.check(await lock_direct(dut), f"locked on the bench's clocks ({STATE_NAMES[state(dut)]})")
-        steps = [-5] * 60 + [5] * 120 + [-5] * 60
+        # div falls 800 ps after the reference edge in lock. It moves 5 ps a cycle to 300 ps before the edge, back
+        # to 300 ps after it, and ends on the edge, while div's rising edge keeps clear of the count's sample.
+        start = divided.period // divided.modulus
+        steps = [-5] * ((start + 300) // 5) + [5] * 120 + [-5] * 60
+        offsets = []
         held = {"broken": None}
+
+        async def falls():
+            while True:
+                await FallingEdge(dut.div_clk)
+                offsets.append((now_ps() - reference.last + REF_PS // 2) % REF_PS - REF_PS // 2)
+
+        task = cocotb.start_soon(falls())
         divided.shift = lambda: steps.pop(0) if steps else 0
         while steps:
             await RisingEdge(dut.ref_clk)
             if not (value(dut.lock) and value(dut.gate_en) and value(dut.en)) and held["broken"] is None:
                 held["broken"] = now_ps()
         await ref_cycles(dut, 20)
+        task.cancel()
+        signs = [offset > 0 for offset in offsets if offset != 0]
+        earlier = sum(1 for before, after in zip(signs, signs[1:]) if before and not after)
+        later = sum(1 for before, after in zip(signs, signs[1:]) if after and not before)
+        case.check(min(offsets) <= -300 and max(offsets) >= 300 and 0 in offsets,
+                   f"div fell from {min(offsets)} to {max(offsets)} ps about the reference edge")
+        case.check(earlier >= 1 and later >= 1, f"div's falling edge crossed the reference edge {earlier} times "
+                                                f"earlier and {later} times later")
         case.check(held["broken"] is None, f"lock, en and gate_en held through the sweep (broken at {held['broken']})")
         case.check(not monitor.refloss and not value(dut.ref_lost), "no reference loss")
+        case.figure("skew_fall_ps", f"{min(offsets)} to {max(offsets)}")
         monitor.stop()
         monitor.close()
 
@@ -992,7 +1145,7 @@ async def dead_pump(dut, offset):
         frequencies = band_frequencies(params)
         band = min(range(len(frequencies)), key=lambda index: abs(frequencies[index] - target))
         scale = target * (1 + offset) / frequencies[band]
-        loop = model.Loop(params, model.Reference(params.fref), dead_pump=True, band_scale=scale)
+        loop = model.Loop(without_pump(params), model.Reference(params.fref), band_scale=scale)
         run = await start_model(dut, loop)
         monitor = Monitor(dut, case)
         bands = []
@@ -1085,7 +1238,7 @@ async def ring_without_tuning(dut):
     case = Case("ring that does not tune (cal_fail, gate closed)")
     with recorded(case):
         params = model.nominal()
-        loop = model.Loop(params, model.Reference(params.fref), flat_tuning=True)
+        loop = model.Loop(flat_tuning(params), model.Reference(params.fref))
         run = await start_model(dut, loop)
         monitor = Monitor(dut, case)
         run.watchers.append(lambda dut, loop: state(dut) == FAIL and loop.t > run.path[-1][0] + 200e-9)
@@ -1122,6 +1275,52 @@ async def gain_table_ends(dut):
             case.check(reached and got == expected, f"N {ratio_n}, D {d}: code {got}, expected {expected}")
             codes[f"{ratio_n}/{d}"] = got
         case.figure("codes", codes)
+        monitor.stop()
+        monitor.close()
+
+
+@cocotb.test()
+async def calibration_wait(dut):
+    case = Case("first pclk edge of count B 80 ns or more after cal rises")
+    with recorded(case):
+        # pclk at 1.25 GHz, so the first counted edge is found within 0.8 ns
+        await reset_direct(dut, pclk_count=320)
+        monitor = Monitor(dut, case)
+        edge_times = {}
+
+        async def pclk_edges():
+            while True:
+                await RisingEdge(dut.pclk)
+                await ReadOnly()
+                edge_times[value(dut.pclk_counter.binary)] = now_ps()
+
+        task = cocotb.start_soon(pclk_edges())
+        await write(dut, CONTROL, RUN | BAND_FORCE | (8 << 8))
+        waits = []
+        for _ in range(2):
+            risen = first = None
+            for _ in range(400):
+                await RisingEdge(dut.ref_clk)
+                await ReadOnly()
+                if value(dut.cal):
+                    risen = now_ps()
+                    break
+            opened = value(dut.control.window_start)
+            for _ in range(40 if risen is not None else 0):
+                await RisingEdge(dut.ref_clk)
+                await ReadOnly()
+                if value(dut.control.window_start) != opened:
+                    first = edge_times.get((value(dut.control.window_start) + 1) % 1024)
+                    break
+            waits.append(None if first is None or first < risen else (first - risen) / 1000)
+            await RisingEdge(dut.ref_clk)
+            # flat counts fail the calibration, and a ratio write starts it again
+            await until_state(dut, FAIL, 200)
+            await write(dut, RATIO, ratio_word(5, 0))
+        task.cancel()
+        for wait in waits:
+            case.check(wait is not None and 80 <= wait <= 84, f"first counted edge {wait} ns after cal rose")
+        case.figure("cal_first_edge_ns", max(wait for wait in waits) if None not in waits else None)
         monitor.stop()
         monitor.close()
 
