@@ -19,6 +19,7 @@ TARGETS = {4: 4.0e9, 5: 5.0e9, 6: 6.0e9}
 COLD, HOT = -40, 125
 LOW, HIGH = 0.15, 0.45
 BANDS = 16
+GROUP = 4
 SPREAD = 0.06
 REFINE = 0.02
 # the slowest band runs near 2 GHz at ss and hot, the fastest near 11 GHz at ff and cold
@@ -94,18 +95,27 @@ def frequencies(setup, name, temp, cases, slowest, fastest):
 
 
 def band_frequencies(setup, temp, vpre, guide=None):
-    """Every band at vpre, the fast half and the slow half in separate runs so that each takes its own step.
+    """Every band at vpre, in runs of GROUP neighbouring bands so that each run takes its own length and step.
 
-    The frequencies at the other end of the range, when known, set each run's length and step.
+    The frequencies at the other end of the range, when known, set each run's length and step. Without them the
+    slowest group runs first, and every faster group is bounded by the one measured before it: band 0 is the
+    fastest, so the group's slowest band is faster than the last group's fastest, and its own fastest band
+    lies within the last group's spread again, with a margin.
     """
-    halves = (range(8), range(8, BANDS))
-    if guide is None:
-        spans = ((SLOWEST * 1.7, FASTEST), (SLOWEST, FASTEST / 1.7))
-    else:
-        spans = tuple((min(guide[list(half)]) * 0.85, max(guide[list(half)]) * 1.15) for half in halves)
-    found = [frequencies(setup, f"bands_{name}_{temp_tag(temp)}", temp, [(band, vpre) for band in half], *span)
-             for name, half, span in zip(("fast", "slow"), halves, spans)]
-    return np.concatenate(found)
+    groups = [list(range(first, first + GROUP)) for first in range(0, BANDS, GROUP)]
+    found = np.full(BANDS, np.nan)
+    for group in reversed(groups):
+        if guide is not None:
+            span = (min(guide[group]) * 0.85, max(guide[group]) * 1.15)
+        elif group[-1] == BANDS - 1:
+            span = (SLOWEST, FASTEST / 1.7)
+        else:
+            below = found[group[-1] + 1:group[-1] + 1 + GROUP]
+            spread = below[0] / below[-1]
+            span = (below[0] * 0.97, below[0] * spread ** (GROUP / (GROUP - 1)) / 0.85)
+        name = f"bands_{group[0]}_{temp_tag(temp)}"
+        found[group] = frequencies(setup, name, temp, [(band, vpre) for band in group], *span)
+    return found
 
 
 def held(setup, picks, temp, vpre, fpre):

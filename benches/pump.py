@@ -17,16 +17,9 @@ from cuyclock.bench import bits  # noqa: E402
 BAND = 7
 LEVELS = (0.15, 0.30, 0.45)
 UNIT = 2e-6
-SEGMENT = 5e-9
-# the replica loop rings for several ns at 16 uA after vctrl moves
-SETTLE = 15e-9
-AVERAGE = 1e-9
-# after a vctrl step the ring's and the pump's currents take about 2 ns to settle
-LEAK_SEGMENT, LEAK_AVERAGE = 6e-9, 3e-9
 # a deck that holds the switching pfd runs at this maximum step
 PFD_STEP = 5e-12
-SLOW_STEP = 50e-12
-PRESET_STEP = 100e-12
+PRESET_STEP = 250e-12
 
 # N = 16 at every k shows the g steps and N = 24 at k = 3 the n scaling. The smallest and largest currents
 # (N = 16 at k = 0, N = 24 at k = 7) are run over the whole vctrl range, where the match is hardest.
@@ -94,7 +87,9 @@ def simulate_from_reset(setup, name, rows, analysis, saved):
 
 
 def pwl(times, values, edge=20e-12):
-    """A piecewise-linear source that steps to values[i] at times[i]."""
+    """A piecewise-linear source that steps to values[i] at times[i], or a constant one for a single value."""
+    if len(values) == 1:
+        return f"{values[0]:.5g}"
     points = [f"0 {values[0]:.5g}"]
     for index in range(1, len(values)):
         points.append(f"{times[index]:.6e} {values[index - 1]:.5g} {times[index] + edge:.6e} {values[index]:.5g}")
@@ -119,6 +114,8 @@ def pump_rows(setup, codes, segments, switches):
             # the beta multiplier also has a state without current, and the lock run's operating point failed at
             # ff in it with the temperature-compensated ring attached, so the operating point is steered
             ".nodeset v(xbias.pb)=0.45 v(xbias.na)=0.28"]
+    if not codes:
+        return rows
     for index, name in enumerate(["n4", "n3", "n2", "n1", "n0"]):
         rows.append(f"V{name} {name} 0 {pwl(segments, [vdd * bits(n, 5)[index] for n, _ in codes])}")
     for index, name in enumerate(["g2", "g1", "g0"]):
@@ -129,31 +126,45 @@ def pump_rows(setup, codes, segments, switches):
     return rows
 
 
-# pump currents: the switch inputs held at the levels that the pfd holds between edges
+# pump currents: the switch inputs held at the levels that the pfd holds between edges, one operating point each
+
+SWITCHES = {"up": (1, 0, 0, 1), "dn": (0, 1, 1, 0), "off": (0, 1, 0, 1)}
+
+
+def case_source(name, values):
+    """A source that takes values[i] while the sweep source case is at i."""
+    points = ", ".join(f"{index - 0.4:g}, {value:.5g}, {index + 0.4:g}, {value:.5g}" for index, value in enumerate(values))
+    return f"B{name} {name} 0 V = pwl(v(case), {points})"
+
 
 def currents(setup):
+    """Pump current at every code, side and vctrl level, and the tri-stated pump's and the ring's currents at N = 16
+    and the smallest g, from one dc sweep whose points are the cases, so that each solve starts from the last.
+    The ring is enabled, and at dc it rests at the middle of its swing with vctrl held."""
+    vdd = setup["vdd"]
     schedule = []
     for ratio, code, levels in CODES:
-        schedule += [(ratio, code, "up", level) for level in levels]
-        schedule += [(ratio, code, "dn", level) for level in reversed(levels)]
-    lengths = [SETTLE if index == 0 or level != schedule[index - 1][3] else SEGMENT
-               for index, (*_, level) in enumerate(schedule)]
-    starts = list(1e-9 + np.cumsum([0] + lengths[:-1]))
-    switch = {"up": (1, 0, 0, 1), "dn": (0, 1, 1, 0)}
-    rows = pump_rows(setup, [(n, k) for n, k, _, _ in schedule], starts, [switch[side] for _, _, side, _ in schedule])
-    rows += ["Vpre pre 0 0", "Vcal cal 0 0", f"Vforce force 0 {pwl(starts, [level for *_, level in schedule])}",
-             "Rforce force vctrl 1", *ring_rows("run"),
-             # the parked ring's supply nodes float and the operating point failed at ff, so the ring is
-             # parked after it, by a slow edge because a 20 ps edge stopped the run at ss
-             "Vrun run 0 pwl(0 {vdd} 0.1n {vdd} 0.9n 0)"]
-    stop = starts[-1] + lengths[-1]
-    waves = simulate(setup, "currents", rows, f".tran 1p {stop:.6e} 0 {SLOW_STEP:g}", ["i(vam)"])
-    found = {}
-    for start, length, (ratio, code, side, level) in zip(starts, lengths, schedule):
-        end = start + length - 0.05e-9
-        value = measure.window_mean(waves["time"], waves["i(vam)"], end - AVERAGE, end)
-        # up sinks current from vctrl, so its ammeter reads negative
-        found[(ratio, code, side, level)] = -value if side == "up" else value
+        schedule += [(ratio, code, side, level) for side in ("up", "dn") for level in levels]
+    schedule += [(SPO_RATIO, SPO_CODE, "off", level) for level in LEVELS]
+
+    rows = pump_rows(setup, [], [], None)
+    rows += ["Vcase case 0 0", "Vpre pre 0 0", "Vcal cal 0 0", "Rforce force vctrl 1", *ring_rows("run"),
+             "Vrun run 0 {vdd}", case_source("force", [level for *_, level in schedule])]
+    for index, name in enumerate(["n4", "n3", "n2", "n1", "n0"]):
+        rows.append(case_source(name, [vdd * bits(ratio, 5)[index] for ratio, *_ in schedule]))
+    for index, name in enumerate(["g2", "g1", "g0"]):
+        rows.append(case_source(name, [vdd * bits(code, 3)[index] for _, code, *_ in schedule]))
+    for index, name in enumerate(["up", "upb", "dn", "dnb"]):
+        rows.append(case_source(name, [vdd * SWITCHES[side][index] for _, _, side, _ in schedule]))
+    waves = simulate(setup, "currents", rows, f".dc Vcase 0 {len(schedule) - 1} 1", ["i(vam)", "i(vring)"])
+    if waves["i(vam)"].size != len(schedule):
+        raise spice.SimulationError(f"the sweep gave {waves['i(vam)'].size} points for {len(schedule)} cases")
+
+    # up sinks current from vctrl, so its ammeter reads negative, and a leakage is the current drawn from vctrl
+    found = {case: -value if case[2] in ("up", "off") else value for case, value in zip(schedule, waves["i(vam)"])}
+    for case, value in zip(schedule, waves["i(vring)"]):
+        if case[2] == "off":
+            found[case[:2] + ("ring", case[3])] = value
     return found
 
 
@@ -161,6 +172,8 @@ def current_figures(setup, found):
     figures = {}
     mismatch = []
     for (ratio, code, side, level), value in found.items():
+        if side in ("off", "ring"):
+            continue
         figures[f"icp_{side}_n{ratio}_k{code}_{round(level * 100):03d}_ua"] = value * 1e6
         if side == "up":
             mismatch.append(measure.match_error(value, found[(ratio, code, "dn", level)]))
@@ -173,32 +186,15 @@ def current_figures(setup, found):
     return figures
 
 
-# vctrl leakage with the pump tri-stated and the ring running
-
-def leakage(setup):
-    starts = [1.5e-9 + LEAK_SEGMENT * index for index in range(len(LEVELS))]
-    rows = pump_rows(setup, [(SPO_RATIO, SPO_CODE)], [0], None)
-    rows += ["Vref refsrc 0 0", "Rref refsrc ref_in {rsource}", "Vdiv divsrc 0 0", "Rdiv divsrc div {rsource}",
-             "Ven en 0 0", *PFD_ROWS,
-             "Vpre pre 0 0", "Vcal cal 0 0", f"Vforce force 0 {pwl(starts, list(LEVELS))}", "Rforce force vctrl 1",
-             "Vrun run 0 {vdd}", *ring_rows("run"), ".ic v(xring.n1)=0"]
-    stop = starts[-1] + LEAK_SEGMENT
-    saved = ["i(vam)", "i(vring)", "v(ring)"]
-    waves = simulate_from_reset(setup, "leakage", rows, f".tran 1p {stop:.6e} 0 {PFD_STEP:g}", saved)
-    t = waves["time"]
-    edges = measure.crossings(t, waves["v(ring)"], setup["vdd"] / 2)
+def leakage(found):
+    """Currents drawn from vctrl by the tri-stated pump and the enabled ring at each level, from currents."""
     figures, totals = {}, []
-    for start, level in zip(starts, LEVELS):
-        # the ring's gates carry microamps of ripple into vctrl, so leakage is averaged over whole ring cycles
-        window = (start + LEAK_SEGMENT - LEAK_AVERAGE, start + LEAK_SEGMENT - 0.05e-9)
-        # every leakage figure is the current drawn from vctrl, and the pump's ammeter reads what it sources
-        pump = -measure.cycle_mean(t, waves["i(vam)"], edges, *window)
-        ring = measure.cycle_mean(t, waves["i(vring)"], edges, *window)
+    for level in LEVELS:
+        pump, ring = found[(SPO_RATIO, SPO_CODE, "off", level)], found[(SPO_RATIO, SPO_CODE, "ring", level)]
         tag = f"{round(level * 100):03d}"
         figures[f"leak_pump_{tag}_na"] = pump * 1e9
         figures[f"leak_ring_{tag}_na"] = ring * 1e9
         totals.append((level, pump, ring))
-    figures["leak_ring_ghz"] = (edges.size - 1) / (edges[-1] - edges[0]) / 1e9
     return figures, totals
 
 
@@ -323,7 +319,7 @@ def main():
     found = currents(setup)
     figures = current_figures(setup, found)
 
-    leak, totals = leakage(setup)
+    leak, totals = leakage(found)
     figures |= leak
     through_filter = filter_leakage(setup)
     worst = []
