@@ -31,8 +31,8 @@ TUNE_STEP = 0.08
 KVCO_SPAN = 0.015
 
 # lock runs
-EN_AT = 0.5e-9
-FIRST_REFERENCE = 2e-9
+EN_AT = 0.3e-9
+FIRST_REFERENCE = 1e-9
 SETTLE_CYCLES, RIPPLE_CYCLES = 2, 2
 OFFSET_SPAN = 4e-12
 ATTEMPTS = 4
@@ -202,8 +202,10 @@ def lock_run(setup, name, ratio, point, offset):
     start = rises[SETTLE_CYCLES] - period / 2
     stop = start + RIPPLE_CYCLES * period
     saved = ["v(vctrl)", "i(vfilter)", "i(vring)", "v(up)", "v(dn)", "v(ring)"]
+    # the charge window is moved through one ring period, which runs a little past the last cycle
+    tail = 1.1 / (ratio * setup["fref"])
     waves = simulate(setup, name, f"pump in lock at N = {ratio}", rows,
-                     f".tran 1p {stop + 0.5e-9:.6e} 0 {STEP:g}", saved)
+                     f".tran 1p {stop + tail:.6e} 0 {STEP:g}", saved)
     t = waves["time"]
 
     # the ring's gates put microamps at the ring frequency into vctrl, and a window of part ring cycles would read
