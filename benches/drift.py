@@ -25,6 +25,8 @@ REFINE = 0.02
 # the slowest band runs near 2 GHz at ss and hot, the fastest near 11 GHz at ff and cold
 SLOWEST, FASTEST = 1.8e9, 12e9
 FIRST_RISE, LAST_RISE = 3, 7
+# 50 steps a cycle of the fastest ring that a run may hold
+STEPS, LONGEST_STEP = 50, 8e-12
 # edges are timed on the ring's own node, because the AC-coupled output buffer takes a few ns to find its bias
 # after a start and moves the output edges while it does
 THRESHOLD = 0.12
@@ -86,7 +88,7 @@ def frequencies(setup, name, temp, cases, slowest, fastest):
                     f"let fr{index} = {LAST_RISE - FIRST_RISE}/(tb{index}-ta{index})", f"echo f{index} = $&fr{index}"]
     rows.append(f".ic v(vdd)={vdd:g}")
     stop = 0.3e-9 + (LAST_RISE + 1) / slowest
-    step = min(max(1 / (45 * fastest), 1e-12), 3e-12)
+    step = min(max(1 / (STEPS * fastest), 1e-12), LONGEST_STEP)
     found = simulate(setup, name, temp, deck(setup, name, temp, rows, f".tran 1p {stop:.4e} 0 {step:.4e} uic", control))
     try:
         return np.array([found[f"f{index}"] for index in range(len(cases))])

@@ -19,7 +19,7 @@ LEVELS = (0.15, 0.30, 0.45)
 UNIT = 2e-6
 # a deck that holds the switching pfd runs at this maximum step
 PFD_STEP = 5e-12
-PRESET_STEP = 250e-12
+PRESET_STEP = 100e-12
 
 # N = 16 at every k shows the g steps and N = 24 at k = 3 the n scaling. The smallest and largest currents
 # (N = 16 at k = 0, N = 24 at k = 7) are run over the whole vctrl range, where the match is hardest.
