@@ -123,24 +123,27 @@ def band_frequencies(setup, temp, vpre, guide=None):
 def held(setup, picks, temp, vpre, fpre):
     """The vctrl that gives each target at temp in the band picked at the other end of the range.
 
-    Each band's tuning curve is measured at vpre and 60 mV either side of it; a vctrl that lands beyond those points
-    gets two more points around it before it is read again.
+    Each band's tuning curve is measured at vpre and 60 mV either side of it, one run a band; a vctrl that lands
+    beyond those points gets two more points around it before it is read again.
     """
     bands = sorted(set(picks.values()))
-    slowest = min(fpre[band] for band in bands) * 0.8
-    fastest = max(fpre[band] for band in bands) * 1.2
     curves = {band: ([vpre], [fpre[band]]) for band in bands}
-    cases = [(band, vpre + side * SPREAD) for band in bands for side in (-1, 1)]
-    found = frequencies(setup, f"curve_{temp_tag(temp)}", temp, cases, slowest, fastest)
-    for (band, volts), frequency in zip(cases, found):
-        curves[band][0].append(volts)
-        curves[band][1].append(frequency)
+    for band in bands:
+        cases = [(band, vpre + side * SPREAD) for side in (-1, 1)]
+        found = frequencies(setup, f"curve_{band}_{temp_tag(temp)}", temp, cases, fpre[band] * 0.8, fpre[band] * 1.2)
+        for (_, volts), frequency in zip(cases, found):
+            curves[band][0].append(volts)
+            curves[band][1].append(frequency)
     needed = {ghz: ring.vctrl_for(*curves[band], TARGETS[ghz]) for ghz, band in picks.items()}
 
     far = {ghz: volts for ghz, volts in needed.items() if abs(volts - vpre) > SPREAD}
     if far:
         cases = [(picks[ghz], float(np.clip(volts, 0.02, 0.65)) + side * REFINE) for ghz, volts in far.items()
                  for side in (-1, 1)]
+        # these points set the margin where it is least (near 0.45 V at ff), so they keep the finer step of
+        # the whole set's bounds
+        slowest = min(fpre[band] for band in bands) * 0.8
+        fastest = max(fpre[band] for band in bands) * 1.2
         found = frequencies(setup, f"beyond_{temp_tag(temp)}", temp, cases, slowest * 0.7, fastest * 1.3)
         for (band, volts), frequency in zip(cases, found):
             curves[band][0].append(volts)
