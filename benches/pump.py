@@ -129,22 +129,27 @@ def pump_rows(setup, codes, segments, switches):
 # pump currents: the switch inputs held at the levels that the pfd holds between edges, one operating point each
 
 SWITCHES = {"up": (1, 0, 0, 1), "dn": (0, 1, 1, 0), "off": (0, 1, 0, 1)}
+# the sweep moves every input from one case to the next over several points, because a gain bit switched in
+# one point left the bias without a solution at ss_cold
+CASE_STEPS, CASE_FLAT = 10, 0.05
 
 
 def case_source(name, values):
-    """A source that takes values[i] while the sweep source case is at i."""
-    points = ", ".join(f"{index - 0.4:g}, {value:.5g}, {index + 0.4:g}, {value:.5g}" for index, value in enumerate(values))
+    """A source that holds values[i] while the sweep source case is within CASE_FLAT of i and ramps between."""
+    points = ", ".join(f"{index - CASE_FLAT:g}, {value:.5g}, {index + CASE_FLAT:g}, {value:.5g}"
+                       for index, value in enumerate(values))
     return f"B{name} {name} 0 V = pwl(v(case), {points})"
 
 
 def currents(setup):
     """Pump current at every code, side and vctrl level, and the tri-stated pump's and the ring's currents at N = 16
-    and the smallest g, from one dc sweep whose points are the cases, so that each solve starts from the last.
-    The ring is enabled, and at dc it rests at the middle of its swing with vctrl held."""
+    and the smallest g, from one dc sweep, so that each solve starts from the one before. The ring is enabled,
+    and at dc it rests at the middle of its swing with vctrl held."""
     vdd = setup["vdd"]
     schedule = []
     for ratio, code, levels in CODES:
-        schedule += [(ratio, code, side, level) for side in ("up", "dn") for level in levels]
+        schedule += [(ratio, code, "up", level) for level in levels]
+        schedule += [(ratio, code, "dn", level) for level in reversed(levels)]
     schedule += [(SPO_RATIO, SPO_CODE, "off", level) for level in LEVELS]
 
     rows = pump_rows(setup, [], [], None)
@@ -156,15 +161,20 @@ def currents(setup):
         rows.append(case_source(name, [vdd * bits(code, 3)[index] for _, code, *_ in schedule]))
     for index, name in enumerate(["up", "upb", "dn", "dnb"]):
         rows.append(case_source(name, [vdd * SWITCHES[side][index] for _, _, side, _ in schedule]))
-    waves = simulate(setup, "currents", rows, f".dc Vcase 0 {len(schedule) - 1} 1", ["i(vam)", "i(vring)"])
-    if waves["i(vam)"].size != len(schedule):
-        raise spice.SimulationError(f"the sweep gave {waves['i(vam)'].size} points for {len(schedule)} cases")
+    waves = simulate(setup, "currents", rows, f".dc Vcase 0 {len(schedule) - 1} {1 / CASE_STEPS:g}",
+                     ["v(case)", "i(vam)", "i(vring)"])
+    at = np.rint(waves["v(case)"] * CASE_STEPS)
+    where = [np.flatnonzero(at == index * CASE_STEPS) for index in range(len(schedule))]
+    if any(index.size != 1 for index in where):
+        raise spice.SimulationError(f"the sweep did not reach each of its {len(schedule)} cases once")
 
     # up sinks current from vctrl, so its ammeter reads negative, and a leakage is the current drawn from vctrl
-    found = {case: -value if case[2] in ("up", "off") else value for case, value in zip(schedule, waves["i(vam)"])}
-    for case, value in zip(schedule, waves["i(vring)"]):
+    found = {}
+    for case, (index,) in zip(schedule, where):
+        value = waves["i(vam)"][index]
+        found[case] = -value if case[2] in ("up", "off") else value
         if case[2] == "off":
-            found[case[:2] + ("ring", case[3])] = value
+            found[case[:2] + ("ring", case[3])] = waves["i(vring)"][index]
     return found
 
 
