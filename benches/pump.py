@@ -131,7 +131,7 @@ def pump_rows(setup, codes, segments, switches):
 SWITCHES = {"up": (1, 0, 0, 1), "dn": (0, 1, 1, 0), "off": (0, 1, 0, 1)}
 # the sweep moves every input from one case to the next over several points, because a gain bit switched in
 # one point left the bias without a solution at ss_cold
-CASE_STEPS, CASE_FLAT = 10, 0.05
+CASE_STEPS, CASE_FLAT = 20, 0.025
 
 
 def case_source(name, values):
@@ -146,11 +146,10 @@ def currents(setup):
     and the smallest g, from one dc sweep, so that each solve starts from the one before. The ring is enabled,
     and at dc it rests at the middle of its swing with vctrl held."""
     vdd = setup["vdd"]
-    schedule = []
+    schedule = [(SPO_RATIO, SPO_CODE, "off", level) for level in LEVELS]
     for ratio, code, levels in CODES:
-        schedule += [(ratio, code, "up", level) for level in levels]
-        schedule += [(ratio, code, "dn", level) for level in reversed(levels)]
-    schedule += [(SPO_RATIO, SPO_CODE, "off", level) for level in LEVELS]
+        schedule += [(ratio, code, "up", level) for level in reversed(levels)]
+        schedule += [(ratio, code, "dn", level) for level in levels]
 
     rows = pump_rows(setup, [], [], None)
     rows += ["Vcase case 0 0", "Vpre pre 0 0", "Vcal cal 0 0", "Rforce force vctrl 1", *ring_rows("run"),
@@ -161,7 +160,9 @@ def currents(setup):
         rows.append(case_source(name, [vdd * bits(code, 3)[index] for _, code, *_ in schedule]))
     for index, name in enumerate(["up", "upb", "dn", "dnb"]):
         rows.append(case_source(name, [vdd * SWITCHES[side][index] for _, _, side, _ in schedule]))
-    waves = simulate(setup, "currents", rows, f".dc Vcase 0 {len(schedule) - 1} {1 / CASE_STEPS:g}",
+    # the sweep's sum of steps can fall short of its last case, so it is asked for half a step more
+    stop = len(schedule) - 1 + 0.5 / CASE_STEPS
+    waves = simulate(setup, "currents", rows, f".dc Vcase 0 {stop:g} {1 / CASE_STEPS:g}",
                      ["v(case)", "i(vam)", "i(vring)"])
     at = np.rint(waves["v(case)"] * CASE_STEPS)
     where = [np.flatnonzero(at == index * CASE_STEPS) for index in range(len(schedule))]
