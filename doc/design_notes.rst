@@ -622,3 +622,190 @@ vctrl not held through a reference stop
    the missing reference edges until the detector tri-states it about six divided cycles later, and vctrl also
    carried the I x R step of that current. The bench judges the hold by the charge on C1 and C2 from the flag to
    the return (within 1 mV) and prints the step before the flag, 8.5 mV on the plan's values at N = 20.
+
+Bench cost
+----------
+
+Pump bench over its CPU budget
+   The pump bench took 222 to 369 s of CPU a corner in the clean-clone sign-off, against its 3 minutes. Its
+   currents came from a 260 ns transient of 28 held switch states and its leakage from 18 ns of the running
+   ring, the tri-stated pump and the held PFD over three vctrl steps, 9200 time points in all. Both are steady
+   currents, so they now come from one dc sweep whose points are the cases, each solve starting from the one
+   before. The ring is enabled in that sweep and rests at the middle of its swing. The lock run (9251 points) and
+   the preset run (5260 points) are unchanged, and the lock run is about two thirds of what is left. The preset
+   run at a 250 ps maximum step instead of 100 ps gave the same preset and calibration times within 0.02 ns at
+   tt, but stopped at ff with "timestep too small" at xbias.pm1 0.35 ns into the run, so it stays at 100 ps.
+
+vctrl leakage read from transients
+   The transient read the ring's current at vctrl = 0.15, 0.30 and 0.45 V as -0.43, -0.12 and +0.12 nA and the
+   tri-stated pump's as +0.80, -1.30 and -0.86 nA at tt. Those were averages over 3 ns, taken 3 ns after a vctrl
+   step, of currents that were still settling, summed over microamps of ring ripple at a 5 ps step. A deck of the
+   three rings alone (band 7, tt, schematic), run for 16 ns at a 1 ps step and averaged over whole cycles from 8
+   to 16 ns, gives -0.142, -0.122 and -0.046 nA, against -0.153, -0.127 and -0.048 nA at the dc point of the
+   sweep. The pump's own dc leakage is -0.079, +0.008 and +0.066 nA. The static phase offset at N = 16 and the
+   smallest g therefore falls from 0.29 to 0.05 ps at tt and from 2.03 to 1.40 ps at ss, where the pump leaks
+   5.3 nA at 0.15 V. The pump currents from the sweep differ from the transient's by at most 0.05 uA, and the
+   worst mismatch is 0.186 % against 0.227 % at tt, because the transient read some states before the replica
+   loop had settled.
+
+Pump sweep without a solution at ss_cold
+   At the ss_cold crossing the sweep stopped at the point that switched from N = 24, k = 3 to k = 7, with
+   "timestep too small" at xbias.gate after gmin and source stepping failed. With the switches tri-stated in
+   between and one input changed a point, it still stopped where the gain code went from 3 to 7. With every input
+   ramped from one case to the next over ten points it ran at ss_cold, but stopped at ff in the ramp from N = 24,
+   k = 7 back to the tri-stated pump at N = 16, k = 0. The tri-stated cases now come first, the codes follow in
+   rising current, each input ramps over twenty points, and the cases are read at the whole points. The sweep
+   then runs at tt, ss, ff and the four crossings in 3 to 6 s of CPU (17 s at ss_cold), and gives a worst
+   mismatch of 0.110 % at ss_cold against 0.185 % from the transient. The dc solve is good to its relative
+   tolerance of 1e-3, so two orders of the cases give currents up to 0.03 % apart (a worst mismatch of 0.178 %
+   or 0.186 % at tt).
+
+Drift bench over its CPU budget
+   The drift bench took 171 to 202 s of CPU in the clean-clone sign-off, against 3 minutes. Each temperature's
+   sixteen bands ran in two decks of eight rings, each as long as eight periods of its slowest ring and at a
+   step of 1/45 of its fastest ring's period, at most 3 ps. At the first temperature both were set from bounds
+   that hold at every corner (1.8 and 12 GHz), so the decks at tt ran 1.5 to 2.4 times as many points as their
+   rings needed, and slow rings took 100 to 170 steps a cycle. The bands now run in decks of four, the slowest
+   first, each bounded by the group measured before it, and at the other temperature by the first temperature's
+   frequencies. Each deck steps at 50 steps a cycle of its fastest ring, at most 8 ps, and each picked band's
+   tuning curve runs in a deck of its own. The two points beyond the curve keep the bounds of the whole set,
+   because they set the margin where it is least: with the curve's bounds the ff margin read 0.66 mV higher.
+
+Spur bench lead-in
+   Each lock run of the spur bench started the reference at 2 ns and ran 0.5 ns past its last measured cycle. It
+   now starts the reference at 1 ns, with en at 0.3 ns, and stops 1.1 ring periods after the last cycle, which is
+   as far as the charge window is moved. The two settling cycles stay. Read from the same runs with one settling
+   cycle, the reference spur at ss would be -97.47 dBc at N = 24 against -97.07 dBc with two, and the ripple at
+   N = 16 0.33 uV against 0.29 uV.
+
+Gate bench cost
+   Every window of the gate bench runs at its 3 ps maximum step throughout (167 time points every 0.5 ns, 13300
+   points for the eight windows at tt), which is 54 steps a cycle of the 6.15 GHz output whose phases are read,
+   and faster bands run in the search windows. The length of each window is set by the logic's own events on
+   the live 250 MHz reference (the ratio window waits about 10 ns for the reload at the third div edge), and
+   early_pulses reads the output over the whole run, so no part of a window is lead-in that no figure reads.
+   The bench is unchanged.
+
+Bench figures before and after
+   Runs of ``signoff sim signoff/cuyclock.toml BENCH --corner CORNER`` on the transistor-level schematic, one or
+   two at a time on a machine that other runs shared. The benches before the changes were run from commit
+   aed08bb in the same way where a column says so, and the other before figures are the clean-clone sign-off
+   at eadd1f1. The same lock run of the pump bench took 57 s of CPU in one run and 105 s in another, so the
+   time points are given beside the CPU times.
+
+.. list-table:: Pump bench, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt before (aed08bb)
+     - tt after
+     - ss after
+     - ff after
+   * - worst up and down mismatch, %
+     - 0.227
+     - 0.178
+     - 1.010
+     - 0.093
+   * - preset at C1's node, ns
+     - 45.29
+     - 45.29
+     - 97.47
+     - 19.70
+   * - calibration step at C1's node, ns
+     - 30.17
+     - 30.17
+     - 55.54
+     - 16.60
+   * - reset pulse, shortest and longest, ps
+     - 43.11, 43.11
+     - 43.11, 43.11
+     - 55.32, 55.32
+     - 34.98, 35.09
+   * - wrong slip readings
+     - 0
+     - 0
+     - 0
+     - 0
+   * - static phase offset, ps
+     - 0.292
+     - 0.049
+     - 1.397
+     - 0.052
+   * - transient time points
+     - 23703
+     - 14511
+     - 14511
+     - 14675
+   * - CPU, s
+     - 147
+     - 123
+     - 76
+     - 145
+
+The clean-clone sign-off gave 274, 251 and 369 s of CPU at tt, ss and ff, a worst mismatch of 1.025 % and a
+phase offset of 2.03 ps at ss. Another run of this bench at tt took 78 s.
+
+.. list-table:: Drift bench, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt before (aed08bb)
+     - tt after
+     - ss before (aed08bb)
+     - ss after
+     - ff after
+   * - largest move of a picked band, %
+     - 1.666
+     - 1.645
+     - 1.926
+     - 1.905
+     - 1.055
+   * - least distance from the vctrl range, V
+     - 0.0907
+     - 0.0909
+     - 0.0127
+     - 0.0129
+     - 0.0075
+   * - ring time points (points times rings)
+     - 53700
+     - 36500
+     - 62800
+     - 39600
+     - 
+   * - CPU, s
+     - 126
+     - 70
+     - 138
+     - 75
+     - 78
+
+The clean-clone sign-off gave 1.058 % and 0.0076 V at ff, and 191, 201 and 202 s of CPU. The longer steps move
+the drift by 0.02 % at tt and ss and the margin by 0.1 to 0.2 mV.
+
+.. list-table:: Spur bench at ss, schematic
+   :header-rows: 1
+
+   * - Figure
+     - before (aed08bb)
+     - after
+   * - reference spur, worse ratio, dBc
+     - -97.07
+     - -97.12
+   * - vctrl ripple at 250 MHz, uV
+     - 2.21
+     - 2.20
+   * - PFD reset pulse farthest from 45 ps, ps
+     - 54.61
+     - 54.61
+   * - lock run time points
+     - 13712
+     - 12694
+   * - CPU, s
+     - 120
+     - 136
+   * - reference spur with the planted gain-leg fault, dBc
+     - -22.70 (630 s)
+     - -22.69 (403 s)
+
+The gate bench is unchanged. It gave a shortest phase of 78.73, 72.09 and 74.62 ps, no early pulse, and 143,
+137 and 164 s of CPU at tt, ss and ff.

@@ -25,7 +25,7 @@ the row spur_reset_pulse holds the PFD's reset pulse in the same runs to 30 to 6
      - ff
    * - reference spur, worse ratio
      - dBc
-     - -97.07
+     - -97.12
      - -98.40
      - -94.33
    * - ratio of the worse
@@ -35,17 +35,17 @@ the row spur_reset_pulse holds the PFD's reset pulse in the same runs to 30 to 6
      - 16
    * - spur at 500 MHz
      - dBc
-     - -103.40
+     - -103.42
      - -106.18
      - -100.96
    * - spur at 750 MHz
      - dBc
-     - -107.83
+     - -107.79
      - -108.81
      - -104.12
    * - vctrl ripple at 250 MHz, worse ratio
      - uV
-     - 2.21
+     - 2.20
      - 1.19
      - 2.66
    * - Kvco at the lock point, worse ratio
@@ -80,13 +80,14 @@ the row spur_reset_pulse holds the PFD's reset pulse in the same runs to 30 to 6
      - 31.5
    * - CPU time of the bench
      - s
-     - 176 to 254
+     - 136
      - 188 to 270
      - 288
 
 
-The ff column comes from the same bench run with a 4 ps maximum step, because at 5 ps its lock run at
-N = 24 stops at ff (design notes). The reset pulse in lock at ff, 31.5 ps, lies near the lower end of its
+The ss column comes from the bench whose lock runs start the reference at 1 ns, and the tt and ff columns from
+the bench before that change, which started it at 2 ns (design notes, Spur bench lead-in). The ff column was run
+with a 4 ps maximum step, because at 5 ps its lock run at N = 24 stops at ff (design notes). The reset pulse in lock at ff, 31.5 ps, lies near the lower end of its
 budget.
 
 The spur lies far inside the limit because nothing draws a steady current from vctrl in lock: the ring's gates
@@ -94,5 +95,5 @@ give a fraction of a nanoampere at these lock points, the off switches of the pu
 voltage across them, and the pump's up and down pulses cancel within the reset pulse. A steady current I on
 vctrl gives a ripple of about 2 I / (2 pi fref C2) at 250 MHz, so -35 dBc at N = 24 at ss takes about 4 uA
 by hand. The planted fault ``tests/faults/gain_leg_on_vctrl.patch`` connects an idle gain leg of the pump to
-vctrl. The bench then needs div 1.24 ns late at N = 24 and reads -22.70 dBc at ss (630 s of CPU, three attempts
+vctrl. The bench then needs div 1.25 ns late at N = 24 and reads -22.69 dBc at ss (403 s of CPU, three attempts
 of the lock search at each ratio), which fails the row.
