@@ -771,7 +771,7 @@ phase offset of 2.03 ps at ss. Another run of this bench at tt took 78 s.
      - 36500
      - 62800
      - 39600
-     - 
+     - not kept
    * - CPU, s
      - 126
      - 70
@@ -803,9 +803,10 @@ the drift by 0.02 % at tt and ss and the margin by 0.1 to 0.2 mV.
    * - CPU, s
      - 120
      - 136
-   * - reference spur with the planted gain-leg fault, dBc
-     - -22.70 (630 s)
-     - -22.69 (403 s)
+
+With the planted gain-leg fault applied to a copy and its charge_pump netlist rebuilt, the bench reads
+-22.69 dBc at ss after three lock searches at each ratio, in 403 s of CPU, and fails ref_spur as before
+(-22.70 dBc in 630 s in the run that the spur document records).
 
 The gate bench is unchanged. It gave a shortest phase of 78.73, 72.09 and 74.62 ps, no early pulse, and 143,
 137 and 164 s of CPU at tt, ss and ff.
