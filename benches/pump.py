@@ -126,7 +126,7 @@ def pump_rows(setup, codes, segments, switches):
     return rows
 
 
-# pump currents: the switch inputs held at the levels that the pfd holds between edges, one operating point each
+# pump currents and leakage at dc, the switch inputs held at the levels that the pfd holds between edges
 
 SWITCHES = {"up": (1, 0, 0, 1), "dn": (0, 1, 1, 0), "off": (0, 1, 0, 1)}
 # the sweep moves every input from one case to the next over several points, because a gain bit switched in
@@ -164,14 +164,11 @@ def currents(setup):
     stop = len(schedule) - 1 + 0.5 / CASE_STEPS
     waves = simulate(setup, "currents", rows, f".dc Vcase 0 {stop:g} {1 / CASE_STEPS:g}",
                      ["v(case)", "i(vam)", "i(vring)"])
-    at = np.rint(waves["v(case)"] * CASE_STEPS)
-    where = [np.flatnonzero(at == index * CASE_STEPS) for index in range(len(schedule))]
-    if any(index.size != 1 for index in where):
-        raise spice.SimulationError(f"the sweep did not reach each of its {len(schedule)} cases once")
+    where = measure.sweep_cases(waves["v(case)"], len(schedule), CASE_STEPS)
 
     # up sinks current from vctrl, so its ammeter reads negative, and a leakage is the current drawn from vctrl
     found = {}
-    for case, (index,) in zip(schedule, where):
+    for case, index in zip(schedule, where):
         value = waves["i(vam)"][index]
         found[case] = -value if case[2] in ("up", "off") else value
         if case[2] == "off":

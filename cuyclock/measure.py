@@ -302,3 +302,19 @@ def worst_spur(spurs):
             raise MeasureError(f"the spur at N = {ratio} is not a number")
     ratio = max(spurs, key=spurs.get)
     return ratio, float(spurs[ratio])
+
+
+def sweep_cases(sweep, count, steps):
+    """Index into a dc sweep of the point at each whole case 0 to count - 1, where the sweep source moves from
+    one case to the next in the given number of steps. A case that the sweep did not reach exactly once raises."""
+    sweep = np.asarray(sweep, dtype=float)
+    if sweep.ndim != 1 or not np.all(np.isfinite(sweep)):
+        raise MeasureError("the sweep values are not one finite vector")
+    scaled = sweep * steps
+    points = []
+    for case in range(count):
+        found = np.flatnonzero(np.abs(scaled - case * steps) < 0.01)
+        if found.size != 1:
+            raise MeasureError(f"the sweep reached case {case} {found.size} times, not once")
+        points.append(int(found[0]))
+    return points

@@ -634,7 +634,8 @@ Pump bench over its CPU budget
    before. The ring is enabled in that sweep and rests at the middle of its swing. The lock run (9251 points) and
    the preset run (5260 points) are unchanged, and the lock run is about two thirds of what is left. The preset
    run at a 250 ps maximum step instead of 100 ps gave the same preset and calibration times within 0.02 ns at
-   tt, but stopped at ff with "timestep too small" at xbias.pm1 0.35 ns into the run, so it stays at 100 ps.
+   tt, but stopped at ff with "timestep too small" at xbias.pm1 0.35 ns into the run. At 200 ps it ran at ff
+   but took 57 s of CPU against about 25 s at 100 ps, so the preset run stays at 100 ps.
 
 vctrl leakage read from transients
    The transient read the ring's current at vctrl = 0.15, 0.30 and 0.45 V as -0.43, -0.12 and +0.12 nA and the

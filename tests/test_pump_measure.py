@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from cuyclock.measure import (MeasureError, cycle_mean, decay_time_constant, held_level, high_pulses, largest_slope,
-                              match_error, settle_time, slip_errors, static_phase_offset, window_mean)
+                              match_error, settle_time, slip_errors, static_phase_offset, sweep_cases, window_mean)
 
 
 def approach(start, final, tau, stop=400e-9, step=0.1e-9):
@@ -151,3 +151,22 @@ def test_slip_errors_count_a_missing_reading_and_fail_on_a_short_list():
         slip_errors([False], errors, 30e-12, 70e-12)
     with pytest.raises(MeasureError):
         slip_errors([], [], 30e-12, 70e-12)
+
+
+def test_sweep_cases_finds_each_whole_case_once():
+    # ngspice's sum of steps lands a little off the whole cases
+    sweep = np.arange(0, 60.5) * 0.05 + 1e-9
+    assert sweep_cases(sweep, 3, 20) == [0, 20, 40]
+    assert sweep_cases(sweep[::-1], 3, 20) == [60, 40, 20]
+
+
+def test_sweep_cases_fails_on_a_short_or_garbled_sweep():
+    sweep = np.arange(0, 40) * 0.05
+    with pytest.raises(MeasureError):
+        sweep_cases(sweep, 3, 20)
+    with pytest.raises(MeasureError):
+        sweep_cases(np.concatenate([sweep, sweep]), 2, 20)
+    bad = np.arange(0, 41) * 0.05
+    bad[20] = np.nan
+    with pytest.raises(MeasureError):
+        sweep_cases(bad, 3, 20)
