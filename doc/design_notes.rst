@@ -677,7 +677,8 @@ Spur bench lead-in
    now starts the reference at 1 ns, with en at 0.3 ns, and stops 1.1 ring periods after the last cycle, which is
    as far as the charge window is moved. The two settling cycles stay. Read from the same runs with one settling
    cycle, the reference spur at ss would be -97.47 dBc at N = 24 against -97.07 dBc with two, and the ripple at
-   N = 16 0.33 uV against 0.29 uV.
+   N = 16 0.33 uV against 0.29 uV. With the shorter lead-in the bench reads -97.12 dBc at ss (-97.07 dBc before)
+   and -98.24 dBc at tt (-98.40 dBc in the spur document), with the same reset pulses to 0.1 ps.
 
 Gate bench cost
    Every window of the gate bench runs at its 3 ps maximum step throughout (167 time points every 0.5 ns, 13300
