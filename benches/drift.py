@@ -19,11 +19,14 @@ TARGETS = {4: 4.0e9, 5: 5.0e9, 6: 6.0e9}
 COLD, HOT = -40, 125
 LOW, HIGH = 0.15, 0.45
 BANDS = 16
+GROUP = 4
 SPREAD = 0.06
 REFINE = 0.02
 # the slowest band runs near 2 GHz at ss and hot, the fastest near 11 GHz at ff and cold
 SLOWEST, FASTEST = 1.8e9, 12e9
 FIRST_RISE, LAST_RISE = 3, 7
+# 50 steps a cycle of the fastest ring that a run may hold
+STEPS, LONGEST_STEP = 50, 8e-12
 # edges are timed on the ring's own node, because the AC-coupled output buffer takes a few ns to find its bias
 # after a start and moves the output edges while it does
 THRESHOLD = 0.12
@@ -85,7 +88,7 @@ def frequencies(setup, name, temp, cases, slowest, fastest):
                     f"let fr{index} = {LAST_RISE - FIRST_RISE}/(tb{index}-ta{index})", f"echo f{index} = $&fr{index}"]
     rows.append(f".ic v(vdd)={vdd:g}")
     stop = 0.3e-9 + (LAST_RISE + 1) / slowest
-    step = min(max(1 / (45 * fastest), 1e-12), 3e-12)
+    step = min(max(1 / (STEPS * fastest), 1e-12), LONGEST_STEP)
     found = simulate(setup, name, temp, deck(setup, name, temp, rows, f".tran 1p {stop:.4e} 0 {step:.4e} uic", control))
     try:
         return np.array([found[f"f{index}"] for index in range(len(cases))])
@@ -94,41 +97,53 @@ def frequencies(setup, name, temp, cases, slowest, fastest):
 
 
 def band_frequencies(setup, temp, vpre, guide=None):
-    """Every band at vpre, the fast half and the slow half in separate runs so that each takes its own step.
+    """Every band at vpre, in runs of GROUP neighbouring bands so that each run takes its own length and step.
 
-    The frequencies at the other end of the range, when known, set each run's length and step.
+    The frequencies at the other end of the range, when known, set each run's length and step. Without them the
+    slowest group runs first, and every faster group is bounded by the one measured before it: band 0 is the
+    fastest, so the group's slowest band is faster than the last group's fastest, and its own fastest band
+    lies within the last group's spread again, with a margin.
     """
-    halves = (range(8), range(8, BANDS))
-    if guide is None:
-        spans = ((SLOWEST * 1.7, FASTEST), (SLOWEST, FASTEST / 1.7))
-    else:
-        spans = tuple((min(guide[list(half)]) * 0.85, max(guide[list(half)]) * 1.15) for half in halves)
-    found = [frequencies(setup, f"bands_{name}_{temp_tag(temp)}", temp, [(band, vpre) for band in half], *span)
-             for name, half, span in zip(("fast", "slow"), halves, spans)]
-    return np.concatenate(found)
+    groups = [list(range(first, first + GROUP)) for first in range(0, BANDS, GROUP)]
+    found = np.full(BANDS, np.nan)
+    for group in reversed(groups):
+        if guide is not None:
+            span = (min(guide[group]) * 0.85, max(guide[group]) * 1.15)
+        elif group[-1] == BANDS - 1:
+            span = (SLOWEST, FASTEST / 1.7)
+        else:
+            below = found[group[-1] + 1:group[-1] + 1 + GROUP]
+            spread = below[0] / below[-1]
+            span = (below[0] * 0.97, below[0] * spread ** (GROUP / (GROUP - 1)) / 0.85)
+        name = f"bands_{group[0]}_{temp_tag(temp)}"
+        found[group] = frequencies(setup, name, temp, [(band, vpre) for band in group], *span)
+    return found
 
 
 def held(setup, picks, temp, vpre, fpre):
     """The vctrl that gives each target at temp in the band picked at the other end of the range.
 
-    Each band's tuning curve is measured at vpre and 60 mV either side of it; a vctrl that lands beyond those points
-    gets two more points around it before it is read again.
+    Each band's tuning curve is measured at vpre and 60 mV either side of it, one run a band; a vctrl that lands
+    beyond those points gets two more points around it before it is read again.
     """
     bands = sorted(set(picks.values()))
-    slowest = min(fpre[band] for band in bands) * 0.8
-    fastest = max(fpre[band] for band in bands) * 1.2
     curves = {band: ([vpre], [fpre[band]]) for band in bands}
-    cases = [(band, vpre + side * SPREAD) for band in bands for side in (-1, 1)]
-    found = frequencies(setup, f"curve_{temp_tag(temp)}", temp, cases, slowest, fastest)
-    for (band, volts), frequency in zip(cases, found):
-        curves[band][0].append(volts)
-        curves[band][1].append(frequency)
+    for band in bands:
+        cases = [(band, vpre + side * SPREAD) for side in (-1, 1)]
+        found = frequencies(setup, f"curve_{band}_{temp_tag(temp)}", temp, cases, fpre[band] * 0.8, fpre[band] * 1.2)
+        for (_, volts), frequency in zip(cases, found):
+            curves[band][0].append(volts)
+            curves[band][1].append(frequency)
     needed = {ghz: ring.vctrl_for(*curves[band], TARGETS[ghz]) for ghz, band in picks.items()}
 
     far = {ghz: volts for ghz, volts in needed.items() if abs(volts - vpre) > SPREAD}
     if far:
         cases = [(picks[ghz], float(np.clip(volts, 0.02, 0.65)) + side * REFINE) for ghz, volts in far.items()
                  for side in (-1, 1)]
+        # these points set the margin where it is least (near 0.45 V at ff), so they keep the finer step of
+        # the whole set's bounds
+        slowest = min(fpre[band] for band in bands) * 0.8
+        fastest = max(fpre[band] for band in bands) * 1.2
         found = frequencies(setup, f"beyond_{temp_tag(temp)}", temp, cases, slowest * 0.7, fastest * 1.3)
         for (band, volts), frequency in zip(cases, found):
             curves[band][0].append(volts)
