@@ -106,7 +106,10 @@ Cdm decm vss 1f
 
 * the varactors' inner nodes have no dc path
 .options rshunt=1e12
-.tran 1p 16.750n 0 1p uic
+
+* a 2 ps maximum step reads every high phase within 0.1 ps of a 1 ps step. At 4 ps single high phases move
+* by 0.5 ps, more than the 0.2 ps between codes 31 and 32 that the monotonic check compares.
+.tran 1p 16.750n 0 2p uic
 
 .control
 set num_threads=1
