@@ -87,16 +87,18 @@ Cw_pclkl pclkl 0 {cwire}
 .control
 set num_threads=1
 
-* one run per ratio frequency, 220 cycles for the sequence of ratios, then the top run
-* steps upwards at a ratio of 18, 46 cycles a frequency, to find where the prescaler fails
+* one run per ratio frequency, then the top run steps upwards at a ratio of 18, 46 cycles a frequency,
+* to find where the prescaler fails. The period at 24 ends by cycle 204 whatever the power-up state,
+* because the first counted div pulse comes before cycle 24 and the ratios from 16 to 24 take 180 cycles.
 compose slow_ghz values 1.8
-compose slow_cycles values 220
+compose slow_cycles values 206
 compose mid_ghz values 5
-compose mid_cycles values 220
+compose mid_cycles values 206
 compose top_ghz values 15 16 18 20
-compose top_cycles values 220 46 46 46
+compose top_cycles values 206 46 46 46
 
-* steps of 4 ps or more stop the runs with timestep too small
+* a ring edge taken in a step of 4 ps or more can end a run with timestep too small, at 5 GHz and ff
+* within the first cycles
 compose step_ps values 3 3 1.5
 let index = 0
 let complete = 1
