@@ -39,10 +39,11 @@ def lock_transient(loop, out):
 def band_map(osc_folder, out):
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     for corner in ("ss", "tt", "ff"):
-        text = (osc_folder / corner / "run.log").read_text()
-        found = sorted((int(band), float(value)) for band, value in re.findall(r"(?m)^fpre_b(\d+)_ghz = (\S+)$", text))
+        log = osc_folder / corner / "command.log"
+        found = sorted((int(band), float(value)) for band, value in re.findall(r"(?m)^fpre_b(\d+)_ghz = (\S+)$",
+                                                                                log.read_text()))
         if len(found) != 16:
-            raise SystemExit(f"plots: {osc_folder / corner / 'run.log'} has {len(found)} band frequencies, not 16")
+            raise SystemExit(f"plots: {log} has {len(found)} band frequencies, not 16")
         axis.plot([band for band, _ in found], [value for _, value in found], marker="o", label=corner)
     axis.axhspan(4.0, 6.0, color="grey", alpha=0.15, label="4 to 6 GHz")
     axis.set_xlabel("band code")
@@ -69,7 +70,7 @@ def tuning_curves(wire2, out):
     figure, axes = plt.subplots(1, 3, figsize=(7.2, 2.8), sharey=True)
     for axis, corner in zip(axes, ("ss", "tt", "ff")):
         for name, doubled in ((corner, False), (f"{corner}_wire2", True)):
-            curves = tuning_table(wire2 / f"{name}-osc" / "spec/osc" / name / "run.log")
+            curves = tuning_table(wire2 / f"{name}-osc" / "spec/osc" / name / "command.log")
             for band, points in curves.items():
                 volts, ghz = np.array(points).T
                 color = "black" if doubled else plt.cm.viridis(band / 15)

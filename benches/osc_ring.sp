@@ -1,15 +1,10 @@
-osc bench for ring_vco and bias_beta over every band
+osc bench, ring_vco over every band and vctrl from 0.15 to 0.45 V
 
-* supplies
+* vpre comes from the bias deck, run first at the same corner
+.csparam vsup={vdd}
+.csparam vpre_v={vpre}
+
 Vdd vdd 0 {vdd}
-Vddb vddb 0 pwl(0 0 100n {vdd})
-
-* bias with the pump's diode loads
-Xbias vddb iunit ibias vpre vcal vddb 0 bias_beta
-Vmu iunit iunit_load 0
-Nlu iunit_load iunit_load 0 0 nmos_lvt nfin=2
-Vmb ibias ibias_load 0
-Nlb ibias_load ibias_load 0 0 nmos_lvt nfin=2
 
 * oscillator, 3 fF for the prescaler clock and corrector inputs
 Vc vctrl 0 pwl(0 0.3 1 0.3)
@@ -17,54 +12,15 @@ Vb3 band3 0 0
 Vb2 band2 0 0
 Vb1 band1 0 0
 Vb0 band0 0 0
-Ven en 0 pwl(0 0 1 0)
+Ven en 0 pwl(0 0 20p {vdd})
 Xvco vctrl band3 band2 band1 band0 en ring vdd 0 ring_vco
 Cload ring 0 3f
 
-* every run starts from zero with uic, so no operating point is solved with nodes that the
-* parked ring and the unpowered bias leave floating
+* every band starts from zero with uic, so no operating point is solved with the ring's nodes floating
 .ic v(vdd)={vdd}
 
 .control
 set num_threads=1
-
-* bias start on a 100 ns supply ramp, ring parked
-tran 0.1n 400n 0 0.1n uic
-set tp = "$curplot"
-meas tran iunit_end find i(Vmu) at=399n
-meas tran ibias_end find i(Vmb) at=399n
-meas tran vpre_end find v(vpre) at=399n
-meas tran vcal_end find v(vcal) at=399n
-let outside = abs(i(Vmu) - iunit_end) gt 0.05*iunit_end
-let start = vecmax(time*outside)*1e9
-let supply = vecmax(v(vdd))
-
-* scalars live in the const plot because every tran opens a new plot
-setplot const
-let vsup = {$tp}.supply
-let vh = vsup/2
-let bias_start_ns = {$tp}.start
-let iunit_ua = {$tp}.iunit_end*1e6
-let ibias_ua = {$tp}.ibias_end*1e6
-let vpre_v = {$tp}.vpre_end
-let vcal_v = {$tp}.vcal_end
-echo "vpre_v = $&vpre_v"
-echo "vcal_v = $&vcal_v"
-echo "iunit_ua = $&iunit_ua"
-echo "ibias_ua = $&ibias_ua"
-echo "bias_start_ns = $&bias_start_ns"
-destroy $tp
-
-* the ring needs no bias, so the bias stays unpowered through the band sweep
-let off = vector(4)
-let off[2] = 1
-alter @Vddb[pwl] = off
-let rise = vector(6)
-let rise[2] = 20p
-let rise[3] = vsup
-let rise[4] = 1
-let rise[5] = vsup
-alter @Ven[pwl] = rise
 
 * levels per band: vpre first, then 0.15 to 0.45 V
 let levels = vector(7)
@@ -284,7 +240,6 @@ while band lt 16
   end
   let band = band + 1
 end
-shell python3 -c "import os;st=lambda q:open('/proc/%d/stat'%q).read().rsplit(')',1)[1].split();q=[p for p in (os.getppid(),int(st(os.getppid())[1])) if 'ngspice' in open('/proc/%d/comm'%p).read()][0];t=st(q);print('cpu_s', chr(61), sum(map(int,t[11:13]))/os.sysconf('SC_CLK_TCK'))"
 echo "cuyclock_run_finished = 1"
 .endc
 .end
