@@ -622,3 +622,85 @@ vctrl not held through a reference stop
    the missing reference edges until the detector tri-states it about six divided cycles later, and vctrl also
    carried the I x R step of that current. The bench judges the hold by the charge on C1 and C2 from the flag to
    the return (within 1 mV) and prints the step before the flag, 8.5 mV on the plan's values at N = 20.
+
+Bench run time
+--------------
+
+Benches over their CPU budgets
+   In the clean-clone sign-off at eadd1f1, with every bench sharing the 8 cores, the divider bench took 347 to
+   354 s of CPU a corner against its 2 minutes, the outpath bench 229 to 244 s against 2 minutes and the osc bench
+   223 to 262 s against 4 minutes. The notes below give what was changed and what could not be. The table holds
+   cpu_s of the decks before (aed08bb) and after, each pair run side by side by ``signoff sim`` with the machine's
+   other runs at a load of 4.5 to 5.5 cores, and the CPU time of one run moves by 10 to 20 % with that load.
+
+   =========  ========  ========  ========  ========  ========  ========
+   bench      tt        tt        ss        ss        ff        ff
+              before    after     before    after     before    after
+   =========  ========  ========  ========  ========  ========  ========
+   divider    175.7     169.2     212.2     200.3     148.7     145.9
+   outpath    92.6      56.7      101.8     61.3      119.7     85.1
+   osc        122.5     75.9      157.4     107.7     131.6     96.5
+   =========  ========  ========  ========  ========  ========  ========
+
+osc bench carried the unpowered bias
+   The band sweep held bias_beta and the pump's two diode loads in each of its 16 transients, unpowered, so 28 of
+   the deck's 93 devices were evaluated at every time point for nothing. The osc bench is now a command bench
+   (``benches/osc.py``) that runs the bias deck (``benches/osc_bias.sp``) for vpre and the bias figures, then the
+   band sweep of ring_vco alone (``benches/osc_ring.sp``) at that vpre. The sweep's levels, windows and time
+   steps are those of the old deck. Both decks start from zero with ``uic``, so no operating point is solved and
+   signoff prints no note of a transient fallback. The rows moved only by numerical noise (``signoff sim`` at tt,
+   schematic transistors):
+
+   ==========================  ==========  ==========
+   figure                      one deck    two decks
+   ==========================  ==========  ==========
+   fmin_ghz                    2.52441     2.52432
+   fmax_ghz                    8.32312     8.32317
+   overlap_min_pct             71.6241     71.6788
+   step_max_pct                6.34031     6.34011
+   kvco_lock_min_ghz_per_v     2.25032     2.25048
+   kvco_lock_max_ghz_per_v     5.81986     5.82617
+   leak_na                     24.5687     23.3462
+   ==========================  ==========  ==========
+
+vctrl leakage is not a DC operating point
+   A DC operating point of the enabled ring (band 7, tt) gives 0.13 to 0.15 nA into vctrl over 0.15 to 0.45 V, where
+   the running ring at 0.30 V draws 1.86 nA averaged over 20 periods. The V-to-I gates carry the ring's ripple, and
+   their average while the ring switches is not the static gate leakage, so the osc bench keeps the average over
+   each level's measured periods, which costs no time points of its own. Note that this average is short: leak_na
+   is the largest of 112 five-period averages, most of them 1 to 8 nA at tt, and the largest follow the step from
+   vpre to 0.15 V, where the V-to-I's inner nodes are still settling. Between the one-deck and two-deck runs it
+   moved from 24.6 to 23.3 nA at tt and from 10.8 to 14.6 nA at ss, against the limit of 45 nA. Not changed.
+
+outpath bench step
+   The outpath deck ran at a 1 ps maximum step (18947 time points at tt). At 4 ps, 50 steps of a 5 GHz cycle, single
+   high phases of dclk moved by up to 0.66 ps, while the monotonic check compares codes 31 and 32, whose high phases
+   lie 0.25 ps apart at tt. At 2 ps (10568 time points) every high phase stays within 0.07 ps of the 1 ps run, so
+   the deck runs at 2 ps (``signoff sim`` at tt, schematic transistors, the 4 ps column from the same deck with
+   only its step changed):
+
+   ==========================  ==========  ==========  ==========
+   figure                      1 ps        2 ps        4 ps
+   ==========================  ==========  ==========  ==========
+   reach_down_ps               56.584      56.630      57.193
+   reach_up_ps                 52.370      52.450      52.830
+   high_ps_60pct_code0         69.46       69.44       68.88
+   high_ps_40pct_code64        81.99       81.95       81.43
+   gain_mv_per_pct             7.0022      7.0038      7.0142
+   min_phase_ps                95.069      95.073      95.159
+   ==========================  ==========  ==========  ==========
+
+divider bench stops at steps over 3 ps
+   A step of 4 ps or more that takes one of the ring buffer's edges can end a divider run with "timestep too small",
+   and once a step has failed, every shorter retry fails too, down to the minimum step. At 1.8 GHz a 6 ps step
+   stopped at the first edge, and at 5 GHz and ff a 4 ps step stopped within the first seven cycles. The nodes that
+   jump furthest in the failing step carry only wire capacitance: the output of the corrector's input stage, which
+   the bench loads with nothing but {cwire} and which moved by 0.52 V in one step, and the prescaler's stack nodes
+   (y2, n2). With that output loaded by a copy of the corrector's second stage, 6 ps ran to 33 ns and 5 ps to
+   112 ns of the 122 ns slow run. Breakpoints that forced short steps around each edge, with 11 ps between edges,
+   ran the whole slow run, but every breakpoint restarts the step at a tenth of its length, and the run took 77504
+   time points against 40754 at 3 ps. The divider therefore keeps 3 ps at 1.8 and 5 GHz and 1.5 ps at the top, and
+   the ratio sequence is cut from 220 to 206 cycles, which still holds the period at 24 from any power-up state. The
+   bench stays over its budget. Storage capacitance on the TSPC stack nodes, as the PFD has, and a corrector
+   stand-in loaded with its second stage would let the step grow, but they change prescaler45 and the bench's load
+   and are not done here.
