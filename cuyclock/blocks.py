@@ -20,14 +20,18 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BANDS = model.BANDS
 RING_VOLTS = (0.15, 0.25, 0.35, 0.45, 0.55)
 SUPPLY_RAMP = 100e-12
-# the output buffer's coupled node settles for about 6 ns after a start from zero, and a ring timed before
-# then reads up to 0.5 % fast against the whole deck
-RING_START = 6e-9
+# every ring deck starts from the last point of a start deck, the divider band run from zero at the first vctrl
+# level for RING_WARMUP, which the output buffer's coupled node needs; RING_START then holds the step from the
+# start band to the deck's own band
+RING_WARMUP = 6e-9
+RING_START = 1e-9
 RING_RAMP = 50e-12
 RING_SETTLE = 0.25e-9
 # dwell on each step of vctrl for bands 0 to 7 and 8 to 15, two periods or more at ss after the settling
 RING_DWELL = (0.95e-9, 1.45e-9)
-RING_STEP = 2.5e-12
+# maximum step a band: 50 steps a cycle at the band's highest frequency at ff (vctrl 0.15 V), but no shorter than
+# the 2.5 ps that the faster bands have always run at (band 0 stopped at tt with a 5 ps step)
+RING_STEPS = (2.5e-12,) * 8 + (2.6e-12, 2.8e-12, 2.9e-12, 3.1e-12, 3.2e-12, 3.4e-12, 3.6e-12, 3.8e-12)
 RING_PERIODS_MIN = 1
 # the divider band dwells long enough for two div periods in the deck
 DIVIDER_DWELL = 2.0e-9
@@ -93,16 +97,48 @@ def inner_node(setup):
 
 # decks
 
-def ring_deck(setup, band, with_divider):
-    """One band over a staircase of vctrl, loaded by the prescaler. The divider deck runs the divider band again
-    with the whole divider into the PFD and the corrector's delay as well, for the divider's delays and the effect
-    of the full load.
+def ring_step(band):
+    return RING_STEPS[band]
+
+
+def band_nodes(band):
+    return " ".join("vdd" if bit else "lo" for bit in bits(band, 4))
+
+
+def start_deck(setup):
+    """The divider band from zero at the first vctrl level, loaded by the prescaler, every node saved."""
+    vdd = setup["vdd"]
+    rows = [f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:g} {vdd:g})", "Vlo lo 0 0", f"Vc vc 0 {RING_VOLTS[0]:g}",
+            f"Xring vc {band_nodes(DIVIDER_BAND)} vdd ring vdd 0 ring_vco", "Xpre ring lo pclk vdd 0 prescaler45",
+            "Cwr ring 0 {cwire_fast}", "Cwp pclk 0 {cwire_fast}", "Cwv vc 0 {cwire}"]
+    # a supply ramp from zero (uic), because the operating point of a parked ring can fail at ff
+    return rows, f".tran 1p {RING_WARMUP:g} 0 {ring_step(DIVIDER_BAND):g} uic"
+
+
+def running_state(waves):
+    """.ic rows that hold every node of the ring and the prescaler at the start deck's last point."""
+    nodes = []
+    for name, trace in waves.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else None
+        if node is None or "#" in node or not (node in ("ring", "pclk") or node.startswith(("xring.", "xpre."))):
+            continue
+        if trace.size == 0 or not np.isfinite(trace[-1]):
+            raise spice.SimulationError(f"the start deck gave no finite value for {node}")
+        nodes.append(f"v({node})={trace[-1]:.6g}")
+    if not any(node.startswith("v(xring.bi)") for node in nodes):
+        raise spice.SimulationError("the start deck saved no node of the ring's output buffer")
+    return [".ic " + " ".join(nodes[at:at + 8]) for at in range(0, len(nodes), 8)]
+
+
+def ring_deck(setup, band, with_divider, start):
+    """One band over a staircase of vctrl, loaded by the prescaler and started from the running state (start, the
+    rows of running_state). The divider deck runs the divider band again with the whole divider into the PFD and
+    the corrector's delay as well, for the divider's delays and the effect of the full load.
 
     A deck a ring is cheaper than many rings in one deck, whose unrelated edges keep every time step short.
     """
     vdd = setup["vdd"]
     dwell = DIVIDER_DWELL if with_divider else RING_DWELL[band >= BANDS // 2]
-    band_nodes = " ".join("vdd" if bit else "lo" for bit in bits(band, 4))
     points, plateaus = [(0, RING_VOLTS[0])], []
     at = RING_START
     for index, volts in enumerate(RING_VOLTS):
@@ -110,14 +146,16 @@ def ring_deck(setup, band, with_divider):
             points += [(at, RING_VOLTS[index - 1]), (at + RING_RAMP, volts)]
         plateaus.append((at + RING_SETTLE, at + dwell))
         at += dwell
-    rows = [f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:g} {vdd:g})", "Vlo lo 0 0", f"Vc vc 0 {pwl(points)}",
-            f"Xring vc {band_nodes} vdd ring vdd 0 ring_vco",
+    rows = ["Vdd vdd 0 {vdd}", "Vlo lo 0 0", f"Vc vc 0 {pwl(points)}",
+            f"Xring vc {band_nodes(band)} vdd ring vdd 0 ring_vco",
             "Cwr ring 0 {cwire_fast}", "Cwp pclk 0 {cwire_fast}", "Cwv vc 0 {cwire}"]
     saved = ["v(ring)", "i(vc)"]
     if with_divider:
         code = " ".join("vdd" if bit else "lo" for bit in bits(CODE_MIDDLE, 7))
         ratio = " ".join("vdd" if bit else "lo" for bit in bits(DIVIDER_M, 3) + bits(DIVIDER_S, 2))
-        rows += [".options rshunt=1e12", "Xpre ring mc pclk vdd 0 prescaler45",
+        # dcc_delay's varactors leave inner nodes singular, and at ff the operating point needs a 1 GOhm shunt on
+        # every node, 0.7 nA, where 1 TOhm served at tt
+        rows += [".options rshunt=1e9", "Xpre ring mc pclk vdd 0 prescaler45",
                  f"Xswallow pclk {ratio} mc div vdd 0 pulse_swallow",
                  "Xpfd lo div lo up upb dn dnb slip vdd 0 pfd",
                  f"Xdcc ring {code} dclk vdd 0 dcc_delay",
@@ -125,10 +163,10 @@ def ring_deck(setup, band, with_divider):
         saved += ["v(pclk)", "v(div)"]
     else:
         rows += ["Xpre ring lo pclk vdd 0 prescaler45"]
-    rows += [".save " + " ".join(saved)]
-    # a supply ramp from zero (uic), because the operating point of a parked ring can fail at ff and a step of the
-    # supply stops the divider deck at ff
-    return rows, f".tran 1p {at:g} 0 {RING_STEP:g} uic", plateaus
+    # the operating point is solved with the ring's nodes held by .ic, which starts every device's inner nodes
+    # consistent with them; a start under uic ran the ring 3 % slow for its first 0.5 ns
+    rows += [*start, ".save " + " ".join(saved)]
+    return rows, f".tran 1p {at:g} 0 {ring_step(band):g}", plateaus
 
 
 def pump_deck(setup):
@@ -271,55 +309,110 @@ def measure_ring(setup, waves, plateaus):
     return freqs, leaks
 
 
-def block_benches(setup):
+DECKS = ("ring", "divider", "pump", "preset", "pfd", "filter")
+
+
+def block_benches(setup, bands=None, decks=None):
+    """Run the block decks at the corner and read them. bands names the ring decks (every band by default) and
+    decks the kinds of deck among DECKS (all by default). Only what was run is returned: ring_freq and
+    ring_leak hold NaN for a band left out, and a figure that combines two decks needs both."""
+    bands = sorted(set(range(BANDS) if bands is None else bands))
+    kinds = set(DECKS if decks is None else decks)
+    if not kinds <= set(DECKS) or not set(bands) <= set(range(BANDS)):
+        raise ValueError(f"decks must come from {', '.join(DECKS)} and bands from 0 to {BANDS - 1}")
+    if "ring" not in kinds:
+        bands = []
     mid = inner_node(setup)
-    decks = {f"ring{band}": (f"band {band} against vctrl", *ring_deck(setup, band, False)) for band in range(BANDS)}
-    decks["divider"] = (f"band {DIVIDER_BAND} into the divider and the corrector",
-                        *ring_deck(setup, DIVIDER_BAND, True))
-    pump = pump_deck(setup)
-    preset = preset_deck(setup, mid)
-    pfd = pfd_deck(setup)
-    decks |= {"pump": ("pump currents at every gain code and the off-state leakage", *pump[:2]),
-              "preset": ("preset from vdd and a calibration step", *preset),
-              "pfd": ("pfd reset and slip against div offsets", *pfd[:2]),
-              "filter": ("loop filter impedance", *filter_deck(setup))}
+    folder = setup["folder"]
+    jobs = {}
+    if bands or "divider" in kinds:
+        title = f"band {DIVIDER_BAND} from zero, the start of every ring deck"
+        run_deck(setup, "start", title, *start_deck(setup))
+        start = running_state(spice.read_raw(folder / "start.raw"))
+        jobs |= {f"ring{band}": (f"band {band} against vctrl", *ring_deck(setup, band, False, start))
+                 for band in bands}
+        if "divider" in kinds:
+            jobs["divider"] = (f"band {DIVIDER_BAND} into the divider and the corrector",
+                               *ring_deck(setup, DIVIDER_BAND, True, start))
+    if "pump" in kinds:
+        pump = pump_deck(setup)
+        jobs["pump"] = ("pump currents at every gain code and the off-state leakage", *pump[:2])
+    if "preset" in kinds:
+        jobs["preset"] = ("preset from vdd and a calibration step", *preset_deck(setup, mid))
+    if "pfd" in kinds:
+        pfd = pfd_deck(setup)
+        jobs["pfd"] = ("pfd reset and slip against div offsets", *pfd[:2])
+    if "filter" in kinds:
+        jobs["filter"] = ("loop filter impedance", *filter_deck(setup))
     with concurrent.futures.ThreadPoolExecutor(SIMULTANEOUS) as pool:
-        futures = [pool.submit(run_deck, setup, name, job[0], job[1], job[2]) for name, job in decks.items()]
+        futures = [pool.submit(run_deck, setup, name, job[0], job[1], job[2]) for name, job in jobs.items()]
         for future in futures:
             future.result()
-    folder = setup["folder"]
-    found = {}
+    found = {"bands": bands}
     half = setup["vdd"] / 2
 
     # ring frequency and leakage
-    freqs, ring_leak = np.zeros((BANDS, len(RING_VOLTS))), np.zeros((BANDS, len(RING_VOLTS)))
-    for band in range(BANDS):
+    freqs = np.full((BANDS, len(RING_VOLTS)), np.nan)
+    ring_leak = np.full((BANDS, len(RING_VOLTS)), np.nan)
+    for band in bands:
         waves = spice.read_raw(folder / f"ring{band}.raw")
-        freqs[band], ring_leak[band] = measure_ring(setup, waves, decks[f"ring{band}"][3])
+        freqs[band], ring_leak[band] = measure_ring(setup, waves, jobs[f"ring{band}"][3])
     found["ring_freq"] = freqs
 
-    # the full load against the prescaler alone
-    divided = spice.read_raw(folder / "divider.raw")
-    loaded, _ = measure_ring(setup, divided, decks["divider"][3])
-    found["load_effect"] = float(np.max(np.abs(np.array(loaded) / freqs[DIVIDER_BAND] - 1)))
+    if "divider" in kinds:
+        found |= divider_figures(setup, spice.read_raw(folder / "divider.raw"), jobs["divider"][3],
+                                 freqs[DIVIDER_BAND])
 
-    # divider delays
-    ring_edges = fit.rising(divided["time"], divided["v(ring)"], half)
-    pclk_edges = fit.rising(divided["time"], divided["v(pclk)"], half)
-    div_edges = fit.rising(divided["time"], divided["v(div)"], half)
+    if "pump" in kinds:
+        found |= pump_figures(spice.read_raw(folder / "pump.raw"), pump[2])
+
+    # leakage into vctrl: the ring's median over the bands with the pump's off state. The first step carries the
+    # ring's start-up charge, so the leakage is read from the later steps.
+    if bands and "pump" in kinds:
+        ring_median = np.median(ring_leak[bands, 1:], axis=0)
+        pump_at_ring = np.interp(RING_VOLTS[1:], LEAK_VOLTS, found["pump_leak"])
+        found["leak_volts"] = RING_VOLTS[1:]
+        found["leak_amps"] = tuple(float(value) for value in ring_median + pump_at_ring)
+        found["ring_leak_amps"] = tuple(float(value) for value in ring_median)
+
+    if "filter" in kinds:
+        found["r"], found["c1"], found["c2"] = fit.filter_values(*read_ac(folder / "filter.raw"))
+
+    if "preset" in kinds:
+        if not {"pump", "filter"} <= kinds:
+            raise ValueError("the preset deck is read against the pump's vcal and the filter's capacitors")
+        found |= preset_figures(spice.read_raw(folder / "preset.raw"), mid, found["c1"] + found["c2"], found["vcal"])
+
+    if "pfd" in kinds:
+        found |= pfd_figures(setup, spice.read_raw(folder / "pfd.raw"), *pfd[2:])
+    return found
+
+
+def divider_figures(setup, waves, plateaus, alone):
+    """The divider deck's ratio and delays, and the full load's effect against the ring row alone (NaN when the
+    divider band's own deck was not run)."""
+    half = setup["vdd"] / 2
+    found = {}
+    loaded, _ = measure_ring(setup, waves, plateaus)
+    if np.all(np.isfinite(alone)):
+        found["load_effect"] = float(np.max(np.abs(np.array(loaded) / alone - 1)))
+    ring_edges = fit.rising(waves["time"], waves["v(ring)"], half)
+    pclk_edges = fit.rising(waves["time"], waves["v(pclk)"], half)
+    div_edges = fit.rising(waves["time"], waves["v(div)"], half)
     if div_edges.size < 2:
         raise fit.FitError(f"the divider gave {div_edges.size} div edges")
     found["divider_ratio"] = int(np.searchsorted(ring_edges, div_edges[-1])
                                  - np.searchsorted(ring_edges, div_edges[-2]))
     found["prescaler_delay"] = fit.delay_after(ring_edges, pclk_edges[1:])
     found["divider_delay"] = fit.delay_after(pclk_edges, div_edges)
+    return found
 
-    # pump
-    waves = spice.read_raw(folder / "pump.raw")
+
+def pump_figures(waves, slots):
     up, dn = [0.0] * model.GAIN_CODES, [0.0] * model.GAIN_CODES
     by_ratio = {}
     pump_leak = []
-    for n, code, kind, at in pump[2]:
+    for n, code, kind, at in slots:
         inside = (waves["time"] >= at + PUMP_SLOT - 10e-9) & (waves["time"] <= at + PUMP_SLOT - 1e-9)
         current = float(np.mean(waves["i(vctrl)"][inside]))
         if kind not in ("up", "dn"):
@@ -330,46 +423,36 @@ def block_benches(setup):
             (up if kind == "up" else dn)[code] = magnitude / PUMP_RATIO
         if code == 3:
             by_ratio.setdefault(n, []).append(magnitude)
-    found["up"], found["dn"] = up, dn
     # each n's mean of up and down over n times that of n = 20
     unit = np.mean(by_ratio[PUMP_RATIO]) / PUMP_RATIO
-    found["ratio_scale"] = tuple(float(np.mean(by_ratio[n]) / (n * unit)) for n in model.params.RATIOS)
     end = waves["time"] >= waves["time"][-1] - 10e-9
-    found["vpre"] = float(np.mean(waves["v(vpre)"][end]))
-    found["vcal"] = float(np.mean(waves["v(vcal)"][end]))
+    return {"up": up, "dn": dn, "pump_leak": pump_leak,
+            "ratio_scale": tuple(float(np.mean(by_ratio[n]) / (n * unit)) for n in model.params.RATIOS),
+            "vpre": float(np.mean(waves["v(vpre)"][end])), "vcal": float(np.mean(waves["v(vcal)"][end]))}
 
-    # leakage into vctrl: the ring's median over the bands with the pump's off state. The first step carries the
-    # ring's start-up charge, so the leakage is read from the later steps.
-    ring_median = np.median(ring_leak[:, 1:], axis=0)
-    pump_at_ring = np.interp(RING_VOLTS[1:], LEAK_VOLTS, pump_leak)
-    found["leak_volts"] = RING_VOLTS[1:]
-    found["leak_amps"] = tuple(float(value) for value in ring_median + pump_at_ring)
-    found["ring_leak_amps"] = tuple(float(value) for value in ring_median)
 
-    # filter
-    freqs, volts = read_ac(folder / "filter.raw")
-    found["r"], found["c1"], found["c2"] = fit.filter_values(freqs, volts)
-
-    # preset
-    waves = spice.read_raw(folder / "preset.raw")
+def preset_figures(waves, mid, capacitance, vcal):
+    found = {}
     node = waves[f"v(xfilter.{mid})"]
     before_cal = waves["time"] < CAL_AT
     vpre_held = float(np.mean(node[before_cal & (waves["time"] > CAL_AT - 10e-9)]))
     found["preset_current"], found["preset_tau"] = fit.preset_driver(
-        waves["time"][before_cal], node[before_cal], vpre_held, found["c1"] + found["c2"], RUN_AT)
+        waves["time"][before_cal], node[before_cal], vpre_held, capacitance, RUN_AT)
     found["preset_settle"] = fit.settle_time(waves["time"][before_cal], node[before_cal], vpre_held, 20e-3, RUN_AT)
     # the calibration step, judged at C1's node against vcal from the pump deck
     during_cal = waves["time"] < CAL_END
-    found["cal_error"] = float(np.interp(CAL_END, waves["time"], node) - found["vcal"])
+    found["cal_error"] = float(np.interp(CAL_END, waves["time"], node) - vcal)
     try:
-        found["cal_settle"] = fit.settle_time(waves["time"][during_cal], node[during_cal], found["vcal"], 5e-3, CAL_AT)
+        found["cal_settle"] = fit.settle_time(waves["time"][during_cal], node[during_cal], vcal, 5e-3, CAL_AT)
     except fit.FitError:
         found["cal_settle"] = None
     found["preset_vpre"] = vpre_held
+    return found
 
-    # pfd
-    waves = spice.read_raw(folder / "pfd.raw")
-    offsets, first, period = pfd[2], pfd[3], pfd[4]
+
+def pfd_figures(setup, waves, offsets, first, period):
+    half = setup["vdd"] / 2
+    found = {}
     ref_edges = fit.rising(waves["time"], waves["v(ref_in)"], half)
     up_rise = fit.rising(waves["time"], waves["v(up)"], half)
     up_fall = fit.rising(waves["time"], -waves["v(up)"], -half)

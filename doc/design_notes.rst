@@ -622,3 +622,25 @@ vctrl not held through a reference stop
    the missing reference edges until the detector tri-states it about six divided cycles later, and vctrl also
    carried the I x R step of that current. The bench judges the hold by the charge on C1 and C2 from the flag to
    the return (within 1 mV) and prints the step before the flag, 8.5 mV on the plan's values at N = 20.
+
+Model bench block decks
+-----------------------
+
+Ring decks spent most of their time starting
+   Every band deck and the divider deck started the ring from zero and ran 6 ns before the first vctrl level was
+   timed, because the output buffer's coupled node (bi, 100 kOhm against the 15 fF coupling capacitor) settles
+   over that time and a ring timed earlier read up to 0.5 % fast. With the 850 ns pump deck, the 370 ns preset
+   deck and the pfd deck, the model bench took 487 s of CPU at tt. A start deck now runs the divider band from
+   zero at the first vctrl level for 6 ns, and every band deck and the divider deck begin at its last point: the
+   ring's and prescaler's nodes are held by ``.ic`` while the operating point is solved, so the devices' inner
+   nodes agree with them, and the deck's own band settles for 1 ns before its first level. The same start under
+   ``uic`` left the inner nodes at zero and ran the ring 3 % slow for its first 0.5 ns. Against the decks
+   started from zero (model bench block decks at tt, schematic), the 80 band frequencies differ by at most
+   0.10 % (band 5 at 0.45 V), a third of one count of the band search, and the prescaler and divider delays by
+   0.04 and 0.02 ps. The bands from 8 up also run at 50 steps a cycle of their highest frequency at ff instead
+   of 2.5 ps. The ring and divider decks then took 138 s of CPU at tt against about 240 s.
+
+Divider deck operating point at ff
+   Started from an operating point, the divider deck failed at ff in gmin and source stepping at an inner node
+   of a dcc_delay varactor. It converges with a 1 GOhm shunt on every node (``rshunt``), which draws at most
+   0.7 nA at a node, where 1 TOhm served at tt.

@@ -48,3 +48,32 @@ def test_ac_raw_round_trip_and_garbled(tmp_path):
     (tmp_path / "c.raw").write_text("Title: t\n")
     with pytest.raises(SimulationError):
         blocks.read_ac(tmp_path / "c.raw")
+
+
+def test_running_state_holds_ring_and_prescaler_at_the_last_point():
+    waves = {"time": np.array([0.0, 1e-9]), "v(xring.bi)": np.array([0.0, 0.35]),
+             "v(xring.n1)": np.array([0.1, 0.62]), "v(xpre.q1)": np.array([0.7, 0.0]),
+             "v(ring)": np.array([0.0, 0.7]), "v(vc)": np.array([0.15, 0.15]),
+             "v(xring.nhead#d)": np.array([0.0, 0.69]), "i(vc)": np.array([1e-9, 2e-9])}
+    rows = blocks.running_state(waves)
+    text = " ".join(rows)
+    assert all(row.startswith(".ic ") for row in rows)
+    assert "v(xring.bi)=0.35" in text and "v(xring.n1)=0.62" in text
+    assert "v(xpre.q1)=0" in text and "v(ring)=0.7" in text
+    # sources' nodes, inner device nodes and currents are left out
+    assert "v(vc)" not in text and "#" not in text and "i(vc)" not in text
+
+
+def test_running_state_without_the_buffer_node_or_with_nan_fails():
+    with pytest.raises(SimulationError):
+        blocks.running_state({"time": np.array([0.0, 1e-9]), "v(xring.n1)": np.array([0.1, 0.6])})
+    with pytest.raises(SimulationError):
+        blocks.running_state({"time": np.array([0.0, 1e-9]), "v(xring.bi)": np.array([0.1, np.nan])})
+
+
+def test_block_benches_refuses_unknown_decks_and_bands():
+    setup = {"netlist": CASES / "filter_netlist.spice", "folder": ROOT}
+    with pytest.raises(ValueError):
+        blocks.block_benches(setup, decks=["ring", "noise"])
+    with pytest.raises(ValueError):
+        blocks.block_benches(setup, bands=[16])
