@@ -50,6 +50,8 @@ def main():
                "icp_dn_k3_ua": params.dn[3] * blocks.PUMP_RATIO * 1e6, "icp_up_k7_ua": params.up[7] * blocks.PUMP_RATIO * 1e6,
                "icp_dn_k0_ua": params.dn[0] * blocks.PUMP_RATIO * 1e6,
                "ratio_error_pct": 100 * max(abs(value - 1) for value in params.ratio_scale),
+               "first_dn_error_pct": found["first_dn_error"], "first_up_error_pct": found["first_up_error"],
+               "first_pulse_error_pct": max(abs(found["first_dn_error"]), abs(found["first_up_error"])),
                "leak_vpre_na": float(np.interp(params.vpre, params.leak_volts, params.leak_amps)) * 1e9,
                "pfd_reset_ps": params.pfd_reset * 1e12, "slip_threshold_ps": params.slip_threshold * 1e12,
                "prescaler_delay_ps": params.prescaler_delay * 1e12, "divider_delay_ps": params.divider_delay * 1e12,

@@ -27,14 +27,25 @@ RING_WARMUP = 6e-9
 RING_START = 1e-9
 RING_RAMP = 50e-12
 RING_SETTLE = 0.25e-9
-# dwell on each step of vctrl for bands 0 to 7 and 8 to 15, two periods or more at ss after the settling
-RING_DWELL = (0.95e-9, 1.45e-9)
-# maximum step a band: 50 steps a cycle at the band's highest frequency at ff (vctrl 0.15 V), but no shorter than
-# the 2.5 ps that the faster bands have always run at (band 0 stopped at tt with a 5 ps step)
-RING_STEPS = (2.5e-12,) * 8 + (2.6e-12, 2.8e-12, 2.9e-12, 3.1e-12, 3.2e-12, 3.4e-12, 3.6e-12, 3.8e-12)
+# each level of vctrl holds RING_PERIODS periods after the settling at the band's lowest frequency, estimated
+# from the start deck's frequency (band 7 at 0.15 V), each band's frequency at 0.15 V over band 7's (ring decks
+# at ff) and LEVEL_SPAN; with a span of 0.7 the estimate was within 4 % of every band's lowest frequency at tt,
+# ss and ff, and 0.65 leaves room for that
+BAND_RATIOS = (1.435, 1.365, 1.294, 1.231, 1.166, 1.109, 1.052, 1.0,
+               0.949, 0.902, 0.855, 0.812, 0.768, 0.729, 0.688, 0.652)
+LEVEL_SPAN = 0.65
+RING_PERIODS = 2
+# no level is shorter than the 0.95 ns that the faster bands always had, because the vctrl current over whole
+# periods still carries the V-to-I's charge from the last step: with the faster bands at 0.64 to 0.82 ns the
+# median at 0.25 V read -19 nA at tt against -9 nA
+RING_DWELL_MIN = 0.95e-9
+# the ring decks stopped with a step too small at the enable's node (enb) at 3.3 ps (band 12 at ff), 5.3 ps
+# (band 14 at tt) and 5 ps (band 0 at tt), so every band keeps 2.5 ps, about 50 steps a cycle at tt's fastest
+RING_STEP = 2.5e-12
 RING_PERIODS_MIN = 1
-# the divider band dwells long enough for two div periods in the deck
-DIVIDER_DWELL = 2.0e-9
+# the divider deck holds the first level for this many div periods at the start deck's frequency, which gives two
+# div edges whatever state the counters start in
+DIVIDER_PERIODS = 2.5
 PUMP_RATIO = 20
 CODE_MIDDLE = 64
 DIVIDER_BAND = 7
@@ -46,22 +57,32 @@ SHIFT_STEPS = 8
 # capacitors, run and pre rise at RUN_AT and cal is high from CAL_AT to CAL_END
 PRESET_RAMP = 20e-9
 RUN_AT = 25e-9
-CAL_AT = 250e-9
-CAL_END = 350e-9
-PRESET_STOP = 370e-9
+# the preset settles within 62 ns of run at every corner and crossing, and one that has not held C1 within
+# PRESET_HELD of vpre by CAL_AT fails the deck
+CAL_AT = 185e-9
+CAL_END = 285e-9
+PRESET_STOP = 286e-9
+PRESET_HELD = 20e-3
+# the ramp stopped at ff with a maximum step of 250 ps
+PRESET_STEP = 100e-12
 FIRST_COUNT = 64
+
+# first-pulse deck: the bias starts from zero with run at RUN_AT and pre stays high for FIRST_COUNT reference
+# cycles, then one down and one up slot follow at the smallest ratio, each read over its last FIRST_READ
+FIRST_RATIO = 16
+FIRST_GAP = 4e-9
+FIRST_SLOT = 10e-9
+FIRST_READ = 5e-9
 
 # pfd deck: clean cycles for the reset pulse, then div offsets against the reference
 CLEAN_CYCLES = 2
+# the pfd starts from zero in reset and en rises half a cycle before the first reference edge; with that edge at
+# 4 ns the deck stopped at ff at the edge
+PFD_FIRST = 8e-9
+PFD_STEP = 5e-12
 SLIP_OFFSETS = (30e-12, 50e-12, 70e-12, -30e-12, -50e-12, -70e-12)
 
-PUMP_SLOT = 25e-9
-# codes change with both switches off, as the logic changes them only while the pfd is held; a g step while the
-# switches swap stopped the time step at tt
-PUMP_GAP = 2e-9
-# the pump and preset decks stopped at a g step (tt) and in the bias's start-up (ff) at a maximum step of 200 ps
-PUMP_STEP = 20e-12
-PUMP_SETTLE = 300e-9
+PUMP_VCTRL = 0.30
 LEAK_VOLTS = (0.15, 0.30, 0.45)
 
 
@@ -97,10 +118,6 @@ def inner_node(setup):
 
 # decks
 
-def ring_step(band):
-    return RING_STEPS[band]
-
-
 def band_nodes(band):
     return " ".join("vdd" if bit else "lo" for bit in bits(band, 4))
 
@@ -112,7 +129,7 @@ def start_deck(setup):
             f"Xring vc {band_nodes(DIVIDER_BAND)} vdd ring vdd 0 ring_vco", "Xpre ring lo pclk vdd 0 prescaler45",
             "Cwr ring 0 {cwire_fast}", "Cwp pclk 0 {cwire_fast}", "Cwv vc 0 {cwire}"]
     # a supply ramp from zero (uic), because the operating point of a parked ring can fail at ff
-    return rows, f".tran 1p {RING_WARMUP:g} 0 {ring_step(DIVIDER_BAND):g} uic"
+    return rows, f".tran 1p {RING_WARMUP + RING_STEP / 2:.6g} 0 {RING_STEP:g} uic"
 
 
 def running_state(waves):
@@ -130,22 +147,40 @@ def running_state(waves):
     return [".ic " + " ".join(nodes[at:at + 8]) for at in range(0, len(nodes), 8)]
 
 
-def ring_deck(setup, band, with_divider, start):
+def start_frequency(setup, waves):
+    """The start deck's ring frequency over its last nanosecond."""
+    edges = fit.rising(waves["time"], waves["v(ring)"], setup["vdd"] / 2)
+    edges = edges[edges >= waves["time"][-1] - 1e-9]
+    if edges.size < 3:
+        raise fit.FitError(f"the start deck's ring gave {edges.size} edges in its last nanosecond")
+    return fit.frequency(edges, edges.size - 1)
+
+
+def dwell(band, frequency):
+    """Time on each level of vctrl for the band, from the start deck's frequency."""
+    return max(RING_DWELL_MIN, RING_SETTLE + RING_PERIODS / (frequency * BAND_RATIOS[band] * LEVEL_SPAN))
+
+
+def ring_deck(setup, band, with_divider, start, frequency):
     """One band over a staircase of vctrl, loaded by the prescaler and started from the running state (start, the
-    rows of running_state). The divider deck runs the divider band again with the whole divider into the PFD and
-    the corrector's delay as well, for the divider's delays and the effect of the full load.
+    rows of running_state) with the start deck's frequency. The divider deck holds the divider band at the first
+    level with the whole divider into the PFD and the corrector's delay as well, for the divider's delays and the
+    effect of the full load.
 
     A deck a ring is cheaper than many rings in one deck, whose unrelated edges keep every time step short.
     """
     vdd = setup["vdd"]
-    dwell = DIVIDER_DWELL if with_divider else RING_DWELL[band >= BANDS // 2]
-    points, plateaus = [(0, RING_VOLTS[0])], []
+    if with_divider:
+        levels, hold = RING_VOLTS[:1], DIVIDER_PERIODS * (DIVIDER_M * 4 + DIVIDER_S) / frequency
+    else:
+        levels, hold = RING_VOLTS, dwell(band, frequency)
+    points, plateaus = [(0, levels[0])], []
     at = RING_START
-    for index, volts in enumerate(RING_VOLTS):
+    for index, volts in enumerate(levels):
         if index:
-            points += [(at, RING_VOLTS[index - 1]), (at + RING_RAMP, volts)]
-        plateaus.append((at + RING_SETTLE, at + dwell))
-        at += dwell
+            points += [(at, levels[index - 1]), (at + RING_RAMP, volts)]
+        plateaus.append((at + RING_SETTLE, at + hold))
+        at += hold
     rows = ["Vdd vdd 0 {vdd}", "Vlo lo 0 0", f"Vc vc 0 {pwl(points)}",
             f"Xring vc {band_nodes(band)} vdd ring vdd 0 ring_vco",
             "Cwr ring 0 {cwire_fast}", "Cwp pclk 0 {cwire_fast}", "Cwv vc 0 {cwire}"]
@@ -166,41 +201,72 @@ def ring_deck(setup, band, with_divider, start):
     # the operating point is solved with the ring's nodes held by .ic, which starts every device's inner nodes
     # consistent with them; a start under uic ran the ring 3 % slow for its first 0.5 ns
     rows += [*start, ".save " + " ".join(saved)]
-    return rows, f".tran 1p {at:g} 0 {ring_step(band):g}", plateaus
+    # every transient ends half a maximum step after its last reading, because a stop time that is a whole
+    # number of maximum steps left a last step of 4e-23 s, which ngspice reports as a step too small (divider
+    # deck at ss, 4 ps)
+    return rows, f".tran 1p {at + RING_STEP / 2:.6g} 0 {RING_STEP:g}", plateaus
 
 
 def pump_deck(setup):
-    """Pump currents with vctrl held at vpre's nominal level: at every n with k = 3 and at every k with n = 20, then
-    the off-state leakage."""
-    vdd = setup["vdd"]
+    """Pump currents with vctrl held at vpre's nominal level, at every n with k = 3 and at every k with n = 20, then
+    the off-state leakage at LEAK_VOLTS. Each is an operating point of one .dc sweep over a slot number that sets
+    the codes, the switches and vctrl."""
     names = ("n4", "n3", "n2", "n1", "n0", "g2", "g1", "g0")
-    changes = {name: [] for name in ("up", "dn") + names}
     settings = [(n, 3) for n in model.params.RATIOS] + [(PUMP_RATIO, code) for code in range(model.GAIN_CODES)]
-    slots = []
-    at = PUMP_SETTLE
-    for n, code in settings:
-        for direction in ("up", "dn"):
-            for name, level in zip(names, bits(n, 5) + bits(code, 3)):
-                changes[name].append((at, level))
-            changes[direction] += [(at + PUMP_GAP, 1), (at + PUMP_SLOT - PUMP_GAP / 4, 0)]
-            slots.append((n, code, direction, at))
-            at += PUMP_SLOT
-    volts = [(0, 0.3)]
-    for volt in LEAK_VOLTS:
-        slots.append((None, None, volt, at))
-        volts += [(at, volts[-1][1]), (at + 1e-9, volt)]
-        at += PUMP_SLOT
-    rows = ["Vdd vdd 0 {vdd}", f"Vrun run 0 {steps(setup, [(RUN_AT, 1)])}",
-            *[f"V_{name} {name} 0 {steps(setup, points)}" for name, points in changes.items()],
-            f"V_upb upb 0 {steps(setup, [(t, 1 - v) for t, v in changes['up']], start=1)}",
-            f"V_dnb dnb 0 {steps(setup, [(t, 1 - v) for t, v in changes['dn']], start=1)}",
+    slots = [(n, code, direction) for n, code in settings for direction in ("up", "dn")]
+    # leakage at the largest g, whose off switches leak most
+    slots += [(PUMP_RATIO, model.GAIN_CODES - 1, volt) for volt in LEAK_VOLTS]
+    codes = {name: [] for name in names + ("up", "upb", "dn", "dnb")}
+    volts = []
+    for n, code, kind in slots:
+        for name, level in zip(names, bits(n, 5) + bits(code, 3)):
+            codes[name].append(level)
+        for name in ("up", "dn"):
+            codes[name].append(int(kind == name))
+            codes[name + "b"].append(int(kind != name))
+        volts.append(PUMP_VCTRL if kind in ("up", "dn") else kind)
+
+    def table(values):
+        return "pwl(v(slot), " + ", ".join(f"{index}, {value:g}" for index, value in enumerate(values)) + ")"
+
+    vdd = setup["vdd"]
+    rows = ["Vdd vdd 0 {vdd}", "Vrun run 0 {vdd}", "Vslot slot 0 0",
+            *[f"B_{name} {name} 0 V = {vdd:g} * {table(values)}" for name, values in codes.items()],
+            f"B_ctrl vset 0 V = {table(volts)}", "Vctrl vctrl vset 0",
             "Xbias run iunit ibias vpre vcal vdd 0 bias_beta",
             "Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 0 0 vpre vcal iunit ibias vctrl vdd 0 charge_pump",
-            f"Vctrl vctrl 0 {pwl(volts)}",
             "Cwi iunit 0 {cwire}", "Cwb ibias 0 {cwire}", "Cwp vpre 0 {cwire}", "Cwc vcal 0 {cwire}",
-            f".ic v(vdd)={vdd:g}", ".save i(vctrl) v(vpre) v(vcal)"]
-    # the bias starts from zero with run (uic), because its operating point fails at ff
-    return rows, f".tran 10p {at:g} 0 {PUMP_STEP:g} uic", slots
+            # the beta multiplier also has a state without current, which the solve is steered away from
+            ".nodeset v(xbias.pb)=0.45 v(xbias.na)=0.28",
+            ".save i(vctrl) v(vpre) v(vcal) v(iunit)"]
+    return rows, f".dc Vslot 0 {len(slots) - 1} 1", slots
+
+
+def first_deck(setup):
+    """The first down and up pulses after the preset, with vctrl held at PUMP_VCTRL. The ratio and gain codes stand
+    from the start, as the logic holds n at 20 from reset and loads the ratio before the preset ends."""
+    vdd = setup["vdd"]
+    preset_end = RUN_AT + FIRST_COUNT / setup["fref"]
+    down = preset_end + FIRST_GAP
+    up = down + FIRST_SLOT
+    stop = up + FIRST_SLOT
+    codes = dict(zip(("n4", "n3", "n2", "n1", "n0", "g2", "g1", "g0"), bits(FIRST_RATIO, 5) + bits(3, 3)))
+    switches = {"dn": [(down, 1), (up - 0.5e-9, 0)], "up": [(up, 1), (stop - 0.5e-9, 0)]}
+    ramp = PRESET_RAMP
+    rows = [f"Vdd vdd 0 pwl(0 0 {ramp:g} {vdd:g})", f"Vrun run 0 {steps(setup, [(RUN_AT, 1)], ramp=ramp)}",
+            f"Vpre pre 0 {steps(setup, [(RUN_AT, 1), (preset_end, 0)], ramp=ramp)}", "Vcal cal 0 0",
+            *[f"V_{name} {name} 0 {steps(setup, [], start=level, ramp=ramp)}" for name, level in codes.items()],
+            *[f"V_{name} {name} 0 {steps(setup, changes, ramp=ramp)}" for name, changes in switches.items()],
+            *[f"V_{name}b {name}b 0 {steps(setup, [(at, 1 - level) for at, level in changes], start=1, ramp=ramp)}"
+              for name, changes in switches.items()],
+            "Xbias run iunit ibias vpre vcal vdd 0 bias_beta",
+            "Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 pre cal vpre vcal iunit ibias vctrl vdd 0 charge_pump",
+            f"Vctrl vctrl 0 {PUMP_VCTRL:g}",
+            "Cwi iunit 0 {cwire}", "Cwb ibias 0 {cwire}", "Cwp vpre 0 {cwire}", "Cwc vcal 0 {cwire}",
+            ".save i(vctrl)"]
+    windows = {"dn": (up - 0.5e-9 - FIRST_READ, up - 0.5e-9), "up": (stop - 0.5e-9 - FIRST_READ, stop - 0.5e-9)}
+    # the supply ramps up as in the preset deck, because at ff a start at full supply stopped at 50 ps in the bias
+    return rows, f".tran 10p {stop + PRESET_STEP / 2:.6g} 0 {PRESET_STEP:g} uic", windows
 
 
 # bias, pfd, pump and filter with a parked ring on vctrl, as the preset and pfd decks hold them
@@ -215,29 +281,59 @@ def preset_deck(setup, mid):
     """Cold start of the preset: vctrl and C1 at vdd after the supply ramp, run and pre rise together, then a
     calibration step.
 
-    The ring is attached with its enable low and the reference is held, so the V-to-I gates load vctrl while the
-    time step stays long. The pfd's en is low throughout, as the logic holds it during the preset.
+    The ring is attached with its enable low, so the V-to-I gates load vctrl while the time step stays long.
     """
     vdd = setup["vdd"]
     ratio = dict(zip(("n4", "n3", "n2", "n1", "n0"), bits(PUMP_RATIO, 5)))
     gains = dict(zip(("g2", "g1", "g0"), bits(3, 3)))
-    levels = ratio | gains | {"en": 0, "div": 0, "ref_in": 0, "lo": 0}
+    # the pfd, held in reset by en, is replaced by its output levels
+    levels = ratio | gains | {"lo": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
     rows = [f"Vdd vdd 0 pwl(0 0 {PRESET_RAMP:g} {vdd:g})",
             f"Vrun run 0 {steps(setup, [(RUN_AT, 1)], ramp=PRESET_RAMP)}",
             f"Vpre pre 0 {steps(setup, [(RUN_AT, 1), (PRESET_STOP + 1e-9, 0)], ramp=PRESET_RAMP)}",
             f"Vcal cal 0 {steps(setup, [(CAL_AT, 1), (CAL_END, 0)], ramp=PRESET_RAMP)}",
             *[f"V_{name} {name} 0 {steps(setup, [], start=value, ramp=PRESET_RAMP)}" for name, value in levels.items()],
-            *LOOP_CORE,
+            *[row for row in LOOP_CORE if not row.startswith("Xpfd ")],
             "Cwv vctrl 0 {cwire}", "Cwr ring 0 {cwire_fast}",
             f".save v(vctrl) v(xfilter.{mid}) v(vpre) v(vcal)"]
-    return rows, f".tran 10p {PRESET_STOP:g} 0 {PUMP_STEP:g} uic"
+    return rows, f".tran 10p {PRESET_STOP + PRESET_STEP / 2:.6g} 0 {PRESET_STEP:g} uic"
 
 
-def pfd_deck(setup):
-    """The pfd driving the pump, with div placed at each offset from the reference after clean cycles."""
+def rest_deck(setup):
+    """Bias, pump and filter with vctrl held at PUMP_VCTRL and the pfd's outputs at their reset levels. The first
+    point of a short transient is their operating point."""
+    ratio = dict(zip(("n4", "n3", "n2", "n1", "n0"), bits(PUMP_RATIO, 5)))
+    gains = dict(zip(("g2", "g1", "g0"), bits(3, 3)))
+    levels = ratio | gains | {"pre": 0, "cal": 0, "run": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    rows = ["Vdd vdd 0 {vdd}", *level_sources(setup, levels), f"Vhold vctrl 0 {PUMP_VCTRL:g}",
+            *[row for row in LOOP_CORE if row.split()[0] in ("Xbias", "Xpump", "Xfilter")],
+            ".nodeset v(xbias.pb)=0.45 v(xbias.na)=0.28"]
+    # a raw file needs two points
+    return rows, ".tran 1p 2p"
+
+
+def rest_state(waves):
+    """.ic rows for the bias, pump and filter nodes at the rest deck's operating point."""
+    ports = ("iunit", "ibias", "vpre", "vcal", "vctrl")
+    nodes = []
+    for name, trace in waves.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else None
+        if node is None or "#" in node or not (node in ports or node.startswith(("xbias.", "xpump.", "xfilter."))):
+            continue
+        if trace.size == 0 or not np.isfinite(trace[0]):
+            raise spice.SimulationError(f"the rest deck gave no finite value for {node}")
+        nodes.append(f"v({node})={trace[0]:.6g}")
+    if not any(node.startswith("v(iunit)=") for node in nodes):
+        raise spice.SimulationError("the rest deck saved no bias node")
+    return [".ic " + " ".join(nodes[at:at + 8]) for at in range(0, len(nodes), 8)]
+
+
+def pfd_deck(setup, rest):
+    """The pfd driving the pump, with div placed at each offset from the reference after clean cycles. The bias,
+    pump and filter start at rest (the rows of rest_state), and the pfd from zero with en low."""
     vdd = setup["vdd"]
     period = 1 / setup["fref"]
-    first = 20e-9
+    first = PFD_FIRST
     edge = setup["tedge"]
     offsets = [0.0] * CLEAN_CYCLES + list(SLIP_OFFSETS)
     div_points = [(0, 0)]
@@ -254,9 +350,10 @@ def pfd_deck(setup):
             f"Vdiv divsrc 0 {pwl(div_points)}", "Rdiv divsrc div {rsource}",
             *LOOP_CORE,
             "Cwv vctrl 0 {cwire}", "Cws slip 0 {cwire}", "Cwr ring 0 {cwire_fast}",
-            f".ic v(vdd)={vdd:g} v(vctrl)=0.3",
+            "Cwref ref_in 0 {cwire}", "Cwdiv div 0 {cwire}",
+            f".ic v(vdd)={vdd:g}", *rest,
             ".save v(ref_in) v(div) v(up) v(dn) v(slip)"]
-    return rows, f".tran 1p {stop:g} 0 5p uic", offsets, first, period
+    return rows, f".tran 1p {stop + PFD_STEP / 2:.6g} 0 {PFD_STEP:g} uic", offsets, first, period
 
 
 def filter_deck(setup):
@@ -309,17 +406,21 @@ def measure_ring(setup, waves, plateaus):
     return freqs, leaks
 
 
-DECKS = ("ring", "divider", "pump", "preset", "pfd", "filter")
+DECKS = ("ring", "divider", "pump", "first", "preset", "pfd", "filter")
 
 
 def block_benches(setup, bands=None, decks=None):
     """Run the block decks at the corner and read them. bands names the ring decks (every band by default) and
-    decks the kinds of deck among DECKS (all by default). Only what was run is returned: ring_freq and
-    ring_leak hold NaN for a band left out, and a figure that combines two decks needs both."""
+    decks the kinds of deck among DECKS (all by default). Only what was run is returned: ring_freq holds NaN
+    for a band left out, and the vctrl leakage, which combines the ring and pump decks, needs both."""
     bands = sorted(set(range(BANDS) if bands is None else bands))
     kinds = set(DECKS if decks is None else decks)
     if not kinds <= set(DECKS) or not set(bands) <= set(range(BANDS)):
         raise ValueError(f"decks must come from {', '.join(DECKS)} and bands from 0 to {BANDS - 1}")
+    needs = {"first": {"pump"}, "preset": {"pump", "filter"}}
+    for kind, others in needs.items():
+        if kind in kinds and not others <= kinds:
+            raise ValueError(f"the {kind} deck is read against the {' and '.join(sorted(others))} deck")
     if "ring" not in kinds:
         bands = []
     mid = inner_node(setup)
@@ -328,19 +429,24 @@ def block_benches(setup, bands=None, decks=None):
     if bands or "divider" in kinds:
         title = f"band {DIVIDER_BAND} from zero, the start of every ring deck"
         run_deck(setup, "start", title, *start_deck(setup))
-        start = running_state(spice.read_raw(folder / "start.raw"))
-        jobs |= {f"ring{band}": (f"band {band} against vctrl", *ring_deck(setup, band, False, start))
-                 for band in bands}
+        waves = spice.read_raw(folder / "start.raw")
+        start, frequency = running_state(waves), start_frequency(setup, waves)
         if "divider" in kinds:
             jobs["divider"] = (f"band {DIVIDER_BAND} into the divider and the corrector",
-                               *ring_deck(setup, DIVIDER_BAND, True, start))
+                               *ring_deck(setup, DIVIDER_BAND, True, start, frequency))
+        jobs |= {f"ring{band}": (f"band {band} against vctrl", *ring_deck(setup, band, False, start, frequency))
+                 for band in bands}
     if "pump" in kinds:
         pump = pump_deck(setup)
         jobs["pump"] = ("pump currents at every gain code and the off-state leakage", *pump[:2])
+    if "first" in kinds:
+        first = first_deck(setup)
+        jobs["first"] = ("first pulses after the preset", *first[:2])
     if "preset" in kinds:
         jobs["preset"] = ("preset from vdd and a calibration step", *preset_deck(setup, mid))
     if "pfd" in kinds:
-        pfd = pfd_deck(setup)
+        run_deck(setup, "rest", "bias, pump and filter at rest", *rest_deck(setup))
+        pfd = pfd_deck(setup, rest_state(spice.read_raw(folder / "rest.raw")))
         jobs["pfd"] = ("pfd reset and slip against div offsets", *pfd[:2])
     if "filter" in kinds:
         jobs["filter"] = ("loop filter impedance", *filter_deck(setup))
@@ -375,13 +481,16 @@ def block_benches(setup, bands=None, decks=None):
         found["leak_amps"] = tuple(float(value) for value in ring_median + pump_at_ring)
         found["ring_leak_amps"] = tuple(float(value) for value in ring_median)
 
+    if "first" in kinds:
+        up, down = found["by_ratio"][FIRST_RATIO]
+        found |= first_figures(spice.read_raw(folder / "first.raw"), first[2], up, down)
+
     if "filter" in kinds:
         found["r"], found["c1"], found["c2"] = fit.filter_values(*read_ac(folder / "filter.raw"))
 
     if "preset" in kinds:
-        if not {"pump", "filter"} <= kinds:
-            raise ValueError("the preset deck is read against the pump's vcal and the filter's capacitors")
-        found |= preset_figures(spice.read_raw(folder / "preset.raw"), mid, found["c1"] + found["c2"], found["vcal"])
+        found |= preset_figures(spice.read_raw(folder / "preset.raw"), mid, found["c1"] + found["c2"], found["vpre"],
+                                found["vcal"])
 
     if "pfd" in kinds:
         found |= pfd_figures(setup, spice.read_raw(folder / "pfd.raw"), *pfd[2:])
@@ -389,13 +498,13 @@ def block_benches(setup, bands=None, decks=None):
 
 
 def divider_figures(setup, waves, plateaus, alone):
-    """The divider deck's ratio and delays, and the full load's effect against the ring row alone (NaN when the
-    divider band's own deck was not run)."""
+    """The divider deck's ratio and delays, and the full load's effect against the divider band's deck at the same
+    levels, when that deck was run."""
     half = setup["vdd"] / 2
     found = {}
     loaded, _ = measure_ring(setup, waves, plateaus)
-    if np.all(np.isfinite(alone)):
-        found["load_effect"] = float(np.max(np.abs(np.array(loaded) / alone - 1)))
+    if np.all(np.isfinite(alone[:len(loaded)])):
+        found["load_effect"] = float(np.max(np.abs(np.array(loaded) / alone[:len(loaded)] - 1)))
     ring_edges = fit.rising(waves["time"], waves["v(ring)"], half)
     pclk_edges = fit.rising(waves["time"], waves["v(pclk)"], half)
     div_edges = fit.rising(waves["time"], waves["v(div)"], half)
@@ -409,33 +518,54 @@ def divider_figures(setup, waves, plateaus, alone):
 
 
 def pump_figures(waves, slots):
+    """Currents per unit of n at n = 20 and every k, each n's scale at k = 3, the off-state leakage, vpre and vcal
+    from the pump deck's sweep."""
+    currents = waves["i(vctrl)"]
+    if currents.size != len(slots):
+        raise spice.SimulationError(f"the pump sweep gave {currents.size} points for {len(slots)} slots")
     up, dn = [0.0] * model.GAIN_CODES, [0.0] * model.GAIN_CODES
     by_ratio = {}
     pump_leak = []
-    for n, code, kind, at in slots:
-        inside = (waves["time"] >= at + PUMP_SLOT - 10e-9) & (waves["time"] <= at + PUMP_SLOT - 1e-9)
-        current = float(np.mean(waves["i(vctrl)"][inside]))
+    for (n, code, kind), current in zip(slots, currents):
         if kind not in ("up", "dn"):
-            pump_leak.append(current)
+            pump_leak.append(float(current))
             continue
-        magnitude = -current if kind == "up" else current
+        # up sinks current from vctrl, so its ammeter reads negative
+        magnitude = float(-current if kind == "up" else current)
+        if not magnitude > 0:
+            raise fit.FitError(f"the pump gave no {kind} current at n = {n} and k = {code}")
         if n == PUMP_RATIO:
             (up if kind == "up" else dn)[code] = magnitude / PUMP_RATIO
         if code == 3:
             by_ratio.setdefault(n, []).append(magnitude)
     # each n's mean of up and down over n times that of n = 20
     unit = np.mean(by_ratio[PUMP_RATIO]) / PUMP_RATIO
-    end = waves["time"] >= waves["time"][-1] - 10e-9
-    return {"up": up, "dn": dn, "pump_leak": pump_leak,
+    return {"up": up, "dn": dn, "pump_leak": pump_leak, "by_ratio": by_ratio,
             "ratio_scale": tuple(float(np.mean(by_ratio[n]) / (n * unit)) for n in model.params.RATIOS),
-            "vpre": float(np.mean(waves["v(vpre)"][end])), "vcal": float(np.mean(waves["v(vcal)"][end]))}
+            "vpre": float(waves["v(vpre)"][-1]), "vcal": float(waves["v(vcal)"][-1])}
 
 
-def preset_figures(waves, mid, capacitance, vcal):
+def first_figures(waves, windows, up, down):
+    """The first pulses' currents against the settled up and down currents (up, down) at the same codes, in %."""
+    found = {}
+    for kind, settled in (("dn", down), ("up", up)):
+        inside = (waves["time"] >= windows[kind][0]) & (waves["time"] <= windows[kind][1])
+        if np.count_nonzero(inside) < 2:
+            raise fit.FitError(f"the first-pulse deck has no points in its {kind} window")
+        # up sinks current from vctrl, so its ammeter reads negative
+        current = float(np.mean(waves["i(vctrl)"][inside])) * (-1 if kind == "up" else 1)
+        found[f"first_{kind}_error"] = 100 * (current / settled - 1)
+    return found
+
+
+def preset_figures(waves, mid, capacitance, vpre, vcal):
     found = {}
     node = waves[f"v(xfilter.{mid})"]
     before_cal = waves["time"] < CAL_AT
     vpre_held = float(np.mean(node[before_cal & (waves["time"] > CAL_AT - 10e-9)]))
+    if abs(vpre_held - vpre) > PRESET_HELD:
+        raise fit.FitError(f"the preset held C1 {(vpre_held - vpre) * 1e3:.1f} mV from vpre before the calibration "
+                           f"step at {CAL_AT * 1e9:g} ns")
     found["preset_current"], found["preset_tau"] = fit.preset_driver(
         waves["time"][before_cal], node[before_cal], vpre_held, capacitance, RUN_AT)
     found["preset_settle"] = fit.settle_time(waves["time"][before_cal], node[before_cal], vpre_held, 20e-3, RUN_AT)

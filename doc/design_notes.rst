@@ -634,13 +634,118 @@ Ring decks spent most of their time starting
    zero at the first vctrl level for 6 ns, and every band deck and the divider deck begin at its last point: the
    ring's and prescaler's nodes are held by ``.ic`` while the operating point is solved, so the devices' inner
    nodes agree with them, and the deck's own band settles for 1 ns before its first level. The same start under
-   ``uic`` left the inner nodes at zero and ran the ring 3 % slow for its first 0.5 ns. Against the decks
-   started from zero (model bench block decks at tt, schematic), the 80 band frequencies differ by at most
-   0.10 % (band 5 at 0.45 V), a third of one count of the band search, and the prescaler and divider delays by
-   0.04 and 0.02 ps. The bands from 8 up also run at 50 steps a cycle of their highest frequency at ff instead
-   of 2.5 ps. The ring and divider decks then took 138 s of CPU at tt against about 240 s.
+   ``uic`` left the inner nodes at zero and ran the ring 3 % slow for its first 0.5 ns.
+
+   With every change in this section, the model bench at tt (block decks on the schematic, model and RTL) gives
+   these figures against the decks started from zero (commit aed08bb):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Old decks
+        - New decks
+      * - Band frequencies, 16 bands at 5 levels
+        -
+        - within 0.13 %
+      * - Ring and pump vctrl current at 0.25, 0.35, 0.45, 0.55 V
+        - -5.95, -3.84, -5.58, -2.97 nA
+        - -9.35, -7.11, -5.72, -5.97 nA
+      * - Prescaler and divider delays
+        - 30.95, 20.95 ps
+        - 30.90, 20.93 ps
+      * - Up and down currents, every k at N = 20
+        -
+        - within 0.008 %
+      * - Preset current limit, time constant, settling time
+        - 940.2 uA, 6.402 ns, 33.58 ns
+        - 940.3 uA, 6.402 ns, 33.58 ns
+      * - Calibration error and settling time
+        - -3.59 mV, 41.28 ns
+        - -3.59 mV, 41.32 ns
+      * - PFD reset pulse, slip threshold
+        - 44.69 ps, 40 ps
+        - 44.17 ps, 40 ps
+      * - lock_time, bandwidth_low, bandwidth_high
+        - 2.206 us, 5.11 MHz, 6.03 MHz
+        - 2.234 us, 5.06 MHz, 6.17 MHz
+      * - phase_margin, lock_point_low, lock_point_high
+        - 68.87 deg, 0.262 V, 0.340 V
+        - 68.82 deg, 0.261 V, 0.330 V
+      * - CPU time of the bench
+        - 487 s
+        - 208 s
+
+   A frequency changed by 0.13 % is less than half a count of the band search (16 MHz). The vctrl current
+   differs by at most 3.4 nA, which moves the static phase offset at N = 20 and k = 3 (40.6 uA) by 0.34 ps;
+   it is the ring's small net current over whole periods after a vctrl step and moves by several nA between
+   decks of the same kind. The reset pulse is read with the pump biased from the start, where the old deck's
+   bias was still starting at the first reference edge.
 
 Divider deck operating point at ff
    Started from an operating point, the divider deck failed at ff in gmin and source stepping at an inner node
    of a dcc_delay varactor. It converges with a 1 GOhm shunt on every node (``rshunt``), which draws at most
    0.7 nA at a node, where 1 TOhm served at tt.
+
+Ring decks at 50 steps a cycle
+   A maximum step of 50 a cycle of each band's highest frequency, estimated from the start deck, within 2.5 to
+   4 ps, saved about a fifth of the ring decks' CPU at ss. Band 14 then stopped at tt at 5.3 ps and band 12 at
+   ff at 3.3 ps, both with "timestep too small" at the enable's node (enb), which drives the 900-fin head
+   device, as band 0 had at 5 ps. Every ring deck keeps the 2.5 ps step.
+
+Ring levels sized for ss at every corner
+   Each level of vctrl lasted 0.95 ns (bands 0 to 7) or 1.45 ns (bands 8 to 15), two periods at ss after the
+   0.25 ns of settling, and the divider deck ran band 7 over all five levels for two div periods. With the start
+   the divider deck lasted 11 ns and gave one div edge at ss, where band 7 runs at 3.0 to 3.8 GHz (a div
+   period of 5.3 to 6.7 ns at N = 20), and at ff the ring and divider decks took 222 s of CPU. Each level now
+   holds two periods of the band's lowest frequency at the corner, estimated from the start deck's frequency,
+   and the divider deck holds the first level for 2.5 div periods at that frequency, which gives two div edges
+   whatever state the counters start in. No level is shorter than 0.95 ns, because the ring's net vctrl current
+   over whole periods still carries the V-to-I's charge from the last step: with 0.64 ns levels at tt the
+   vctrl current read -19.3 nA at 0.25 V against -9.4 nA with 0.95 ns. At ff (model bench, schematic) the 80
+   frequencies then differ from the fixed levels by at most 0.12 %, the prescaler delay reads 24.26 ps against
+   24.32 ps and the divider delay 15.97 ps against 16.05 ps, and the start, ring and divider decks take about
+   100 s of CPU. The vctrl current reads -14.6, -8.3, -6.0 and -2.7 nA at 0.25 to 0.55 V against -7.7, -5.1,
+   -3.6 and -2.4 nA, a change of 0.5 ps in the static phase offset at N = 20 and k = 3 (53 uA).
+
+Step too small at the stop time
+   The divider deck at ss with a 4 ps step reached its stop time of 13.5 ns, a whole number of maximum steps,
+   then tried a step of 4e-23 s and reported "timestep too small". Every block transient now ends half a
+   maximum step after its last reading.
+
+Pump currents from transient slots
+   The pump deck was an 850 ns transient of 25 ns slots at a 20 ps maximum step, about 90 s of CPU at tt. The
+   currents are steady, so they are now operating points of one ``.dc`` sweep over a slot number that sets the
+   codes, the switches and vctrl through tables. At tt the sweep reproduces every up and down current and
+   ratio scale of the slots within 0.01 % and vpre and vcal within 1 uV, in 6 s of CPU.
+
+Preset deck length and step
+   The preset deck ran 370 ns at a 20 ps maximum step with the PFD in it, about 75 s of CPU at tt, though
+   the preset settles within 34 ns of run at tt and 62 ns at ss_cold. The calibration step now starts 160 ns
+   after run and the deck ends 1 ns after it, the PFD, held in reset throughout, is replaced by its output
+   levels, and the step is 100 ps, while a preset that has not held C1 within 20 mV of vpre by the calibration
+   step fails the deck. At ff (block decks alone) the 100 ps step gives a preset settling time of 20.30 ns
+   against 20.27 ns at 50 ps, a current limit of 1222.3 uA against 1222.2 uA, a time constant of 3.041 ns
+   against 3.040 ns and a calibration settling time of 20.92 ns against 20.87 ns.
+
+PFD deck started from zero
+   The pfd deck started every block from zero and spent 20 ns on the bias's start at a 5 ps step before the
+   first reference edge. The bias, pump and filter now start at their operating point with vctrl held (a rest
+   deck), the PFD starts from zero with en low, and the first reference edge comes at 8 ns. With it at 6 ns and
+   the pump unbiased, the slip threshold at tt read 50 ps against 40 ps, because one side's 50 ps offset read
+   low. With the edge at 4 ns the deck stopped at ff at that edge with "timestep too small". At ff the reset
+   pulse reads 35.86 ps against 35.81 ps from the old deck and the slip threshold 40 ps in both.
+
+First down slot read before the down path had started
+   At ss, -40 C, 0.665 V and passives 20 % high (ss_cold), the pump deck read 1.0 uA down against 24.5 uA up at
+   N = 16 in its first down slot, 300 ns after run rose, and every later slot within 0.4 %. The model then took
+   0.52 of the ideal current at N = 16 and printed a ratio error of 47.8 %, which no row judged. The deck held
+   n and k at 0 until 2 ns before the first slot, a code that the logic never sets (the ratio loader resets n
+   to 20). At n = 0 the pump carries no current, and the replica amplifier that drives the down mirror's gate
+   then starts only when the codes are set, slewing its 0.5 pF compensation capacitor. Rerun alone at ss_cold,
+   the deck's sequence gives 0.99 uA in the down slot 25 to 50 ns after the codes are set, while with the codes
+   set from power-up, as the logic sets them, the down current is within 0.3 % of its 24.5 uA 125 ns after run
+   rises, half of the 256 ns preset. The circuit therefore starts in time and is unchanged. The pump currents
+   are now operating points, and a first-pulse deck reads the first down and up slots after the 64-cycle
+   preset at N = 16, with the codes set from power-up, against them. Both lie within 0.02 % at ss_cold (block
+   decks alone), and the row ``pump_ratio_error`` holds the ratio error within 2 % at every corner.

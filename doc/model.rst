@@ -109,29 +109,46 @@ Model bench
 
 The model bench (``benches/model.py``) is a command bench that runs at every corner with every leaf cell. It
 measures the blocks on the transistor-level schematic, fits ``Params`` to them and runs the RTL through the model.
-Its decks run two at a time inside the run's folder, and nothing is shared with another bench.
+Its decks run two at a time inside the run's folder, and nothing is shared with another bench. The decks are in
+``cuyclock/blocks.py``, whose ``block_benches(setup, bands, decks)`` runs every deck by default and otherwise the
+bands and the kinds of deck that it is given. The first-pulse deck is read against the pump deck, and the preset
+deck against the pump and filter decks, so each needs those decks in the same run.
 
 .. list-table::
    :header-rows: 1
 
    * - Deck
      - What it measures
+   * - ``start``
+     - Band 7 from zero at vctrl = 0.15 V for 6 ns, which the output buffer's coupled node needs to settle. Its last
+       point starts every ring deck and the divider deck, and its frequency sets their time step.
    * - ``ring0`` to ``ring15``
      - Each band's frequency at vctrl = 0.15, 0.25, 0.35, 0.45 and 0.55 V, stepped in one transient, with the
-       ring loaded by the prescaler. The current of the vctrl source over whole periods gives the ring's leakage.
+       ring loaded by the prescaler. The ring's and prescaler's nodes are held at the start deck's last point
+       while the operating point is solved, and the band settles for 1 ns before the first level. The step is
+       50 a cycle of the band's highest frequency, within 2.5 to 4 ps. The current of the vctrl source over whole
+       periods gives the ring's leakage.
    * - ``divider``
-     - Band 7 into the prescaler, the swallow counter at N = 20 and the PFD, with dcc_delay also loading the ring.
-       It gives the prescaler's and the divider's delays, the division ratio and the effect of the full load.
+     - Band 7 into the prescaler, the swallow counter at N = 20 and the PFD, with dcc_delay also loading the ring,
+       started like the ring decks. It gives the prescaler's and the divider's delays, the division ratio and the
+       effect of the full load.
    * - ``pump``
-     - bias_beta and charge_pump with vctrl held at 0.3 V: the up and down currents at every n with k = 3 and at
-       every k with n = 20, the off-state current at 0.15, 0.30 and 0.45 V, and vpre and vcal.
+     - bias_beta and charge_pump with vctrl held at 0.3 V, as operating points of one ``.dc`` sweep over a slot
+       number that sets the codes and the switches: the up and down currents at every n with k = 3 and at every
+       k with n = 20, the off-state current at 0.15, 0.30 and 0.45 V with k = 7, and vpre and vcal.
+   * - ``first``
+     - bias_beta and charge_pump from power-up with vctrl held at 0.3 V and the codes at N = 16 and k = 3: run and
+       pre rise together, pre falls after 64 reference cycles, and a 10 ns down slot and a 10 ns up slot follow.
+       Each slot's current over its last 5 ns is compared with the pump deck's at the same codes.
    * - ``preset``
-     - The cold start with vctrl and C1 at vdd, run and pre rising together, the ring attached and stopped, and a
-       calibration step 420 ns later. The current limit and time constant are fitted to C1's node.
-   * - ``pfd``
-     - Two clean cycles for the reset pulse, then div 30, 50 and 70 ps either side of the reference. The slip
-       threshold is midway between the largest offset that reads low and the smallest that reads high, averaged
-       over both sides.
+     - The cold start with vctrl and C1 at vdd, run and pre rising together, the ring attached and stopped, the
+       PFD's outputs at their reset levels, and a calibration step 160 ns later. The current limit and time
+       constant are fitted to C1's node. A preset that has not held C1 within 20 mV of vpre by the step fails.
+   * - ``rest``, ``pfd``
+     - The operating point of the bias, pump and filter with vctrl held at 0.3 V (``rest``) starts the pfd deck, in
+       which the PFD starts from zero with en low. Two clean cycles give the reset pulse, then div is placed 30, 50
+       and 70 ps either side of the reference. The slip threshold is midway between the largest offset that reads
+       low and the smallest that reads high, averaged over both sides.
    * - ``filter``
      - The impedance of loop_filter from 1 kHz to 10 GHz, fitted to R in series with C1, both across C2.
 
@@ -167,6 +184,12 @@ the chosen band needs for N x fref.
      - The range of lock points over the band grids moved inwards by 0 to 7 % in 1 % steps, slower at N = 16
        and faster at N = 24, so that every target stays within 4.0 to 6.0 GHz. The rows ``lock_point_low`` and ``lock_point_high``
        hold it within the pump's matched range of 0.15 to 0.45 V.
+   * - ``ratio_error_pct``
+     - Largest departure over N of the pump current at N and k = 3 (up and down averaged) from N times its value
+       per unit at N = 20. The row ``pump_ratio_error`` holds it within 2 %.
+   * - ``first_dn_error_pct``, ``first_up_error_pct``, ``first_pulse_error_pct``
+     - The first down and up slots after the preset against the pump deck's currents at the same codes, and the
+       larger of the two in size, which the row ``pump_first_pulse`` holds within 2 %
    * - ``ring_load_effect_pct``
      - Largest frequency difference of band 7 between the full load and the prescaler alone
    * - ``cpu_s``

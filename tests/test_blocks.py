@@ -77,3 +77,76 @@ def test_block_benches_refuses_unknown_decks_and_bands():
         blocks.block_benches(setup, decks=["ring", "noise"])
     with pytest.raises(ValueError):
         blocks.block_benches(setup, bands=[16])
+    with pytest.raises(ValueError):
+        blocks.block_benches(setup, decks=["first"])
+
+
+def pump_waves(currents):
+    count = len(currents)
+    return {"v-sweep": np.arange(count, dtype=float), "i(vctrl)": np.array(currents, dtype=float),
+            "v(vpre)": np.full(count, 0.3), "v(vcal)": np.full(count, 0.45)}
+
+
+def test_pump_sweep_gives_unit_currents_and_ratio_scale():
+    slots = blocks.pump_deck({"vdd": 0.7})[2]
+    currents = []
+    for n, code, kind in slots:
+        if kind in ("up", "dn"):
+            # 2 uA x g per unit of n, 1 % more down than up, and n = 16 reading 10 % high
+            value = n * 2e-6 * 2 ** ((code - 3) / 4) * (1.01 if kind == "dn" else 1.0) * (1.1 if n == 16 else 1.0)
+            currents.append(-value if kind == "up" else value)
+        else:
+            currents.append(1e-9)
+    found = blocks.pump_figures(pump_waves(currents), slots)
+    assert found["up"][3] == pytest.approx(2e-6, rel=1e-9)
+    assert found["dn"][3] == pytest.approx(2.02e-6, rel=1e-9)
+    assert found["up"][7] == pytest.approx(4e-6, rel=1e-9)
+    assert found["ratio_scale"][0] == pytest.approx(1.1, rel=1e-9)
+    assert found["ratio_scale"][4] == pytest.approx(1.0, rel=1e-9)
+    assert found["pump_leak"] == pytest.approx([1e-9] * 3)
+    assert found["vpre"] == pytest.approx(0.3)
+
+
+def test_pump_sweep_with_a_swapped_sign_or_a_short_sweep_fails():
+    slots = blocks.pump_deck({"vdd": 0.7})[2]
+    currents = [(-1 if kind == "up" else 1) * 40e-6 for _, _, kind in slots]
+    # every current with the wrong sign reads as no current
+    with pytest.raises(FitError):
+        blocks.pump_figures(pump_waves([-value for value in currents]), slots)
+    with pytest.raises(SimulationError):
+        blocks.pump_figures(pump_waves(currents[:-1]), slots)
+
+
+def test_first_pulses_against_the_settled_currents():
+    time = np.linspace(0, 40e-9, 4001)
+    # 24.5 uA down from 10 to 20 ns, 25 uA up from 20 to 30 ns
+    current = np.where((time > 10e-9) & (time < 20e-9), 24.5e-6, 0.0)
+    current = np.where((time > 20e-9) & (time < 30e-9), -25e-6, current)
+    windows = {"dn": (14e-9, 19e-9), "up": (24e-9, 29e-9)}
+    found = blocks.first_figures({"time": time, "i(vctrl)": current}, windows, up=24.5e-6, down=24.5e-6)
+    assert found["first_dn_error"] == pytest.approx(0.0, abs=1e-9)
+    assert found["first_up_error"] == pytest.approx(100 * (25 / 24.5 - 1), rel=1e-6)
+    # a down path that has not started reads -96 %
+    weak = np.where((time > 10e-9) & (time < 20e-9), 1.0e-6, current)
+    found = blocks.first_figures({"time": time, "i(vctrl)": weak}, windows, up=24.5e-6, down=24.5e-6)
+    assert found["first_dn_error"] == pytest.approx(100 * (1 / 24.5 - 1), rel=1e-6)
+    with pytest.raises(FitError):
+        blocks.first_figures({"time": time[:100], "i(vctrl)": current[:100]}, windows, up=24.5e-6, down=24.5e-6)
+
+
+def test_dwell_holds_two_periods_of_the_slowest_level():
+    # band 7 at 3 GHz at 0.15 V: 0.65 x 3 GHz at 0.55 V, two periods after the settling
+    assert blocks.dwell(7, 3e9) == pytest.approx(blocks.RING_SETTLE + 2 / (0.65 * 3e9))
+    # band 15 runs slower than band 7, so it dwells longer
+    assert blocks.dwell(15, 3e9) > blocks.dwell(7, 3e9)
+    # a fast band keeps the shortest level
+    assert blocks.dwell(0, 8e9) == pytest.approx(blocks.RING_DWELL_MIN)
+
+
+def test_start_frequency_from_the_last_nanosecond():
+    time = np.arange(0, 6e-9, 1e-12)
+    phase = np.where(time < 5e-9, 3e9 * time, 15 + 5e9 * (time - 5e-9))
+    waves = {"time": time, "v(ring)": 0.7 * (np.sin(2 * np.pi * phase) > 0)}
+    assert blocks.start_frequency({"vdd": 0.7}, waves) == pytest.approx(5e9, rel=1e-3)
+    with pytest.raises(FitError):
+        blocks.start_frequency({"vdd": 0.7}, {"time": time, "v(ring)": np.zeros(time.size)})
