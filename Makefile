@@ -12,7 +12,7 @@ venv: .venv/stamp
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-# the model bench: block decks, the fitted model and the RTL's cold starts (about 10 minutes of CPU)
+# the model bench: block decks, the fitted model and the RTL's cold starts (3 to 5 minutes of CPU)
 sim: venv
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
