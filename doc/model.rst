@@ -125,13 +125,15 @@ deck against the pump and filter decks, so each needs those decks in the same ru
    * - ``ring0`` to ``ring15``
      - Each band's frequency at vctrl = 0.15, 0.25, 0.35, 0.45 and 0.55 V, stepped in one transient, with the
        ring loaded by the prescaler. The ring's and prescaler's nodes are held at the start deck's last point
-       while the operating point is solved, and the band settles for 1 ns before the first level. The step is
-       50 a cycle of the band's highest frequency, within 2.5 to 4 ps. The current of the vctrl source over whole
-       periods gives the ring's leakage.
+       while the operating point is solved, and the band settles for 1 ns before the first level. Each level
+       lasts 0.25 ns of settling and two periods of the band's lowest frequency, estimated from the start deck's,
+       and at least 0.95 ns. The maximum step is 2.5 ps. The current of the vctrl source over whole periods
+       gives the ring's leakage.
    * - ``divider``
-     - Band 7 into the prescaler, the swallow counter at N = 20 and the PFD, with dcc_delay also loading the ring,
-       started like the ring decks. It gives the prescaler's and the divider's delays, the division ratio and the
-       effect of the full load.
+     - Band 7 at vctrl = 0.15 V into the prescaler, the swallow counter at N = 20 and the PFD, with dcc_delay
+       also loading the ring, started like the ring decks and run for 2.5 div periods at the start deck's
+       frequency. It gives the prescaler's and the divider's delays, the division ratio and the effect of the full
+       load at that level.
    * - ``pump``
      - bias_beta and charge_pump with vctrl held at 0.3 V, as operating points of one ``.dc`` sweep over a slot
        number that sets the codes and the switches: the up and down currents at every n with k = 3 and at every
@@ -191,7 +193,7 @@ the chosen band needs for N x fref.
      - The first down and up slots after the preset against the pump deck's currents at the same codes, and the
        larger of the two in size, which the row ``pump_first_pulse`` holds within 2 %
    * - ``ring_load_effect_pct``
-     - Largest frequency difference of band 7 between the full load and the prescaler alone
+     - Frequency difference of band 7 at vctrl = 0.15 V between the full load and the prescaler alone
    * - ``cpu_s``
      - CPU time of the bench and its simulations
 
