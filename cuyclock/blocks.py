@@ -76,9 +76,10 @@ FIRST_READ = 5e-9
 
 # pfd deck: clean cycles for the reset pulse, then div offsets against the reference
 CLEAN_CYCLES = 2
-# the pfd starts from zero in reset and en rises half a cycle before the first reference edge; with that edge at
-# 4 ns the deck stopped at ff at the edge
-PFD_FIRST = 8e-9
+# the pfd and the parked ring start as a held deck left them after HELD_TIME, because from zero at full supply
+# the pfd deck stopped at ff_rc_high at 9 ps and, with the first reference edge at 4 ns, at ff at that edge
+HELD_TIME = 2e-9
+PFD_FIRST = 4e-9
 PFD_STEP = 5e-12
 SLIP_OFFSETS = (30e-12, 50e-12, 70e-12, -30e-12, -50e-12, -70e-12)
 
@@ -312,25 +313,48 @@ def rest_deck(setup):
     return rows, ".tran 1p 2p"
 
 
-def rest_state(waves):
-    """.ic rows for the bias, pump and filter nodes at the rest deck's operating point."""
-    ports = ("iunit", "ibias", "vpre", "vcal", "vctrl")
+def held_deck(setup):
+    """The pfd held in reset and the parked ring on a held vctrl, from a supply ramp, every node saved."""
+    vdd = setup["vdd"]
+    levels = {"en": 0, "ref_in": 0, "div": 0, "lo": 0}
+    rows = [f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:g} {vdd:g})", f"Vhold vctrl 0 {PUMP_VCTRL:g}",
+            *[f"V_{name} {name} 0 {steps(setup, [], start=value)}" for name, value in levels.items()],
+            *[row for row in LOOP_CORE if row.split()[0] in ("Xpfd", "Xring")],
+            "Cwu up 0 {cwire}", "Cwub upb 0 {cwire}", "Cwd dn 0 {cwire}", "Cwdb dnb 0 {cwire}",
+            "Cws slip 0 {cwire}", "Cwr ring 0 {cwire_fast}"]
+    return rows, f".tran 1p {HELD_TIME + PFD_STEP / 2:.6g} 0 {PFD_STEP:g} uic"
+
+
+def node_state(waves, deck, ports, prefixes, at):
+    """.ic rows for the named ports and the nodes under the given instances at one point of a deck's vectors."""
     nodes = []
     for name, trace in waves.items():
         node = name[2:-1] if name.startswith("v(") and name.endswith(")") else None
-        if node is None or "#" in node or not (node in ports or node.startswith(("xbias.", "xpump.", "xfilter."))):
+        if node is None or "#" in node or not (node in ports or node.startswith(prefixes)):
             continue
-        if trace.size == 0 or not np.isfinite(trace[0]):
-            raise spice.SimulationError(f"the rest deck gave no finite value for {node}")
-        nodes.append(f"v({node})={trace[0]:.6g}")
-    if not any(node.startswith("v(iunit)=") for node in nodes):
-        raise spice.SimulationError("the rest deck saved no bias node")
-    return [".ic " + " ".join(nodes[at:at + 8]) for at in range(0, len(nodes), 8)]
+        if trace.size == 0 or not np.isfinite(trace[at]):
+            raise spice.SimulationError(f"the {deck} deck gave no finite value for {node}")
+        nodes.append(f"v({node})={trace[at]:.6g}")
+    missing = [port for port in ports if not any(node.startswith(f"v({port})=") for node in nodes)]
+    if missing:
+        raise spice.SimulationError(f"the {deck} deck saved no {', '.join(missing)}")
+    return [".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
+
+
+def rest_state(waves):
+    """.ic rows for the bias, pump and filter nodes at the rest deck's operating point."""
+    return node_state(waves, "rest", ("iunit", "ibias", "vpre", "vcal", "vctrl"), ("xbias.", "xpump.", "xfilter."), 0)
+
+
+def held_state(waves):
+    """.ic rows for the pfd and the parked ring at the held deck's last point."""
+    return node_state(waves, "held", ("up", "upb", "dn", "dnb", "slip", "ring"), ("xpfd.", "xring."), -1)
 
 
 def pfd_deck(setup, rest):
     """The pfd driving the pump, with div placed at each offset from the reference after clean cycles. The bias,
-    pump and filter start at rest (the rows of rest_state), and the pfd from zero with en low."""
+    pump and filter start at rest, and the pfd and the parked ring as the held deck left them (rest holds the
+    rows of rest_state and held_state)."""
     vdd = setup["vdd"]
     period = 1 / setup["fref"]
     first = PFD_FIRST
@@ -446,7 +470,9 @@ def block_benches(setup, bands=None, decks=None):
         jobs["preset"] = ("preset from vdd and a calibration step", *preset_deck(setup, mid))
     if "pfd" in kinds:
         run_deck(setup, "rest", "bias, pump and filter at rest", *rest_deck(setup))
-        pfd = pfd_deck(setup, rest_state(spice.read_raw(folder / "rest.raw")))
+        run_deck(setup, "held", "pfd in reset and the parked ring", *held_deck(setup))
+        rest = rest_state(spice.read_raw(folder / "rest.raw")) + held_state(spice.read_raw(folder / "held.raw"))
+        pfd = pfd_deck(setup, rest)
         jobs["pfd"] = ("pfd reset and slip against div offsets", *pfd[:2])
     if "filter" in kinds:
         jobs["filter"] = ("loop filter impedance", *filter_deck(setup))

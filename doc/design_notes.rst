@@ -665,7 +665,7 @@ Ring decks spent most of their time starting
         - -3.59 mV, 41.32 ns
       * - PFD reset pulse, slip threshold
         - 44.69 ps, 40 ps
-        - 44.17 ps, 40 ps
+        - 44.49 ps, 40 ps
       * - lock_time, bandwidth_low, bandwidth_high
         - 2.206 us, 5.11 MHz, 6.03 MHz
         - 2.234 us, 5.06 MHz, 6.17 MHz
@@ -674,7 +674,7 @@ Ring decks spent most of their time starting
         - 68.82 deg, 0.261 V, 0.330 V
       * - CPU time of the bench
         - 487 s
-        - 208 s
+        - 232 s
 
    A frequency changed by 0.13 % is less than half a count of the band search (16 MHz). The vctrl current
    differs by at most 3.4 nA, which moves the static phase offset at N = 20 and k = 3 (40.6 uA) by 0.34 ps;
@@ -730,11 +730,14 @@ Preset deck length and step
 
 PFD deck started from zero
    The pfd deck started every block from zero and spent 20 ns on the bias's start at a 5 ps step before the
-   first reference edge. The bias, pump and filter now start at their operating point with vctrl held (a rest
-   deck), the PFD starts from zero with en low, and the first reference edge comes at 8 ns. With it at 6 ns and
-   the pump unbiased, the slip threshold at tt read 50 ps against 40 ps, because one side's 50 ps offset read
-   low. With the edge at 4 ns the deck stopped at ff at that edge with "timestep too small". At ff the reset
-   pulse reads 35.86 ps against 35.81 ps from the old deck and the slip threshold 40 ps in both.
+   first reference edge. The bias, pump and filter now start at their operating point with vctrl held (the rest
+   deck), the PFD and the parked ring as a 2 ns deck from a supply ramp left them with en low (the held deck),
+   and the first reference edge comes at 4 ns. Three starts failed on the way. With the pump unbiased and the
+   edge at 6 ns, the slip threshold at tt read 50 ps against 40 ps, because one side's 50 ps offset read low.
+   With the PFD from zero at full supply, the deck stopped with "timestep too small" at ff at the first
+   reference edge at 4 ns, and at ff_rc_high 9 ps after the start. Against the old deck (pfd decks alone,
+   schematic) the reset pulse reads 44.49 ps against 44.69 ps at tt, 57.16 ps against 56.18 ps at ss and
+   35.91 ps against 35.81 ps at ff, and the slip threshold is unchanged (40, 60 and 40 ps).
 
 First down slot read before the down path had started
    At ss, -40 C, 0.665 V and passives 20 % high (ss_cold), the pump deck read 1.0 uA down against 24.5 uA up at

@@ -146,10 +146,11 @@ deck against the pump and filter decks, so each needs those decks in the same ru
      - The cold start with vctrl and C1 at vdd, run and pre rising together, the ring attached and stopped, the
        PFD's outputs at their reset levels, and a calibration step 160 ns later. The current limit and time
        constant are fitted to C1's node. A preset that has not held C1 within 20 mV of vpre by the step fails.
-   * - ``rest``, ``pfd``
-     - The operating point of the bias, pump and filter with vctrl held at 0.3 V (``rest``) starts the pfd deck, in
-       which the PFD starts from zero with en low. Two clean cycles give the reset pulse, then div is placed 30, 50
-       and 70 ps either side of the reference. The slip threshold is midway between the largest offset that reads
+   * - ``rest``, ``held``, ``pfd``
+     - The pfd deck starts from the operating point of the bias, pump and filter with vctrl held at 0.3 V
+       (``rest``) and from the last point of the PFD held in reset by en beside the parked ring after a supply
+       ramp (``held``). Two clean cycles give the reset pulse, then div is placed 30, 50 and 70 ps either side of
+       the reference. The slip threshold is midway between the largest offset that reads
        low and the smallest that reads high, averaged over both sides.
    * - ``filter``
      - The impedance of loop_filter from 1 kHz to 10 GHz, fitted to R in series with C1, both across C2.

@@ -150,3 +150,27 @@ def test_start_frequency_from_the_last_nanosecond():
     assert blocks.start_frequency({"vdd": 0.7}, waves) == pytest.approx(5e9, rel=1e-3)
     with pytest.raises(FitError):
         blocks.start_frequency({"vdd": 0.7}, {"time": time, "v(ring)": np.zeros(time.size)})
+
+
+def test_held_state_takes_the_last_point_of_the_pfd_and_ring():
+    waves = {"time": np.array([0.0, 2e-9]), "v(up)": np.array([0.3, 0.0]), "v(upb)": np.array([0.1, 0.7]),
+             "v(dn)": np.array([0.2, 0.0]), "v(dnb)": np.array([0.0, 0.7]), "v(slip)": np.array([0.5, 0.0]),
+             "v(ring)": np.array([0.0, 0.01]), "v(xpfd.rst)": np.array([0.0, 0.7]), "v(vctrl)": np.array([0.3, 0.3])}
+    text = " ".join(blocks.held_state(waves))
+    assert "v(up)=0 " in text and "v(upb)=0.7" in text and "v(xpfd.rst)=0.7" in text
+    # vctrl belongs to the rest deck's state
+    assert "v(vctrl)" not in text
+    del waves["v(slip)"]
+    with pytest.raises(SimulationError):
+        blocks.held_state(waves)
+
+
+def test_rest_state_takes_the_operating_point():
+    waves = {"time": np.array([0.0, 2e-12]), "v(iunit)": np.array([0.25, 0.26]), "v(ibias)": np.array([0.3, 0.3]),
+             "v(vpre)": np.array([0.3, 0.3]), "v(vcal)": np.array([0.45, 0.45]), "v(vctrl)": np.array([0.3, 0.3]),
+             "v(xpump.vgp)": np.array([0.33, 0.34]), "v(up)": np.array([0.0, 0.0])}
+    text = " ".join(blocks.rest_state(waves))
+    assert "v(iunit)=0.25" in text and "v(xpump.vgp)=0.33" in text and "v(up)" not in text
+    waves["v(iunit)"] = np.array([np.nan, 0.26])
+    with pytest.raises(SimulationError):
+        blocks.rest_state(waves)
