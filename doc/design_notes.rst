@@ -750,5 +750,30 @@ First down slot read before the down path had started
    set from power-up, as the logic sets them, the down current is within 0.3 % of its 24.5 uA 125 ns after run
    rises, half of the 256 ns preset. The circuit therefore starts in time and is unchanged. The pump currents
    are now operating points, and a first-pulse deck reads the first down and up slots after the 64-cycle
-   preset at N = 16, with the codes set from power-up, against them. Both lie within 0.02 % at ss_cold (block
-   decks alone), and the row ``pump_ratio_error`` holds the ratio error within 2 % at every corner.
+   preset at N = 16, with the codes set from power-up, against them. The rows ``pump_ratio_error`` and
+   ``pump_first_pulse`` hold both within 2 % at every corner. The model bench at the crossings
+   (``study/crossings.toml``, schematic) meets every row of the bench:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Crossing
+        - Ratio error
+        - First pulses, worse of down and up
+        - Preset settling
+      * - ss_cold
+        - 0.39 %
+        - 0.010 %
+        - 61.6 ns
+      * - ff_hot_low
+        - 1.12 %
+        - 0.002 %
+        - 23.8 ns
+      * - ss_rc_low
+        - 1.03 %
+        - 0.002 %
+        - 40.3 ns
+      * - ff_rc_high
+        - 0.27 %
+        - 0.024 %
+        - 32.9 ns
