@@ -44,13 +44,13 @@ netlists: venv
 drawings: venv
 	$(PYTHON) -m cuyclock.schematics drawings
 
-# the loop bench's settling run and transistor run, about an hour of CPU a corner
+# the loop bench at one corner, as CI runs it (about 12 minutes of CPU)
 loop: venv
-	signoff sim $(CONFIG) loop_long --corner $(CORNER) --out build/loop-$(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-$(CORNER)
 
 # the loop bench's measurements again, on the waveforms of a finished loop run
 loop-measure: venv
-	$(PYTHON) benches/loop.py --measure build/loop-$(CORNER)/spec/loop_long/$(CORNER)
+	$(PYTHON) benches/loop.py --measure build/loop-$(CORNER)/spec/loop/$(CORNER)
 
 # studies outside CI: each run keeps its own folder, and a bench that fails at a corner is tabulated
 # as a run without figures instead of stopping the rest
@@ -100,7 +100,7 @@ duty-closed: venv
 
 # plots for the documents, from the last sign-off and a loop run at tt
 plots: venv
-	$(PYTHON) doc/plots.py --signoff build/signoff/cuyclock --loop build/loop-tt/spec/loop_long/tt
+	$(PYTHON) doc/plots.py --signoff build/signoff/cuyclock --loop build/loop-tt/spec/loop/tt
 
 test: venv
 	$(PYTHON) -m pytest -q tests

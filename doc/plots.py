@@ -91,7 +91,7 @@ def tuning_curves(wire2, out):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--signoff", type=pathlib.Path, help="a signoff run's folder, build/signoff/cuyclock")
-    parser.add_argument("--loop", type=pathlib.Path, help="the tt folder of a loop_long run")
+    parser.add_argument("--loop", type=pathlib.Path, help="the tt folder of a loop run")
     parser.add_argument("--wire2", type=pathlib.Path, help="the runs of make wire2, build/wire2")
     args = parser.parse_args()
     if not (args.signoff or args.loop or args.wire2):
