@@ -68,7 +68,8 @@ async def start(dut, params, n, band_scale=1.0, until="lock"):
 
     limit = LOCK_LIMIT + (GATE_LIMIT if until == "gate" else 0.0)
     await harness.run(dut, loop, release + limit, callback=watch)
-    result = {"band": level(dut.band), "g": level(dut.g), "vctrl": loop.v, "cal_fail": level(dut.cal_fail)}
+    result = {"band": level(dut.band), "g": level(dut.g), "vctrl": loop.v, "cal_fail": level(dut.cal_fail),
+              "bands_run": sorted(loop.bands_run)}
     # the sequencer's own count difference, where the RTL has one by that name
     try:
         result["d_rtl"] = dut.control.difference.value.to_signed()

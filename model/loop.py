@@ -173,6 +173,8 @@ class Loop:
 
         self.pending = []
         self.serial = 0
+        # every band that the ring has run in, for a bench that simulates only those
+        self.bands_run = set()
         self.ref_index = reference.index_after(self.t)
         self.ref_falling = None
 
@@ -268,6 +270,8 @@ class Loop:
             # the switch across R shares C1's charge with C2 at once
             p = self.params
             self.v = self.m = (p.c1 * self.m + p.c2 * self.v) / (p.c1 + p.c2)
+        if controls.run:
+            self.bands_run.add(controls.band)
         self.controls = controls
 
     def phase_over(self, segment, h):
