@@ -296,10 +296,10 @@ def edge_windows(setup, rises=(), falls=(), fall_span=PACED_REF_FALL):
 
 
 def merged_windows(windows, gap):
-    """Overlapping windows joined, each on the grid of gaps from its first start."""
+    """Windows joined where they overlap or their ramps would, each on the grid of gaps from its first start."""
     merged = []
     for start, stop in sorted(windows):
-        if merged and start <= merged[-1][1]:
+        if merged and start <= merged[-1][1] + 2 * gap:
             merged[-1][1] = max(merged[-1][1], merged[-1][0] + gap * np.ceil((stop - merged[-1][0]) / gap))
         else:
             merged.append([start, start + gap * np.ceil((stop - start) / gap)])

@@ -192,3 +192,20 @@ def test_running_deck_state_needs_the_ring():
     waves = {"time": np.array([0.0, 1e-9]), "v(div)": np.array([0.0, 0.7])}
     with pytest.raises(measure.MeasureError):
         loop.running_deck_state(waves, 0.5e-9)
+
+
+def test_merged_windows_join_close_windows_on_one_grid():
+    gap = 1e-12
+    merged = loop.merged_windows([(10e-12, 20.5e-12), (21e-12, 30e-12), (100e-12, 110e-12)], gap)
+    assert len(merged) == 2
+    assert merged[0][0] == pytest.approx(10e-12)
+    assert merged[0][1] == pytest.approx(30e-12)
+    assert merged[1] == pytest.approx([100e-12, 110e-12])
+
+
+def test_envelope_rises_and_falls_once_a_window():
+    text = loop.envelope(loop.merged_windows([(10e-12, 20e-12), (21e-12, 30e-12)], 1e-12), 1e-12, high=1.0)
+    values = [float(word) for word in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert levels == [0.0, 0.0, 1.0, 1.0, 0.0]
