@@ -35,8 +35,9 @@ SETTLE_MARGIN = 0.12e-6
 # under half a ring period, because the oscillator model queues one edge at each time point
 SETTLE_STEP = 80e-12
 # the pfd stops any step over about 3 ps that lands on one of its edges, so the step is held short from the start
-# of each reference, div and enable edge until the pfd has settled behind it (its reset, its outputs and the slip
-# register), and grows between them
+# of each reference, div and enable edge until the pfd has settled behind it, and grows between them. In a 1 ps
+# run of the pfd at tt its last inverter switched 136 ps after the later rising input, 93 ps after a falling
+# reference edge (the slip register's clock) and 60 ps after a falling div edge.
 PACED_RISE = 150e-12
 PACED_REF_FALL = 110e-12
 PACED_DIV_FALL = 65e-12
@@ -337,7 +338,7 @@ def paced_rows(setup, windows, digital_edges=None):
     window = "paced_known_d"
     if digital_edges:
         rows += [f"apaced_hold {digital_edges} paced_late paced_hold",
-                 f".model paced_hold d_buffer(rise_delay={PACED_RISE:g} fall_delay={PACED_RISE:g})",
+                 f".model paced_hold d_buffer(rise_delay={PACED_RISE:g} fall_delay={PACED_DIV_FALL:g})",
                  f"apaced_xor [{digital_edges} paced_late] paced_edges paced_xor",
                  f".model paced_xor d_xor({delay})",
                  "apaced_or [paced_known_d paced_edges] paced_window paced_or", f".model paced_or d_or({delay})"]
