@@ -62,6 +62,9 @@ DECK_STEPS_A_CYCLE = 50
 RING_NODES = ("xring.", "xpre.", "xswallow.")
 RING_PORTS = {"ring": "xtop.ring", "mc": "xtop.mc", "pclk": "pclk", "div": "div"}
 
+# the beta multiplier also has a state without current, which every operating point is steered away from
+BIAS_NODESET = ".nodeset v(xbias.pb)=0.45 v(xbias.na)=0.28"
+
 # set by --measure: the decks of a finished run in $SIGNOFF_DIR are read again, and nothing is simulated
 REMEASURE = False
 
@@ -264,9 +267,7 @@ def steady_deck(setup, vctrl):
             "Xbias run iunit ibias vpre vcal vdd 0 bias_beta",
             "Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 0 0 vpre vcal iunit ibias vctrl vdd 0 charge_pump",
             "Cwi iunit 0 {cwire}", "Cwb ibias 0 {cwire}", "Cwp vpre 0 {cwire}", "Cwc vcal 0 {cwire}",
-            # the beta multiplier also has a state without current, which the solve is steered away from
-            ".nodeset v(xbias.pb)=0.45 v(xbias.na)=0.28",
-            ".save i(vhold)"]
+            BIAS_NODESET, ".save i(vhold)"]
     return rows, f".dc Vslot 0 {len(slots) - 1} 1", slots
 
 
@@ -372,7 +373,7 @@ def pulse_deck(setup, gain, vctrl, offsets):
             f"V_en en 0 pwl(0 0 {EN_AT:g} 0 {EN_AT + edge:g} {vdd:g})",
             *[f"V_{name} {name} 0 {vdd * level:g}" for name, level in pump_levels(setup, gain).items()],
             "V_pre pre 0 0", "V_cal cal 0 0",
-            "Xbias vdd iunit ibias vpre vcal vdd 0 bias_beta",
+            "Xbias vdd iunit ibias vpre vcal vdd 0 bias_beta", BIAS_NODESET,
             "Xpfd ref_in div en up upb dn dnb slip vdd 0 pfd",
             "Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 pre cal vpre vcal iunit ibias vctrl vdd 0 charge_pump",
             f"Vhold vctrl 0 {vctrl:.6f}",
@@ -443,7 +444,7 @@ def loop_blocks(setup, band, gain):
             "Xbias vdd iunit ibias vpre vcal vdd 0 bias_beta",
             "Xpfd ref_in div en up upb dn dnb slip vdd 0 pfd",
             "Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 pre cal vpre vcal iunit ibias vctrl vdd 0 charge_pump",
-            "Xfilter vctrl vdd pre vdd 0 loop_filter"]
+            "Xfilter vctrl vdd pre vdd 0 loop_filter", BIAS_NODESET]
 
 
 def settled_time(errors, stop):

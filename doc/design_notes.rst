@@ -749,3 +749,65 @@ First down slot read before the down path had started
    are now operating points, and a first-pulse deck reads the first down and up slots after the 64-cycle
    preset at N = 16, with the codes set from power-up, against them. Both lie within 0.02 % at ss_cold (block
    decks alone), and the row ``pump_ratio_error`` holds the ratio error within 2 % at every corner.
+
+Loop bench in CI
+----------------
+
+The PFD's time step
+   With a maximum step over about 3 ps the PFD stopped with "timestep too small" at an input edge or its reset
+   edge, at every corner and with any integration method or tolerance. The cause is in the step control, not in
+   one node of the PFD. ngspice does not limit the step across a transition of the BSIM-CMG devices: in a chain of
+   two PFD input inverters at a 100 ps maximum step, a node moved 0.35 V in one 8 ps step and the next node
+   0.53 V in the following 6 ps step, and no step was cut. The only capacitors that the step control sees are the
+   0.15 fF wire loads, whose charge stays far below ``chgtol`` (1e-14 C). A step that lands on a transition of the
+   PFD's flip-flops then fails to converge, and so does every shorter retry. Storage capacitors of 2 to 5 fF on
+   every stack node did not help. With ``chgtol`` at 1e-18 C the wire loads did limit the step, and the PFD ran
+   at a 100 ps maximum step, but the settling run then took 23109 points and 155 s of CPU for 100 ns, against
+   12110 points and 49 s for the windows below (trials at tt, schematic, nominal model parameters).
+
+   The settling run's ring and divider are now XSPICE event models (d_osc from the fitted tuning curve, d_fdiv
+   by N, and a dac_bridge with {tedge} edges into {rsource}), so no analog node of theirs holds the step. A
+   digital ring of one gate, run while a window is open, posts a time point every third of {tedge} (6.7 ps), so
+   no step there exceeds 2.7 ps. The windows open one such gap before each reference and enable edge and at each
+   div edge, and close when the PFD has settled: in a 1 ps run of the PFD at tt its last inverter switched 136 ps
+   after the later rising input, 93 ps after a falling reference edge and 60 ps after a falling div edge, so the
+   windows are 150, 110 and 65 ps. Between windows the step grows to 80 ps, under half a ring period, because
+   d_osc only schedules its next edge at an analog time point. Over the first 100 ns from a 3.5 % frequency
+   error, the phase error at each reference edge agreed with a run at a fixed 3 ps step within 0.6 ps.
+
+Breakpoints cost more than their spacing
+   The first windows were a source with a corner every 6.7 ps, and the settling run at tt took 121284 points for
+   962 ns. ngspice cuts the first step after every breakpoint to a tenth of the time to the next one, so each gap
+   took four points, and in lock the reference's corners and those behind the div edge, a few picoseconds apart,
+   split every gap in two. One train of points for overlapping windows brought the run to 103283 points. Note
+   that XSPICE bridges and gates default to 1 ns of delay and refuse a delay under 1 ps.
+
+Whole deck started under uic
+   Started under ``uic`` from the ring start deck's node voltages, the whole deck's ring ran 3 % slow for its
+   first 0.5 ns, because the devices' inner nodes start at zero, and came 66 ps late to its first div edge. The
+   deck's free-running frequency then read 3389 ppm under the fit, the reference edges placed from the ring
+   start deck missed the settled phase, and the first run at tt gave a grid error of 26.6 ps and an agreement of
+   89.5 %. The whole deck now solves its operating point with every node of the bias, PFD, pump, ring and divider
+   held by ``.ic``, which converged at tt, and its ring ran at 199.9 to 200.1 ps from the first period, with its
+   first div edge 1.6 ps from the predicted one.
+
+Ring start and free-running frequency
+   The whole deck no longer runs 12 ns from zero twice with the pump off. A ring start deck (ring_vco,
+   prescaler45 and pulse_swallow at the chosen band with vctrl held at the fitted lock point) starts from the block
+   decks' running ring, settles for 1 ns and runs two div periods. Its last div period gives the ring's frequency,
+   which scales the settling run's oscillator, and its nodes just before its second-last div edge start the whole
+   deck, so that the first div edge comes 0.25 ns after the start and the next one a div period later at the
+   frequency that the fit gives for the settled vctrl. That div period, in which the pump has not yet acted,
+   gives the deck's own free-running frequency to the model. dcc_delay is left out of the ring start deck, because
+   it moves the ring by under 0.001 % and costs half of a ring deck's time. At tt (loop bench, schematic) the ring
+   start deck read 4.99629 GHz at 0.31902 V, 742 ppm under the fitted curve, and the whole deck 4.99966 GHz at the
+   settled 0.31818 V, 84 ppm under the scaled fit.
+
+Pump at the lock point
+   The agreement at ss was 7.57 %, against 2.24 % at tt and 0.23 % at ff, because the model took the pump's
+   steady currents at vctrl = 0.30 V while the loop at ss locks near 0.24 V. The model now takes the pump's steady
+   currents at every g from operating points at the fitted lock point, and at the chosen g the currents of short
+   pulses, from the charge that each reference cycle puts into vctrl with div 100 ps late or early against div on
+   time, which gives pulses as long as those after the phase step. At tt (loop bench, schematic, g code 3) the
+   steady currents were 40.81 uA up and 40.82 uA down at 0.319 V against 40.62 and 40.63 uA at 0.30 V, and the
+   pulses gave 40.46 uA up and 41.34 uA down.
