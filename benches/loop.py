@@ -202,8 +202,8 @@ def search_blocks(setup):
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         path = pool.submit(run_path, rings, found["vpre"], target)
         pfd = pfd_pulses(setup, found["vpre"])
-        first = run(setup, "ring_first", "ring, divider and delay from a running ring at vpre",
-                    *ring_start_deck(setup, FIRST_BAND, found["vpre"], rings.start))
+        first = run(setup, "ring_first", "ring and divider from a running ring at vpre",
+                    *ring_start_deck(setup, FIRST_BAND, found["vpre"], rings.start, blocks.RING_STEP))
         path.result()
     found |= pfd
     found["prescaler_delay"], found["divider_delay"] = divider_delays(setup, first)
@@ -562,7 +562,7 @@ def ic_rows(nodes):
             for at in range(0, len(names), 8)]
 
 
-def ring_start_deck(setup, band, vctrl, start):
+def ring_start_deck(setup, band, vctrl, start, step):
     """The ring and the divider at a band with vctrl held, from the block decks' running ring (start, .ic rows) for
     RING_SETTLE and then RING_DIV_PERIODS div periods. dcc_delay, the ring's other load, is left out, because it
     moves the ring's frequency by under 0.001 % and costs half the deck's time."""
@@ -577,8 +577,12 @@ def ring_start_deck(setup, band, vctrl, start):
             "Xswallow pclk m2 m1 m0 s1 s0 mc div vdd 0 pulse_swallow",
             "Cw_ring ring 0 {cwire_fast}", "Cw_mc mc 0 {cwire_fast}", "Cw_pclk pclk 0 {cwire_fast}",
             "Cw_div div 0 {cwire}", "Cw_vctrl vctrl 0 {cwire}",
-            f".ic v(vdd)={vdd:g}", *start, ".save all"]
-    return rows, f".tran 1p {stop:g} 0 {deck_step(setup):.4g} uic"
+            # the operating point is solved with the ring's and prescaler's nodes held by .ic, as in the block
+            # decks; under uic the ring's inner nodes start at zero, and at ff the run stopped in its first 150 ps.
+            # pulse_swallow's dynamic nodes need a 1 GOhm shunt on every node at ff, as dcc_delay's do in the
+            # divider deck.
+            ".options rshunt=1e9", *start, ".save all"]
+    return rows, f".tran 1p {stop:g} 0 {step:.4g}"
 
 
 def running_deck_state(waves, at):
@@ -774,8 +778,9 @@ def main():
     # the settling run's oscillator, beside the model's pump at the lock point
     lock = ring_curve(params, band, 1.0).vctrl_for(band, target)
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        title = "ring, divider and delay from a running ring at the lock point"
-        ring_job = pool.submit(run, setup, "ring_start", title, *ring_start_deck(setup, band, lock, start))
+        title = "ring and divider from a running ring at the lock point"
+        ring_job = pool.submit(run, setup, "ring_start", title,
+                               *ring_start_deck(setup, band, lock, start, blocks.RING_STEP))
         pump_params, pumped = lock_pump(setup, params, gain, lock)
         ring_waves = ring_job.result()
     ring_start, ring_frequency = start_from_ring(setup, ring_waves)
