@@ -31,7 +31,7 @@ SETTLED_WITHIN = 5e-12
 FIRST_REFERENCE = 2e-9
 EN_AT = 0.5e-9
 # the run lasts the model's settling time and this much more, which holds the twenty cycles that judge it
-SETTLE_MARGIN = 0.12e-6
+SETTLE_MARGIN = 0.1e-6
 # under half a ring period, because the oscillator model queues one edge at each time point
 SETTLE_STEP = 80e-12
 # the pfd stops any step over about 3 ps that lands on one of its edges, so the step is held short from the start
@@ -62,7 +62,8 @@ DECK_STEPS_A_CYCLE = 50
 RING_NODES = ("xring.", "xpre.", "xswallow.")
 RING_PORTS = {"ring": "xtop.ring", "mc": "xtop.mc", "pclk": "pclk", "div": "div"}
 
-# the beta multiplier also has a state without current, which every operating point is steered away from
+# the beta multiplier also has a state without current, which the operating points of the pump decks are steered
+# away from (at ff the pulse deck found no operating point without it, and the settling run none with it at tt)
 BIAS_NODESET = ".nodeset v(xbias.pb)=0.45 v(xbias.na)=0.28"
 
 # set by --measure: the decks of a finished run in $SIGNOFF_DIR are read again, and nothing is simulated
@@ -444,7 +445,7 @@ def loop_blocks(setup, band, gain):
             "Xbias vdd iunit ibias vpre vcal vdd 0 bias_beta",
             "Xpfd ref_in div en up upb dn dnb slip vdd 0 pfd",
             "Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 pre cal vpre vcal iunit ibias vctrl vdd 0 charge_pump",
-            "Xfilter vctrl vdd pre vdd 0 loop_filter", BIAS_NODESET]
+            "Xfilter vctrl vdd pre vdd 0 loop_filter"]
 
 
 def settled_time(errors, stop):
@@ -468,8 +469,8 @@ def model_settle(params, band, gain, scale, start):
 
 
 def divider_start(frequency, ratio, high, first_rise):
-    """The oscillator's initial phase in degrees and the divider's initial count, so that div rises at the ring's
-    rising edge nearest first_rise (which must lie beyond ten ring periods) and is high at the start."""
+    """The oscillator's initial phase in degrees and the divider's initial count, so that div rises on an edge of
+    the oscillator at first_rise and is high at the start."""
     edges = int(np.floor(first_rise * frequency)) + 1
     count = ratio + 1 - edges
     if not 0 < count <= high:

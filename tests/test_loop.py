@@ -153,6 +153,12 @@ def test_divider_start_puts_div_rise_on_time():
     assert 0 < count <= high
 
 
+def test_divider_start_at_half_the_ring_frequency():
+    phase, count = loop.divider_start(2.4125e9, 10, 5, 2.99e-9)
+    first = ((0.5 - phase / 360) % 1.0) / 2.4125e9
+    assert first + (10 - count) / 2.4125e9 == pytest.approx(2.99e-9, abs=1e-15)
+
+
 def test_divider_start_refuses_an_early_rise():
     with pytest.raises(ValueError):
         loop.divider_start(5e9, 20, 10, 0.5e-9)
