@@ -618,7 +618,7 @@ def start_from_ring(setup, waves):
     return div[-2] - DIV_LEAD, RATIO / (div[-1] - div[-2])
 
 
-def whole_deck(setup, band, gain, vctrl, vmid, en_at, reference, stop, saved, start):
+def whole_deck(setup, band, gain, vctrl, vmid, en_at, reference, stop, saved, start, step):
     vdd = setup["vdd"]
     mid = blocks.inner_node(setup)
     rows = [f".include {ROOT / 'cells' / 'cuyclock_top.sp'}", "Vdd vdd 0 {vdd}", *reference,
@@ -635,7 +635,7 @@ def whole_deck(setup, band, gain, vctrl, vmid, en_at, reference, stop, saved, st
              f".ic v(vctrl)={vctrl:.6f} v(xtop.xfilter.{mid})={vmid:.6f}",
              f".ic v(xtop.vp)={vdd / 2:g} v(xtop.vn)={vdd / 2:g}", *start,
              ".save " + " ".join(saved)]
-    return rows, f".tran 1p {stop:.6e} 0 {deck_step(setup):.4g}"
+    return rows, f".tran 1p {stop:.6e} 0 {step:.4g}"
 
 
 def ring_counts(ring, div):
@@ -662,9 +662,19 @@ def in_lock(setup, params, band, gain, scale, settled, ring_run):
     stop = rises[-1] + period / 4
     start = quiescent(setup, "rest_start", band, gain, vctrl) + ic_rows(running_deck_state(ring_waves, ring_start))
     saved = SAVED + [f"v(xtop.xfilter.{blocks.inner_node(setup)})"]
-    rows, analysis = whole_deck(setup, band, gain, vctrl, vmid, first - EN_LEAD, reference_rows(setup, rises), stop,
-                                saved, start)
-    waves = run(setup, "lock", "whole transistor deck started in lock, then a reference phase step", rows, analysis)
+    title = "whole transistor deck started in lock, then a reference phase step"
+    for step in (deck_step(setup), blocks.RING_STEP):
+        rows, analysis = whole_deck(setup, band, gain, vctrl, vmid, first - EN_LEAD, reference_rows(setup, rises),
+                                    stop, saved, start, step)
+        try:
+            waves = run(setup, "lock", title, rows, analysis)
+            break
+        except spice.SimulationError:
+            # the ring's enable node stops a step over about 3 ps at ff, as in the ring decks, and the deck then
+            # runs again at theirs
+            log = (setup["folder"] / "lock.log").read_text(errors="replace").lower()
+            if "timestep too small" not in log or step == blocks.RING_STEP:
+                raise
 
     # the deck's own free-running frequency over the div period before the first reference edge, pump idle
     div_edges = measure.crossings(waves["time"], waves["v(div)"], vdd / 2)
@@ -693,7 +703,8 @@ def in_lock(setup, params, band, gain, scale, settled, ring_run):
     figures |= {"grid_error_ps": measure.grid_error(out_edges, 1 / target, window_start, window_stop) * 1e12,
                 "count_errors": int(np.count_nonzero(counts != RATIO)), "counted_periods": counts.size,
                 "power_mw": measure.mean_power(waves["time"], waves["i(vdd)"], vdd, window_start, window_stop) * 1e3,
-                "lock_start_error_ps": errors[0, 1] * 1e12, "deck_points": waves["time"].size}
+                "lock_start_error_ps": errors[0, 1] * 1e12, "deck_points": waves["time"].size,
+                "deck_step_ps": step * 1e12}
 
     # step response: a later reference needs a slower ring, which is a higher vctrl, so C1's node must rise. vctrl
     # itself is read inside the pump's pulse at a reference edge, where C2 carries the pulse's charge.
