@@ -811,3 +811,17 @@ Pump at the lock point
    time, which gives pulses as long as those after the phase step. At tt (loop bench, schematic, g code 3) the
    steady currents were 40.81 uA up and 40.82 uA down at 0.319 V against 40.62 and 40.63 uA at 0.30 V, and the
    pulses gave 40.46 uA up and 41.34 uA down.
+
+Whole deck at ff
+   At ff the whole deck at 4 ps stopped with "timestep too small" 0.61 ns after its start, before the pump was
+   enabled, as the ring decks stop at the ring's enable node with a step over about 3.3 ps at ff. It ran at
+   2.5 ps and at 3 ps. The deck now runs at 50 steps a cycle and, where that stops it, again at the ring decks'
+   2.5 ps, and the bench prints the step it used.
+
+Operating points of the pump decks
+   At ff the pulse deck found no operating point with en low, in xbias.pm1, and it converged with the nodeset on
+   the beta multiplier's pb and na that the model bench's pump decks use. The same nodeset broke the settling
+   run's operating point at tt, so the settling run and the rest run of the whole deck keep none. The ring start
+   decks under ``uic`` stopped at ff in their first 150 ps at the ring's enable node. They now solve their
+   operating point with the block decks' running ring held by ``.ic``, at the ring decks' 2.5 ps, with a
+   1 GOhm shunt on every node for pulse_swallow's dynamic nodes.
