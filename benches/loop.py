@@ -62,8 +62,7 @@ DECK_STEPS_A_CYCLE = 50
 RING_NODES = ("xring.", "xpre.", "xswallow.")
 RING_PORTS = {"ring": "xtop.ring", "mc": "xtop.mc", "pclk": "pclk", "div": "div"}
 
-# the beta multiplier also has a state without current, which the operating points of the pump decks are steered
-# away from (at ff the pulse deck found no operating point without it, and the settling run none with it at tt)
+# the beta multiplier also has a state without current, which an operating point can be steered away from
 BIAS_NODESET = ".nodeset v(xbias.pb)=0.45 v(xbias.na)=0.28"
 
 # set by --measure: the decks of a finished run in $SIGNOFF_DIR are read again, and nothing is simulated
@@ -80,6 +79,19 @@ def run(setup, name, title, rows, analysis):
     if not REMEASURE:
         bench.simulate(setup, name, title, rows, analysis, raw=True)
     return spice.read_raw(setup["folder"] / f"{name}.raw")
+
+
+def run_biased(setup, name, title, rows, analysis):
+    """run() for a deck that holds the bias, whose operating point converges at some corners only with the
+    nodeset BIAS_NODESET and at others only without it: the deck runs with it, and again without it where the
+    operating point failed."""
+    try:
+        return run(setup, name, title, [*rows, BIAS_NODESET], analysis)
+    except spice.SimulationError:
+        log = (setup["folder"] / f"{name}.log").read_text(errors="replace").lower()
+        if "operating point could not be simulated" not in log and "op failed" not in log:
+            raise
+    return run(setup, name, title, rows, analysis)
 
 
 def deck_step(setup):
@@ -374,7 +386,7 @@ def pulse_deck(setup, gain, vctrl, offsets):
             f"V_en en 0 pwl(0 0 {EN_AT:g} 0 {EN_AT + edge:g} {vdd:g})",
             *[f"V_{name} {name} 0 {vdd * level:g}" for name, level in pump_levels(setup, gain).items()],
             "V_pre pre 0 0", "V_cal cal 0 0",
-            "Xbias vdd iunit ibias vpre vcal vdd 0 bias_beta", BIAS_NODESET,
+            "Xbias vdd iunit ibias vpre vcal vdd 0 bias_beta",
             "Xpfd ref_in div en up upb dn dnb slip vdd 0 pfd",
             "Xpump up upb dn dnb n4 n3 n2 n1 n0 g2 g1 g0 pre cal vpre vcal iunit ibias vctrl vdd 0 charge_pump",
             f"Vhold vctrl 0 {vctrl:.6f}",
@@ -391,7 +403,7 @@ def pfd_pulses(setup, vctrl):
     g = 3 with vctrl held."""
     offsets = [0.0] * blocks.CLEAN_CYCLES + list(blocks.SLIP_OFFSETS)
     rows, analysis, rises = pulse_deck(setup, 3, vctrl, offsets)
-    waves = run(setup, "pfd_pulses", "pfd reset and slip against div offsets", rows, analysis)
+    waves = run_biased(setup, "pfd_pulses", "pfd reset and slip against div offsets", rows, analysis)
     return blocks.pfd_figures(setup, waves, offsets, rises[0], 1 / setup["fref"])
 
 
@@ -425,7 +437,7 @@ def lock_pump(setup, params, gain, vctrl):
     steady = run(setup, "pump_steady", "pump currents at the lock point", rows, analysis)
     up, dn = steady_currents(steady["i(vhold)"], slots)
     rows, analysis, rises = pulse_deck(setup, gain, vctrl, PULSE_OFFSETS)
-    waves = run(setup, "pump_pulses", "pfd and pump pulses at the lock point", rows, analysis)
+    waves = run_biased(setup, "pump_pulses", "pfd and pump pulses at the lock point", rows, analysis)
     pulsed_up, pulsed_dn, rest = pulse_currents(waves["time"], waves["i(vhold)"], rises, PULSE_OFFSETS,
                                                 1 / setup["fref"])
     figures = {"pump_vctrl_v": vctrl, "pump_up_steady_ua": up[gain] * RATIO * 1e6,
@@ -525,7 +537,7 @@ def settle(setup, params, pump_params, ring_leak, band, gain, scale):
             ".options klu",
             f".ic v(vctrl)={start:.6f} v(xfilter.{mid})={start:.6f}",
             f".save v(div) v(ref_in) v(vctrl) v(xfilter.{mid})"]
-    waves = run(setup, "settle", "settling run", rows, f".tran 1p {stop:g} 0 {SETTLE_STEP:g}")
+    waves = run_biased(setup, "settle", "settling run", rows, f".tran 1p {stop:g} 0 {SETTLE_STEP:g}")
     errors = measure.reference_phase_errors(waves, vdd, fref)
     settled_at, final = settled_time(errors, stop)
     end = waves["time"] >= waves["time"][-1] - 1 / fref
@@ -545,7 +557,7 @@ def quiescent(setup, name, band, gain, vctrl):
     rows = ["Vdd vdd 0 {vdd}", "Vref ref_in 0 0", "Vdiv div 0 0", "V_en en 0 0", f"Vhold vctrl 0 {vctrl:.6f}",
             *loop_blocks(setup, band, gain)]
     # the first point of a short transient is the operating point, and a raw file needs two points
-    waves = run(setup, name, "bias, pfd and pump at rest with vctrl held", rows, ".tran 1p 2p")
+    waves = run_biased(setup, name, "bias, pfd and pump at rest with vctrl held", rows, ".tran 1p 2p")
     ports = {"iunit", "ibias", "vpre", "vcal", "up", "upb", "dn", "dnb"}
     nodes = {}
     for vector, values in waves.items():
