@@ -821,7 +821,9 @@ Whole deck at ff
 Operating points of the pump decks
    At ff the pulse deck found no operating point with en low, in xbias.pm1, and it converged with the nodeset on
    the beta multiplier's pb and na that the model bench's pump decks use. The same nodeset broke the settling
-   run's operating point at tt, so the settling run and the rest run of the whole deck keep none. The ring start
+   run's operating point at tt, while without it the settling run found none at ff. Every deck of the bench that
+   holds the bias therefore runs with the nodeset, and again without it where its operating point fails. The ring
+   start
    decks under ``uic`` stopped at ff in their first 150 ps at the ring's enable node. They now solve their
    operating point with the block decks' running ring held by ``.ic``, at the ring decks' 2.5 ps, with a
    1 GOhm shunt on every node for pulse_swallow's dynamic nodes.
