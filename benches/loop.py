@@ -215,8 +215,8 @@ def search_blocks(setup):
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         path = pool.submit(run_path, rings, found["vpre"], target)
         pfd = pfd_pulses(setup, found["vpre"])
-        first = run(setup, "ring_first", "ring and divider from a running ring at vpre",
-                    *ring_start_deck(setup, FIRST_BAND, found["vpre"], rings.start, blocks.RING_STEP))
+        first, _ = run_ring_start(setup, "ring_first", "ring and divider from a running ring at vpre", FIRST_BAND,
+                                  found["vpre"], rings.start)
         path.result()
     found |= pfd
     found["prescaler_delay"], found["divider_delay"] = divider_delays(setup, first)
@@ -575,7 +575,7 @@ def ic_rows(nodes):
             for at in range(0, len(names), 8)]
 
 
-def ring_start_deck(setup, band, vctrl, start, step):
+def ring_start_deck(setup, band, vctrl, start, step, shunt=False):
     """The ring and the divider at a band with vctrl held, from the block decks' running ring (start, .ic rows) for
     RING_SETTLE and then RING_DIV_PERIODS div periods. dcc_delay, the ring's other load, is left out, because it
     moves the ring's frequency by under 0.001 % and costs half the deck's time."""
@@ -591,11 +591,28 @@ def ring_start_deck(setup, band, vctrl, start, step):
             "Cw_ring ring 0 {cwire_fast}", "Cw_mc mc 0 {cwire_fast}", "Cw_pclk pclk 0 {cwire_fast}",
             "Cw_div div 0 {cwire}", "Cw_vctrl vctrl 0 {cwire}",
             # the operating point is solved with the ring's and prescaler's nodes held by .ic, as in the block
-            # decks; under uic the ring's inner nodes start at zero, and at ff the run stopped in its first 150 ps.
-            # pulse_swallow's dynamic nodes need a 1 GOhm shunt on every node at ff, as dcc_delay's do in the
-            # divider deck.
-            ".options rshunt=1e9", *start, ".save all"]
+            # decks; under uic the ring's inner nodes start at zero, and at ff the run stopped in its first 150 ps
+            *start, ".save all"]
+    if shunt:
+        # a 1 GOhm shunt on every node, as dcc_delay's varactors need in the divider deck at ff, moved the ring
+        # by about 400 ppm at tt, so it serves only where the operating point fails without it
+        rows.append(".options rshunt=1e9")
     return rows, f".tran 1p {stop:g} 0 {step:.4g}"
+
+
+def run_ring_start(setup, name, title, band, vctrl, start):
+    """A ring start deck at the whole deck's step, so that both time the ring alike, or at the ring decks' step
+    where that stops it, as it does at ff, and last with a shunt on every node. It returns the waves and the
+    step."""
+    tries = ((deck_step(setup), False), (blocks.RING_STEP, False), (blocks.RING_STEP, True))
+    for index, (step, shunt) in enumerate(tries):
+        try:
+            return run(setup, name, title, *ring_start_deck(setup, band, vctrl, start, step, shunt)), step
+        except spice.SimulationError:
+            log = (setup["folder"] / f"{name}.log").read_text(errors="replace").lower()
+            if "timestep too small" not in log or index == len(tries) - 1:
+                raise
+    raise AssertionError
 
 
 def running_deck_state(waves, at):
@@ -803,14 +820,14 @@ def main():
     lock = ring_curve(params, band, 1.0).vctrl_for(band, target)
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         title = "ring and divider from a running ring at the lock point"
-        ring_job = pool.submit(run, setup, "ring_start", title,
-                               *ring_start_deck(setup, band, lock, start, blocks.RING_STEP))
+        ring_job = pool.submit(run_ring_start, setup, "ring_start", title, band, lock, start)
         pump_params, pumped = lock_pump(setup, params, gain, lock)
-        ring_waves = ring_job.result()
+        ring_waves, ring_step = ring_job.result()
     ring_start, ring_frequency = start_from_ring(setup, ring_waves)
     scale = ring_frequency / ring_curve(params, band, 1.0).tuning[band](lock)
     ring_run = (ring_waves, ring_start, ring_frequency, lock)
-    figures |= {"fitted_lock_vctrl_v": lock, "deck_scale_ppm": (scale - 1) * 1e6}
+    figures |= {"fitted_lock_vctrl_v": lock, "deck_scale_ppm": (scale - 1) * 1e6,
+                "ring_start_step_ps": ring_step * 1e12}
     figures |= pumped
 
     settled = settle(setup, params, pump_params, ring_leak, band, gain, scale)
