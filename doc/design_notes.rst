@@ -825,5 +825,12 @@ Operating points of the pump decks
    holds the bias therefore runs with the nodeset, and again without it where its operating point fails. The ring
    start
    decks under ``uic`` stopped at ff in their first 150 ps at the ring's enable node. They now solve their
-   operating point with the block decks' running ring held by ``.ic``, at the ring decks' 2.5 ps, with a
-   1 GOhm shunt on every node for pulse_swallow's dynamic nodes.
+   operating point with the block decks' running ring held by ``.ic``.
+
+Ring start deck off the whole deck
+   With a 1 GOhm shunt on every node and a 2.5 ps step, the ring start deck read 4.99588 GHz at 0.31954 V at tt,
+   and the whole deck at 4 ps then ran 460 ppm under the frequency that the deck had predicted for the settled
+   vctrl. The first reference edge came 4.4 ps off the settled phase, and the grid error was 5.93 ps against the
+   limit of 5 ps (loop bench at tt, schematic). Without the shunt, at the whole deck's 4 ps, the two decks agreed
+   within 84 ppm and the grid error was 1.51 ps. The ring start deck now runs at the whole deck's step and
+   without the shunt, falling back to 2.5 ps and then to the shunt only where a run stops.
