@@ -834,3 +834,14 @@ Ring start deck off the whole deck
    limit of 5 ps (loop bench at tt, schematic). Without the shunt, at the whole deck's 4 ps, the two decks agreed
    within 84 ppm and the grid error was 1.51 ps. The ring start deck now runs at the whole deck's step and
    without the shunt, falling back to 2.5 ps and then to the shunt only where a run stops.
+
+Grid error at 4 ps against 2 ps
+   The whole deck of the loop bench's run at tt (schematic, ring start deck under ``uic`` at 4 ps) was run again
+   at a 2 ps maximum step from the same start and measured again with ``loop.py --measure``. At 2 ps the deck's
+   ring ran at 5.00257 GHz against 4.99966 GHz at 4 ps at the same vctrl, 581 ppm faster, so the deck started
+   from the state that the 4 ps ring had set was 497 ppm off lock. Its grid error over the first ten cycles read
+   6.34 ps against 1.51 ps at 4 ps, while the count (no errors), the power (1.500 against 1.501 mW), the sign of
+   the correction and the agreement (0.67 against 1.44 %) held. The step changes the simulated ring's frequency,
+   which the loop absorbs, and the grid error at 2 ps comes from a start that is not in lock at that step. The
+   ring start deck therefore runs at the whole deck's step, and a comparison of the grid error alone needs the
+   ring start, settling and whole-deck runs all at 2 ps, which was not run.
