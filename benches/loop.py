@@ -215,8 +215,8 @@ def search_blocks(setup):
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         path = pool.submit(run_path, rings, found["vpre"], target)
         pfd = pfd_pulses(setup, found["vpre"])
-        first, _, _ = run_ring_start(setup, "ring_first", "ring and divider from a running ring at vpre",
-                                     FIRST_BAND, found["vpre"], rings.start)
+        first, _ = run_ring_start(setup, "ring_first", "ring and divider from a running ring at vpre", FIRST_BAND,
+                                  found["vpre"], rings.start)
         path.result()
     found |= pfd
     found["prescaler_delay"], found["divider_delay"] = divider_delays(setup, first)
@@ -602,12 +602,12 @@ def ring_start_deck(setup, band, vctrl, start, step, shunt=False):
 
 def run_ring_start(setup, name, title, band, vctrl, start):
     """A ring start deck at the whole deck's step, so that both time the ring alike, or at the ring decks' step
-    where that stops it, as it does at ff, and last with a shunt on every node. It returns the waves, the step
-    and whether the shunt was needed, which the whole deck then takes as well."""
+    where that stops it, as it does at ff, and last with a shunt on every node. It returns the waves and the
+    step."""
     tries = ((deck_step(setup), False), (blocks.RING_STEP, False), (blocks.RING_STEP, True))
     for index, (step, shunt) in enumerate(tries):
         try:
-            return run(setup, name, title, *ring_start_deck(setup, band, vctrl, start, step, shunt)), step, shunt
+            return run(setup, name, title, *ring_start_deck(setup, band, vctrl, start, step, shunt)), step
         except spice.SimulationError:
             log = (setup["folder"] / f"{name}.log").read_text(errors="replace").lower()
             if "timestep too small" not in log or index == len(tries) - 1:
@@ -647,7 +647,7 @@ def start_from_ring(setup, waves):
     return div[-2] - DIV_LEAD, RATIO / (div[-1] - div[-2])
 
 
-def whole_deck(setup, band, gain, vctrl, vmid, en_at, reference, stop, saved, start, step, shunt):
+def whole_deck(setup, band, gain, vctrl, vmid, en_at, reference, stop, saved, start, step):
     vdd = setup["vdd"]
     mid = blocks.inner_node(setup)
     rows = [f".include {ROOT / 'cells' / 'cuyclock_top.sp'}", "Vdd vdd 0 {vdd}", *reference,
@@ -658,8 +658,6 @@ def whole_deck(setup, band, gain, vctrl, vmid, en_at, reference, stop, saved, st
              f"Vc_rst rst 0 pwl(0 {vdd:g} 0.5n {vdd:g} 0.52n 0)",
              "Xtop " + " ".join(PORTS) + " cuyclock_top",
              "Cload clk_out 0 {50f*cscale}",
-             # the ring start deck's shunt, where it needed one, so that both decks run the ring alike
-             *([".options rshunt=1e9"] if shunt else []),
              # the operating point is solved with every node of the bias, pfd, pump, ring and divider held by .ic,
              # which starts the devices' inner nodes consistent with them; under uic they start at zero, and the
              # ring ran 3 % slow for its first 0.5 ns and came 66 ps late to its first div edge (tt)
@@ -683,7 +681,7 @@ def in_lock(setup, params, band, gain, scale, settled, ring_run):
 
     # the ring and divider start where the ring start deck was DIV_LEAD before a div edge; the next div edge
     # follows one period later at the frequency that the fit gives for the settled vctrl
-    ring_waves, ring_start, ring_frequency, ring_vctrl, shunt = ring_run
+    ring_waves, ring_start, ring_frequency, ring_vctrl = ring_run
     curve = ring_curve(params, band, scale).tuning[band]
     expected = ring_frequency * curve(vctrl) / curve(ring_vctrl)
     first = DIV_LEAD + RATIO / expected - offset
@@ -696,7 +694,7 @@ def in_lock(setup, params, band, gain, scale, settled, ring_run):
     title = "whole transistor deck started in lock, then a reference phase step"
     for step in (deck_step(setup), blocks.RING_STEP):
         rows, analysis = whole_deck(setup, band, gain, vctrl, vmid, first - EN_LEAD, reference_rows(setup, rises),
-                                    stop, saved, start, step, shunt)
+                                    stop, saved, start, step)
         try:
             waves = run(setup, "lock", title, rows, analysis)
             break
@@ -824,12 +822,12 @@ def main():
         title = "ring and divider from a running ring at the lock point"
         ring_job = pool.submit(run_ring_start, setup, "ring_start", title, band, lock, start)
         pump_params, pumped = lock_pump(setup, params, gain, lock)
-        ring_waves, ring_step, shunt = ring_job.result()
+        ring_waves, ring_step = ring_job.result()
     ring_start, ring_frequency = start_from_ring(setup, ring_waves)
     scale = ring_frequency / ring_curve(params, band, 1.0).tuning[band](lock)
-    ring_run = (ring_waves, ring_start, ring_frequency, lock, shunt)
+    ring_run = (ring_waves, ring_start, ring_frequency, lock)
     figures |= {"fitted_lock_vctrl_v": lock, "deck_scale_ppm": (scale - 1) * 1e6,
-                "ring_start_step_ps": ring_step * 1e12, "node_shunt": int(shunt)}
+                "ring_start_step_ps": ring_step * 1e12}
     figures |= pumped
 
     settled = settle(setup, params, pump_params, ring_leak, band, gain, scale)
