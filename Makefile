@@ -44,7 +44,7 @@ netlists: venv
 drawings: venv
 	$(PYTHON) -m cuyclock.schematics drawings
 
-# the loop bench at one corner, as CI runs it (about 12 minutes of CPU)
+# the loop bench at one corner, as CI runs it (about 15 minutes of CPU at tt)
 loop: venv
 	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-$(CORNER)
 
