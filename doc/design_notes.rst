@@ -845,3 +845,9 @@ Grid error at 4 ps against 2 ps
    which the loop absorbs, and the grid error at 2 ps comes from a start that is not in lock at that step. The
    ring start deck therefore runs at the whole deck's step, and a comparison of the grid error alone needs the
    ring start, settling and whole-deck runs all at 2 ps, which was not run.
+
+Agreement at every corner
+   With the pump's currents at the lock point and from short pulses, the agreement on the 100 ps step was 0.49 %
+   at tt, 0.47 % at ss and 2.51 % at ff (loop bench, schematic), against 2.24, 7.57 and 0.23 % before. At ss the
+   pulses gave 39.59 uA up and 40.19 uA down at 0.350 V, against steady currents of 39.31 and 39.34 uA at vpre.
+   The loop bench's figures at every corner are in the attempt record doc/attempts/loop-3.rst.
