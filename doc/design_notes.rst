@@ -779,7 +779,8 @@ Breakpoints cost more than their spacing
    The first windows were a source with a corner every 6.7 ps, and the settling run at tt took 121284 points for
    962 ns. ngspice cuts the first step after every breakpoint to a tenth of the time to the next one, so each gap
    took four points, and in lock the reference's corners and those behind the div edge, a few picoseconds apart,
-   split every gap in two. One train of points for overlapping windows brought the run to 103283 points. Note
+   split every gap in two. One train of points for overlapping windows brought the run to 103283 points, and
+   windows of 65 ps behind falling div edges to 90367 (942 ns, 360 s of CPU). Note
    that XSPICE bridges and gates default to 1 ns of delay and refuse a delay under 1 ps.
 
 Whole deck started under uic
@@ -800,8 +801,8 @@ Ring start and free-running frequency
    frequency that the fit gives for the settled vctrl. That div period, in which the pump has not yet acted,
    gives the deck's own free-running frequency to the model. dcc_delay is left out of the ring start deck, because
    it moves the ring by under 0.001 % and costs half of a ring deck's time. At tt (loop bench, schematic) the ring
-   start deck read 4.99629 GHz at 0.31902 V, 742 ppm under the fitted curve, and the whole deck 4.99966 GHz at the
-   settled 0.31818 V, 84 ppm under the scaled fit.
+   start deck read 4.99402 GHz at 0.31954 V, 1196 ppm under the fitted curve, and the whole deck 4.99991 GHz at the
+   settled 0.31819 V, 40 ppm under the scaled fit.
 
 Pump at the lock point
    The agreement at ss was 7.57 %, against 2.24 % at tt and 0.23 % at ff, because the model took the pump's
@@ -850,4 +851,4 @@ Agreement at every corner
    With the pump's currents at the lock point and from short pulses, the agreement on the 100 ps step was 0.49 %
    at tt, 0.47 % at ss and 2.51 % at ff (loop bench, schematic), against 2.24, 7.57 and 0.23 % before. At ss the
    pulses gave 39.59 uA up and 40.19 uA down at 0.350 V, against steady currents of 39.31 and 39.34 uA at vpre.
-   The loop bench's figures at every corner are in the attempt record doc/attempts/loop-3.rst.
+   The loop bench's figures at every corner are recorded as loop attempt 3.
