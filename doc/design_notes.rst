@@ -755,8 +755,8 @@ Loop bench in CI
 
 The PFD's time step
    With a maximum step over about 3 ps the PFD stopped with "timestep too small" at an input edge or its reset
-   edge, at every corner and with any integration method or tolerance. The cause is in the step control, not in
-   one node of the PFD. ngspice does not limit the step across a transition of the BSIM-CMG devices: in a chain of
+   edge, at every corner and with every integration method and tolerance tried. The cause is in the step
+   control, not in one node of the PFD. ngspice does not limit the step across a transition of the BSIM-CMG devices: in a chain of
    two PFD input inverters at a 100 ps maximum step, a node moved 0.35 V in one 8 ps step and the next node
    0.53 V in the following 6 ps step, and no step was cut. The only capacitors that the step control sees are the
    0.15 fF wire loads, whose charge stays far below ``chgtol`` (1e-14 C). A step that lands on a transition of the
@@ -772,16 +772,17 @@ The PFD's time step
    div edge, and close when the PFD has settled: in a 1 ps run of the PFD at tt its last inverter switched 136 ps
    after the later rising input, 93 ps after a falling reference edge and 60 ps after a falling div edge, so the
    windows are 150, 110 and 65 ps. Between windows the step grows to 80 ps, under half a ring period, because
-   d_osc only schedules its next edge at an analog time point. Over the first 100 ns from a 3.5 % frequency
-   error, the phase error at each reference edge agreed with a run at a fixed 3 ps step within 0.6 ps.
+   d_osc only schedules its next edge at an analog time point. In a 100 ns trial from a 3.5 % frequency error
+   (tt, an earlier form of the windows), the phase error at each reference edge agreed with a run at a fixed 3 ps
+   step within 0.8 ps.
 
 Breakpoints cost more than their spacing
    The first windows were a source with a corner every 6.7 ps, and the settling run at tt took 121284 points for
    962 ns. ngspice cuts the first step after every breakpoint to a tenth of the time to the next one, so each gap
    took four points, and in lock the reference's corners and those behind the div edge, a few picoseconds apart,
    split every gap in two. One train of points for overlapping windows brought the run to 103283 points, and
-   windows of 65 ps behind falling div edges to 90367 (942 ns, 360 s of CPU). Note
-   that XSPICE bridges and gates default to 1 ns of delay and refuse a delay under 1 ps.
+   windows of 65 ps behind falling div edges to 90367 (942 ns, 360 s of CPU). Note that XSPICE bridges and
+   gates default to 1 ns of delay and refuse a delay under 1 ps.
 
 Whole deck started under uic
    Started under ``uic`` from the ring start deck's node voltages, the whole deck's ring ran 3 % slow for its
@@ -806,10 +807,11 @@ Ring start and free-running frequency
 
 Pump at the lock point
    The agreement at ss was 7.57 %, against 2.24 % at tt and 0.23 % at ff, because the model took the pump's
-   steady currents at vctrl = 0.30 V while the loop at ss locks near 0.24 V. The model now takes the pump's steady
-   currents at every g from operating points at the fitted lock point, and at the chosen g the currents of short
-   pulses, from the charge that each reference cycle puts into vctrl with div 100 ps late or early against div on
-   time, which gives pulses as long as those after the phase step. At tt (loop bench, schematic, g code 3) the
+   steady currents at vctrl = 0.30 V while the loop at ss locked near 0.24 V in those runs. The model now takes
+   the pump's steady currents at every g from operating points at the fitted lock point, and at the chosen g the
+   currents of short pulses, from the charge that each reference cycle puts into vctrl with div 100 ps late or
+   early against div on time, which gives pulses as long as those after the phase step. At tt (loop bench,
+   schematic, g code 3) the
    steady currents were 40.81 uA up and 40.82 uA down at 0.319 V against 40.62 and 40.63 uA at 0.30 V, and the
    pulses gave 40.46 uA up and 41.34 uA down.
 
