@@ -755,15 +755,15 @@ Loop bench in CI
 
 The PFD's time step
    With a maximum step over about 3 ps the PFD stopped with "timestep too small" at an input edge or its reset
-   edge, at every corner and with every integration method and tolerance tried. The cause is in the step
-   control, not in one node of the PFD. ngspice does not limit the step across a transition of the BSIM-CMG
-   devices. In a chain of two PFD input inverters at a 100 ps maximum step, a node moved 0.35 V in one 8 ps step
-   and the next node 0.53 V in the following 6 ps step, and no step was cut. The only capacitors that the step control sees are the
-   0.15 fF wire loads, whose charge stays far below ``chgtol`` (1e-14 C). A step that lands on a transition of the
-   PFD's flip-flops then fails to converge, and so does every shorter retry. Storage capacitors of 2 to 5 fF on
-   every stack node did not help. With ``chgtol`` at 1e-18 C the wire loads did limit the step, and the PFD ran
-   at a 100 ps maximum step, but the settling run then took 23109 points and 155 s of CPU for 100 ns, against
-   12110 points and 49 s for the windows below (trials at tt, schematic, nominal model parameters).
+   edge, at every corner and with every integration method and tolerance tried. The cause is in the step control,
+   not in one node of the PFD. ngspice does not limit the step across a transition of the BSIM-CMG devices. In a
+   chain of two PFD input inverters at a 100 ps maximum step, a node moved 0.35 V in one 8 ps step and the next
+   node 0.53 V in the following 6 ps step, and no step was cut. The only capacitors that the step control sees are
+   the 0.15 fF wire loads, whose charge stays far below ``chgtol`` (1e-14 C). A step that lands on a transition of
+   the PFD's flip-flops then fails to converge, and so does every shorter retry. Storage capacitors of 2 to 5 fF on
+   every stack node did not help. With ``chgtol`` at 1e-18 C the wire loads did limit the step, and the PFD ran at
+   a 100 ps maximum step, but the settling run then took 23109 points and 155 s of CPU for 100 ns, against 12110
+   points and 49 s for the windows below (trials at tt, schematic, nominal model parameters).
 
    The settling run's ring and divider are now XSPICE event models (d_osc from the fitted tuning curve, d_fdiv
    by N, and a dac_bridge with {tedge} edges into {rsource}), so no analog node of theirs holds the step. A
