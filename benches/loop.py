@@ -321,17 +321,12 @@ def merged_windows(windows, gap):
     return merged
 
 
-def envelope(windows, gap, low=0.0, high=1e-3, every=False):
-    """A pwl that rises over one gap into each window and falls over one gap after it, or with every=True a corner
-    at each gap inside it."""
-    points = [(0.0, low)]
+def envelope(windows, gap):
+    """A pwl from 0 to 1 that rises over one gap into each window and falls over one gap after it."""
+    points = [(0.0, 0.0)]
     for start, stop in windows:
-        if every:
-            times = start + gap * np.arange(round((stop - start) / gap) + 1)
-            points += [(at, high * (index % 2)) for index, at in enumerate(times, 1) if at > points[-1][0]]
-        else:
-            points += [(at, level) for at, level in ((start - gap, low), (start, high), (stop, high),
-                                                     (stop + gap, low)) if at > points[-1][0]]
+        points += [(at, level) for at, level in ((start - gap, 0.0), (start, 1.0), (stop, 1.0), (stop + gap, 0.0))
+                   if at > points[-1][0]]
     return bench.pwl(points)
 
 
@@ -346,7 +341,7 @@ def paced_rows(setup, windows, digital_edges=None):
     by side would split every gap."""
     gap = step_gap(setup)
     delay = f"rise_delay={DIGITAL_DELAY:g} fall_delay={DIGITAL_DELAY:g}"
-    rows = [f"Vpaced_known paced_known 0 {envelope(merged_windows(windows, gap), gap, high=1.0)}",
+    rows = [f"Vpaced_known paced_known 0 {envelope(merged_windows(windows, gap), gap)}",
             "apaced_adc [paced_known] [paced_known_d] paced_adc",
             f".model paced_adc adc_bridge(in_low=0.5 in_high=0.5 {delay})"]
     window = "paced_known_d"

@@ -210,7 +210,7 @@ def test_merged_windows_join_close_windows_on_one_grid():
 
 
 def test_envelope_rises_and_falls_once_a_window():
-    text = loop.envelope(loop.merged_windows([(10e-12, 20e-12), (21e-12, 30e-12)], 1e-12), 1e-12, high=1.0)
+    text = loop.envelope(loop.merged_windows([(10e-12, 20e-12), (21e-12, 30e-12)], 1e-12), 1e-12)
     values = [float(word) for word in text[4:-1].split()]
     times, levels = values[0::2], values[1::2]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
