@@ -358,7 +358,7 @@ def paced_rows(setup, windows, digital_edges=None):
              f"fall_delay={gap - 2 * DIGITAL_DELAY:.9e})",
              "apaced_invert paced_back paced_back_n paced_invert", f".model paced_invert d_inverter({delay})",
              "apaced_dac [paced_ticks] [paced] paced_dac",
-             # each ramp ends on the next tick, so that it adds no time point of its own
+             # each ramp lasts one gap, so that it ends close to the next tick
              f".model paced_dac dac_bridge(out_low=0 out_high=1m t_rise={gap:.9e} t_fall={gap:.9e})",
              "Rpaced paced 0 1k"]
     return rows
