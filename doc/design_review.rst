@@ -276,3 +276,84 @@ Review of the first transistor loop
      - The osc bench's operating point converged only through ngspice's transient fallback.
      - The osc bench starts from a supply ramp with its initial conditions stated.
      - The note is gone from the osc bench's runs.
+
+Review of the logic, the model and the drawn cells
+--------------------------------------------------
+
+This review read the netlists, the RTL, the benches and a clean-clone sign-off, and timed the loop bench's decks
+at tt. Rows R27, R28 and R35 to R37 concern the duty corrector and are taken up with its redesign.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Row
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R26
+     - high
+     - The loop bench cost 51 to 71 CPU minutes a corner, so its rows had left CI.
+     - The loop bench runs only the decks that its runs use: the pump, preset and filter decks, ring decks of
+       the bands that the search visits, a short PFD pulse deck and a ring start deck. The whole deck starts at
+       its operating point with the ring running, at a 4 ps step (2.5 ps where 4 ps stops it), and its first
+       div period with the pump idle gives the free-running frequency, so the two free runs are gone. The model
+       bench's ring decks start from a running ring and its pump currents are operating points.
+     - Loop bench at tt, ss and ff in every CI run. The grid error at 2 ps against 4 ps at tt is recorded in
+       the design notes (Loop bench in CI).
+   * - R29
+     - high
+     - A second ratio write on the edge where RATIO_LOAD saw its acknowledgement was lost, and the loop locked at
+       the old N with lock and gate_en high. The same held at REF_WAIT's exit.
+     - RATIO_LOAD and REF_WAIT's exit test the write of their own edge, and a load starts only while the
+       handshake with div_clk is idle, so a write during a load is loaded after it. At REF_WAIT's exit a pending
+       write goes ahead of FAIL.
+     - Logic bench: a second legal write on each of the 16 edges after a first, and a write on each edge from 6
+       before to 6 after REF_WAIT's exit, with m, s and n checked against RATIO once the load has finished. Both
+       cases failed on the earlier RTL.
+   * - R30
+     - medium
+     - The reference-loss skew sweep moved the reference against div's rising edge, so the detector's own pair
+       never came closer than 500 ps.
+     - div's falling edge is moved in 5 ps steps from 800 ps after the reference edge to 300 ps before it, then
+       to 300 ps after it, then onto it.
+     - Logic bench skew sweep, which checks that both crossings and the coincidence were reached with lock held.
+   * - R31
+     - low
+     - Count B started 74 ns after cal rose, against the 80 ns to which the calibration step is held.
+     - The count window opens two cycles later, so the first sample counted is taken 82 ns after cal rises.
+     - Logic bench calibration-wait case (82.6 ns at tt); row pump_cal_step stays at 80 ns.
+   * - R32
+     - low
+     - model.Loop carried the switches dead_pump and flat_tuning.
+     - The switches are gone. The logic bench builds a zero pump current and a flat tuning table as parameter
+       sets.
+     - Logic bench: both dead-pump cases still end in cal_fail, and the ring without tuning in FAIL.
+   * - R33
+     - high
+     - The pump deck read the first down current at N = 16 as 1.0 uA against 24.5 uA up at slow, cold and low
+       supply with passives 20 % high, and the model took half the pump current at N = 16 unjudged.
+     - The circuit starts in time. The deck had held n and k at 0 until 2 ns before its first slot, a state
+       that the logic never sets, so the down path's replica amplifier only began to slew when the codes were
+       set. With the codes set from power-up the down current is within 0.3 % of its value 125 ns after run.
+       The pump currents are now operating points at every n and g, and a deck of its own reads the first up
+       and down pulses after the 64-cycle preset at N = 16.
+     - Model bench at every corner: rows pump_ratio_error (at most 2 %) and pump_first_pulse (at most 2 %),
+       also run at the four crossings (ratio error 0.27 to 1.12 %, first pulse within 0.024 %). A pump made
+       wrong at N = 24 alone in a copy read 4.38 % and failed the row.
+   * - R34
+     - medium
+     - The PFD stopped any maximum step over 3 ps, so the settling run sat at 3 ps between reference edges.
+     - The PFD's circuit is unchanged, because 2 to 5 fF on its stack nodes did not lift the limit. The
+       settling run's ring and divider are XSPICE d_osc and d_fdiv, and time points are forced only in short
+       windows after each PFD edge, so the step grows to 80 ps between them.
+     - Loop bench's settling run at every corner (settle_points). The circuit cause of R16 stays open: the spur
+       bench's lock runs at ff still need a 4 ps step.
+   * - R38
+     - medium
+     - The search's first window after a ratio write could overlap the preset's slew from either end of vctrl.
+     - Every load is followed by the whole 64-cycle preset with pre high, longer than the 32 cycles needed, so
+       the RTL needed no change.
+     - Model bench at every corner: a ratio write at N = 16, 20 and 24 from vctrl at 0.15 and 0.45 V must pick
+       the cold start's band (row ratio_write_band).
