@@ -33,28 +33,28 @@ about 50 ps at the PFD) and a matching count.
 ## Results
 
 The table is `spec/table.md` of the `signoff run` that `.ci/run` made on a clean clone of this tree at commit
-eadd1f1 on 2026-12-21 (verdict SIGNOFF OPEN, every failure listed in `signoff/pending`). Every figure comes from the
+8c44ce2 on 2026-12-21 (verdict SIGNOFF OPEN, every failure listed in `signoff/pending`). Every figure comes from the
 transistor-level schematic without layout, except the model rows, which come from the model fitted to the
 corner's transistor block decks, and the logic rows, which come from the RTL in Icarus.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | lowest output frequency reached by the bands | at most 4 | 3.859 | GHz | ff | 1.7426 | 3.859 | met on the schematic |
-| highest output frequency reached by the bands | at least 6 | 6.0743 | GHz | ss | 6.0743 | 11.376 | met on the schematic |
-| least overlap of adjacent bands, as a share of a band's range | at least 10 | 61.345 | % | ss | 61.345 | 77.874 | met on the schematic |
-| lock time from reset, band search included (model) | at most 3 | 2.6815 | us | ss | 2.1295 | 2.6815 | met on the schematic |
-| least loop bandwidth over every ratio (model) | at least 3 | 4.5662 | MHz | ss | 4.5662 | 5.1093 | met on the schematic |
-| greatest loop bandwidth over every ratio (model) | at most 8 | 6.5248 | MHz | ff | 5.4132 | 6.5248 | met on the schematic |
-| least phase margin over every ratio (model) | at least 55 | 63.371 | deg | ff | 63.371 | 70.228 | met on the schematic |
+| highest output frequency reached by the bands | at least 6 | 6.0743 | GHz | ss | 6.0743 | 11.375 | met on the schematic |
+| least overlap of adjacent bands, as a share of a band's range | at least 10 | 61.345 | % | ss | 61.345 | 77.857 | met on the schematic |
+| lock time from reset, band search included (model) | at most 3 | 2.6815 | us | ss | 2.1255 | 2.6815 | met on the schematic |
+| least loop bandwidth over every ratio (model) | at least 3 | 4.5724 | MHz | ss | 4.5724 | 5.1096 | met on the schematic |
+| greatest loop bandwidth over every ratio (model) | at most 8 | 6.8065 | MHz | ff | 5.3698 | 6.8065 | met on the schematic |
+| least phase margin over every ratio (model) | at least 55 | 63.387 | deg | ff | 63.387 | 70.245 | met on the schematic |
 | integrated jitter, 10 kHz to 125 MHz, at 5.0 GHz (estimate from .noise and impulse sensitivity) | at most 4 |  | ps |  |  |  | not measured |
 | integrated jitter, stretch target | at most 3 |  | ps |  |  |  | not measured (stretch) |
-| reference spur at 250 MHz offset | at most -35 | -97.074 | dBc | ss | -97.074 | -97.074 | met on the schematic |
+| reference spur at 250 MHz offset | at most -35 | -97.122 | dBc | ss | -97.122 | -97.122 | met on the schematic |
 | duty-cycle error after trim, worst over inputs 40 to 60 % and mismatch seeds | at most 2 |  | % |  |  |  | not measured |
-| shortest high or low phase at the output through band search and ratio change | at least 67 | 72.091 | ps | ss | 72.091 | 78.731 | met on the schematic |
-| transistor loop: output edges against an ideal N x fref grid, last ten reference cycles | at most 5 |  | ps |  |  |  | not measured |
-| transistor loop: output edges against an ideal N x fref grid, last ten reference cycles | at most 5 |  | ps |  |  |  | not measured |
-| model against transistors on the phase-step response, largest difference as a share of the step | at most 20 |  | % |  |  |  | not measured |
-| supply power of the whole IP at 5.0 GHz (transistors) | at most 20 |  | mW |  |  |  | not measured |
+| shortest high or low phase at the output through band search and ratio change | at least 67 | 72.085 | ps | ss | 72.085 | 78.751 | met on the schematic |
+| transistor loop: output edges against an ideal N x fref grid, last ten reference cycles | at most 5 | 1.1887 | ps | tt | 1.1887 | 1.1887 | met on the schematic |
+| transistor loop: output edges against an ideal N x fref grid, last ten reference cycles | at most 5 | 1.3451 | ps | ff | 1.1786 | 1.3451 | met on the schematic |
+| model against transistors on the phase-step response, largest difference as a share of the step | at most 20 | 2.5054 | % | ff | 0.29716 | 2.5054 | met on the schematic |
+| supply power of the whole IP at 5.0 GHz (transistors) | at most 20 | 1.5006 | mW | tt | 1.5006 | 1.5006 | met on the schematic |
 | divided-clock cycles from the last reference edge to the loss flag (logic bench on the model) | at most 16 | 6 | cycles | tt | 6 | 6 | met |
 | failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -64,69 +64,66 @@ corner's transistor block decks, and the logic rows, which come from the RTL in 
 | PFD reset pulse in lock at N = 16 and 24 and the largest g, the pulse farthest from the middle of 30 to 60 ps | at least 30, at most 60 | 54.614 | ps | ss | 54.614 | 54.614 | met on the schematic |
 | ratios from 16 to 24 that the divider missed at 1.8, 5 and 15 GHz | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | highest input frequency up to which every tested ratio divides, against 1.3 times the ring's fastest | at least 15 | 20 | GHz | tt | 20 | 20 | met on the schematic |
-| duty detector output per 1 % of duty at rep, vdd/100 over the supply range | at least 6, at most 8 | 6.5976 | mV/% | ss | 6.5976 | 7.3511 | met on the schematic |
-| dcc_delay shortening reach, 25 ps for a 60 % input at 4 GHz plus the 3-sigma comparator offset | at least 47 | 47.803 | ps | ff | 47.803 | 71.791 | met on the schematic |
-| dcc_delay lengthening reach, 25 ps for a 40 % input at 4 GHz plus the 3-sigma comparator offset | at least 47 | 51.48 | ps | ff | 51.48 | 57.48 | met on the schematic |
+| duty detector output per 1 % of duty at rep, vdd/100 over the supply range | at least 6, at most 8 | 6.5987 | mV/% | ss | 6.5987 | 7.3494 | met on the schematic |
+| dcc_delay shortening reach, 25 ps for a 60 % input at 4 GHz plus the 3-sigma comparator offset | at least 47 | 47.767 | ps | ff | 47.767 | 71.912 | met on the schematic |
+| dcc_delay lengthening reach, 25 ps for a 40 % input at 4 GHz plus the 3-sigma comparator offset | at least 47 | 51.43 | ps | ff | 51.43 | 57.42 | met on the schematic |
 | dcc_delay high phase rises with the code at the end codes, the centre and the largest carries | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | wrong chop_comparator decisions at +2 and -2 mV, inputs straight and swapped | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | out_buffer output rising above half supply while rst is high | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | trim searches that ended on code 0 or 127, over the seeds, the inputs and the forced 3-sigma offset | at most 0 |  |  |  |  |  | not measured |
 | output pulses before the gate opens or after it has closed, over band steps, ratio change, opening and start-up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| C1's node within 20 mV of vpre from the release of reset, against the search's first count (transistors) | at most 256 | 58.544 | ns | ss | 20.257 | 58.544 | met on the schematic |
-| lowest lock point over band grids shifted by 0 to 7 % inwards, slower at N = 16 and faster at N = 24 (model) | at least 0.15 | 0.17213 | V | ss | 0.17213 | 0.2905 | met on the schematic |
-| highest lock point over band grids shifted by 0 to 7 % inwards, slower at N = 16 and faster at N = 24 (model) | at most 0.45 | 0.4057 | V | ff | 0.31779 | 0.4057 | met on the schematic |
-| div periods of the whole transistor deck in lock that do not hold exactly N ring edges | at most 0 |  |  |  |  |  | not measured |
-| the whole deck's phase error shrinks and vctrl rises after a 100 ps reference phase step | at least 1 |  |  |  |  |  | not measured |
-| largest frequency step between adjacent bands at vpre | at most 7 | 6.9712 | % | ss | 5.6981 | 6.9712 | met on the schematic |
-| least oscillator gain over vctrl 0.15 to 0.45 V in the bands that a lock at 4 to 6 GHz can use | at least 1.8 | 1.8914 | GHz/V | ss | 1.8914 | 3.2283 | met on the schematic |
-| greatest oscillator gain over vctrl 0.15 to 0.45 V in the bands that a lock at 4 to 6 GHz can use | at most 6.8 | 6.615 | GHz/V | ff | 3.8925 | 6.615 | met on the schematic |
-| current that the running ring draws from vctrl, worst over vctrl 0.15 to 0.45 V and every band | at most 45 | 31.857 | nA | ff | 10.798 | 31.857 | met on the schematic |
-| least distance from 0.15 V or 0.45 V of the vctrl that holds 4, 5 or 6 GHz at one end of -40 to 125 C in the band picked at the other end | at least 0 | 0.0075663 | V | ff | 0.0075663 | 0.090743 | met on the schematic |
-| largest move from -40 to 125 C of a picked band's frequency at vpre | at most 2 | 1.926 | % | ss | 1.0576 | 1.926 | met on the schematic |
-| worst up/down current mismatch over vctrl 0.15 to 0.45 V, N = 16 and 24, k = 0 and 7 (schematic) | at most 2 | 1.0246 | % | ss | 0.22708 | 1.0246 | met on the schematic |
+| C1's node within 20 mV of vpre from the release of reset, against the search's first count (transistors) | at most 256 | 58.567 | ns | ss | 20.299 | 58.567 | met on the schematic |
+| largest departure of the pump current at N = 16 to 24 from N times its value per unit at N = 20, up and down averaged at k = 3 (schematic) | at most 2 | 1.0246 | % | ss | 0.37096 | 1.0246 | met on the schematic |
+| first down and up currents after the 64-cycle preset against the settled ones, N = 16 and k = 3, with the bias started from zero (schematic) | at most 2 | 0.014676 | % | ff | 0.0013787 | 0.014676 | met on the schematic |
+| lowest lock point over band grids shifted by 0 to 7 % inwards, slower at N = 16 and faster at N = 24 (model) | at least 0.15 | 0.17366 | V | ss | 0.17366 | 0.29059 | met on the schematic |
+| highest lock point over band grids shifted by 0 to 7 % inwards, slower at N = 16 and faster at N = 24 (model) | at most 0.45 | 0.40586 | V | ff | 0.30489 | 0.40586 | met on the schematic |
+| ratio writes at N = 16, 20 and 24 from vctrl at 0.15 and 0.45 V whose search kept another band than a cold start, or that left another ratio in use (model) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| div periods of the whole transistor deck in lock that do not hold exactly N ring edges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| the whole deck's phase error shrinks and vctrl rises after a 100 ps reference phase step | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| largest frequency step between adjacent bands at vpre | at most 7 | 6.9715 | % | ss | 5.6962 | 6.9715 | met on the schematic |
+| least oscillator gain over vctrl 0.15 to 0.45 V in the bands that a lock at 4 to 6 GHz can use | at least 1.8 | 1.8915 | GHz/V | ss | 1.8915 | 3.2282 | met on the schematic |
+| greatest oscillator gain over vctrl 0.15 to 0.45 V in the bands that a lock at 4 to 6 GHz can use | at most 6.8 | 6.6173 | GHz/V | ff | 3.9011 | 6.6173 | met on the schematic |
+| current that the running ring draws from vctrl, worst over vctrl 0.15 to 0.45 V and every band | at most 45 | 26.147 | nA | ff | 14.579 | 26.147 | met on the schematic |
+| least distance from 0.15 V or 0.45 V of the vctrl that holds 4, 5 or 6 GHz at one end of -40 to 125 C in the band picked at the other end | at least 0 | 0.00746 | V | ff | 0.00746 | 0.090865 | met on the schematic |
+| largest move from -40 to 125 C of a picked band's frequency at vpre | at most 2 | 1.9049 | % | ss | 1.0545 | 1.9049 | met on the schematic |
+| worst up/down current mismatch over vctrl 0.15 to 0.45 V, N = 16 and 24, k = 0 and 7 (schematic) | at most 2 | 1.0101 | % | ss | 0.092988 | 1.0101 | met on the schematic |
 | preset from vdd to within 20 mV of vpre at C1's inner node, within the 64 reference cycles before the band search | at most 256 | 97.473 | ns | ss | 19.701 | 97.473 | met on the schematic |
 | calibration step from vpre to vcal and back at C1's inner node, within the 20 reference cycles that the logic waits | at most 80 | 55.541 | ns | ss | 16.597 | 55.541 | met on the schematic |
 | shortest PFD reset pulse at zero phase error | at least 30 | 34.982 | ps | ff | 34.982 | 55.319 | met on the schematic |
 | longest PFD reset pulse at zero phase error | at most 60 | 55.319 | ps | ss | 35.088 | 55.319 | met on the schematic |
 | wrong slip readings at 0, +-30 ps (low) and +-70 ps (high) of phase error | at least 0, at most 0 | 0 | readings | tt | 0 | 0 | met on the schematic |
-| static phase offset from the vctrl leakage with the ring attached, at N = 16 and the smallest g | at most 10 | 2.0324 | ps | ss | 0.25075 | 2.0324 | met on the schematic |
+| static phase offset from the vctrl leakage with the ring attached, at N = 16 and the smallest g | at most 10 | 1.3974 | ps | ss | 0.049077 | 1.3974 | met on the schematic |
 
-The loop rows (lock_typical, lock, model_agreement, power, loop_count and loop_correction_sign) are not measured
-in CI. The loop bench takes 51 to 71 minutes of CPU a corner in runs that must follow one another, so it is a
-long run (`make loop CORNER=tt`, bench `loop_long`), and those rows stand in `signoff/pending`. Its settling run
-holds the transistor bias, PFD, pump and filter around a behavioural ring and divider fitted to the corner's
-blocks, and starts from the search's preset 3.5 % slow with div 1 ns late. The transistor run then starts the
-whole deck at the settled vctrl, C1 and phase offset, with the bias, PFD and pump at their operating point,
-judges the first ten reference cycles, and follows a 100 ps reference phase step for ten more, against the
-model started from the same state with the deck's own ring frequency.
-
-The table gives the runs of `make loop` at each corner on the hand-written cell netlists that the schematics
-replaced, before the replica's pull-up in out_buffer went from 8 to 7 fins (schematic transistors, behavioural
-ring and divider in the settling run only). Every loop row is met in them.
+The loop bench runs in CI at every corner. Its settling run holds the transistor bias, PFD, pump and filter
+around the ring and divider as XSPICE event models (d_osc from the corner's fitted tuning curve, d_fdiv), starts
+from the search's preset 3.5 % slow with div 1 ns late, and forces time points only in short windows after each
+PFD edge. The transistor run then starts the whole deck at the settled vctrl, C1 and phase offset, with the ring
+running and the bias, PFD and pump at their operating point. Its first div period, before the pump acts, gives
+the deck's own free-running frequency for the model. The next ten reference cycles give the grid error, the count
+and the power, and a 100 ps reference phase step is followed for ten more, against the model started from the
+same state with the pump's currents at the lock point. The figures below are from the same sign-off (settling run
+with the behavioural ring and divider, transistor run on the whole schematic).
 
 | Figure | Unit | tt | ss | ff |
 |---|---|---|---|---|
-| settling time of the settling run | ns | 794 | 1222 | 382 |
-| model's settling time from the same start | ns | 842 | 1266 | 374 |
-| static phase offset at the end of the settling run | ps | -1.85 | -1.62 | -6.43 |
-| whole deck's ring against the block fit at the lock point | ppm | -495 | -160 | -942 |
-| whole deck's ring against the scaled fit at the settled start | ppm | -38 | -53 | 59 |
-| grid error over the first ten cycles in lock | ps | 0.637 | 2.299 | 1.518 |
-| div periods without exactly 20 ring edges |  | 0 | 0 | 0 |
-| div periods counted |  | 20 | 20 | 20 |
-| phase error in the first cycle after the 100 ps step | ps | -100.1 | -101.5 | -99.2 |
-| phase error ten cycles after the step | ps | -36.2 | -43.1 | -29.5 |
-| C1's node ten cycles after the step, against before it | mV | 0.360 | 0.342 | 0.487 |
-| correction of the right sign |  | 1 | 1 | 1 |
-| largest difference from the model, share of the step | % | 2.24 | 7.57 | 0.23 |
-| supply power in lock | mW | 1.501 | 1.333 | 1.788 |
-| CPU time of the bench | s | 3615 | 4287 | 3051 |
+| band and g code picked by the RTL on the model | | 6, 3 | 1, 5 | 13, 2 |
+| settling time of the settling run | ns | 786 | 1202 | 390 |
+| model's settling time from the same start | ns | 842 | 1282 | 374 |
+| static phase offset at the end of the settling run | ps | 0.24 | 3.56 | -5.72 |
+| whole deck's free-running ring against the scaled fit | ppm | -40 | -25 | 85 |
+| grid error over the first ten cycles in lock | ps | 1.189 | 1.179 | 1.345 |
+| div periods without exactly 20 ring edges, of 20 counted | | 0 | 0 | 0 |
+| phase error in the first cycle after the 100 ps step | ps | -99.6 | -99.9 | -99.1 |
+| phase error ten cycles after the step | ps | -36.2 | -39.9 | -29.9 |
+| C1's node ten cycles after the step, against before it | mV | 0.318 | 0.291 | 0.478 |
+| correction of the right sign | | 1 | 1 | 1 |
+| largest difference from the model, share of the step | % | 0.49 | 0.30 | 2.51 |
+| supply power in lock | mW | 1.501 | 1.261 | 1.787 |
+| CPU time of the bench | s | 869 | 1087 | 956 |
 
-At ss the transistors correct the step more slowly than the model (a phase error of 46.5 ps against 38.9 ps ten
-cycles after it). The model takes the pump deck's steady currents at vctrl = 0.30 V, and the loop at ss locks at
-0.24 V. Started from zero, the whole deck's bias and pump replica loop were still settling at the first
-reference edge, which took 2.5 mV off vctrl at tt and gave grid errors of 6.20 ps at tt and 6.60 ps at ss
-(doc/attempts/loop-1.rst); the operating-point start cured it (doc/attempts/loop-2.rst).
+Before the model took the pump's currents at the lock point, the transistors corrected the step at ss 14 %
+more slowly than the model (agreement 7.57 %, `doc/attempts/loop-2.rst`). The bench's decks and their cost are
+described in `doc/attempts/loop-3.rst`.
 
 The spur bench (`make spur CORNER=ss`, `doc/spur.rst`) holds the bias, PFD, pump at its largest gain code, filter
 and running ring in lock at N = 16 and 24 and gives -97.1 dBc at ss. The gate bench (`doc/gate.rst`) runs the ring,
@@ -137,23 +134,27 @@ and at 20 to 40 minutes of CPU a corner it runs outside CI, so the rows duty and
 `signoff/pending` (`doc/attempts/duty-1.rst`).
 
 CPU time of each bench a corner, as the benches printed it in the same sign-off (`cpu_s`), with the benches
-sharing the machine's 8 cores:
+sharing the machine's 8 cores, against the plan's budget a run:
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| osc | 242 s | 223 s | 262 s |
-| drift | 191 s | 201 s | 202 s |
-| pump | 274 s | 251 s | 369 s |
-| divider | 352 s | 347 s | 354 s |
-| outpath | 231 s | 229 s | 244 s |
-| model | 965 s | 949 s | 1018 s |
-| gate | 254 s | 245 s | 286 s |
-| spur | | 255 s | |
-| logic | 98 s | | |
+| Bench | Budget | tt | ss | ff |
+|---|---|---|---|---|
+| osc | 240 s | 66 s | 60 s | 77 s |
+| drift | 180 s | 68 s | 59 s | 72 s |
+| pump | 180 s | 85 s | 76 s | 113 s |
+| divider | 120 s | 169 s | 177 s | 181 s |
+| outpath | 120 s | 69 s | 73 s | 78 s |
+| model | 360 s | 182 s | 193 s | 184 s |
+| gate | 240 s | 115 s | 105 s | 122 s |
+| spur | 240 s | | 94 s | |
+| logic | 120 s | 46 s | | |
+| loop | 900 s | 869 s | 1087 s | 956 s |
 
-The three faults (the model bench at every corner, the spur bench at ss and the logic bench once) took 1092 s of
-wall time. The whole `.ci/run` took 41 minutes of wall time and 197 minutes of CPU (user and system) on 8 cores,
-so a machine of two cores would need about 100 minutes.
+The divider and the loop bench run over their own budgets (the divider stops at any step over 3 ps at the ring's
+edges, and the loop bench's settling run and whole deck take about 800 s between them), and the other benches
+run under theirs, so the benches together take 90 CPU minutes against the 123 that their budgets add up to. The
+three faults (the model bench at every corner, the spur bench at ss and the logic bench once) took 367 s of wall
+time. The whole `.ci/run` took 26.6 minutes of wall time and 111.6 minutes of CPU (user and system) on 8 cores,
+as it printed them, so a machine of two cores would need about 60 minutes.
 
 ## Set-up
 
@@ -164,7 +165,7 @@ it inside ngspice through d_cosim, which loads the `ivlng.so` and `libvvp.so` in
 off; a run that ends `SIGNOFF OPEN` has every failure listed in `signoff/pending`.
 
 ```
-make sim     # the model bench at the typical corner, with its figures (about 10 minutes)
+make sim     # the model bench at the typical corner, with its figures (about 5 minutes)
 make test    # the tests of the measurement code and the model
 ```
 
@@ -173,7 +174,7 @@ packages into `.venv`, runs the tests and the whole sign-off, and prints `signof
 
 | Target | What it runs |
 |---|---|
-| `make loop CORNER=tt` | the loop bench's settling run and transistor run at one corner, 51 to 71 minutes of CPU |
+| `make loop CORNER=ss` | the loop bench at one corner as CI runs it, about 15 minutes of CPU |
 | `make model CORNER=ss` | the model bench at another corner |
 | `make crossings` | each block's shortest bench (osc, pump, divider, outpath) at the four crossings of the corner ranges, tabulated in `doc/crossings.rst`, about 60 minutes of CPU (`make -j2 crossings` runs two benches at once) |
 | `make wire2` | the osc, model, spur, duty and gate benches at tt, ss and ff with cwire_fast at 0.15 and 0.30 fF, tabulated in `doc/wire_loads.rst` with `doc/tuning_wire2.png`, 151 minutes of CPU for the osc, model, spur and gate runs (the gate bench runs two simulations at once) |
@@ -192,7 +193,7 @@ packages into `.venv`, runs the tests and the whole sign-off, and prints `signof
 |---|---|
 | `cells/` | one xschem schematic and symbol a block (`CELL.sch`, `CELL.sym`), with the reason for each size beside the device, and the netlist that xschem writes from it (`CELL.spice`, `make netlists`); the device symbols in `cells/kit/`; `cuyclock_top.sp` wires the blocks in SPICE (`doc/schematics.rst`) |
 | `rtl/` | the control logic `cuyclock_ctrl` in SystemVerilog, one module a file (`doc/logic.rst`) |
-| `benches/` | ngspice decks (`osc`, `divider`, `outpath`), the command benches of the pump (`pump.py`), the reference spur (`spur.py`), the drift (`drift.py`), the model (`model.py`), the loop (`loop.py`) the gate (`gate.py`, with its logic wrapper in `gate_tb/`, `doc/gate.rst`) and the duty corrector (`duty.py`, with its cocotb searches in `duty_tb/`, `doc/corrector.rst`), and the logic bench (`logic.py`, with its Icarus reset test and cocotb cases in `logic_tb/`) |
+| `benches/` | ngspice decks (`divider`, `outpath`), the command benches of the oscillator (`osc.py`, with its bias and band-sweep decks `osc_bias.sp` and `osc_ring.sp`), the pump (`pump.py`), the reference spur (`spur.py`), the drift (`drift.py`), the model (`model.py`), the loop (`loop.py`) the gate (`gate.py`, with its logic wrapper in `gate_tb/`, `doc/gate.rst`) and the duty corrector (`duty.py`, with its cocotb searches in `duty_tb/`, `doc/corrector.rst`), and the logic bench (`logic.py`, with its Icarus reset test and cocotb cases in `logic_tb/`) |
 | `cuyclock/` | the measurement code of the benches and the block decks that the model and loop benches share |
 | `model/` | the edge-by-edge loop model, its cocotb harness, the linear loop and the calibration target (`doc/model.rst`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
