@@ -20,10 +20,8 @@ def ratio_word(n):
     return m | (s << 4)
 
 
-async def start(dut, params, n, band_scale=1.0, until="lock"):
-    """One cold start at ratio n: reset with the ring stopped and both capacitors at vdd, release, write the ratio
-    and run to the lock flag (or to the end of the calibration, or to the gate opening)."""
-    loop = model.Loop(params, model.Reference(), band_scale=band_scale)
+async def release_reset(dut, loop):
+    """Hold reset with the register port idle, release it, and return the time of the release."""
     dut.rst_n.value = 0
     dut.reg_we.value = 0
     dut.reg_addr.value = 0
@@ -31,22 +29,34 @@ async def start(dut, params, n, band_scale=1.0, until="lock"):
     dut.dec.value = 0
     await harness.run(dut, loop, RESET_HOLD)
     dut.rst_n.value = 1
-    release = loop.t
+    return loop.t
+
+
+def write_ratio(dut, loop, state, release, n):
+    """One step of a RATIO write WRITE_AFTER the release, held over one rising edge of ref_clk."""
+    ref = loop.levels["ref_clk"]
+    if state["write"] == "wait" and loop.t - release > WRITE_AFTER and not ref:
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = ratio_word(n)
+        dut.reg_we.value = 1
+        state["write"] = "armed"
+    elif state["write"] == "armed" and ref:
+        state["write"] = "held"
+    elif state["write"] == "held" and not ref:
+        dut.reg_we.value = 0
+        state["write"] = "done"
+
+
+async def start(dut, params, n, band_scale=1.0, until="lock"):
+    """One cold start at ratio n: reset with the ring stopped and both capacitors at vdd, release, write the ratio
+    and run to the lock flag (or to the end of the calibration, or to the gate opening)."""
+    loop = model.Loop(params, model.Reference(), band_scale=band_scale)
+    release = await release_reset(dut, loop)
     state = {"write": "done" if n == DEFAULT_RATIO else "wait", "cal": 0, "cal_rise": None, "cal_fall": None,
              "lock": None, "gate": None}
 
     def watch(dut, loop):
-        ref = loop.levels["ref_clk"]
-        if state["write"] == "wait" and loop.t - release > WRITE_AFTER and not ref:
-            dut.reg_addr.value = 0
-            dut.reg_wdata.value = ratio_word(n)
-            dut.reg_we.value = 1
-            state["write"] = "armed"
-        elif state["write"] == "armed" and ref:
-            state["write"] = "held"
-        elif state["write"] == "held" and not ref:
-            dut.reg_we.value = 0
-            state["write"] = "done"
+        write_ratio(dut, loop, state, release, n)
 
         cal = level(dut.cal)
         if cal and not state["cal"] and state["cal_rise"] is None:

@@ -6,17 +6,11 @@ import cocotb
 
 import model
 from model import harness
+from model.cold_start import release_reset, write_ratio
 from model.harness import level
 
-RESET_HOLD = 20e-9
-WRITE_AFTER = 16e-9
 SEARCH_LIMIT = 2e-6
 RATIO_LOAD, SEARCH = 1, 3
-
-
-def ratio_word(n):
-    m, s = divmod(n, 4)
-    return m | (s << 4)
 
 
 async def search(dut, params, n, vctrl=None):
@@ -26,28 +20,11 @@ async def search(dut, params, n, vctrl=None):
     in lock leaves them when pre rises and shorts R.
     """
     loop = model.Loop(params, model.Reference())
-    dut.rst_n.value = 0
-    dut.reg_we.value = 0
-    dut.reg_addr.value = 0
-    dut.reg_wdata.value = 0
-    dut.dec.value = 0
-    await harness.run(dut, loop, RESET_HOLD)
-    dut.rst_n.value = 1
-    release = loop.t
+    release = await release_reset(dut, loop)
     state = {"write": "wait", "set": vctrl is None, "band": None, "first_window": None}
 
     def watch(dut, loop):
-        ref = loop.levels["ref_clk"]
-        if state["write"] == "wait" and loop.t - release > WRITE_AFTER and not ref:
-            dut.reg_addr.value = 0
-            dut.reg_wdata.value = ratio_word(n)
-            dut.reg_we.value = 1
-            state["write"] = "armed"
-        elif state["write"] == "armed" and ref:
-            state["write"] = "held"
-        elif state["write"] == "held" and not ref:
-            dut.reg_we.value = 0
-            state["write"] = "done"
+        write_ratio(dut, loop, state, release, n)
 
         current = level(dut.control.state)
         if not state["set"] and current == RATIO_LOAD:
