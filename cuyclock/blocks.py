@@ -660,31 +660,39 @@ def model_preset_settle(params):
 
 # cold start through the RTL
 
-def cold_starts(setup, params, ratios=range(16, 25), shifts=True):
-    """Cold starts of the RTL through the model in cocotb on Icarus, built inside the run's folder."""
+def run_rtl(folder, test_module, name, env, error=spice.SimulationError):
+    """Build the RTL in folder/NAME_build and run one cocotb module of the model on it, logged in folder/NAME.log."""
     from cocotb_tools.runner import get_runner
 
-    folder = setup["folder"]
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
-        raise spice.SimulationError("no RTL under rtl/")
-    build = folder / "sim_build"
+        raise error("no RTL under rtl/")
+    build = folder / f"{name}_build"
     if build.exists():
         shutil.rmtree(build)
+    log = folder / f"{name}.log"
+    env = {"PYTHONPATH": str(ROOT), "PYTHONDONTWRITEBYTECODE": "1", **env}
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=sources, hdl_toplevel="cuyclock_ctrl", build_dir=build, always=True,
+                     log_file=folder / f"{name}_build.log")
+        runner.test(test_module=test_module, hdl_toplevel="cuyclock_ctrl", build_dir=build, test_dir=build,
+                    seed=1, log_file=log, extra_env=env)
+    except (SystemExit, subprocess.CalledProcessError, RuntimeError) as failure:
+        raise error(f"the cocotb run failed ({failure}); see {log}") from None
+    results = pathlib.Path(env["MODEL_RESULTS"])
+    if not results.is_file():
+        raise error(f"the cocotb run wrote no results; see {log}")
+
+
+def cold_starts(setup, params, ratios=range(16, 25), shifts=True):
+    """Cold starts of the RTL through the model in cocotb on Icarus, built inside the run's folder."""
+    folder = setup["folder"]
     (folder / "params.json").write_text(json.dumps(dataclasses.asdict(params)))
     results = folder / "cold_start.json"
     results.unlink(missing_ok=True)
     scales = " ".join(f"{step / 100:g}" for step in range(SHIFT_STEPS)) if shifts else ""
-    env = {"PYTHONPATH": str(ROOT), "PYTHONDONTWRITEBYTECODE": "1", "MODEL_PARAMS": str(folder / "params.json"),
-           "MODEL_RESULTS": str(results), "MODEL_SHIFTS": scales, "MODEL_RATIOS": " ".join(map(str, ratios))}
-    runner = get_runner("icarus")
-    try:
-        runner.build(sources=sources, hdl_toplevel="cuyclock_ctrl", build_dir=build, always=True,
-                     log_file=folder / "iverilog.log")
-        runner.test(test_module="model.cold_start", hdl_toplevel="cuyclock_ctrl", build_dir=build, test_dir=build,
-                    seed=1, log_file=folder / "cocotb.log", extra_env=env)
-    except (SystemExit, subprocess.CalledProcessError, RuntimeError) as error:
-        raise spice.SimulationError(f"the cocotb run failed ({error}); see {folder / 'cocotb.log'}") from None
-    if not results.is_file():
-        raise spice.SimulationError(f"the cocotb run wrote no results; see {folder / 'cocotb.log'}")
+    run_rtl(folder, "model.cold_start", "cocotb",
+            {"MODEL_PARAMS": str(folder / "params.json"), "MODEL_RESULTS": str(results), "MODEL_SHIFTS": scales,
+             "MODEL_RATIOS": " ".join(map(str, ratios))})
     return json.loads(results.read_text())

@@ -3,13 +3,9 @@
 import dataclasses
 import json
 import pathlib
-import shutil
-import subprocess
 
 import model
 from cuyclock import spice
-
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 RATIOS = (16, 20, 24)
 VCTRL = (0.15, 0.45)
@@ -71,31 +67,16 @@ def vctrl_error(runs):
 
 def simulate(folder, params, ratios=RATIOS, levels=VCTRL):
     """The cold start and the writes at each ratio, in cocotb on Icarus, built inside the run's folder."""
-    from cocotb_tools.runner import get_runner
+    from cuyclock import blocks
 
     folder = pathlib.Path(folder)
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
-    if not sources:
-        raise RatioWriteError("no RTL under rtl/")
-    build = folder / "ratio_write_build"
-    if build.exists():
-        shutil.rmtree(build)
     (folder / "ratio_write_params.json").write_text(json.dumps(dataclasses.asdict(params)))
     results = folder / "ratio_write.json"
     results.unlink(missing_ok=True)
-    env = {"PYTHONPATH": str(ROOT), "PYTHONDONTWRITEBYTECODE": "1",
-           "MODEL_PARAMS": str(folder / "ratio_write_params.json"), "MODEL_RESULTS": str(results),
-           "RATIO_WRITE_RATIOS": " ".join(map(str, ratios)), "RATIO_WRITE_VCTRL": " ".join(map(str, levels))}
-    runner = get_runner("icarus")
-    try:
-        runner.build(sources=sources, hdl_toplevel="cuyclock_ctrl", build_dir=build, always=True,
-                     log_file=folder / "ratio_write_build.log")
-        runner.test(test_module="model.ratio_write", hdl_toplevel="cuyclock_ctrl", build_dir=build, test_dir=build,
-                    seed=1, log_file=folder / "ratio_write.log", extra_env=env)
-    except (SystemExit, subprocess.CalledProcessError, RuntimeError) as error:
-        raise RatioWriteError(f"the cocotb run failed ({error}); see {folder / 'ratio_write.log'}") from None
-    if not results.is_file():
-        raise RatioWriteError(f"the cocotb run wrote no results; see {folder / 'ratio_write.log'}")
+    blocks.run_rtl(folder, "model.ratio_write", "ratio_write",
+                   {"MODEL_PARAMS": str(folder / "ratio_write_params.json"), "MODEL_RESULTS": str(results),
+                    "RATIO_WRITE_RATIOS": " ".join(map(str, ratios)),
+                    "RATIO_WRITE_VCTRL": " ".join(map(str, levels))}, RatioWriteError)
     try:
         return json.loads(results.read_text())["runs"]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
