@@ -1163,8 +1163,27 @@ Grid error at 4 ps against 2 ps
    6.34 ps against 1.51 ps at 4 ps, while the count (no errors), the power (1.500 against 1.501 mW), the sign of
    the correction and the agreement (0.67 against 1.44 %) held. The step changes the simulated ring's frequency,
    which the loop absorbs, and the grid error at 2 ps comes from a start that is not in lock at that step. The
-   ring start deck therefore runs at the whole deck's step, and a comparison of the grid error alone needs the
-   ring start, settling and whole-deck runs all at 2 ps, which was not run.
+   ring start deck therefore runs at the whole deck's step.
+
+   The whole bench was then run at tt with 100 steps a ring cycle (2 ps) in both the ring start deck and the
+   whole deck, in a copy of the tree at 810cbcc with that one constant changed (``signoff sim`` at tt, schematic
+   transistors, settling run with the behavioural ring and divider). Against the same bench at 4 ps in the
+   clean-clone sign-off at 810cbcc it read:
+
+   ===============================  ==========  ==========
+   figure                           4 ps        2 ps
+   ===============================  ==========  ==========
+   grid error (ps)                  1.189       0.715
+   count errors                     0           0
+   power (mW)                       1.501       1.499
+   agreement (%)                    0.49        0.96
+   correction of the right sign     1           1
+   whole-deck time points           21604       42942
+   cpu_s                            975         1351
+   ===============================  ==========  ==========
+
+   The 4 ps step adds about 0.5 ps of grid error against a limit of 5 ps, and the agreement stays within 1 % of
+   the step either way, so the bench runs at 4 ps.
 
 Agreement at every corner
    With the pump's currents at the lock point and from short pulses, the agreement on the 100 ps step was 0.49 %

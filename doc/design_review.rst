@@ -300,8 +300,8 @@ at tt. Rows R27, R28 and R35 to R37 concern the duty corrector and are taken up 
        its operating point with the ring running, at a 4 ps step (2.5 ps where 4 ps stops it), and its first
        div period with the pump idle gives the free-running frequency, so the two free runs are gone. The model
        bench's ring decks start from a running ring and its pump currents are operating points.
-     - Loop bench at tt, ss and ff in every CI run. The grid error at 2 ps against 4 ps at tt is recorded in
-       the design notes (Loop bench in CI).
+     - Loop bench at tt, ss and ff in every CI run. At tt the grid error read 1.19 ps at 4 ps and 0.72 ps with
+       the ring start deck and the whole deck at 2 ps (design notes, Loop bench in CI).
    * - R29
      - high
      - A second ratio write on the edge where RATIO_LOAD saw its acknowledgement was lost, and the loop locked at
