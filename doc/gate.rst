@@ -123,10 +123,9 @@ two synchroniser stages and the latch need up to three clock edges when the firs
 Results
 -------
 
-Runs of ``signoff sim signoff/cuyclock.toml gate --corner CORNER`` on the transistor-level schematic, two windows
-at a time. The tt column is from the run after RATIO_LOAD began to wait a cycle for an idle handshake, which moved
-the ratio window's reload from the third live div falling edge to the fourth. The ss and ff columns are from the
-runs before that change.
+Figures of the gate bench in the clean-clone sign-off at 810cbcc, on the transistor-level schematic, two windows
+at a time. RATIO_LOAD waits a cycle for an idle handshake, so the ratio window's reload comes at the fourth live
+div falling edge.
 
 .. list-table::
    :header-rows: 1
@@ -138,20 +137,20 @@ runs before that change.
      - ff
    * - min_phase_ps (at least 67)
      - 78.75
-     - 72.10
-     - 75.03
+     - 72.09
+     - 74.93
    * - Window of the shortest phase
      - ratio
      - ratio
      - ratio
    * - opening_min_phase_ps
      - 78.76
-     - 73.60
-     - 75.35
+     - 73.46
+     - 75.25
    * - ratio_min_phase_ps
      - 78.75
-     - 72.10
-     - 75.03
+     - 72.09
+     - 74.93
    * - early_pulses (none allowed)
      - 0
      - 0
@@ -169,9 +168,9 @@ runs before that change.
      - 2.00
      - 2.00
    * - cpu_s
-     - 209
-     - 200
-     - 236
+     - 180
+     - 165
+     - 198
 
 At code 64 the output's duty is 51 % at tt, 45 % at ss and 54 % at ff. The shortest phase is therefore a low
 phase at tt and ff, and at ss the first high phase after the gate opens, 1 to 2 ps shorter than the steady high
