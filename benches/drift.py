@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Drift bench of ring_vco at one process corner, from -40 to 125 C with the band held."""
 
-import os
 import pathlib
-import resource
 import sys
 import time
 
@@ -12,7 +10,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from cuyclock import ring, spice  # noqa: E402
+from cuyclock import bench, ring, spice  # noqa: E402
 from cuyclock.measure import MeasureError  # noqa: E402
 
 TARGETS = {4: 4.0e9, 5: 5.0e9, 6: 6.0e9}
@@ -30,16 +28,6 @@ STEPS, LONGEST_STEP = 50, 8e-12
 # edges are timed on the ring's own node, because the AC-coupled output buffer takes a few ns to find its bias
 # after a start and moves the output edges while it does
 THRESHOLD = 0.12
-
-
-def corner():
-    env = os.environ
-    try:
-        return {"name": env["SIGNOFF_CORNER"], "vdd": float(env["SIGNOFF_VDD"]),
-                "header": pathlib.Path(env["SIGNOFF_HEADER"]), "netlist": pathlib.Path(env["SIGNOFF_NETLIST"]),
-                "folder": pathlib.Path(env["SIGNOFF_DIR"])}
-    except KeyError as missing:
-        raise SystemExit(f"drift: {missing} is not set; run this bench through signoff") from None
 
 
 def deck(setup, title, temp, body, analysis, control):
@@ -153,7 +141,7 @@ def held(setup, picks, temp, vpre, fpre):
 
 
 def main():
-    setup = corner()
+    setup = bench.corner("drift")
     started = time.process_time()
     figures = {}
     vpre, fpre = {}, {}
@@ -177,10 +165,8 @@ def main():
     figures["drift_pct"] = abs(figures["drift_move_pct"])
     figures["drift_all_pct"] = abs(ring.largest_move(fpre[COLD], fpre[HOT]))
     figures["margin_v"] = ring.margin(needed, LOW, HIGH)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = time.process_time() - started + children.ru_utime + children.ru_stime
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures["cpu_s"] = bench.cpu_seconds(started)
+    bench.report(figures)
 
 
 if __name__ == "__main__":
