@@ -71,7 +71,7 @@ REMEASURE = False
 SAVED = ["v(clk_out)", "v(div)", "v(ref_in)", "v(vctrl)", "v(xtop.ring)", "i(vdd)"]
 PORTS = ["ref_in", "run", "en", "pre", "cal", "band3", "band2", "band1", "band0", "n4", "n3", "n2", "n1", "n0",
          "g2", "g1", "g0", "m2", "m1", "m0", "s1", "s0", "gate_en", "rst", *[f"code{bit}" for bit in reversed(range(7))],
-         "swap", "cmp_clk", "clk_out", "div", "pclk", "dec", "slip", "vctrl", "vdd", "0"]
+         "code_half", "swap", "cmp_clk", "clk_out", "div", "pclk", "dec", "slip", "vctrl", "vdd", "0"]
 
 
 def run(setup, name, title, rows, analysis):
@@ -100,7 +100,7 @@ def deck_step(setup):
 
 def logic_levels(band, gain):
     """The logic's outputs in acquire with the gate open, as levels of 0 or 1."""
-    levels = {"pre": 0, "cal": 0, "gate_en": 1, "swap": 0, "cmp_clk": 0}
+    levels = {"pre": 0, "cal": 0, "gate_en": 1, "swap": 0, "cmp_clk": 0, "code_half": 0}
     levels |= dict(zip(["band3", "band2", "band1", "band0"], bench.bits(band, 4)))
     levels |= dict(zip(["n4", "n3", "n2", "n1", "n0"], bench.bits(RATIO, 5)))
     levels |= dict(zip(["g2", "g1", "g0"], bench.bits(gain, 3)))

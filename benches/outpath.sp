@@ -47,10 +47,11 @@ Np_r2 rst rstb vdd vdd pmos_lvt nfin=1
 Nn_r2 rst rstb vss vss nmos_lvt nfin=1
 
 * output path
-Xdcc ck2 code6 code5 code4 code3 code2 code1 code0 dclk vdd vss dcc_delay
-Xob dclk gate_en rst out rep vdd vss out_buffer
+Vhs hstep 0 0
+Xdcc ck2 code6 code5 code4 code3 code2 code1 code0 hstep dclk vdd vss dcc_delay
+Xob dclk gate_en rst out rep repb vdd vss out_buffer
 Cout out vss {50f*cscale}
-Xdd rep vp vn vdd vss duty_detector
+Xdd rep repb vp vn vdd vss duty_detector
 
 * detector gain, 40 % and 60 % through copies of the replica gate and driver
 Vg40 g40 0 pulse(0 {vdd} 0 12p 12p 68p 200p)
@@ -65,7 +66,7 @@ Nn_m40b k40 vdd vss vss nmos_lvt nfin=14
 Np_r40 rep40 n40 vdd vdd pmos_lvt nfin=40
 Nn_r40 rep40 n40 vss vss nmos_lvt nfin=40
 Cl40 rep40 vss {50f*cscale}
-Xdd40 rep40 vp40 vn40 vdd vss duty_detector
+Xdd40 rep40 n40 vp40 vn40 vdd vss duty_detector
 Vg60 g60 0 pulse(0 {vdd} 0 12p 12p 108p 200p)
 Np_h60a h60a g60 vdd vdd pmos_lvt nfin=2
 Nn_h60a h60a g60 vss vss nmos_lvt nfin=2
@@ -78,13 +79,14 @@ Nn_m60b k60 vdd vss vss nmos_lvt nfin=14
 Np_r60 rep60 n60 vdd vdd pmos_lvt nfin=40
 Nn_r60 rep60 n60 vss vss nmos_lvt nfin=40
 Cl60 rep60 vss {50f*cscale}
-Xdd60 rep60 vp60 vn60 vdd vss duty_detector
+Xdd60 rep60 n60 vp60 vn60 vdd vss duty_detector
 
 * comparator at +2 mV and -2 mV, held by a detector from a dc replica level
 Vcp repp 0 {vdd/2+2m}
 Vcm repm 0 {vdd/2-2m}
-Xddp repp vpp vnp vdd vss duty_detector
-Xddm repm vpm vnm vdd vss duty_detector
+Vcmid repmid 0 {vdd/2}
+Xddp repp repmid vpp vnp vdd vss duty_detector
+Xddm repm repmid vpm vnm vdd vss duty_detector
 Vcc ccsrc 0 pulse(0 {vdd} 0.98n 20p 20p 1.98n 4n)
 Vsw swsrc 0 pwl(0 0 8.5n 0 8.52n {vdd})
 Np_k1 cckb ccsrc vdd vdd pmos_lvt nfin=1

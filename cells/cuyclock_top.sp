@@ -1,5 +1,5 @@
 .subckt cuyclock_top ref_in run en pre cal band3 band2 band1 band0 n4 n3 n2 n1 n0 g2 g1 g0 m2 m1 m0 s1 s0
-+ gate_en rst code6 code5 code4 code3 code2 code1 code0 swap cmp_clk clk_out div pclk dec slip vctrl vdd vss
++ gate_en rst code6 code5 code4 code3 code2 code1 code0 code_half swap cmp_clk clk_out div pclk dec slip vctrl vdd vss
 
 * bias and reference path
 Xbias run iunit ibias vpre vcal vdd vss bias_beta
@@ -13,9 +13,9 @@ Xpre ring mc pclk vdd vss prescaler45
 Xswallow pclk m2 m1 m0 s1 s0 mc div vdd vss pulse_swallow
 
 * output path and corrector
-Xdcc ring code6 code5 code4 code3 code2 code1 code0 dclk vdd vss dcc_delay
-Xout dclk gate_en rst clk_out rep vdd vss out_buffer
-Xdetect rep vp vn vdd vss duty_detector
+Xdcc ring code6 code5 code4 code3 code2 code1 code0 code_half dclk vdd vss dcc_delay
+Xout dclk gate_en rst clk_out rep repb vdd vss out_buffer
+Xdetect rep repb vp vn vdd vss duty_detector
 Xcmp vp vn swap cmp_clk dec vdd vss chop_comparator
 
 * wire loads between blocks
@@ -35,6 +35,7 @@ Cw_div div vss {cwire}
 Cw_slip slip vss {cwire}
 Cw_dclk dclk vss {cwire}
 Cw_rep rep vss {cwire}
+Cw_repb repb vss {cwire}
 Cw_vp vp vss {cwire}
 Cw_vn vn vss {cwire}
 .ends cuyclock_top

@@ -15,6 +15,7 @@ C {devices/ipin.sym} -640 -280 0 0 {name=p5 lab=code3}
 C {devices/ipin.sym} -640 -250 0 0 {name=p6 lab=code2}
 C {devices/ipin.sym} -640 -220 0 0 {name=p7 lab=code1}
 C {devices/ipin.sym} -640 -190 0 0 {name=p8 lab=code0}
+C {devices/ipin.sym} -640 -100 0 0 {name=p12 lab=half}
 C {devices/opin.sym} -560 -400 0 0 {name=p9 lab=out}
 C {devices/iopin.sym} -640 -160 0 1 {name=p10 lab=vdd}
 C {devices/iopin.sym} -640 -130 0 1 {name=p11 lab=vss}
@@ -640,3 +641,22 @@ C {devices/lab_pin.sym} 1120 2090 0 0 {name=lw43 lab=vss}
 C {devices/lab_pin.sym} 1260 2090 0 0 {name=lw44 lab=vss}
 C {devices/lab_pin.sym} 1400 2090 0 0 {name=lw45 lab=vss}
 C {devices/lab_pin.sym} 1540 2090 0 0 {name=lw46 lab=vss}
+T {half-step load, one fin on the first lengthening stage where a step has two} -40 2200 0 0 0.3 0.3 {}
+C {kit/pfet.sym} 60 2300 0 0 {name=Np_dh model=pmos_lvt nfin=1}
+C {kit/nfet.sym} 60 2400 0 0 {name=Nn_dh model=nmos_lvt nfin=1}
+C {devices/lab_pin.sym} 40 2300 0 0 {name=lh1 lab=half}
+C {devices/lab_pin.sym} 40 2400 0 0 {name=lh2 lab=half}
+C {devices/lab_pin.sym} 80 2270 0 1 {name=lh3 lab=sdh}
+C {devices/lab_pin.sym} 80 2300 0 1 {name=lh4 lab=vdd}
+C {devices/lab_pin.sym} 80 2330 0 1 {name=lh5 lab=vdd}
+C {devices/lab_pin.sym} 80 2370 0 1 {name=lh6 lab=sdh}
+C {devices/lab_pin.sym} 80 2400 0 1 {name=lh7 lab=vss}
+C {devices/lab_pin.sym} 80 2430 0 1 {name=lh8 lab=vss}
+C {kit/nfet.sym} 300 2400 0 0 {name=Nvl1_h model=nmos_lvt nfin=1}
+C {devices/lab_pin.sym} 280 2400 0 0 {name=lh9 lab=xl1}
+C {devices/lab_pin.sym} 320 2370 0 1 {name=lh10 lab=sdh}
+C {devices/lab_pin.sym} 320 2400 0 1 {name=lh11 lab=vss}
+C {devices/lab_pin.sym} 320 2430 0 1 {name=lh12 lab=sdh}
+C {kit/cap.sym} 500 2400 0 0 {name=Cw_sdh value=\{cwire\}}
+C {devices/lab_pin.sym} 500 2370 0 0 {name=lh13 lab=sdh}
+C {devices/lab_pin.sym} 500 2430 0 0 {name=lh14 lab=vss}

@@ -28,6 +28,7 @@ C {devices/ipin.sym} -440 -370 0 0 {name=p2 lab=gate_en}
 C {devices/ipin.sym} -440 -340 0 0 {name=p3 lab=rst}
 C {devices/opin.sym} -360 -400 0 0 {name=p4 lab=out}
 C {devices/opin.sym} -360 -370 0 0 {name=p5 lab=rep}
+C {devices/opin.sym} -360 -340 0 0 {name=p8 lab=repb}
 C {devices/iopin.sym} -440 -310 0 1 {name=p6 lab=vdd}
 C {devices/iopin.sym} -440 -280 0 1 {name=p7 lab=vss}
 

@@ -194,7 +194,7 @@ def ring_deck(setup, band, with_divider, start, frequency):
         rows += [".options rshunt=1e9", "Xpre ring mc pclk vdd 0 prescaler45",
                  f"Xswallow pclk {ratio} mc div vdd 0 pulse_swallow",
                  "Xpfd lo div lo up upb dn dnb slip vdd 0 pfd",
-                 f"Xdcc ring {code} dclk vdd 0 dcc_delay",
+                 f"Xdcc ring {code} lo dclk vdd 0 dcc_delay",
                  "Cwmc mc 0 {cwire_fast}", "Cwdiv div 0 {cwire}", "Cwd dclk 0 {cwire}"]
         saved += ["v(pclk)", "v(div)"]
     else:

@@ -25,6 +25,7 @@ module cuyclock_ctrl #(
   output logic        gate_en,
   output logic        gate_rst,   // out_buffer rst
   output logic [6:0]  code,       // dcc_delay: 64 is neutral, a higher code lengthens the high phase
+  output logic        code_half,  // dcc_delay half-step load
   output logic        swap,
   output logic        cmp_clk,
   output logic        lock,
@@ -63,6 +64,7 @@ module cuyclock_ctrl #(
   logic       seq_lock;
   logic [3:0] state;
   logic [6:0] code_applied;
+  logic       code_applied_half;
   logic       trim_end;
 
   // resets
@@ -175,6 +177,7 @@ module cuyclock_ctrl #(
     .band        (band),
     .g           (g),
     .code        (code_applied),
+    .code_half   (code_applied_half),
     .ratio_m     (ratio_m),
     .ratio_s     (ratio_s),
     .ratio_write (ratio_write),
@@ -220,9 +223,11 @@ module cuyclock_ctrl #(
     .load_s       (load_s),
     .loss_ack     (loss_ack),
     .code         (code),
+    .code_half    (code_half),
     .swap         (swap),
     .cmp_clk      (cmp_clk),
     .code_applied (code_applied),
+    .code_applied_half (code_applied_half),
     .trim_end     (trim_end)
   );
 

@@ -6,34 +6,41 @@ module duty_trim (
   input  logic       trim,
   input  logic       dec,
   output logic [6:0] code,
+  output logic       half,
   output logic       swap,
   output logic       cmp_clk,
   output logic [6:0] applied,
+  output logic       applied_half,
   output logic       trim_end,
   output logic       finished
 );
 
-  // 120 ns from a code to its comparison, so that the detector settles at ss
-  localparam logic [4:0] SETTLE = 5'd30;
+  // 148 ns from a code to its decision: five detector time constants at ss, so that neither the code step nor the
+  // kickback of the previous decision is left at vp and vn
+  localparam logic [5:0] SETTLE = 6'd37;
 
-  // The comparator's chop phase toggles on every cmp_clk. Each decision clocks it twice and reads the second
-  // result, so that every decision read is made in the same chop phase and the swapped search sees the latch
-  // offset with the opposite sign. With one clock a decision the offset alternated within each search, and the
-  // seven decisions left the swapped search in the other phase, where swap and chop cancel.
+  // One clock a decision. The comparator holds its chop state for a whole trim, so the swapped search sees every
+  // offset behind the swap with the opposite sign and the mean cancels it.
 
   logic       active;
   logic [6:0] trial;
   logic [2:0] bit_index;
-  logic [4:0] timer;
+  logic [5:0] timer;
   logic [6:0] first_result;
   logic       keep;
   logic [6:0] decided;
+  logic [7:0] mean_halves;
 
   // with swap low a high dec means a duty above 50 %, which wants a lower code, and swap high inverts dec
   assign keep    = (dec == swap);
   assign decided = keep ? trial : trial & ~(7'd1 << bit_index);
 
+  // Each search ends on the code below its crossing, so the mean of the crossings lies half a step above the mean
+  // of the two results: in half steps it is first + second + 1.
+  assign mean_halves = {1'b0, first_result} + {1'b0, decided} + 8'd1;
+
   assign code = active ? trial : applied;
+  assign half = active ? 1'b0 : applied_half;
 
   // dec is read one reference cycle after cmp_clk rises, while the comparator's latch holds it,
   // so it needs no synchroniser
@@ -48,6 +55,7 @@ module duty_trim (
       cmp_clk      <= 1'b0;
       first_result <= 7'd64;
       applied      <= 7'd64;
+      applied_half <= 1'b0;
       trim_end     <= 1'b0;
     end else if (!trim) begin
       active   <= 1'b0;
@@ -62,7 +70,7 @@ module duty_trim (
       swap      <= 1'b0;
     end else if (active) begin
       timer   <= timer + 1'b1;
-      cmp_clk <= (timer == SETTLE - 5'd3) || (timer == SETTLE - 5'd1);
+      cmp_clk <= (timer == SETTLE - 6'd1);
 
       if (timer == SETTLE) begin
         timer <= '0;
@@ -75,12 +83,13 @@ module duty_trim (
           bit_index    <= 3'd6;
           swap         <= 1'b1;
         end else begin
-          applied  <= 7'((({1'b0, first_result} + {1'b0, decided} + 8'd1) >> 1));
-          trim_end <= (first_result == 7'd0) || (first_result == 7'd127) || (decided == 7'd0) ||
-                      (decided == 7'd127);
-          active   <= 1'b0;
-          finished <= 1'b1;
-          swap     <= 1'b0;
+          applied      <= mean_halves[7:1];
+          applied_half <= mean_halves[0];
+          trim_end     <= (first_result == 7'd0) || (first_result == 7'd127) || (decided == 7'd0) ||
+                          (decided == 7'd127);
+          active       <= 1'b0;
+          finished     <= 1'b1;
+          swap         <= 1'b0;
         end
       end
     end

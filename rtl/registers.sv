@@ -18,6 +18,7 @@ module registers (
   input  logic [3:0]  band,
   input  logic [2:0]  g,
   input  logic [6:0]  code,
+  input  logic        code_half,
 
   output logic [2:0]  ratio_m,
   output logic [1:0]  ratio_s,
@@ -84,7 +85,7 @@ module registers (
       RATIO:   rdata = {26'd0, ratio_s, 1'b0, ratio_m};
       CONTROL: rdata = {20'd0, band_value, 1'b0, g_value, gain_force, band_force, trim_enable, run_enable};
       STATUS:  rdata = {13'd0, g, band, state, 3'd0, trim_end, ratio_err, cal_fail, ref_lost, lock};
-      TRIM:    rdata = {25'd0, code};
+      TRIM:    rdata = {24'd0, code_half, code};
       default: rdata = '0;
     endcase
   end

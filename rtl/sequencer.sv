@@ -39,9 +39,11 @@ module sequencer #(
   output logic [1:0] load_s,
   output logic       loss_ack,
   output logic [6:0] code,
+  output logic       code_half,
   output logic       swap,
   output logic       cmp_clk,
   output logic [6:0] code_applied,
+  output logic       code_applied_half,
   output logic       trim_end
 );
 
@@ -135,9 +137,11 @@ module sequencer #(
     .trim     (state == TRIM),
     .dec      (dec),
     .code     (code),
+    .half     (code_half),
     .swap     (swap),
     .cmp_clk  (cmp_clk),
     .applied  (code_applied),
+    .applied_half (code_applied_half),
     .trim_end (trim_end),
     .finished (trim_finished)
   );
