@@ -35,7 +35,7 @@ WINDOWS = {"step0": (0, 5e-9), "step1": (1, 5e-9), "step2": (2, 5e-9), "step3": 
            "opening": (5, 14e-9), "ratio": (6, 26e-9), "startup": (7, 12e-9)}
 
 OUTPUTS = ["run", "band3", "band2", "band1", "band0", "m2", "m1", "m0", "s1", "s0", "gate_en", "gate_rst",
-           "code6", "code5", "code4", "code3", "code2", "code1", "code0", "live", "done"]
+           "code6", "code5", "code4", "code3", "code2", "code1", "code0", "code_half", "live", "done"]
 # fins of the inverter that drives each pin: the band lines switch hundreds of fins in the ring
 DRIVE = {"run": 2, "band3": 4, "band2": 4, "band1": 4, "band0": 4, "code6": 2}
 SAVED = ["out", "gate_en", "gate_rst", "run", "live", "done", "ring", "div", "pclk", "band3", "band2", "band1",
@@ -97,7 +97,7 @@ def deck(setup, name, number, band, vctrl, reference_delay, stop, stored_ones):
              "Xring vctrl band3 band2 band1 band0 run ring vdd 0 ring_vco",
              "Xpre ring mc pclk vdd 0 prescaler45",
              "Xswallow pclk m2 m1 m0 s1 s0 mc div vdd 0 pulse_swallow",
-             "Xdcc ring code6 code5 code4 code3 code2 code1 code0 0 dclk vdd 0 dcc_delay",
+             "Xdcc ring code6 code5 code4 code3 code2 code1 code0 code_half dclk vdd 0 dcc_delay",
              "Xout dclk gate_en gate_rst out rep repb vdd 0 out_buffer",
              "Cout out 0 {50f*cscale}",
              "Cw_ring ring 0 {cwire_fast}", "Cw_mc mc 0 {cwire_fast}", "Cw_pclk pclk 0 {cwire_fast}",

@@ -35,23 +35,24 @@ gate opens (the shortest phases of the range).
      - 9
      - 6.13 GHz
 
-The reference comes from a 250 MHz source through rsource with tedge edges, a receiver inverter and a buffer.
-div and pclk carry the pfd receiver and the logic's clock pins as inverter loads. The logic's clocks enter
-through adc bridges at half supply, and its outputs (run, band, m, s, gate_en, gate_rst and code) leave through
-dac bridges with tedge edges, each followed by an inverter at the block's pin. The bridges and d_cosim are set to
-1 ps delays. The runs start with uic from the levels of a parked ring, with a 3 ps maximum step.
+The reference comes from a 250 MHz source through rsource with tedge edges, a receiver inverter and a buffer. div
+and pclk carry the pfd receiver and the logic's clock pins as inverter loads. The logic's clocks enter through adc
+bridges at half supply, and its outputs (run, band, m, s, gate_en, gate_rst, code and code_half) leave through dac
+bridges with tedge edges, each followed by an inverter at the block's pin. The bridges and d_cosim are set to 1 ps
+delays. The runs start with uic from the levels of a parked ring, with a 3 ps maximum step.
 
 How the logic reaches a window
 ------------------------------
 
-A run from reset to the gate opening takes several microseconds of reference time, which would cost hours on
-the transistors. The bench-side wrapper ``benches/gate_tb/gate_tb.sv`` therefore runs the logic first on clocks of
-its own at a compressed time scale (a reference period of 1 ps). Its pclk and div follow the logic's band, cal
-and en outputs like a ring whose bands step by 6.5 %, with the target band 1 % fast and the ring at vcal 8 %
-slower than at vpre, and they lock to exactly N x fref while en is high. slip is held low, and dec comes from a
-comparator that reads the trial code against code 64, so the trim applies code 64. The logic reaches every state
-by its own transitions. The wrapper holds reset for 0.3 ns, writes N = 24 (M = 6, S = 0) once the sequencer has
-left idle, and reads the sequencer's state only to time the hand-over.
+A run from reset to the gate opening takes several microseconds of reference time, which would cost hours on the
+transistors. The bench-side wrapper ``benches/gate_tb/gate_tb.sv`` therefore runs the logic first on clocks of its
+own at a compressed time scale (a reference period of 1 ps). Its pclk and div follow the logic's band, cal and en
+outputs like a ring whose bands step by 6.5 %, with the target band 1 % fast and the ring at vcal 8 % slower than
+at vpre, and they lock to exactly N x fref while en is high. slip is held low, and dec comes from a comparator that
+reads the trial code against code 64. Both searches then end on 64, so the trim applies code 64 with code_half
+high, and dcc_delay's half-step load switches in with the applied code before the gate opens. The logic reaches
+every state by its own transitions. The wrapper holds reset for 0.3 ns, writes N = 24 (M = 6, S = 0) once the
+sequencer has left idle, and reads the sequencer's state only to time the hand-over.
 
 Just before the window's event the generators stop low, and each of the three clocks is switched to the live
 reference or the transistor divider while both of its sources are low. A first run of the wrapper alone gives
@@ -179,7 +180,7 @@ phase. The trim would centre the duty, and the bench keeps the untrimmed code as
 Limits of the bench
 -------------------
 
-The duty detector and comparator are not in the bench, so the applied code is the model comparator's 64 and the
-first phases show the duty of the ring and dcc_delay at that code. The duty bench covers the trim itself. The
+The duty detector and comparator are not in the bench, so the applied code is the model comparator's 64 with
+code_half high, and the first phases show the duty of the ring and dcc_delay at that code. The duty bench covers the trim itself. The
 four-cycle wait between gate_en falling and run falling is shortened to about 2 ns by the hand-back, which is
 still well beyond the output's three-edge latency.

@@ -41,9 +41,12 @@ Ports
    * - gate_en, gate_rst
      - 1
      - out_buffer gate and reset
-   * - code, swap, cmp_clk
-     - 7, 1, 1
-     - dcc_delay code (64 is neutral) and the comparator's swap and clock
+   * - code, code_half
+     - 7, 1
+     - dcc_delay code (64 is neutral) and its half-step load
+   * - swap, cmp_clk
+     - 1
+     - The comparator's swap and clock
    * - lock, ref_lost, cal_fail
      - 1
      - Status
@@ -77,9 +80,9 @@ domain leaves reset on the second edge. The reset values start the PLL by itself
      - 0x38000
      - Read only
    * - 3 TRIM
-     - code[6:0]
+     - code[6:0], code_half[7]
      - 64
-     - The applied duty code, read only
+     - The applied duty code, code + code_half / 2 in steps, read only
 
 Sequence
 --------
@@ -131,7 +134,7 @@ Sequence
    * - 7
      - TRIM
      - run, en, lock
-     - 14 decisions of 31 cycles
+     - 14 decisions of 38 cycles (532 cycles)
      - LOCKED, or ACQUIRE on a loss of lock
    * - 8
      - LOCKED
@@ -246,10 +249,18 @@ Duty trim
 ---------
 
 The trim runs two binary searches of the 7-bit code from 64, the first with swap low and the second with swap
-high. Each decision applies a trial code, waits 30 reference cycles (120 ns) for the detector, raises cmp_clk
-for one cycle and reads dec as cmp_clk falls. With swap low a low dec keeps the trial bit, and with swap high a
-high dec keeps it. The applied code is the mean of the two results, rounded up, and trim_end is set when either
-search ended on 0 or 127. gate_en rises when the trim ends.
+high. Each decision applies a trial code and raises cmp_clk for one reference cycle 37 cycles (148 ns) later, when
+the detector has settled to within five of its time constants at ss, and dec is read on the next edge together
+with the move to the next trial code. Decisions are therefore 38 cycles apart, and the 14 decisions take 532
+reference cycles (2.13 us). With swap low a low dec keeps the trial bit, and with swap high a high dec keeps it.
+The comparator holds its chop state for the whole trim and moves it only on the falling edge of swap, so the
+swapped search sees every offset behind the swap with the opposite sign.
+
+Each search ends on the code below its crossing, so the mean of the two crossings lies half a step above the mean
+of the two results. The applied value in half steps is first + second + 1. Its upper seven bits are the applied
+code and its lowest bit is code_half, which switches in dcc_delay's half-step load, so code + code_half / 2 lies
+within half a step of the mean crossing. code_half is low while the searches run. trim_end is set when either
+search ended on 0 or 127. gate_en rises on the cycle after the applied code appears.
 
 Reference loss
 --------------
@@ -354,6 +365,11 @@ pclk edge of count B at 80 to 84 ns after cal rises, returns of the reference 5 
 edge, a 1 % div error either way with slip low, window counts at div/ref of 0.9, 1.0 and 1.1, both ends of the gain
 table and every bound at N = 20, the duty trim at 40 and 60 % input duty with 10 mV of comparator offset either way
 and at 20 % (an end code), div from 10 to 750 MHz with the reference present, and a stop and restart of the ring.
+A further trim case uses a comparator whose threshold lies at a fractional code, with seven crossings and offsets
+that give first + second + 1 both odd and even. It checks that code + code_half / 2 is within half a step of the
+crossing and equals the searches' mean in half steps, that the TRIM register reads the same, that every decision
+has exactly one cmp_clk 37 cycles after its code move, that code_half is low while searching and that the trim
+takes 532 cycles.
 
 The planted fault (``tests/faults/refloss_rising_clear.patch``) clears the flag from the rising edge of div_clk.
 

@@ -15,12 +15,9 @@ module duty_trim (
   output logic       finished
 );
 
-  // 148 ns from a code to its decision: five detector time constants at ss, so that neither the code step nor the
-  // kickback of the previous decision is left at vp and vn
+  // 148 ns from a code to its decision, five detector time constants at ss, so that neither the code step nor
+  // the kickback of the previous decision is left at vp and vn
   localparam logic [5:0] SETTLE = 6'd37;
-
-  // One clock a decision. The comparator holds its chop state for a whole trim, so the swapped search sees every
-  // offset behind the swap with the opposite sign and the mean cancels it.
 
   logic       active;
   logic [6:0] trial;
@@ -35,8 +32,8 @@ module duty_trim (
   assign keep    = (dec == swap);
   assign decided = keep ? trial : trial & ~(7'd1 << bit_index);
 
-  // Each search ends on the code below its crossing, so the mean of the crossings lies half a step above the mean
-  // of the two results: in half steps it is first + second + 1.
+  // each search ends on the code below its crossing, so the mean of the two crossings is first + second + 1 in
+  // half steps
   assign mean_halves = {1'b0, first_result} + {1'b0, decided} + 8'd1;
 
   assign code = active ? trial : applied;
@@ -69,6 +66,8 @@ module duty_trim (
       timer     <= '0;
       swap      <= 1'b0;
     end else if (active) begin
+      // one clock a decision. The comparator keeps its chop state for the whole trim, so the swapped search
+      // sees every offset behind the swap with the opposite sign and the mean cancels it.
       timer   <= timer + 1'b1;
       cmp_clk <= (timer == SETTLE - 6'd1);
 

@@ -132,18 +132,18 @@ module sequencer #(
   );
 
   duty_trim trimmer (
-    .clk      (clk),
-    .rst_n    (rst_n),
-    .trim     (state == TRIM),
-    .dec      (dec),
-    .code     (code),
-    .half     (code_half),
-    .swap     (swap),
-    .cmp_clk  (cmp_clk),
-    .applied  (code_applied),
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .trim         (state == TRIM),
+    .dec          (dec),
+    .code         (code),
+    .half         (code_half),
+    .swap         (swap),
+    .cmp_clk      (cmp_clk),
+    .applied      (code_applied),
     .applied_half (code_applied_half),
-    .trim_end (trim_end),
-    .finished (trim_finished)
+    .trim_end     (trim_end),
+    .finished     (trim_finished)
   );
 
   task automatic load_ratio();

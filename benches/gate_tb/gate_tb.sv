@@ -20,6 +20,7 @@ module gate_tb (
   output logic       gate_en,
   output logic       gate_rst,
   output logic [6:0] code,
+  output logic       code_half,
   output logic       live,
   output logic       done
 );
@@ -29,7 +30,7 @@ module gate_tb (
   localparam logic [3:0] TRIM       = 4'd7;
   localparam logic [3:0] LOCKED     = 4'd8;
   localparam int         WINDOW_END = 20;  // band settle and a short count
-  localparam int         DECISION   = 30;  // duty_trim SETTLE
+  localparam int         DECISION   = 37;  // duty_trim SETTLE
 
   // windows 0 to 4 are the search steps, the fifth one being the choice of the nearer band
   localparam int OPENING = 5;
@@ -64,6 +65,7 @@ module gate_tb (
   logic        gate_en_logic;
   logic        gate_rst_logic;
   logic [6:0]  code_logic;
+  logic        code_half_logic;
   logic        started = 1'b0;
 
   cuyclock_ctrl dut (
@@ -89,6 +91,7 @@ module gate_tb (
     .gate_en   (gate_en_logic),
     .gate_rst  (gate_rst_logic),
     .code      (code_logic),
+    .code_half (code_half_logic),
     .swap      (swap),
     .cmp_clk   (),
     .lock      (),
@@ -98,13 +101,14 @@ module gate_tb (
 
   // the outputs are held low until every logic value has settled after time zero, so that the first values
   // reach the bridges as changes
-  assign run      = started && run_logic;
-  assign band     = started ? band_logic : '0;
-  assign m        = started ? m_logic : '0;
-  assign s        = started ? s_logic : '0;
-  assign gate_en  = started && gate_en_logic;
-  assign gate_rst = started && gate_rst_logic;
-  assign code     = started ? code_logic : '0;
+  assign run       = started && run_logic;
+  assign band      = started ? band_logic : '0;
+  assign m         = started ? m_logic : '0;
+  assign s         = started ? s_logic : '0;
+  assign gate_en   = started && gate_en_logic;
+  assign gate_rst  = started && gate_rst_logic;
+  assign code      = started ? code_logic : '0;
+  assign code_half = started && code_half_logic;
 
   // settings
   int     window;
@@ -220,7 +224,7 @@ module gate_tb (
       return dut.control.state == SEARCH && dut.control.step == 3'(window) && dut.control.timer == WINDOW_END - 1;
     if (window == OPENING)
       return dut.control.state == TRIM && dut.control.trimmer.active && dut.control.trimmer.swap &&
-             dut.control.trimmer.bit_index == 3'd0 && dut.control.trimmer.timer == 5'(DECISION);
+             dut.control.trimmer.bit_index == 3'd0 && dut.control.trimmer.timer == 6'(DECISION);
     if (window == RATIO_CHANGE)
       return dut.control.state == LOCKED;
     if (window == STARTUP)

@@ -33,6 +33,14 @@ REFLOSS_LIMIT = 16
 LOCK_LIMIT_US = 3.0
 SEED = 20
 
+# duty trim: 37 reference cycles from a code to its comparator clock, 38 a decision and 14 decisions
+SETTLE_CYCLES = 37
+DECISION_CYCLES = 38
+TRIM_CYCLES = 14 * DECISION_CYCLES
+HALF_STEP = 0.5 + 1e-9
+# crossing codes and comparator offsets in codes: even and odd first + second + 1, and a crossing on a code
+CROSSINGS = ((64.0, 0.0), (37.3, 0.0), (90.8, 0.0), (50.25, 2.6), (101.7, -1.4), (20.9, 0.35), (75.5, -3.2))
+
 
 # records
 
@@ -520,8 +528,9 @@ def cold_start_checks(case, run, params, ratio_n, m, s, since=0.0):
     codes, difference = expected_gain_codes(params, band, ratio_n, m, run.loop.band_scale)
     case.check(value(dut.g) in codes, f"g code {value(dut.g)} against {sorted(codes)} for D near {difference:.1f}")
 
-    code = value(dut.code)
-    case.check(abs(code - ideal_code(params)) <= 1.0, f"trim code {code} against {ideal_code(params):.1f}")
+    applied = value(dut.code) + value(dut.code_half) / 2
+    case.check(abs(applied - ideal_code(params)) <= HALF_STEP,
+               f"trim code {applied:.1f} against {ideal_code(params):.2f}")
     case.check(not value(dut.control.trim_end), "trim_end low")
 
 
@@ -1345,18 +1354,113 @@ async def trim_with_offset(dut):
 
             task = cocotb.start_soon(decide())
             await write(dut, CONTROL, FORCED | TRIM_ENABLE)
-            opened = await until_state(dut, LOCKED, 1200)
+            opened = await until_state(dut, LOCKED, 1400)
             task.cancel()
             ideal = ideal_code(params)
-            code, trim_end = await read(dut, TRIM_CODE), value(dut.control.trim_end)
+            word, trim_end = await read(dut, TRIM_CODE), value(dut.control.trim_end)
+            code, half = word & 0x7F, word >> 7
             label = f"{100 * duty:.0f} % with {1000 * offset:+.0f} mV"
             case.check(opened, f"gate opened after the trim at {label}")
             if 0 <= ideal <= 127:
-                case.check(abs(code - ideal) <= 1 and not trim_end, f"code {code} against {ideal:.1f} at {label}")
+                case.check(abs(code + half / 2 - ideal) <= HALF_STEP and not trim_end,
+                           f"code {code + half / 2:.1f} against {ideal:.2f} at {label}")
             else:
                 case.check(code == 127 and trim_end, f"code {code} and trim_end {trim_end} at {label}")
-            codes[label] = code
+            codes[label] = code + half / 2
         case.figure("codes", codes)
+
+
+def crossing_decision(code, swap, crossing, offset):
+    """A comparator whose threshold lies at a fractional code, with an offset in codes behind the swap."""
+    difference = crossing - code if swap else code - crossing
+    return int(difference + offset > 0)
+
+
+def searched_halves(crossing, offset):
+    """first + second + 1 for two searches that each end on the code below their own crossing."""
+    first = min(max(math.floor(crossing - offset), 0), 127)
+    second = min(max(math.ceil(crossing + offset) - 1, 0), 127)
+    return first + second + 1
+
+
+def trim_timing(case, trace, label):
+    """Code moves, comparator clocks and length of one trim from (active, code, half, swap, cmp_clk) samples taken
+    once a reference cycle. Returns the samples of the first code and of the applied one, or None."""
+    active = [sample[0] for sample in trace]
+    if not case.check(1 in active, f"the trim started at {label}"):
+        return None
+    start = active.index(1)
+    ends = [index for index in range(start, len(trace)) if not active[index]]
+    if not case.check(bool(ends), f"the trim finished at {label}"):
+        return None
+    end = ends[0]
+    case.check(end - start == TRIM_CYCLES, f"trim of {end - start} reference cycles at {label}")
+
+    # the first search's first code may equal the code before the trim, so its move is the start
+    moves = [start] + [index for index in range(start + 1, end)
+                       if (trace[index][1], trace[index][3]) != (trace[index - 1][1], trace[index - 1][3])]
+    clocks = [index for index, sample in enumerate(trace) if sample[4]]
+    case.check(moves == [start + decision * DECISION_CYCLES for decision in range(14)],
+               f"code moves {[move - start for move in moves]} cycles after the start at {label}")
+    case.check(clocks == [move + SETTLE_CYCLES for move in moves],
+               f"cmp_clk high {[clock - start for clock in clocks]} cycles after the start at {label}")
+    case.check(not any(sample[2] for sample in trace[start:end]), f"code_half low while searching at {label}")
+    return start, end
+
+
+@cocotb.test()
+async def trim_half_step(dut):
+    case = Case("duty trim applies the mean to half a step, one cmp_clk 37 cycles after each code, 532 cycles")
+    with recorded(case):
+        clocks = None
+        applied = {}
+        lengths = []
+        parities = set()
+        for crossing, offset in CROSSINGS:
+            label = f"crossing {crossing:g} with {offset:+g} codes"
+            clocks = await reset_direct(dut, old=clocks)
+            trace = []
+
+            async def decide():
+                while True:
+                    await RisingEdge(dut.cmp_clk)
+                    await Timer(100, "ps")
+                    dut.dec.value = crossing_decision(value(dut.code), value(dut.swap), crossing, offset)
+
+            async def sample():
+                # a falling edge reads what the rising edge before it set
+                while True:
+                    await FallingEdge(dut.ref_clk)
+                    trace.append((value(dut.control.trimmer.active), value(dut.code), value(dut.code_half),
+                                  value(dut.swap), value(dut.cmp_clk)))
+
+            tasks = [cocotb.start_soon(decide()), cocotb.start_soon(sample())]
+            await write(dut, CONTROL, FORCED | TRIM_ENABLE)
+            opened = await until_state(dut, LOCKED, 1400)
+            await ref_cycles(dut, 4)
+            for task in tasks:
+                task.cancel()
+            word = await read(dut, TRIM_CODE)
+            case.check(opened, f"gate opened after the trim at {label}")
+            found = trim_timing(case, trace, label)
+            if found is None:
+                continue
+            start, end = found
+            lengths.append(end - start)
+
+            code, half = trace[end][1], trace[end][2]
+            expected = searched_halves(crossing, offset)
+            parities.add(expected % 2)
+            case.check(abs(code + half / 2 - crossing) <= HALF_STEP,
+                       f"code {code + half / 2:.1f} against the crossing at {label}")
+            case.check(2 * code + half == expected, f"{2 * code + half} half steps, the searches give {expected}")
+            case.check(all(sample[1:3] == (code, half) for sample in trace[end:]),
+                       f"code and code_half held after the trim at {label}")
+            case.check((word & 0x7F, word >> 7) == (code, half), f"TRIM register {word:#x} at {label}")
+            applied[label] = code + half / 2
+        case.check(parities == {0, 1}, "crossings with an even and an odd first + second + 1")
+        case.figure("applied", applied)
+        case.figure("trim_cycles", max(lengths, default=None))
 
 
 @cocotb.test()

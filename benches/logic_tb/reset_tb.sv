@@ -14,7 +14,7 @@ module reset_tb;
   logic        clocks_on = 1'b0;
 
   logic [31:0] reg_rdata;
-  logic        run, en, pre, cal, gate_en, gate_rst, swap, cmp_clk, lock, ref_lost, cal_fail;
+  logic        run, en, pre, cal, gate_en, gate_rst, code_half, swap, cmp_clk, lock, ref_lost, cal_fail;
   logic [3:0]  band;
   logic [2:0]  g, m;
   logic [4:0]  n;
@@ -69,6 +69,7 @@ module reset_tb;
     check(18, "lock", 32'(lock));
     check(19, "ref_lost", 32'(ref_lost));
     check(20, "cal_fail", 32'(cal_fail));
+    check(21, "code_half", 32'(code_half));
   endtask
 
   initial begin

@@ -23,6 +23,7 @@ module harness_dut (
   output logic        gate_en,
   output logic        gate_rst,
   output logic [6:0]  code,
+  output logic        code_half,
   output logic        swap,
   output logic        cmp_clk,
   output logic        lock,
@@ -47,6 +48,7 @@ module harness_dut (
   assign m = 3'd5;
   assign s = 2'd0;
   assign code = code_reg;
+  assign code_half = 1'b0;
   assign swap = swap_reg;
   assign gate_en = 1'b0;
   assign gate_rst = 1'b0;
