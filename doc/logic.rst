@@ -253,8 +253,8 @@ high. Each decision applies a trial code and raises cmp_clk for one reference cy
 the detector has settled to within five of its time constants at ss, and dec is read on the next edge together
 with the move to the next trial code. Decisions are therefore 38 cycles apart, and the 14 decisions take 532
 reference cycles (2.13 us). With swap low a low dec keeps the trial bit, and with swap high a high dec keeps it.
-The comparator holds its chop state for the whole trim and moves it only on the falling edge of swap, so the
-swapped search sees every offset behind the swap with the opposite sign.
+chop_comparator must hold its chop state for the whole trim and move it only on the falling edge of swap, so that
+the swapped search sees every offset behind the swap with the opposite sign.
 
 Each search ends on the code below its crossing, so the mean of the two crossings lies half a step above the mean
 of the two results. The applied value in half steps is first + second + 1. Its upper seven bits are the applied
@@ -377,7 +377,7 @@ Results
 -------
 
 From the logic bench at tt on ``model.nominal()`` (the plan's values, not measured), run by
-``signoff sim signoff/cuyclock.toml logic --corner tt`` on commit 916ad3a. Every case passed.
+``signoff sim signoff/cuyclock.toml logic --corner tt`` on commit d903805. Every case passed.
 
 .. list-table::
    :header-rows: 1
@@ -394,7 +394,7 @@ From the logic bench at tt on ``model.nominal()`` (the plan's values, not measur
    * - lock time at N = 16, 20, 24
      - 2.321, 1.826, 1.982 us
    * - gate opening at N = 16, 20, 24
-     - 4.065, 3.569, 3.725 us
+     - 4.457, 3.961, 4.117 us
    * - relock after the change from 20 to 24
      - 1.856 us
    * - loss of lock after a 1 % error with slip low
@@ -405,5 +405,9 @@ From the logic bench at tt on ``model.nominal()`` (the plan's values, not measur
      - 82.6 ns
    * - edge of REF_WAIT's exit after the reference returns
      - 9
+   * - trim length, from the first trial code to the applied one
+     - 532 reference cycles
+   * - applied code + code_half / 2 against the crossing, seven crossings
+     - 0.3 steps at most
    * - cpu_s
-     - 50 s
+     - 63 s
