@@ -221,6 +221,7 @@ def main(argv=None):
     parser.add_argument("--corners", required=True, help="corners, with spaces between them (wire2: the 1x corners)")
     parser.add_argument("--benches", required=True, help="benches, with spaces between them")
     parser.add_argument("--document", type=pathlib.Path, help="the document to update")
+    parser.add_argument("--section", help="the document's markers to write between (default: the study's name)")
     args = parser.parse_args(argv)
     corners, benches = args.corners.split(), args.benches.split()
     try:
@@ -230,7 +231,7 @@ def main(argv=None):
         else:
             runs, figures, cpu = wire_loads(args.folder, corners, benches, ROOT / "study/wire2.toml")
             document = args.document or DOC / "wire_loads.rst"
-        write(document, args.study, figures, cpu)
+        write(document, args.section or args.study, figures, cpu)
     except (StudyError, OSError) as error:
         raise SystemExit(f"study: {error}") from None
     lacking = [f"{bench} at {corner}: {run.problem}" for (corner, bench), run in runs.items() if run.problem]

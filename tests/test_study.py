@@ -111,3 +111,17 @@ def test_the_study_configurations_carry_the_locked_rows():
     assert {"osc", "pump", "divider", "outpath", "model"} <= set(benches)
     wire_rows, _ = study.configuration(study.ROOT / "study/wire2.toml")
     assert {row.name for row in wire_rows} == set(named)
+
+
+def test_a_named_section_leaves_the_study_tables_alone(tmp_path):
+    document = tmp_path / "study.rst"
+    marks = [".. begin crossings figures", "kept", ".. end crossings figures",
+             ".. begin crossings cpu", "kept", ".. end crossings cpu",
+             ".. begin corrector figures", "old", ".. end corrector figures",
+             ".. begin corrector cpu", "old", ".. end corrector cpu"]
+    document.write_text("\n".join(marks) + "\n")
+    study.write(document, "corrector", "figures", "seconds")
+    text = document.read_text()
+    assert text.count("kept") == 2 and "old" not in text
+    assert "figures" in text.split(".. begin corrector figures")[1].split(".. end corrector figures")[0]
+    assert "seconds" in text.split(".. begin corrector cpu")[1]
