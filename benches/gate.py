@@ -106,7 +106,7 @@ def deck(setup, name, number, band, vctrl, reference_delay, stop, stored_ones):
              f".ic v(vdd)={vdd:g}"]
     # uic starts every node at zero, so the clock path starts at its levels for a parked ring to avoid a
     # power-up glitch that no supply ramp would make
-    high = ["xring.o1", "xdcc.n0", "xdcc.ys1", "xdcc.yl1", "xdcc.ys2", "xdcc.yl2", "xout.clkb", "xout.outb",
+    high = ["xring.o1", "xdcc.n0", "xdcc.ys1", "xdcc.yl1", "xdcc.ys2", "xdcc.yl2", "xdcc.ys3", "xout.clkb", "xout.outb",
             "xout.repb"]
     if stored_ones:
         # both synchroniser stages and the latch hold the open state, as flops that power up at 1

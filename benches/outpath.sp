@@ -9,7 +9,7 @@ Vss vss 0 0
 V50 s50 0 pulse(0 {vdd} 0 12p 12p 88p 200p)
 V60 s60 0 pulse(0 {vdd} 0 12p 12p 108p 200p)
 V40 s40 0 pulse(0 {vdd} 0 12p 12p 68p 200p)
-Vsel sel 0 pwl(0 0 7.150n 0 7.155n 1 11.950n 1 11.955n 2)
+Vsel sel 0 pwl(0 0 7.150n 0 7.155n 1 15.950n 1 15.955n 2)
 S50 s50 src sel 0 swbelow1
 S60a s60 m60 sel 0 swabove1
 S60b m60 src sel 0 swbelow2
@@ -25,14 +25,16 @@ Nn_a1 ck1 src vss vss nmos_lvt nfin=2
 Np_a2 ck2 ck1 vdd vdd pmos_lvt nfin=3
 Nn_a2 ck2 ck1 vss vss nmos_lvt nfin=3
 
-* duty code
-Vc6 code6 0 pwl(0 {1*vdd} 7.950n {1*vdd} 7.960n {0*vdd} 11.950n {0*vdd} 11.960n {1*vdd})
-Vc5 code5 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 9.550n {1*vdd} 9.560n {0*vdd} 14.350n {0*vdd} 14.360n {1*vdd})
-Vc4 code4 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 9.550n {0*vdd} 9.560n {1*vdd} 10.350n {1*vdd} 10.360n {0*vdd} 13.550n {0*vdd} 13.560n {1*vdd} 14.350n {1*vdd} 14.360n {0*vdd} 15.150n {0*vdd} 15.160n {1*vdd})
-Vc3 code3 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 9.550n {0*vdd} 9.560n {1*vdd} 10.350n {1*vdd} 10.360n {0*vdd} 13.550n {0*vdd} 13.560n {1*vdd} 14.350n {1*vdd} 14.360n {0*vdd} 15.150n {0*vdd} 15.160n {1*vdd})
-Vc2 code2 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 9.550n {0*vdd} 9.560n {1*vdd} 10.350n {1*vdd} 10.360n {0*vdd} 13.550n {0*vdd} 13.560n {1*vdd} 14.350n {1*vdd} 14.360n {0*vdd} 15.150n {0*vdd} 15.160n {1*vdd})
-Vc1 code1 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 9.550n {0*vdd} 9.560n {1*vdd} 10.350n {1*vdd} 10.360n {0*vdd} 13.550n {0*vdd} 13.560n {1*vdd} 14.350n {1*vdd} 14.360n {0*vdd} 15.150n {0*vdd} 15.160n {1*vdd})
-Vc0 code0 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 9.550n {0*vdd} 9.560n {1*vdd} 11.150n {1*vdd} 11.160n {0*vdd} 12.750n {0*vdd} 12.760n {1*vdd} 14.350n {1*vdd} 14.360n {0*vdd} 15.950n {0*vdd} 15.960n {1*vdd})
+* duty code and half step, read 0.4 ns into each 0.8 ns hold, with 0.4 ns holds that only move the
+* code for the settle check (63 to 64, 31 to 32, 0 to 127 and back)
+Vc6 code6 0 pwl(0 {1*vdd} 7.950n {1*vdd} 7.960n {0*vdd} 8.750n {0*vdd} 8.760n {1*vdd} 9.150n {1*vdd} 9.160n {0*vdd} 15.150n {0*vdd} 15.160n {1*vdd} 15.550n {1*vdd} 15.560n {0*vdd} 15.950n {0*vdd} 15.960n {1*vdd})
+Vc5 code5 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 9.150n {0*vdd} 9.160n {1*vdd} 9.950n {1*vdd} 9.960n {0*vdd} 10.750n {0*vdd} 10.760n {1*vdd} 13.550n {1*vdd} 13.560n {0*vdd} 15.150n {0*vdd} 15.160n {1*vdd} 15.550n {1*vdd} 15.560n {0*vdd} 21.550n {0*vdd} 21.560n {1*vdd})
+Vc4 code4 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 9.950n {0*vdd} 9.960n {1*vdd} 10.750n {1*vdd} 10.760n {0*vdd} 15.150n {0*vdd} 15.160n {1*vdd} 15.550n {1*vdd} 15.560n {0*vdd} 18.350n {0*vdd} 18.360n {1*vdd} 21.550n {1*vdd} 21.560n {0*vdd} 22.350n {0*vdd} 22.360n {1*vdd})
+Vc3 code3 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 9.950n {0*vdd} 9.960n {1*vdd} 10.750n {1*vdd} 10.760n {0*vdd} 11.150n {0*vdd} 11.160n {1*vdd} 13.550n {1*vdd} 13.560n {0*vdd} 15.150n {0*vdd} 15.160n {1*vdd} 15.550n {1*vdd} 15.560n {0*vdd} 18.350n {0*vdd} 18.360n {1*vdd} 21.550n {1*vdd} 21.560n {0*vdd} 22.350n {0*vdd} 22.360n {1*vdd})
+Vc2 code2 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 9.950n {0*vdd} 9.960n {1*vdd} 10.750n {1*vdd} 10.760n {0*vdd} 15.150n {0*vdd} 15.160n {1*vdd} 15.550n {1*vdd} 15.560n {0*vdd} 20.750n {0*vdd} 20.760n {1*vdd} 21.550n {1*vdd} 21.560n {0*vdd} 22.350n {0*vdd} 22.360n {1*vdd})
+Vc1 code1 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 9.950n {0*vdd} 9.960n {1*vdd} 10.750n {1*vdd} 10.760n {0*vdd} 15.150n {0*vdd} 15.160n {1*vdd} 15.550n {1*vdd} 15.560n {0*vdd} 18.350n {0*vdd} 18.360n {1*vdd} 21.550n {1*vdd} 21.560n {0*vdd} 22.350n {0*vdd} 22.360n {1*vdd})
+Vc0 code0 0 pwl(0 {0*vdd} 7.950n {0*vdd} 7.960n {1*vdd} 8.750n {1*vdd} 8.760n {0*vdd} 9.950n {0*vdd} 9.960n {1*vdd} 10.750n {1*vdd} 10.760n {0*vdd} 11.150n {0*vdd} 11.160n {1*vdd} 11.950n {1*vdd} 11.960n {0*vdd} 13.550n {0*vdd} 13.560n {1*vdd} 14.350n {1*vdd} 14.360n {0*vdd} 15.150n {0*vdd} 15.160n {1*vdd} 15.550n {1*vdd} 15.560n {0*vdd} 17.550n {0*vdd} 17.560n {1*vdd} 18.350n {1*vdd} 18.360n {0*vdd} 19.950n {0*vdd} 19.960n {1*vdd} 21.550n {1*vdd} 21.560n {0*vdd} 23.150n {0*vdd} 23.160n {1*vdd})
+Vhs hstep 0 pwl(0 {0*vdd} 12.750n {0*vdd} 12.760n {1*vdd} 13.550n {1*vdd} 13.560n {0*vdd} 16.750n {0*vdd} 16.760n {1*vdd} 17.550n {1*vdd} 17.560n {0*vdd} 19.150n {0*vdd} 19.160n {1*vdd} 19.950n {1*vdd} 19.960n {0*vdd})
 
 * gate enable and reset from the logic
 Vge gesrc 0 pwl(0 {vdd} 1.4n {vdd} 1.42n 0 1.800n {0*vdd} 1.820n {1*vdd} 2.217n {1*vdd} 2.237n {0*vdd} 2.634n {0*vdd} 2.654n {1*vdd} 3.051n {1*vdd} 3.071n {0*vdd} 3.468n {0*vdd} 3.488n {1*vdd} 3.885n {1*vdd} 3.905n {0*vdd} 4.302n {0*vdd} 4.322n {1*vdd} 4.719n {1*vdd} 4.739n {0*vdd} 5.136n {0*vdd} 5.156n {1*vdd} 5.553n {1*vdd} 5.573n {0*vdd} 5.970n {0*vdd} 5.990n {1*vdd} 6.387n {1*vdd} 6.407n {0*vdd})
@@ -47,7 +49,6 @@ Np_r2 rst rstb vdd vdd pmos_lvt nfin=1
 Nn_r2 rst rstb vss vss nmos_lvt nfin=1
 
 * output path
-Vhs hstep 0 0
 Xdcc ck2 code6 code5 code4 code3 code2 code1 code0 hstep dclk vdd vss dcc_delay
 Xob dclk gate_en rst out rep repb vdd vss out_buffer
 Cout out vss {50f*cscale}
@@ -111,7 +112,7 @@ Cdm decm vss 1f
 
 * a 2 ps maximum step reads every high phase within 0.1 ps of a 1 ps step. At 4 ps single high phases move
 * by 0.5 ps, more than the 0.2 ps between codes 31 and 32 that the monotonic check compares.
-.tran 1p 16.750n 0 2p uic
+.tran 1p 23.950n 0 2p uic
 
 .control
 set num_threads=1
@@ -153,54 +154,153 @@ echo "min_phase_ps = $&min_phase_ps"
 echo "runts = $&runts"
 
 * high phase of the corrector output at the end of every code step
-meas tran hd64_r when v(dclk)=$&half rise=1 from=7.550n
-meas tran hd64_f when v(dclk)=$&half fall=1 from=$&hd64_r
-let hd64 = (hd64_f - hd64_r) * 1e12
-meas tran hd63_r when v(dclk)=$&half rise=1 from=8.350n
-meas tran hd63_f when v(dclk)=$&half fall=1 from=$&hd63_r
-let hd63 = (hd63_f - hd63_r) * 1e12
-meas tran hd32_r when v(dclk)=$&half rise=1 from=9.150n
-meas tran hd32_f when v(dclk)=$&half fall=1 from=$&hd32_r
-let hd32 = (hd32_f - hd32_r) * 1e12
-meas tran hd31_r when v(dclk)=$&half rise=1 from=9.950n
-meas tran hd31_f when v(dclk)=$&half fall=1 from=$&hd31_r
-let hd31 = (hd31_f - hd31_r) * 1e12
-meas tran hd1_r when v(dclk)=$&half rise=1 from=10.750n
-meas tran hd1_f when v(dclk)=$&half fall=1 from=$&hd1_r
-let hd1 = (hd1_f - hd1_r) * 1e12
-meas tran hd0_r when v(dclk)=$&half rise=1 from=11.550n
-meas tran hd0_f when v(dclk)=$&half fall=1 from=$&hd0_r
-let hd0 = (hd0_f - hd0_r) * 1e12
-meas tran hu64_r when v(dclk)=$&half rise=1 from=12.350n
-meas tran hu64_f when v(dclk)=$&half fall=1 from=$&hu64_r
-let hu64 = (hu64_f - hu64_r) * 1e12
-meas tran hu65_r when v(dclk)=$&half rise=1 from=13.150n
-meas tran hu65_f when v(dclk)=$&half fall=1 from=$&hu65_r
-let hu65 = (hu65_f - hu65_r) * 1e12
-meas tran hu95_r when v(dclk)=$&half rise=1 from=13.950n
-meas tran hu95_f when v(dclk)=$&half fall=1 from=$&hu95_r
-let hu95 = (hu95_f - hu95_r) * 1e12
-meas tran hu96_r when v(dclk)=$&half rise=1 from=14.750n
-meas tran hu96_f when v(dclk)=$&half fall=1 from=$&hu96_r
-let hu96 = (hu96_f - hu96_r) * 1e12
-meas tran hu126_r when v(dclk)=$&half rise=1 from=15.550n
-meas tran hu126_f when v(dclk)=$&half fall=1 from=$&hu126_r
-let hu126 = (hu126_f - hu126_r) * 1e12
-meas tran hu127_r when v(dclk)=$&half rise=1 from=16.350n
-meas tran hu127_f when v(dclk)=$&half fall=1 from=$&hu127_r
-let hu127 = (hu127_f - hu127_r) * 1e12
+* crossings by linear interpolation between time points, because a measure keeps only six digits
+let vck = v(dclk)
+let npts = length(vck)
+let va = vck[0,npts-2]
+let vb = vck[1,npts-1]
+let ta = time[0,npts-2]
+let tb = time[1,npts-1]
+let tcross = ta + (half - va) * (tb - ta) / (vb - va + (vb eq va))
+let rises = (va lt half) & (vb ge half)
+let falls = (va ge half) & (vb lt half)
+let lost = 0
+let mask = rises * (ta ge 7.550e-9)
+let trise = vecmin(tcross * mask + (1 - mask))
+let mask = falls * (ta ge trise)
+let tfall = vecmin(tcross * mask + (1 - mask))
+let hd64 = (tfall - trise) * 1e12
+let lost = lost + (tfall ge 1)
+let mask = rises * (ta ge 8.350e-9)
+let trise = vecmin(tcross * mask + (1 - mask))
+let mask = falls * (ta ge trise)
+let tfall = vecmin(tcross * mask + (1 - mask))
+let hd63 = (tfall - trise) * 1e12
+let lost = lost + (tfall ge 1)
+let mask = rises * (ta ge 9.550e-9)
+let trise = vecmin(tcross * mask + (1 - mask))
+let mask = falls * (ta ge trise)
+let tfall = vecmin(tcross * mask + (1 - mask))
+let hd32 = (tfall - trise) * 1e12
+let lost = lost + (tfall ge 1)
+let mask = rises * (ta ge 10.350e-9)
+let trise = vecmin(tcross * mask + (1 - mask))
+let mask = falls * (ta ge trise)
+let tfall = vecmin(tcross * mask + (1 - mask))
+let hd31 = (tfall - trise) * 1e12
+let lost = lost + (tfall ge 1)
+let mask = rises * (ta ge 11.550e-9)
+let trise = vecmin(tcross * mask + (1 - mask))
+let mask = falls * (ta ge trise)
+let tfall = vecmin(tcross * mask + (1 - mask))
+let hd41 = (tfall - trise) * 1e12
+let lost = lost + (tfall ge 1)
+let mask = rises * (ta ge 12.350e-9)
+let trise = vecmin(tcross * mask + (1 - mask))
+let mask = falls * (ta ge trise)
+let tfall = vecmin(tcross * mask + (1 - mask))
+let hd40 = (tfall - trise) * 1e12
+let lost = lost + (tfall ge 1)
+let mask = rises * (ta ge 13.150e-9)
+let trise = vecmin(tcross * mask + (1 - mask))
+let mask = falls * (ta ge trise)
+let tfall = vecmin(tcross * mask + (1 - mask))
+let hd40h = (tfall - trise) * 1e12
+let lost = lost + (tfall ge 1)
+let mask = rises * (ta ge 13.950e-9)
+let trise = vecmin(tcross * mask + (1 - mask))
+let mask = falls * (ta ge trise)
+let tfall = vecmin(tcross * mask + (1 - mask))
+let hd1 = (tfall - trise) * 1e12
+let lost = lost + (tfall ge 1)
+let mask = rises * (ta ge 14.750e-9)
+let trise = vecmin(tcross * mask + (1 - mask))
+let mask = falls * (ta ge trise)
+let tfall = vecmin(tcross * mask + (1 - mask))
+let hd0 = (tfall - trise) * 1e12
+let lost = lost + (tfall ge 1)
+let mask = rises * (ta ge 16.350e-9)
+let trise = vecmin(tcross * mask + (1 - mask))
+let mask = falls * (ta ge trise)
+let tfall = vecmin(tcross * mask + (1 - mask))
+let hu64 = (tfall - trise) * 1e12
+let lost = lost + (tfall ge 1)
+let mask = rises * (ta ge 17.150e-9)
+let trise = vecmin(tcross * mask + (1 - mask))
+let mask = falls * (ta ge trise)
+let tfall = vecmin(tcross * mask + (1 - mask))
+let hu64h = (tfall - trise) * 1e12
+let lost = lost + (tfall ge 1)
+let mask = rises * (ta ge 17.950e-9)
+let trise = vecmin(tcross * mask + (1 - mask))
+let mask = falls * (ta ge trise)
+let tfall = vecmin(tcross * mask + (1 - mask))
+let hu65 = (tfall - trise) * 1e12
+let lost = lost + (tfall ge 1)
+let mask = rises * (ta ge 18.750e-9)
+let trise = vecmin(tcross * mask + (1 - mask))
+let mask = falls * (ta ge trise)
+let tfall = vecmin(tcross * mask + (1 - mask))
+let hu90 = (tfall - trise) * 1e12
+let lost = lost + (tfall ge 1)
+let mask = rises * (ta ge 19.550e-9)
+let trise = vecmin(tcross * mask + (1 - mask))
+let mask = falls * (ta ge trise)
+let tfall = vecmin(tcross * mask + (1 - mask))
+let hu90h = (tfall - trise) * 1e12
+let lost = lost + (tfall ge 1)
+let mask = rises * (ta ge 20.350e-9)
+let trise = vecmin(tcross * mask + (1 - mask))
+let mask = falls * (ta ge trise)
+let tfall = vecmin(tcross * mask + (1 - mask))
+let hu91 = (tfall - trise) * 1e12
+let lost = lost + (tfall ge 1)
+let mask = rises * (ta ge 21.150e-9)
+let trise = vecmin(tcross * mask + (1 - mask))
+let mask = falls * (ta ge trise)
+let tfall = vecmin(tcross * mask + (1 - mask))
+let hu95 = (tfall - trise) * 1e12
+let lost = lost + (tfall ge 1)
+let mask = rises * (ta ge 21.950e-9)
+let trise = vecmin(tcross * mask + (1 - mask))
+let mask = falls * (ta ge trise)
+let tfall = vecmin(tcross * mask + (1 - mask))
+let hu96 = (tfall - trise) * 1e12
+let lost = lost + (tfall ge 1)
+let mask = rises * (ta ge 22.750e-9)
+let trise = vecmin(tcross * mask + (1 - mask))
+let mask = falls * (ta ge trise)
+let tfall = vecmin(tcross * mask + (1 - mask))
+let hu126 = (tfall - trise) * 1e12
+let lost = lost + (tfall ge 1)
+let mask = rises * (ta ge 23.550e-9)
+let trise = vecmin(tcross * mask + (1 - mask))
+let mask = falls * (ta ge trise)
+let tfall = vecmin(tcross * mask + (1 - mask))
+let hu127 = (tfall - trise) * 1e12
+let lost = lost + (tfall ge 1)
+* a pulse that was not found leaves its phase at a second, so the run must not be read
+if lost gt 0
+  echo "Error: $&lost high phases of dclk not found"
+end
 let reach_down_ps = hd64 - hd0
 let reach_up_ps = hu127 - hu64
 let step_ps = (reach_up_ps + reach_down_ps) / 127
-let monotonic = hd0 lt hd1 & hd1 lt hd31 & hd31 lt hd32 & hd32 lt hd63 & hd63 lt hd64 & hu64 lt hu65 & hu65 lt hu95 & hu95 lt hu96 & hu96 lt hu126 & hu126 lt hu127
+let step_down_ps = reach_down_ps / 64
+let step_up_ps = reach_up_ps / 63
+let monotonic = hd0 lt hd1 & hd1 lt hd31 & hd31 lt hd32 & hd32 lt hd40 & hd40 lt hd41 & hd41 lt hd63 & hd63 lt hd64 & hu64 lt hu65 & hu65 lt hu90 & hu90 lt hu91 & hu91 lt hu95 & hu95 lt hu96 & hu96 lt hu126 & hu126 lt hu127
 echo "high_ps_60pct_code64 = $&hd64"
 echo "high_ps_60pct_code63 = $&hd63"
 echo "high_ps_60pct_code32 = $&hd32"
 echo "high_ps_60pct_code31 = $&hd31"
+echo "high_ps_60pct_code41 = $&hd41"
+echo "high_ps_60pct_code40 = $&hd40"
 echo "high_ps_60pct_code1 = $&hd1"
 echo "high_ps_60pct_code0 = $&hd0"
 echo "high_ps_40pct_code64 = $&hu64"
 echo "high_ps_40pct_code65 = $&hu65"
+echo "high_ps_40pct_code90 = $&hu90"
+echo "high_ps_40pct_code91 = $&hu91"
 echo "high_ps_40pct_code95 = $&hu95"
 echo "high_ps_40pct_code96 = $&hu96"
 echo "high_ps_40pct_code126 = $&hu126"
@@ -208,7 +308,50 @@ echo "high_ps_40pct_code127 = $&hu127"
 echo "reach_down_ps = $&reach_down_ps"
 echo "reach_up_ps = $&reach_up_ps"
 echo "step_ps = $&step_ps"
+echo "step_down_ps = $&step_down_ps"
+echo "step_up_ps = $&step_up_ps"
 echo "monotonic = $&monotonic"
+
+* half step at code 64 and one code each side, against the local full step
+let half_step_ps = hu64h - hu64
+let half_step_pct = 100 * half_step_ps / 166.67
+let half_fraction = half_step_ps / (hu65 - hu64)
+let half_40_ps = hd40h - hd40
+let half_40_fraction = half_40_ps / (hd41 - hd40)
+let half_90_ps = hu90h - hu90
+let half_90_fraction = half_90_ps / (hu91 - hu90)
+echo "half_step_ps = $&half_step_ps"
+echo "half_step_pct = $&half_step_pct"
+echo "half_fraction = $&half_fraction"
+echo "half_40_ps = $&half_40_ps"
+echo "half_40_fraction = $&half_40_fraction"
+echo "half_90_ps = $&half_90_ps"
+echo "half_90_fraction = $&half_90_fraction"
+
+* decoder settle: after every move of the code or half, the last time each varactor drive node is more
+* than 5 % of the supply from the rail it ends on, up to 10 ps before the next move
+compose moves values 7.9500e-09 8.7500e-09 9.1500e-09 9.9500e-09 1.0750e-08 1.1150e-08 1.1950e-08 1.2750e-08 1.3550e-08 1.4350e-08 1.5150e-08 1.5550e-08 1.5950e-08 1.6750e-08 1.7550e-08 1.8350e-08 1.9150e-08 1.9950e-08 2.0750e-08 2.1550e-08 2.2350e-08 2.3150e-08 23.950e-9
+let settle_ps = 0
+let settle_move = 0
+let m = 0
+while m lt length(moves) - 1
+  let t0 = moves[m]
+  let t1 = moves[m + 1] - 10p
+  let inside = time gt t0 & time lt t1
+  foreach node sds0 sds1 sds2 sds3 sds4 sds5 ns0 ns1 ns2 ns3 ns4 ns5 sdl0 sdl1 sdl2 sdl3 sdl4 sdl5 ts us tl sdh
+    meas tran ends find v(xdcc.$node) at=$&t1
+    let rail = half * 2 * (ends gt half)
+    let off = (abs(v(xdcc.$node) - rail) gt 0.1 * half) * inside
+    let last = (vecmax(off * time) - t0) * 1e12
+    if last gt settle_ps
+      let settle_ps = last
+      let settle_move = m + 1
+    end
+  end
+  let m = m + 1
+end
+echo "settle_move = $&settle_move"
+echo "settle_ps = $&settle_ps"
 
 * detector gain, settled value extrapolated from three windows of the rc response
 let tg0 = 1.1550e-08

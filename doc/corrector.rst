@@ -18,9 +18,10 @@ Blocks
      - Ports
      - Function
    * - dcc_delay
-     - in, code[6:0], out
+     - in, code[6:0], half, out
      - Switched-load delay. Codes below 64 delay the rising edge and codes above 64 the falling edge, about
-       0.86 ps a step at tt. Code 64 leaves every varactor off.
+       0.85 ps a step at tt. Code 64 leaves every varactor off, and half adds about 0.45 of a step to the high
+       phase.
    * - out_buffer
      - clk, gate_en, rst, out, rep
      - Synchroniser, latch, gate and driver into 50 fF, and the ungated replica rep loaded like the pin.

@@ -305,6 +305,50 @@ out stuck high at code 127 at ss
    its span, so the lengthening side runs one pulse into the next there. The searches of that seed end on code 127
    at ss. This is not fixed, and the ss run of the duty bench stopped at that step after it had computed every trim.
 
+Shortening side spread with an RVT pull-up
+   The shortening reach spread from 47.8 ps at ff to about 72 ps at ss with the LVT weak pull-ups, so a reach of
+   51 ps at ff and a step of 1 ps at ss could not both hold. In trial runs of dcc_delay alone on the outpath
+   bench's sources, a two-fin pmos_rvt pull-up spread further (26.1 ps at ff, 41.0 ps at ss) and a one-fin one lost
+   the pulse at code 0 at ss. The shortening nodes now fall through a weak nmos_rvt pull-down into NMOS varactors,
+   as the lengthening nodes do, on nodes of the other polarity, and both sides spread alike.
+
+Shortening reach 42.6 ps with two stages a side
+   With both sides on weak RVT pull-downs and two loaded stages a side, the trial runs gave 42.6 ps of shortening
+   and 49.6 ps of lengthening at ff. Each shortening node drives a lengthening stage, whose strong pull-up switches
+   early in the fall, so a fin there costs less delay. A third shortening stage with a two-fin pull-down adds about
+   0.3 of a step a fin, and the restores after the lengthening nodes have three-fin pull-downs, which lower their
+   threshold.
+
+Lengthening stages in a row lost the pulse at ss
+   With both lengthening stages placed first, separated by one restore, code 127 at ss left xl2 at 0.34 V and out
+   without a pulse, because the restore of the slow first node drove the second weak pull-down too late to finish
+   within the low phase. The stages alternate, shortening then lengthening, with a buffer between the pairs.
+
+Weaker pull-down devices lost the pulse at ss
+   A weak pull-down of nmos_rvt in series with nmos_lvt, and an nmos_sram pull-down, each lost the pulse at ss at
+   code 0 or 127. The weak pull-downs stay single nmos_rvt devices.
+
+Decoders settled in 290 ps at ss
+   With one-fin nor gates ahead of the 16-fin drivers of the largest banks, the move from code 64 to 0 left ns5
+   outside 5 % of its rail for 289 ps at ss. The nor gates of bits 4 and 5 have 2 and 4 fins, and ts 8, so the
+   slowest node settles in 62.6 ps at ss (outpath, row dcc_code_settle).
+
+Code 63 one third of a step below 64
+   The unit load on the first shortening stage alone gave 0.29 ps between codes 63 and 64 at ff. The unit has one
+   fin on each of the three shortening stages, as a step has.
+
+Half step 0.49 ps at ss
+   The one-fin LVT half-step varactor added 0.49 ps at ss, against 0.5 ps. It is RVT, which adds 0.44 of a step.
+
+Steps above 1 ps at an end and a carry
+   With four-fin pull-downs in the lengthening restores, the step from 126 to 127 was 1.40 ps at ss, because the
+   lengthening node nears the end of its swing, and the carry from 31 to 32 was 1.05 ps at ff. The restores have
+   three fins and bit 5 of the third shortening stage has 31 fins.
+
+High phases read to six digits
+   A measure keeps six significant digits, so a high phase read after 10 ns had only 0.01 ps of resolution, too
+   coarse for a half step of 0.4 ps. The outpath deck interpolates the crossings of dclk from its time points.
+
 Duty bench
 ----------
 
