@@ -34,6 +34,74 @@ Blocks
      - Strongarm latch behind an input cross for swap and a second cross for the chop phase, which toggles on
        every falling clock edge. dec is held in an SR latch between decisions.
 
+Delay line
+----------
+
+dcc_delay is a chain of twelve inverters, three of them shortening stages and two lengthening stages. Each of
+them discharges its node through a single weak nmos_rvt pull-down, into NMOS varactors whose sources and drains
+the decoders hold low to add the load. A shortening node has the opposite polarity of the input, so its slow
+fall delays the input's rising edge, and a lengthening node has the input's polarity, so it delays the falling
+edge. Both sides thus use the same device as the weak pull-down, and their steps track over the corners. A step is
+one fin on each loaded stage of its side, and the third shortening stage has a two-fin pull-down, so a shortening
+step matches a lengthening one. The shortening banks are driven by an inverter behind a nor of code6 and the bit,
+the lengthening banks by a nand of code6 and the bit, each sized to its bank. The half-step load is one RVT fin
+on the first lengthening stage.
+
+The figures below come from the outpath bench on the transistor-level schematic at commit 564fd11, at 5 GHz with
+a 60 % input for the shortening side and a 40 % input for the lengthening side. A step is the reach over 64
+codes (shortening) or 63 codes (lengthening). The half step is read at code 64 and at one code each side, as a
+fraction of the step to the next code up. The settle time is the longest that any varactor drive node stays more
+than 5 % of the supply from its rail after a move of the code or of half, the worst being 127 to 0.
+
+.. list-table:: dcc_delay in the outpath bench, schematic transistors, commit 564fd11
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Reach, shortening / lengthening (ps)
+     - 53.77 / 52.49
+     - 56.68 / 51.83
+     - 54.32 / 52.01
+   * - Mean step, shortening / lengthening (ps)
+     - 0.840 / 0.833
+     - 0.886 / 0.823
+     - 0.849 / 0.826
+   * - Steps 31 to 32, 63 to 64, 95 to 96 (ps)
+     - 0.566, 0.827, 0.813
+     - 0.768, 0.818, 0.849
+     - 0.704, 0.923, 0.832
+   * - Steps 0 to 1, 126 to 127 (ps)
+     - 0.951, 0.875
+     - 0.824, 1.108
+     - 0.892, 0.835
+   * - Half step at code 64 (ps, % of 6 GHz)
+     - 0.385, 0.231
+     - 0.429, 0.258
+     - 0.369, 0.221
+   * - Half step over the step, codes 40, 64, 90
+     - 0.56, 0.47, 0.44
+     - 0.47, 0.48, 0.44
+     - 0.45, 0.46, 0.44
+   * - Settle of the drive nodes (ps)
+     - 45.0
+     - 62.6
+     - 37.0
+   * - Monotonic at the ends, centre and carries
+     - yes
+     - yes
+     - yes
+   * - Bench CPU time (s)
+     - 100.7
+     - 109.2
+     - 105.5
+
+The step from 126 to 127 at ss is 1.11 ps, above the 1 ps that the half step assumes, because at 5 GHz with a
+40 % input the lengthening nodes near the end of their swing. Every other step is within 1 ps. The CPU times were
+taken with two runs sharing the machine.
+
 Trim
 ----
 

@@ -331,19 +331,21 @@ Weaker pull-down devices lost the pulse at ss
 Decoders settled in 290 ps at ss
    With one-fin nor gates ahead of the 16-fin drivers of the largest banks, the move from code 64 to 0 left ns5
    outside 5 % of its rail for 289 ps at ss. The nor gates of bits 4 and 5 have 2 and 4 fins, and ts 8, so the
-   slowest node settles in 62.6 ps at ss (outpath, row dcc_code_settle).
+   slowest node settles in 62.6 ps at ss (outpath, ss, commit 564fd11, transistor-level schematic).
 
 Code 63 one third of a step below 64
    The unit load on the first shortening stage alone gave 0.29 ps between codes 63 and 64 at ff. The unit has one
    fin on each of the three shortening stages, as a step has.
 
 Half step 0.49 ps at ss
-   The one-fin LVT half-step varactor added 0.49 ps at ss, against 0.5 ps. It is RVT, which adds 0.44 of a step.
+   The one-fin LVT half-step varactor added 0.49 ps at ss in the outpath bench, against 0.5 ps. It is RVT, which
+   adds 0.43 ps, 0.48 of the step there (outpath, ss, commit 564fd11, transistor-level schematic).
 
 Steps above 1 ps at an end and a carry
    With four-fin pull-downs in the lengthening restores, the step from 126 to 127 was 1.40 ps at ss, because the
    lengthening node nears the end of its swing, and the carry from 31 to 32 was 1.05 ps at ff. The restores have
-   three fins and bit 5 of the third shortening stage has 31 fins.
+   three fins and bit 5 of the third shortening stage has 31 fins. The step from 126 to 127 at ss is still 1.11 ps
+   (outpath, ss, commit 564fd11, transistor-level schematic), and this is not fixed.
 
 High phases read to six digits
    A measure keeps six significant digits, so a high phase read after 10 ns had only 0.01 ps of resolution, too
