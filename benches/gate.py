@@ -106,11 +106,12 @@ def deck(setup, name, number, band, vctrl, reference_delay, stop, stored_ones):
              f".ic v(vdd)={vdd:g}"]
     # uic starts every node at zero, so the clock path starts at its levels for a parked ring to avoid a
     # power-up glitch that no supply ramp would make
-    high = ["xring.o1", "xdcc.n0", "xdcc.ys1", "xdcc.yl1", "xdcc.ys2", "xdcc.yl2", "xout.clkb", "xout.outb",
-            "xout.repb"]
+    high = ["xring.o1", "xdcc.n0", "xdcc.ys1", "xdcc.yl1", "xdcc.ys2", "xdcc.yl2", "xout.clkb", "xout.ca", "repb"]
     if stored_ones:
         # both synchroniser stages and the latch hold the open state, as flops that power up at 1
         high += ["xout.q1", "xout.q2", "xout.en"]
+    else:
+        high += ["xout.lqb", "xout.enb"]
     rows.append(".ic " + " ".join(f"v({node})={vdd:g}" for node in high))
     saved = " ".join(f"v({node})" for node in SAVED)
     rows += [".control", "set num_threads=1", f"stop when v(done) gt {vdd / 2:.6g}",

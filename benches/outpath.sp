@@ -53,31 +53,31 @@ Xob dclk gate_en rst out rep repb vdd vss out_buffer
 Cout out vss {50f*cscale}
 Xdd rep repb vp vn vdd vss duty_detector
 
-* detector gain, 40 % and 60 % through copies of the replica gate and driver
+* detector gain, 40 % and 60 % through copies of the clock chain and replica stage, repb from the chain
 Vg40 g40 0 pulse(0 {vdd} 0 12p 12p 68p 200p)
-Np_h40a h40a g40 vdd vdd pmos_lvt nfin=2
-Nn_h40a h40a g40 vss vss nmos_lvt nfin=2
-Np_h40b h40b h40a vdd vdd pmos_lvt nfin=8
-Nn_h40b h40b h40a vss vss nmos_lvt nfin=8
-Np_m40a n40 h40b vdd vdd pmos_lvt nfin=7
-Np_m40b n40 vdd vdd vdd pmos_lvt nfin=8
-Nn_m40a n40 h40b k40 vss nmos_lvt nfin=14
-Nn_m40b k40 vdd vss vss nmos_lvt nfin=14
-Np_r40 rep40 n40 vdd vdd pmos_lvt nfin=40
-Nn_r40 rep40 n40 vss vss nmos_lvt nfin=40
+Np_a40 a40 g40 vdd vdd pmos_lvt nfin=24
+Nn_a40 a40 g40 vss vss nmos_lvt nfin=20
+Np_c40 c40 a40 vdd vdd pmos_lvt nfin=64
+Nn_c40 c40 a40 vss vss nmos_lvt nfin=40
+Np_d40 n40 c40 vdd vdd pmos_lvt nfin=160
+Nn_d40 n40 c40 vss vss nmos_lvt nfin=64
+Np_e40 e40 vss vdd vdd pmos_lvt nfin=192
+Np_r40 rep40 n40 e40 vdd pmos_lvt nfin=192
+Nn_r40 rep40 n40 vss vss nmos_lvt nfin=85
+Nn_o40 rep40 vss vss vss nmos_lvt nfin=8
 Cl40 rep40 vss {50f*cscale}
 Xdd40 rep40 n40 vp40 vn40 vdd vss duty_detector
 Vg60 g60 0 pulse(0 {vdd} 0 12p 12p 108p 200p)
-Np_h60a h60a g60 vdd vdd pmos_lvt nfin=2
-Nn_h60a h60a g60 vss vss nmos_lvt nfin=2
-Np_h60b h60b h60a vdd vdd pmos_lvt nfin=8
-Nn_h60b h60b h60a vss vss nmos_lvt nfin=8
-Np_m60a n60 h60b vdd vdd pmos_lvt nfin=7
-Np_m60b n60 vdd vdd vdd pmos_lvt nfin=8
-Nn_m60a n60 h60b k60 vss nmos_lvt nfin=14
-Nn_m60b k60 vdd vss vss nmos_lvt nfin=14
-Np_r60 rep60 n60 vdd vdd pmos_lvt nfin=40
-Nn_r60 rep60 n60 vss vss nmos_lvt nfin=40
+Np_a60 a60 g60 vdd vdd pmos_lvt nfin=24
+Nn_a60 a60 g60 vss vss nmos_lvt nfin=20
+Np_c60 c60 a60 vdd vdd pmos_lvt nfin=64
+Nn_c60 c60 a60 vss vss nmos_lvt nfin=40
+Np_d60 n60 c60 vdd vdd pmos_lvt nfin=160
+Nn_d60 n60 c60 vss vss nmos_lvt nfin=64
+Np_e60 e60 vss vdd vdd pmos_lvt nfin=192
+Np_r60 rep60 n60 e60 vdd pmos_lvt nfin=192
+Nn_r60 rep60 n60 vss vss nmos_lvt nfin=85
+Nn_o60 rep60 vss vss vss nmos_lvt nfin=8
 Cl60 rep60 vss {50f*cscale}
 Xdd60 rep60 n60 vp60 vn60 vdd vss duty_detector
 
@@ -209,6 +209,12 @@ echo "reach_down_ps = $&reach_down_ps"
 echo "reach_up_ps = $&reach_up_ps"
 echo "step_ps = $&step_ps"
 echo "monotonic = $&monotonic"
+
+* repb skew at code 64 with the 60 % input, two whole periods
+meas tran rep64_v avg v(rep) from=7.55n to=7.95n
+meas tran repb64_v avg v(repb) from=7.55n to=7.95n
+let repb_skew_pct = 100 * ((rep64_v + repb64_v) / (2 * half * 2) - 0.5)
+echo "repb_skew_pct = $&repb_skew_pct"
 
 * detector gain, settled value extrapolated from three windows of the rc response
 let tg0 = 1.1550e-08

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {control inverters} -100 -960 0 0 0.3 0.3 {}
-T {chop phase, static toggle on the falling edge of clk} -100 -692 0 0 0.3 0.3 {}
-T {the output cross moves only after the latch has precharged both outputs} -100 -662 0 0 0.2 0.2 {}
+T {swap inverter} -100 -960 0 0 0.3 0.3 {}
+T {chop state, static toggle on the falling edge of swap} -100 -692 0 0 0.3 0.3 {}
+T {held for a whole trim, so that both searches see one chop state} -100 -662 0 0 0.2 0.2 {}
 T {input cross for swap, then for the chop phase} -100 -60 0 0 0.3 0.3 {}
 T {strongarm latch, evaluates while clk is high} -100 330 0 0 0.3 0.3 {}
 T {wide pair for a 1 mV decision} -230 690 0 0 0.2 0.2 {}
@@ -22,13 +22,6 @@ N -20 -850 -40 -850 {}
 N -40 -850 -40 -750 {}
 N -40 -750 -20 -750 {}
 N 20 -800 80 -800 {}
-N 260 -850 260 -880 {}
-N 260 -750 260 -720 {}
-N 260 -820 260 -780 {}
-N 220 -850 200 -850 {}
-N 200 -850 200 -750 {}
-N 200 -750 220 -750 {}
-N 260 -800 320 -800 {}
 N 20 -550 100 -550 {}
 N 260 -550 340 -550 {}
 N 20 -580 20 -600 {}
@@ -214,17 +207,11 @@ C {kit/nfet.sym} 0 -750 0 0 {name=Nn_sw model=nmos_lvt nfin=1}
 C {devices/lab_pin.sym} 20 -720 0 1 {name=l2 lab=vss}
 C {devices/lab_pin.sym} -40 -800 0 0 {name=l3 lab=swap}
 C {devices/lab_pin.sym} 80 -800 0 1 {name=l4 lab=swapb}
-C {kit/pfet.sym} 240 -850 2 1 {name=Np_ck model=pmos_lvt nfin=1}
-C {devices/lab_pin.sym} 260 -880 0 1 {name=l5 lab=vdd}
-C {kit/nfet.sym} 240 -750 0 0 {name=Nn_ck model=nmos_lvt nfin=1}
-C {devices/lab_pin.sym} 260 -720 0 1 {name=l6 lab=vss}
-C {devices/lab_pin.sym} 200 -800 0 0 {name=l7 lab=clk}
-C {devices/lab_pin.sym} 320 -800 0 1 {name=l8 lab=clkb}
 C {kit/pfet.sym} 240 -550 0 0 {name=Np_t1 model=pmos_lvt nfin=1}
-C {devices/lab_pin.sym} 220 -550 0 0 {name=l9 lab=clkb}
+C {devices/lab_pin.sym} 220 -550 0 0 {name=l9 lab=swapb}
 C {devices/lab_pin.sym} 340 -550 0 1 {name=l10 lab=vdd}
 C {kit/nfet.sym} 0 -550 0 0 {name=Nn_t1 model=nmos_lvt nfin=1}
-C {devices/lab_pin.sym} -20 -550 0 0 {name=l11 lab=clk}
+C {devices/lab_pin.sym} -20 -550 0 0 {name=l11 lab=swap}
 C {devices/lab_pin.sym} 100 -550 0 1 {name=l12 lab=vss}
 C {devices/lab_pin.sym} 20 -600 0 0 {name=l13 lab=m1}
 C {devices/lab_pin.sym} 20 -500 0 0 {name=l14 lab=s3}
@@ -240,18 +227,18 @@ C {kit/nfet.sym} 800 -500 0 0 {name=Nn_t3 model=nmos_lvt nfin=1}
 C {devices/lab_pin.sym} 820 -470 0 1 {name=l20 lab=vss}
 C {devices/lab_pin.sym} 880 -550 0 1 {name=l21 lab=m3}
 C {kit/pfet.sym} 1320 -550 0 0 {name=Np_t4 model=pmos_lvt nfin=1}
-C {devices/lab_pin.sym} 1300 -550 0 0 {name=l22 lab=clk}
+C {devices/lab_pin.sym} 1300 -550 0 0 {name=l22 lab=swap}
 C {devices/lab_pin.sym} 1420 -550 0 1 {name=l23 lab=vdd}
 C {kit/nfet.sym} 1080 -550 0 0 {name=Nn_t4 model=nmos_lvt nfin=1}
-C {devices/lab_pin.sym} 1060 -550 0 0 {name=l24 lab=clkb}
+C {devices/lab_pin.sym} 1060 -550 0 0 {name=l24 lab=swapb}
 C {devices/lab_pin.sym} 1180 -550 0 1 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 1100 -600 0 0 {name=l26 lab=m1}
 C {devices/lab_pin.sym} 1100 -500 0 0 {name=l27 lab=m3}
 C {kit/pfet.sym} 240 -300 0 0 {name=Np_t5 model=pmos_lvt nfin=1}
-C {devices/lab_pin.sym} 220 -300 0 0 {name=l28 lab=clk}
+C {devices/lab_pin.sym} 220 -300 0 0 {name=l28 lab=swap}
 C {devices/lab_pin.sym} 340 -300 0 1 {name=l29 lab=vdd}
 C {kit/nfet.sym} 0 -300 0 0 {name=Nn_t5 model=nmos_lvt nfin=1}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l30 lab=clkb}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l30 lab=swapb}
 C {devices/lab_pin.sym} 100 -300 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 20 -350 0 0 {name=l32 lab=s1}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=l33 lab=m2}
@@ -267,10 +254,10 @@ C {kit/nfet.sym} 800 -250 0 0 {name=Nn_t7 model=nmos_lvt nfin=1}
 C {devices/lab_pin.sym} 820 -220 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 880 -300 0 1 {name=l40 lab=s3}
 C {kit/pfet.sym} 1320 -300 0 0 {name=Np_t8 model=pmos_lvt nfin=1}
-C {devices/lab_pin.sym} 1300 -300 0 0 {name=l41 lab=clkb}
+C {devices/lab_pin.sym} 1300 -300 0 0 {name=l41 lab=swapb}
 C {devices/lab_pin.sym} 1420 -300 0 1 {name=l42 lab=vdd}
 C {kit/nfet.sym} 1080 -300 0 0 {name=Nn_t8 model=nmos_lvt nfin=1}
-C {devices/lab_pin.sym} 1060 -300 0 0 {name=l43 lab=clk}
+C {devices/lab_pin.sym} 1060 -300 0 0 {name=l43 lab=swap}
 C {devices/lab_pin.sym} 1180 -300 0 1 {name=l44 lab=vss}
 C {devices/lab_pin.sym} 1100 -350 0 0 {name=l45 lab=s1}
 C {devices/lab_pin.sym} 1100 -250 0 0 {name=l46 lab=s3}
@@ -435,9 +422,6 @@ C {devices/lab_pin.sym} 760 -300 0 0 {name=l163 lab=chop}
 C {kit/cap.sym} 1900 -800 0 0 {name=Cw_swapb value="\{cwire\}"}
 C {devices/lab_pin.sym} 1900 -830 0 0 {name=l200 lab=swapb}
 C {devices/lab_pin.sym} 1900 -770 0 0 {name=l201 lab=vss}
-C {kit/cap.sym} 2030 -800 0 0 {name=Cw_clkb value="\{cwire\}"}
-C {devices/lab_pin.sym} 2030 -830 0 0 {name=l202 lab=clkb}
-C {devices/lab_pin.sym} 2030 -770 0 0 {name=l203 lab=vss}
 C {kit/cap.sym} 2160 -800 0 0 {name=Cw_m1 value="\{cwire\}"}
 C {devices/lab_pin.sym} 2160 -830 0 0 {name=l204 lab=m1}
 C {devices/lab_pin.sym} 2160 -770 0 0 {name=l205 lab=vss}
@@ -507,3 +491,12 @@ C {devices/lab_pin.sym} 2290 -210 0 0 {name=l247 lab=vss}
 C {kit/cap.sym} 2420 -240 0 0 {name=Cw_l2 value="\{cwire\}"}
 C {devices/lab_pin.sym} 2420 -270 0 0 {name=l248 lab=l2}
 C {devices/lab_pin.sym} 2420 -210 0 0 {name=l249 lab=vss}
+T {charge for the latch kickback, so that it does not flow} 1900 40 0 0 0.2 0.2 {}
+T {through the swap cross, whose on-resistance mismatch} 1900 55 0 0 0.2 0.2 {}
+T {would leave an offset that the swap cannot cancel} 1900 70 0 0 0.2 0.2 {}
+C {kit/cap.sym} 1940 140 0 0 {name=C_a value="\{20f*cscale\}"}
+C {devices/lab_pin.sym} 1940 110 0 0 {name=l400 lab=a}
+C {devices/lab_pin.sym} 1940 170 0 0 {name=l401 lab=vss}
+C {kit/cap.sym} 2060 140 0 0 {name=C_b value="\{20f*cscale\}"}
+C {devices/lab_pin.sym} 2060 110 0 0 {name=l402 lab=b}
+C {devices/lab_pin.sym} 2060 170 0 0 {name=l403 lab=vss}

@@ -13,15 +13,6 @@ T {enable latch, open while clk is low} -60 150 0 0 0.4 0.4 {}
 T {clki and clkb close it after clk rises at the gate,} -60 190 0 0 0.25 0.25 {}
 T {and q2 moves only a clock-to-q later} -60 212 0 0 0.25 0.25 {}
 T {reset closes the gate} 210 295 0 0 0.2 0.2 {}
-T {gate and output driver} 600 150 0 0 0.4 0.4 {}
-T {stacked, so wider} 750 435 0 0 0.2 0.2 {}
-T {50 fF at 6 GHz} 1110 335 0 0 0.2 0.2 {}
-T {with full phases at ss} 1110 350 0 0 0.2 0.2 {}
-T {ungated replica for the duty detector} 1380 150 0 0 0.4 0.4 {}
-T {off, matches the gate} 1625 295 0 0 0.2 0.2 {}
-T {Np_m1 one fin short of the gate, so that} 1380 190 0 0 0.2 0.2 {}
-T {the detector nulls at 50 % at out} 1380 205 0 0 0.2 0.2 {}
-T {same load as the pin} 1890 500 0 0 0.2 0.2 {}
 T {wire loads} -60 720 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -440 -400 0 0 {name=p1 lab=clk}
 C {devices/ipin.sym} -440 -370 0 0 {name=p2 lab=gate_en}
@@ -223,93 +214,8 @@ C {devices/lab_pin.sym} 20 520 0 1 {name=l82 lab=vss}
 C {devices/lab_pin.sym} 20 560 0 1 {name=l83 lab=g3}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l84 lab=rstb}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l85 lab=vss}
-C {kit/pfet.sym} 360 360 2 1 {name=Np_h model=pmos_lvt nfin=1}
-C {kit/nfet.sym} 360 460 0 0 {name=Nn_h model=nmos_lvt nfin=1}
-N 380 360 380 330 {}
-N 380 460 380 490 {}
-N 340 360 340 410 {}
-N 340 410 340 460 {}
-N 380 390 380 410 {}
-N 380 410 380 430 {}
-N 380 410 460 410 {}
-C {devices/lab_pin.sym} 380 330 0 1 {name=l86 lab=vdd}
-C {devices/lab_pin.sym} 380 490 0 1 {name=l87 lab=vss}
-C {devices/lab_pin.sym} 340 410 0 0 {name=l88 lab=lqb}
-C {devices/lab_pin.sym} 460 410 0 1 {name=l89 lab=en}
 
-C {kit/pfet.sym} 640 360 2 1 {name=Np_k1 model=pmos_lvt nfin=8}
-C {kit/pfet.sym} 800 360 2 1 {name=Np_k2 model=pmos_lvt nfin=8}
-C {kit/nfet.sym} 640 440 0 0 {name=Nn_k1 model=nmos_lvt nfin=14}
-C {kit/nfet.sym} 640 520 0 0 {name=Nn_k2 model=nmos_lvt nfin=14}
-N 660 360 660 330 {}
-N 820 360 820 330 {}
-N 660 390 660 400 {}
-N 660 400 660 410 {}
-N 660 400 820 400 {}
-N 820 400 820 390 {}
-N 820 400 980 400 {}
-N 660 470 660 490 {}
-N 660 520 660 550 {}
-C {devices/lab_pin.sym} 660 330 0 1 {name=l90 lab=vdd}
-C {devices/lab_pin.sym} 820 330 0 1 {name=l91 lab=vdd}
-C {devices/lab_pin.sym} 620 360 0 0 {name=l92 lab=clk}
-C {devices/lab_pin.sym} 780 360 0 0 {name=l93 lab=en}
-C {devices/lab_pin.sym} 880 400 0 1 {name=l94 lab=outb}
-C {devices/lab_pin.sym} 620 440 0 0 {name=l95 lab=clk}
-C {devices/lab_pin.sym} 660 440 0 1 {name=l96 lab=vss}
-C {devices/lab_pin.sym} 660 480 0 1 {name=l97 lab=k1}
-C {devices/lab_pin.sym} 620 520 0 0 {name=l98 lab=en}
-C {devices/lab_pin.sym} 660 550 0 1 {name=l99 lab=vss}
-C {kit/pfet.sym} 1000 350 2 1 {name=Np_o model=pmos_lvt nfin=40}
-C {kit/nfet.sym} 1000 450 0 0 {name=Nn_o model=nmos_lvt nfin=40}
-N 1020 350 1020 320 {}
-N 1020 450 1020 480 {}
-N 980 350 980 400 {}
-N 980 400 980 450 {}
-N 1020 380 1020 400 {}
-N 1020 400 1020 420 {}
-N 1020 400 1100 400 {}
-C {devices/lab_pin.sym} 1020 320 0 1 {name=l100 lab=vdd}
-C {devices/lab_pin.sym} 1020 480 0 1 {name=l101 lab=vss}
-C {devices/lab_pin.sym} 1100 400 0 1 {name=l102 lab=out}
 
-C {kit/pfet.sym} 1420 360 2 1 {name=Np_m1 model=pmos_lvt nfin=7}
-C {kit/pfet.sym} 1600 360 2 1 {name=Np_m2 model=pmos_lvt nfin=8}
-C {kit/nfet.sym} 1420 440 0 0 {name=Nn_m1 model=nmos_lvt nfin=14}
-C {kit/nfet.sym} 1420 520 0 0 {name=Nn_m2 model=nmos_lvt nfin=14}
-N 1440 360 1440 330 {}
-N 1620 360 1620 330 {}
-N 1440 390 1440 400 {}
-N 1440 400 1440 410 {}
-N 1440 400 1620 400 {}
-N 1620 400 1620 390 {}
-N 1620 400 1800 400 {}
-N 1440 470 1440 490 {}
-N 1440 520 1440 550 {}
-C {devices/lab_pin.sym} 1440 330 0 1 {name=l103 lab=vdd}
-C {devices/lab_pin.sym} 1620 330 0 1 {name=l104 lab=vdd}
-C {devices/lab_pin.sym} 1400 360 0 0 {name=l105 lab=clk}
-C {devices/lab_pin.sym} 1580 360 0 0 {name=l106 lab=vdd}
-C {devices/lab_pin.sym} 1700 400 0 1 {name=l107 lab=repb}
-C {devices/lab_pin.sym} 1400 440 0 0 {name=l108 lab=clk}
-C {devices/lab_pin.sym} 1440 440 0 1 {name=l109 lab=vss}
-C {devices/lab_pin.sym} 1440 480 0 1 {name=l110 lab=m1}
-C {devices/lab_pin.sym} 1400 520 0 0 {name=l111 lab=vdd}
-C {devices/lab_pin.sym} 1440 550 0 1 {name=l112 lab=vss}
-C {kit/pfet.sym} 1820 350 2 1 {name=Np_r model=pmos_lvt nfin=40}
-C {kit/nfet.sym} 1820 450 0 0 {name=Nn_r model=nmos_lvt nfin=40}
-C {kit/cap.sym} 1960 430 0 0 {name=Cl_rep value="\{50f*cscale\}"}
-N 1840 350 1840 320 {}
-N 1840 450 1840 480 {}
-N 1800 350 1800 400 {}
-N 1800 400 1800 450 {}
-N 1840 380 1840 400 {}
-N 1840 400 1840 420 {}
-N 1840 400 1960 400 {}
-C {devices/lab_pin.sym} 1840 320 0 1 {name=l113 lab=vdd}
-C {devices/lab_pin.sym} 1840 480 0 1 {name=l114 lab=vss}
-C {devices/lab_pin.sym} 1900 400 0 1 {name=l115 lab=rep}
-C {devices/lab_pin.sym} 1960 460 0 1 {name=l116 lab=vss}
 
 C {kit/cap.sym} 0 800 0 0 {name=Cw_clkb value=\{cwire\}}
 C {kit/cap.sym} 140 800 0 0 {name=Cw_clki value=\{cwire\}}
@@ -333,10 +239,7 @@ C {kit/cap.sym} 700 930 0 0 {name=Cw_g2 value=\{cwire\}}
 C {kit/cap.sym} 840 930 0 0 {name=Cw_g3 value=\{cwire\}}
 C {kit/cap.sym} 980 930 0 0 {name=Cw_lqb value=\{cwire\}}
 C {kit/cap.sym} 1120 930 0 0 {name=Cw_en value=\{cwire\}}
-C {kit/cap.sym} 1260 930 0 0 {name=Cw_outb value=\{cwire\}}
-C {kit/cap.sym} 1400 930 0 0 {name=Cw_k1 value=\{cwire\}}
 C {kit/cap.sym} 1540 930 0 0 {name=Cw_repb value=\{cwire\}}
-C {kit/cap.sym} 1680 930 0 0 {name=Cw_m1 value=\{cwire\}}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l117 lab=clkb}
 C {devices/lab_pin.sym} 140 770 0 0 {name=l118 lab=clki}
 C {devices/lab_pin.sym} 280 770 0 0 {name=l119 lab=rstb}
@@ -359,10 +262,7 @@ C {devices/lab_pin.sym} 700 900 0 0 {name=l135 lab=g2}
 C {devices/lab_pin.sym} 840 900 0 0 {name=l136 lab=g3}
 C {devices/lab_pin.sym} 980 900 0 0 {name=l137 lab=lqb}
 C {devices/lab_pin.sym} 1120 900 0 0 {name=l138 lab=en}
-C {devices/lab_pin.sym} 1260 900 0 0 {name=l139 lab=outb}
-C {devices/lab_pin.sym} 1400 900 0 0 {name=l140 lab=k1}
 C {devices/lab_pin.sym} 1540 900 0 0 {name=l141 lab=repb}
-C {devices/lab_pin.sym} 1680 900 0 0 {name=l142 lab=m1}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 140 830 0 0 {name=l144 lab=vss}
 C {devices/lab_pin.sym} 280 830 0 0 {name=l145 lab=vss}
@@ -385,7 +285,137 @@ C {devices/lab_pin.sym} 700 960 0 0 {name=l161 lab=vss}
 C {devices/lab_pin.sym} 840 960 0 0 {name=l162 lab=vss}
 C {devices/lab_pin.sym} 980 960 0 0 {name=l163 lab=vss}
 C {devices/lab_pin.sym} 1120 960 0 0 {name=l164 lab=vss}
-C {devices/lab_pin.sym} 1260 960 0 0 {name=l165 lab=vss}
-C {devices/lab_pin.sym} 1400 960 0 0 {name=l166 lab=vss}
 C {devices/lab_pin.sym} 1540 960 0 0 {name=l167 lab=vss}
-C {devices/lab_pin.sym} 1680 960 0 0 {name=l168 lab=vss}
+
+T {enable buffers} 360 170 0 0 0.4 0.4 {}
+C {kit/pfet.sym} 380 260 2 1 {name=Np_h model=pmos_lvt nfin=2}
+C {devices/lab_pin.sym} 400 290 0 1 {name=l301 lab=en}
+C {devices/lab_pin.sym} 400 230 0 1 {name=l302 lab=vdd}
+C {devices/lab_pin.sym} 360 260 0 0 {name=l303 lab=lqb}
+C {devices/lab_pin.sym} 400 260 0 1 {name=l304 lab=vdd}
+C {kit/nfet.sym} 380 340 0 0 {name=Nn_h model=nmos_lvt nfin=2}
+C {devices/lab_pin.sym} 400 310 0 1 {name=l305 lab=en}
+C {devices/lab_pin.sym} 400 370 0 1 {name=l306 lab=vss}
+C {devices/lab_pin.sym} 360 340 0 0 {name=l307 lab=lqb}
+C {devices/lab_pin.sym} 400 340 0 1 {name=l308 lab=vss}
+C {kit/pfet.sym} 560 260 2 1 {name=Np_eb model=pmos_lvt nfin=24}
+C {devices/lab_pin.sym} 580 290 0 1 {name=l309 lab=enb}
+C {devices/lab_pin.sym} 580 230 0 1 {name=l310 lab=vdd}
+C {devices/lab_pin.sym} 540 260 0 0 {name=l311 lab=en}
+C {devices/lab_pin.sym} 580 260 0 1 {name=l312 lab=vdd}
+C {kit/nfet.sym} 560 340 0 0 {name=Nn_eb model=nmos_lvt nfin=12}
+C {devices/lab_pin.sym} 580 310 0 1 {name=l313 lab=enb}
+C {devices/lab_pin.sym} 580 370 0 1 {name=l314 lab=vss}
+C {devices/lab_pin.sym} 540 340 0 0 {name=l315 lab=en}
+C {devices/lab_pin.sym} 580 340 0 1 {name=l316 lab=vss}
+T {enb drives 200 fins of the pin stage and} 360 400 0 0 0.2 0.2 {}
+T {settles within one low phase at ss} 360 415 0 0 0.2 0.2 {}
+T {enb changes only while clk is low, when repb is high} 360 440 0 0 0.2 0.2 {}
+T {and holds out low whatever enb does} 360 455 0 0 0.2 0.2 {}
+T {common clock chain, repb is clk inverted} 760 170 0 0 0.4 0.4 {}
+C {kit/pfet.sym} 780 260 2 1 {name=Np_ca model=pmos_lvt nfin=24}
+C {devices/lab_pin.sym} 800 290 0 1 {name=l317 lab=ca}
+C {devices/lab_pin.sym} 800 230 0 1 {name=l318 lab=vdd}
+C {devices/lab_pin.sym} 760 260 0 0 {name=l319 lab=clk}
+C {devices/lab_pin.sym} 800 260 0 1 {name=l320 lab=vdd}
+C {kit/nfet.sym} 780 340 0 0 {name=Nn_ca model=nmos_lvt nfin=20}
+C {devices/lab_pin.sym} 800 310 0 1 {name=l321 lab=ca}
+C {devices/lab_pin.sym} 800 370 0 1 {name=l322 lab=vss}
+C {devices/lab_pin.sym} 760 340 0 0 {name=l323 lab=clk}
+C {devices/lab_pin.sym} 800 340 0 1 {name=l324 lab=vss}
+C {kit/pfet.sym} 940 260 2 1 {name=Np_cc model=pmos_lvt nfin=64}
+C {devices/lab_pin.sym} 960 290 0 1 {name=l325 lab=cc}
+C {devices/lab_pin.sym} 960 230 0 1 {name=l326 lab=vdd}
+C {devices/lab_pin.sym} 920 260 0 0 {name=l327 lab=ca}
+C {devices/lab_pin.sym} 960 260 0 1 {name=l328 lab=vdd}
+C {kit/nfet.sym} 940 340 0 0 {name=Nn_cc model=nmos_lvt nfin=40}
+C {devices/lab_pin.sym} 960 310 0 1 {name=l329 lab=cc}
+C {devices/lab_pin.sym} 960 370 0 1 {name=l330 lab=vss}
+C {devices/lab_pin.sym} 920 340 0 0 {name=l331 lab=ca}
+C {devices/lab_pin.sym} 960 340 0 1 {name=l332 lab=vss}
+C {kit/pfet.sym} 1100 260 2 1 {name=Np_dv model=pmos_lvt nfin=160}
+C {devices/lab_pin.sym} 1120 290 0 1 {name=l333 lab=repb}
+C {devices/lab_pin.sym} 1120 230 0 1 {name=l334 lab=vdd}
+C {devices/lab_pin.sym} 1080 260 0 0 {name=l335 lab=cc}
+C {devices/lab_pin.sym} 1120 260 0 1 {name=l336 lab=vdd}
+C {kit/nfet.sym} 1100 340 0 0 {name=Nn_dv model=nmos_lvt nfin=64}
+C {devices/lab_pin.sym} 1120 310 0 1 {name=l337 lab=repb}
+C {devices/lab_pin.sym} 1120 370 0 1 {name=l338 lab=vss}
+C {devices/lab_pin.sym} 1080 340 0 0 {name=l339 lab=cc}
+C {devices/lab_pin.sym} 1120 340 0 1 {name=l340 lab=vss}
+T {first stage loads dcc_delay as the old gate did} 760 400 0 0 0.2 0.2 {}
+T {fanout of about 3 a stage, so that repb edges} 760 415 0 0 0.2 0.2 {}
+T {are sharp and a threshold shift in the last} 760 430 0 0 0.2 0.2 {}
+T {stages moves their edges little} 760 445 0 0 0.2 0.2 {}
+T {P over N so that the gate state moves} 1060 460 0 0 0.2 0.2 {}
+T {the duty at repb least} 1060 475 0 0 0.2 0.2 {}
+T {pin stage, the only device row after the split} 1260 170 0 0 0.4 0.4 {}
+C {kit/pfet.sym} 1280 250 2 1 {name=Np_oe model=pmos_lvt nfin=192}
+C {devices/lab_pin.sym} 1300 280 0 1 {name=l341 lab=oe}
+C {devices/lab_pin.sym} 1300 220 0 1 {name=l342 lab=vdd}
+C {devices/lab_pin.sym} 1260 250 0 0 {name=l343 lab=enb}
+C {devices/lab_pin.sym} 1300 250 0 1 {name=l344 lab=vdd}
+C {kit/pfet.sym} 1280 330 2 1 {name=Np_od model=pmos_lvt nfin=192}
+C {devices/lab_pin.sym} 1300 360 0 1 {name=l345 lab=out}
+C {devices/lab_pin.sym} 1300 300 0 1 {name=l346 lab=oe}
+C {devices/lab_pin.sym} 1260 330 0 0 {name=l347 lab=repb}
+C {devices/lab_pin.sym} 1300 330 0 1 {name=l348 lab=vdd}
+C {kit/nfet.sym} 1280 420 0 0 {name=Nn_od model=nmos_lvt nfin=96}
+C {devices/lab_pin.sym} 1300 390 0 1 {name=l349 lab=out}
+C {devices/lab_pin.sym} 1300 450 0 1 {name=l350 lab=vss}
+C {devices/lab_pin.sym} 1260 420 0 0 {name=l351 lab=repb}
+C {devices/lab_pin.sym} 1300 420 0 1 {name=l352 lab=vss}
+C {kit/nfet.sym} 1440 420 0 0 {name=Nn_oe model=nmos_lvt nfin=8}
+C {devices/lab_pin.sym} 1460 390 0 1 {name=l353 lab=out}
+C {devices/lab_pin.sym} 1460 450 0 1 {name=l354 lab=vss}
+C {devices/lab_pin.sym} 1420 420 0 0 {name=l355 lab=enb}
+C {devices/lab_pin.sym} 1460 420 0 1 {name=l356 lab=vss}
+T {NOR2 into 50 fF, sized for a short output delay,} 1260 480 0 0 0.2 0.2 {}
+T {because mismatch moves each edge by a fixed} 1260 495 0 0 0.2 0.2 {}
+T {fraction of that delay} 1260 510 0 0 0.2 0.2 {}
+T {Nn_od 96 against the replica 85, so that the} 1260 530 0 0 0.2 0.2 {}
+T {pin crossings equal the mean of rep} 1260 545 0 0 0.2 0.2 {}
+T {holds out low when closed} 1420 460 0 0 0.2 0.2 {}
+T {replica stage, enable tied active} 1640 170 0 0 0.4 0.4 {}
+C {kit/pfet.sym} 1660 250 2 1 {name=Np_re model=pmos_lvt nfin=192}
+C {devices/lab_pin.sym} 1680 280 0 1 {name=l357 lab=re}
+C {devices/lab_pin.sym} 1680 220 0 1 {name=l358 lab=vdd}
+C {devices/lab_pin.sym} 1640 250 0 0 {name=l359 lab=vss}
+C {devices/lab_pin.sym} 1680 250 0 1 {name=l360 lab=vdd}
+C {kit/pfet.sym} 1660 330 2 1 {name=Np_rd model=pmos_lvt nfin=192}
+C {devices/lab_pin.sym} 1680 360 0 1 {name=l361 lab=rep}
+C {devices/lab_pin.sym} 1680 300 0 1 {name=l362 lab=re}
+C {devices/lab_pin.sym} 1640 330 0 0 {name=l363 lab=repb}
+C {devices/lab_pin.sym} 1680 330 0 1 {name=l364 lab=vdd}
+C {kit/nfet.sym} 1660 420 0 0 {name=Nn_rd model=nmos_lvt nfin=85}
+C {devices/lab_pin.sym} 1680 390 0 1 {name=l365 lab=rep}
+C {devices/lab_pin.sym} 1680 450 0 1 {name=l366 lab=vss}
+C {devices/lab_pin.sym} 1640 420 0 0 {name=l367 lab=repb}
+C {devices/lab_pin.sym} 1680 420 0 1 {name=l368 lab=vss}
+C {kit/nfet.sym} 1820 420 0 0 {name=Nn_re model=nmos_lvt nfin=8}
+C {devices/lab_pin.sym} 1840 390 0 1 {name=l369 lab=rep}
+C {devices/lab_pin.sym} 1840 450 0 1 {name=l370 lab=vss}
+C {devices/lab_pin.sym} 1800 420 0 0 {name=l371 lab=vss}
+C {devices/lab_pin.sym} 1840 420 0 1 {name=l372 lab=vss}
+C {kit/cap.sym} 1960 420 0 0 {name=Cl_rep value="\{50f*cscale\}"}
+C {devices/lab_pin.sym} 1960 390 0 1 {name=l373 lab=rep}
+C {devices/lab_pin.sym} 1960 450 0 1 {name=l374 lab=vss}
+T {same load as the pin} 1900 470 0 0 0.2 0.2 {}
+T {off, matches the pin} 1800 460 0 0 0.2 0.2 {}
+T {Nn_rd 85 sets the mean of rep against repb} 1640 495 0 0 0.2 0.2 {}
+T {to half the supply at a 50 % out} 1640 510 0 0 0.2 0.2 {}
+C {kit/cap.sym} 1260 1060 0 0 {name=Cw_ca value=\{cwire\}}
+C {devices/lab_pin.sym} 1260 1030 0 0 {name=l375 lab=ca}
+C {devices/lab_pin.sym} 1260 1090 0 0 {name=l376 lab=vss}
+C {kit/cap.sym} 1400 1060 0 0 {name=Cw_cc value=\{cwire\}}
+C {devices/lab_pin.sym} 1400 1030 0 0 {name=l377 lab=cc}
+C {devices/lab_pin.sym} 1400 1090 0 0 {name=l378 lab=vss}
+C {kit/cap.sym} 1540 1060 0 0 {name=Cw_oe value=\{cwire\}}
+C {devices/lab_pin.sym} 1540 1030 0 0 {name=l379 lab=oe}
+C {devices/lab_pin.sym} 1540 1090 0 0 {name=l380 lab=vss}
+C {kit/cap.sym} 1680 1060 0 0 {name=Cw_re value=\{cwire\}}
+C {devices/lab_pin.sym} 1680 1030 0 0 {name=l381 lab=re}
+C {devices/lab_pin.sym} 1680 1090 0 0 {name=l382 lab=vss}
+C {kit/cap.sym} 1960 1060 0 0 {name=Cw_enb value=\{cwire\}}
+C {devices/lab_pin.sym} 1960 1030 0 0 {name=l385 lab=enb}
+C {devices/lab_pin.sym} 1960 1090 0 0 {name=l386 lab=vss}

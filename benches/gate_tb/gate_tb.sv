@@ -29,7 +29,7 @@ module gate_tb (
   localparam logic [3:0] TRIM       = 4'd7;
   localparam logic [3:0] LOCKED     = 4'd8;
   localparam int         WINDOW_END = 20;  // band settle and a short count
-  localparam int         DECISION   = 30;  // duty_trim SETTLE
+  localparam int         DECISION   = 37;  // duty_trim SETTLE
 
   // windows 0 to 4 are the search steps, the fifth one being the choice of the nearer band
   localparam int OPENING = 5;
@@ -220,7 +220,7 @@ module gate_tb (
       return dut.control.state == SEARCH && dut.control.step == 3'(window) && dut.control.timer == WINDOW_END - 1;
     if (window == OPENING)
       return dut.control.state == TRIM && dut.control.trimmer.active && dut.control.trimmer.swap &&
-             dut.control.trimmer.bit_index == 3'd0 && dut.control.trimmer.timer == 5'(DECISION);
+             dut.control.trimmer.bit_index == 3'd0 && dut.control.trimmer.timer == 6'(DECISION);
     if (window == RATIO_CHANGE)
       return dut.control.state == LOCKED;
     if (window == STARTUP)
