@@ -22,16 +22,20 @@ Blocks
      - Switched-load delay. Codes below 64 delay the rising edge and codes above 64 the falling edge, about
        0.86 ps a step at tt. Code 64 leaves every varactor off.
    * - out_buffer
-     - clk, gate_en, rst, out, rep
-     - Synchroniser, latch, gate and driver into 50 fF, and the ungated replica rep loaded like the pin.
+     - clk, gate_en, rst, out, rep, repb, vdd, vss
+     - Synchroniser, enable latch open while clk is low, and a chain of three inverters from clk to repb. The pin
+       and the replica split only at their last stage, a NOR2 of repb and the buffered inverted enable (enb) into
+       50 fF for out, and the same NOR2 with its enable tied active for rep. repb is the chain's last node. The
+       replica's pull-down has 85 fins against the pin's 96, so that the detector's null leaves out at 50 %.
    * - duty_detector
-     - rep, vp, vn
-     - vp is rep through 40 kOhm and 500 fF, vn is half the supply through two 80 kOhm resistors and 500 fF.
-       1 % of duty at rep is vdd/100 at vp - vn.
+     - rep, repb, vp, vn, vdd, vss
+     - vp is rep and vn is repb, each through 40 kOhm and 500 fF. 1 % of duty at rep is 2 x vdd/100 at vp - vn.
    * - chop_comparator
-     - vp, vn, swap, clk, dec
-     - Strongarm latch behind an input cross for swap and a second cross for the chop phase, which toggles on
-       every falling clock edge. dec is held in an SR latch between decisions.
+     - vp, vn, swap, clk, dec, vdd, vss
+     - Strongarm latch behind an input cross for swap and a second cross for the chop state. The chop state
+       toggles on the falling edge of swap, at the end of each trim, so both searches of a trim see one state.
+       20 fF at each node between the two crosses supplies the latch's kickback. dec is held in an SR latch
+       between decisions.
 
 Trim
 ----

@@ -305,6 +305,53 @@ out stuck high at code 127 at ss
    its span, so the lengthening side runs one pulse into the next there. The searches of that seed end on code 127
    at ss. This is not fixed, and the ss run of the duty bench stopped at that step after it had computed every trim.
 
+Chop state alternated between spaced decisions
+   With one clock a decision and the chop toggling on every clock, both searches saw the same sequence of chop
+   states, and the mean kept the offset. The chop state now toggles on the falling edge of swap, at the end of
+   each trim, so both searches of a trim see one chop state.
+
+Pin and replica split two stages before the pins
+   The gate's NAND and the 40-fin driver sat after the split, and the trim can't see their mismatch (about 0.5 %
+   of duty per sigma at tt). repb came from the replica's NAND. The split now lies at the last stage: a chain of
+   three inverters from clk ends in repb, and the pin and the replica are each one NOR2 of repb and the enable.
+
+NOR2 output followed repb's edges
+   With one 36-fin inverter from clk to repb, the stack PMOS of the two NOR2 stages at 64 and then 96 fins moved
+   the repb skew from -0.6 to +1.5 % at 6 GHz (tt), because repb's edges were too slow for the NOR2 to switch at
+   a fixed point of them. The chain of three inverters at a fanout of about 3 holds repb's edges at 4 to 5 ps at tt.
+
+Pin settled for eight periods after the gate opened
+   The latch's one-fin output drove the 200 fins of the pin stage's enable inputs, and out took about 1.3 ns to
+   reach its duty after the gate opened (tt, 6 GHz). The enable is buffered by en (2 fins) and enb (24 and 12
+   fins), and out reaches its duty from the first pulse. The pin stage's pull-down on enb has 8 fins, because it
+   only holds out low while the gate is closed.
+
+Duty at repb moved with the gate state
+   The pin stage's Miller load on repb is larger while out switches, and repb's duty moved by 0.31 % at 6 GHz
+   (tt) when the gate opened. A 160-fin pull-up against a 64-fin pull-down in the chain's last stage brings the
+   move at rep to 0.04 to 0.12 %.
+
+Mean of rep below its crossings
+   rep's rising edge through the PMOS stack is not the mirror of its falling edge, so its mean lies 0.06 to 0.44 %
+   of duty below its half-supply crossings. The pin stage's pull-down has 96 fins against the replica's 85, so
+   that out's crossings match the mean of rep at the detector's null, and the replica's 85 fins set the repb skew
+   near zero.
+
+Mismatch after the split beyond its budget
+   With every transistor of out_buffer drawn at 15 mV (seeds 1 to 8, ss, 6 GHz, code 64, a deck of out_buffer
+   behind dcc_delay on the transistor-level schematic at 76169c2) the repb skew reaches -0.54 % against 0.3 % and
+   the pin against the replica 1.24 % against 0.6 %. Each pin-stage or replica-stage
+   transistor that repb drives moves the duty by about 0.2 % per sigma at tt, because 15 mV moves the stage's
+   current by about 5 % and its output delay is 8.5 ps. A larger stage is limited by its own drain load. This is
+   not fixed.
+
+Offset left after the swap from kickback
+   With the chop state held, the mean of the swap-low and swap-high thresholds in one chop state still reached
+   -2.0 mV (seed 3) and +1.25 mV (seed 6) at tt. The latch's kickback flowed through the swap cross, whose pass
+   gates' on-resistance mismatch leaves an error that swaps with the cross's devices and not with the sign of
+   the input. 20 fF at each node between the two crosses now supplies that charge, and the residue is within
+   0.13 mV for seeds 0 to 8 at tt and ss (single decisions on the transistor-level schematic at 76169c2).
+
 Duty bench
 ----------
 
