@@ -25,16 +25,19 @@ Blocks
        phase.
    * - out_buffer
      - clk, gate_en, rst, out, rep, repb
-     - Synchroniser, latch, gate and driver into 50 fF, and the ungated replica rep loaded like the pin, with
-       repb taken from a fast node of the replica.
+     - Synchroniser, enable latch open while clk is low, and a chain of three inverters from clk to repb. The pin
+       and the replica split only at their last stage, a NOR2 of repb and the buffered inverted enable (enb) into
+       50 fF for out, and the same NOR2 with its enable tied active for rep. repb is the chain's last node. The
+       replica's pull-down has 85 fins against the pin's 96, so that the detector's null leaves out at 50 %.
    * - duty_detector
      - rep, repb, vp, vn
-     - vp is rep and vn is repb, each through 40 kOhm and 500 fF (20 ns at tt, 29 ns at ss). 1 % of duty at rep
-       is 2 x vdd/100 at vp - vn, 14 mV at tt.
+     - vp is rep and vn is repb, each through 40 kOhm and 500 fF. 1 % of duty at rep is 2 x vdd/100 at vp - vn.
    * - chop_comparator
      - vp, vn, swap, clk, dec
-     - Strongarm latch behind an input cross for swap and a second cross for the chop state, which is held for a
-       whole trim. dec is held in an SR latch between decisions.
+     - Strongarm latch behind an input cross for swap and a second cross for the chop state. The chop state
+       toggles on the falling edge of swap, at the end of each trim, so both searches of a trim see one state.
+       20 fF at each node between the two crosses supplies the latch's kickback. dec is held in an SR latch
+       between decisions.
 
 Delay line
 ----------
