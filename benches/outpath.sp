@@ -58,27 +58,27 @@ Xdd rep repb vp vn vdd vss duty_detector
 Vg40 g40 0 pulse(0 {vdd} 0 12p 12p 68p 200p)
 Np_a40 a40 g40 vdd vdd pmos_lvt nfin=24
 Nn_a40 a40 g40 vss vss nmos_lvt nfin=20
-Np_c40 c40 a40 vdd vdd pmos_lvt nfin=64
-Nn_c40 c40 a40 vss vss nmos_lvt nfin=40
-Np_d40 n40 c40 vdd vdd pmos_lvt nfin=160
-Nn_d40 n40 c40 vss vss nmos_lvt nfin=64
-Np_e40 e40 vss vdd vdd pmos_lvt nfin=192
-Np_r40 rep40 n40 e40 vdd pmos_lvt nfin=192
-Nn_r40 rep40 n40 vss vss nmos_lvt nfin=85
-Nn_o40 rep40 vss vss vss nmos_lvt nfin=8
+Np_c40 c40 a40 vdd vdd pmos_slvt nfin=192
+Nn_c40 c40 a40 vss vss nmos_slvt nfin=160
+Np_d40 n40 c40 vdd vdd pmos_slvt nfin=640
+Nn_d40 n40 c40 vss vss nmos_slvt nfin=448
+Np_e40 e40 vss vdd vdd pmos_slvt nfin=768
+Np_r40 rep40 n40 e40 vdd pmos_slvt nfin=384
+Nn_r40 rep40 n40 vss vss nmos_slvt nfin=232
+Nn_o40 rep40 vss vss vss nmos_slvt nfin=8
 Cl40 rep40 vss {50f*cscale}
 Xdd40 rep40 n40 vp40 vn40 vdd vss duty_detector
 Vg60 g60 0 pulse(0 {vdd} 0 12p 12p 108p 200p)
 Np_a60 a60 g60 vdd vdd pmos_lvt nfin=24
 Nn_a60 a60 g60 vss vss nmos_lvt nfin=20
-Np_c60 c60 a60 vdd vdd pmos_lvt nfin=64
-Nn_c60 c60 a60 vss vss nmos_lvt nfin=40
-Np_d60 n60 c60 vdd vdd pmos_lvt nfin=160
-Nn_d60 n60 c60 vss vss nmos_lvt nfin=64
-Np_e60 e60 vss vdd vdd pmos_lvt nfin=192
-Np_r60 rep60 n60 e60 vdd pmos_lvt nfin=192
-Nn_r60 rep60 n60 vss vss nmos_lvt nfin=85
-Nn_o60 rep60 vss vss vss nmos_lvt nfin=8
+Np_c60 c60 a60 vdd vdd pmos_slvt nfin=192
+Nn_c60 c60 a60 vss vss nmos_slvt nfin=160
+Np_d60 n60 c60 vdd vdd pmos_slvt nfin=640
+Nn_d60 n60 c60 vss vss nmos_slvt nfin=448
+Np_e60 e60 vss vdd vdd pmos_slvt nfin=768
+Np_r60 rep60 n60 e60 vdd pmos_slvt nfin=384
+Nn_r60 rep60 n60 vss vss nmos_slvt nfin=232
+Nn_o60 rep60 vss vss vss nmos_slvt nfin=8
 Cl60 rep60 vss {50f*cscale}
 Xdd60 rep60 n60 vp60 vn60 vdd vss duty_detector
 

@@ -288,28 +288,28 @@ C {devices/lab_pin.sym} 1120 960 0 0 {name=l164 lab=vss}
 C {devices/lab_pin.sym} 1540 960 0 0 {name=l167 lab=vss}
 
 T {enable buffers} 360 170 0 0 0.4 0.4 {}
-C {kit/pfet.sym} 380 260 2 1 {name=Np_h model=pmos_lvt nfin=2}
+C {kit/pfet.sym} 380 260 2 1 {name=Np_h model=pmos_lvt nfin=6}
 C {devices/lab_pin.sym} 400 290 0 1 {name=l301 lab=en}
 C {devices/lab_pin.sym} 400 230 0 1 {name=l302 lab=vdd}
 C {devices/lab_pin.sym} 360 260 0 0 {name=l303 lab=lqb}
 C {devices/lab_pin.sym} 400 260 0 1 {name=l304 lab=vdd}
-C {kit/nfet.sym} 380 340 0 0 {name=Nn_h model=nmos_lvt nfin=2}
+C {kit/nfet.sym} 380 340 0 0 {name=Nn_h model=nmos_lvt nfin=6}
 C {devices/lab_pin.sym} 400 310 0 1 {name=l305 lab=en}
 C {devices/lab_pin.sym} 400 370 0 1 {name=l306 lab=vss}
 C {devices/lab_pin.sym} 360 340 0 0 {name=l307 lab=lqb}
 C {devices/lab_pin.sym} 400 340 0 1 {name=l308 lab=vss}
-C {kit/pfet.sym} 560 260 2 1 {name=Np_eb model=pmos_lvt nfin=24}
+C {kit/pfet.sym} 560 260 2 1 {name=Np_eb model=pmos_lvt nfin=96}
 C {devices/lab_pin.sym} 580 290 0 1 {name=l309 lab=enb}
 C {devices/lab_pin.sym} 580 230 0 1 {name=l310 lab=vdd}
 C {devices/lab_pin.sym} 540 260 0 0 {name=l311 lab=en}
 C {devices/lab_pin.sym} 580 260 0 1 {name=l312 lab=vdd}
-C {kit/nfet.sym} 560 340 0 0 {name=Nn_eb model=nmos_lvt nfin=12}
+C {kit/nfet.sym} 560 340 0 0 {name=Nn_eb model=nmos_lvt nfin=48}
 C {devices/lab_pin.sym} 580 310 0 1 {name=l313 lab=enb}
 C {devices/lab_pin.sym} 580 370 0 1 {name=l314 lab=vss}
 C {devices/lab_pin.sym} 540 340 0 0 {name=l315 lab=en}
 C {devices/lab_pin.sym} 580 340 0 1 {name=l316 lab=vss}
-T {enb drives 200 fins of the pin stage and} 360 400 0 0 0.2 0.2 {}
-T {settles within one low phase at ss} 360 415 0 0 0.2 0.2 {}
+T {enb drives the 768-fin header of the pin stage} 360 400 0 0 0.2 0.2 {}
+T {and settles within one low phase at ss} 360 415 0 0 0.2 0.2 {}
 T {enb changes only while clk is low, when repb is high} 360 440 0 0 0.2 0.2 {}
 T {and holds out low whatever enb does} 360 455 0 0 0.2 0.2 {}
 T {common clock chain, repb is clk inverted} 760 170 0 0 0.4 0.4 {}
@@ -323,76 +323,76 @@ C {devices/lab_pin.sym} 800 310 0 1 {name=l321 lab=ca}
 C {devices/lab_pin.sym} 800 370 0 1 {name=l322 lab=vss}
 C {devices/lab_pin.sym} 760 340 0 0 {name=l323 lab=clk}
 C {devices/lab_pin.sym} 800 340 0 1 {name=l324 lab=vss}
-C {kit/pfet.sym} 940 260 2 1 {name=Np_cc model=pmos_lvt nfin=64}
+C {kit/pfet.sym} 940 260 2 1 {name=Np_cc model=pmos_slvt nfin=192}
 C {devices/lab_pin.sym} 960 290 0 1 {name=l325 lab=cc}
 C {devices/lab_pin.sym} 960 230 0 1 {name=l326 lab=vdd}
 C {devices/lab_pin.sym} 920 260 0 0 {name=l327 lab=ca}
 C {devices/lab_pin.sym} 960 260 0 1 {name=l328 lab=vdd}
-C {kit/nfet.sym} 940 340 0 0 {name=Nn_cc model=nmos_lvt nfin=40}
+C {kit/nfet.sym} 940 340 0 0 {name=Nn_cc model=nmos_slvt nfin=160}
 C {devices/lab_pin.sym} 960 310 0 1 {name=l329 lab=cc}
 C {devices/lab_pin.sym} 960 370 0 1 {name=l330 lab=vss}
 C {devices/lab_pin.sym} 920 340 0 0 {name=l331 lab=ca}
 C {devices/lab_pin.sym} 960 340 0 1 {name=l332 lab=vss}
-C {kit/pfet.sym} 1100 260 2 1 {name=Np_dv model=pmos_lvt nfin=160}
+C {kit/pfet.sym} 1100 260 2 1 {name=Np_dv model=pmos_slvt nfin=640}
 C {devices/lab_pin.sym} 1120 290 0 1 {name=l333 lab=repb}
 C {devices/lab_pin.sym} 1120 230 0 1 {name=l334 lab=vdd}
 C {devices/lab_pin.sym} 1080 260 0 0 {name=l335 lab=cc}
 C {devices/lab_pin.sym} 1120 260 0 1 {name=l336 lab=vdd}
-C {kit/nfet.sym} 1100 340 0 0 {name=Nn_dv model=nmos_lvt nfin=64}
+C {kit/nfet.sym} 1100 340 0 0 {name=Nn_dv model=nmos_slvt nfin=448}
 C {devices/lab_pin.sym} 1120 310 0 1 {name=l337 lab=repb}
 C {devices/lab_pin.sym} 1120 370 0 1 {name=l338 lab=vss}
 C {devices/lab_pin.sym} 1080 340 0 0 {name=l339 lab=cc}
 C {devices/lab_pin.sym} 1120 340 0 1 {name=l340 lab=vss}
 T {first stage loads dcc_delay as the old gate did} 760 400 0 0 0.2 0.2 {}
-T {fanout of about 3 a stage, so that repb edges} 760 415 0 0 0.2 0.2 {}
-T {are sharp and a threshold shift in the last} 760 430 0 0 0.2 0.2 {}
-T {stages moves their edges little} 760 445 0 0 0.2 0.2 {}
+T {slvt from cc on and a fanout near 2 into the last} 760 415 0 0 0.2 0.2 {}
+T {stage, so that repb edges are sharp and a threshold} 760 430 0 0 0.2 0.2 {}
+T {shift in the last stage moves its edges little} 760 445 0 0 0.2 0.2 {}
 T {P over N so that the gate state moves} 1060 460 0 0 0.2 0.2 {}
 T {the duty at repb least} 1060 475 0 0 0.2 0.2 {}
 T {pin stage, the only device row after the split} 1260 170 0 0 0.4 0.4 {}
-C {kit/pfet.sym} 1280 250 2 1 {name=Np_oe model=pmos_lvt nfin=192}
+C {kit/pfet.sym} 1280 250 2 1 {name=Np_oe model=pmos_slvt nfin=768}
 C {devices/lab_pin.sym} 1300 280 0 1 {name=l341 lab=oe}
 C {devices/lab_pin.sym} 1300 220 0 1 {name=l342 lab=vdd}
 C {devices/lab_pin.sym} 1260 250 0 0 {name=l343 lab=enb}
 C {devices/lab_pin.sym} 1300 250 0 1 {name=l344 lab=vdd}
-C {kit/pfet.sym} 1280 330 2 1 {name=Np_od model=pmos_lvt nfin=192}
+C {kit/pfet.sym} 1280 330 2 1 {name=Np_od model=pmos_slvt nfin=384}
 C {devices/lab_pin.sym} 1300 360 0 1 {name=l345 lab=out}
 C {devices/lab_pin.sym} 1300 300 0 1 {name=l346 lab=oe}
 C {devices/lab_pin.sym} 1260 330 0 0 {name=l347 lab=repb}
 C {devices/lab_pin.sym} 1300 330 0 1 {name=l348 lab=vdd}
-C {kit/nfet.sym} 1280 420 0 0 {name=Nn_od model=nmos_lvt nfin=96}
+C {kit/nfet.sym} 1280 420 0 0 {name=Nn_od model=nmos_slvt nfin=264}
 C {devices/lab_pin.sym} 1300 390 0 1 {name=l349 lab=out}
 C {devices/lab_pin.sym} 1300 450 0 1 {name=l350 lab=vss}
 C {devices/lab_pin.sym} 1260 420 0 0 {name=l351 lab=repb}
 C {devices/lab_pin.sym} 1300 420 0 1 {name=l352 lab=vss}
-C {kit/nfet.sym} 1440 420 0 0 {name=Nn_oe model=nmos_lvt nfin=8}
+C {kit/nfet.sym} 1440 420 0 0 {name=Nn_oe model=nmos_slvt nfin=8}
 C {devices/lab_pin.sym} 1460 390 0 1 {name=l353 lab=out}
 C {devices/lab_pin.sym} 1460 450 0 1 {name=l354 lab=vss}
 C {devices/lab_pin.sym} 1420 420 0 0 {name=l355 lab=enb}
 C {devices/lab_pin.sym} 1460 420 0 1 {name=l356 lab=vss}
-T {NOR2 into 50 fF, sized for a short output delay,} 1260 480 0 0 0.2 0.2 {}
+T {slvt NOR2 into 50 fF, sized for a short output delay,} 1260 480 0 0 0.2 0.2 {}
 T {because mismatch moves each edge by a fixed} 1260 495 0 0 0.2 0.2 {}
 T {fraction of that delay} 1260 510 0 0 0.2 0.2 {}
-T {Nn_od 96 against the replica 85, so that the} 1260 530 0 0 0.2 0.2 {}
+T {Nn_od 264 against the replica 232, so that the} 1260 530 0 0 0.2 0.2 {}
 T {pin crossings equal the mean of rep} 1260 545 0 0 0.2 0.2 {}
 T {holds out low when closed} 1420 460 0 0 0.2 0.2 {}
 T {replica stage, enable tied active} 1640 170 0 0 0.4 0.4 {}
-C {kit/pfet.sym} 1660 250 2 1 {name=Np_re model=pmos_lvt nfin=192}
+C {kit/pfet.sym} 1660 250 2 1 {name=Np_re model=pmos_slvt nfin=768}
 C {devices/lab_pin.sym} 1680 280 0 1 {name=l357 lab=re}
 C {devices/lab_pin.sym} 1680 220 0 1 {name=l358 lab=vdd}
 C {devices/lab_pin.sym} 1640 250 0 0 {name=l359 lab=vss}
 C {devices/lab_pin.sym} 1680 250 0 1 {name=l360 lab=vdd}
-C {kit/pfet.sym} 1660 330 2 1 {name=Np_rd model=pmos_lvt nfin=192}
+C {kit/pfet.sym} 1660 330 2 1 {name=Np_rd model=pmos_slvt nfin=384}
 C {devices/lab_pin.sym} 1680 360 0 1 {name=l361 lab=rep}
 C {devices/lab_pin.sym} 1680 300 0 1 {name=l362 lab=re}
 C {devices/lab_pin.sym} 1640 330 0 0 {name=l363 lab=repb}
 C {devices/lab_pin.sym} 1680 330 0 1 {name=l364 lab=vdd}
-C {kit/nfet.sym} 1660 420 0 0 {name=Nn_rd model=nmos_lvt nfin=85}
+C {kit/nfet.sym} 1660 420 0 0 {name=Nn_rd model=nmos_slvt nfin=232}
 C {devices/lab_pin.sym} 1680 390 0 1 {name=l365 lab=rep}
 C {devices/lab_pin.sym} 1680 450 0 1 {name=l366 lab=vss}
 C {devices/lab_pin.sym} 1640 420 0 0 {name=l367 lab=repb}
 C {devices/lab_pin.sym} 1680 420 0 1 {name=l368 lab=vss}
-C {kit/nfet.sym} 1820 420 0 0 {name=Nn_re model=nmos_lvt nfin=8}
+C {kit/nfet.sym} 1820 420 0 0 {name=Nn_re model=nmos_slvt nfin=8}
 C {devices/lab_pin.sym} 1840 390 0 1 {name=l369 lab=rep}
 C {devices/lab_pin.sym} 1840 450 0 1 {name=l370 lab=vss}
 C {devices/lab_pin.sym} 1800 420 0 0 {name=l371 lab=vss}
@@ -402,7 +402,7 @@ C {devices/lab_pin.sym} 1960 390 0 1 {name=l373 lab=rep}
 C {devices/lab_pin.sym} 1960 450 0 1 {name=l374 lab=vss}
 T {same load as the pin} 1900 470 0 0 0.2 0.2 {}
 T {off, matches the pin} 1800 460 0 0 0.2 0.2 {}
-T {Nn_rd 85 sets the mean of rep against repb} 1640 495 0 0 0.2 0.2 {}
+T {Nn_rd 232 sets the mean of rep against repb} 1640 495 0 0 0.2 0.2 {}
 T {to half the supply at a 50 % out} 1640 510 0 0 0.2 0.2 {}
 C {kit/cap.sym} 1260 1060 0 0 {name=Cw_ca value=\{cwire\}}
 C {devices/lab_pin.sym} 1260 1030 0 0 {name=l375 lab=ca}
@@ -419,3 +419,13 @@ C {devices/lab_pin.sym} 1680 1090 0 0 {name=l382 lab=vss}
 C {kit/cap.sym} 1960 1060 0 0 {name=Cw_enb value=\{cwire\}}
 C {devices/lab_pin.sym} 1960 1030 0 0 {name=l385 lab=enb}
 C {devices/lab_pin.sym} 1960 1090 0 0 {name=l386 lab=vss}
+T {en sized for the eb pair} 330 230 0 0 0.15 0.15 {}
+T {eb sized for the header} 510 230 0 0 0.15 0.15 {}
+T {drives the dv pair at a fanout near 3} 890 230 0 0 0.15 0.15 {}
+T {repb edges near 4 ps at ss} 1050 230 0 0 0.15 0.15 {}
+T {twice the switch, so its mismatch} 1340 240 0 0 0.15 0.15 {}
+T {moves the rise little} 1340 252 0 0 0.15 0.15 {}
+T {largest switch that repb still drives sharply} 1340 325 0 0 0.15 0.15 {}
+T {sized with the replica for a 50 % pin} 1340 430 0 0 0.15 0.15 {}
+T {twice the switch, as the pin} 1720 240 0 0 0.15 0.15 {}
+T {same as the pin switch} 1720 325 0 0 0.15 0.15 {}
