@@ -419,13 +419,13 @@ C {devices/lab_pin.sym} 1680 1090 0 0 {name=l382 lab=vss}
 C {kit/cap.sym} 1960 1060 0 0 {name=Cw_enb value=\{cwire\}}
 C {devices/lab_pin.sym} 1960 1030 0 0 {name=l385 lab=enb}
 C {devices/lab_pin.sym} 1960 1090 0 0 {name=l386 lab=vss}
-T {en sized for the eb pair} 330 230 0 0 0.15 0.15 {}
-T {eb sized for the header} 510 230 0 0 0.15 0.15 {}
-T {drives the dv pair at a fanout near 3} 890 230 0 0 0.15 0.15 {}
-T {repb edges near 4 ps at ss} 1050 230 0 0 0.15 0.15 {}
-T {twice the switch, so its mismatch} 1340 240 0 0 0.15 0.15 {}
-T {moves the rise little} 1340 252 0 0 0.15 0.15 {}
-T {largest switch that repb still drives sharply} 1340 325 0 0 0.15 0.15 {}
-T {sized with the replica for a 50 % pin} 1340 430 0 0 0.15 0.15 {}
-T {twice the switch, as the pin} 1720 240 0 0 0.15 0.15 {}
-T {same as the pin switch} 1720 325 0 0 0.15 0.15 {}
+T {Np_h and Nn_h 6 drive the eb pair} 360 480 0 0 0.2 0.2 {}
+T {Np_eb 96 and Nn_eb 48 drive the 768-fin header} 360 495 0 0 0.2 0.2 {}
+T {Np_cc 192 and Nn_cc 160 drive the dv pair at a fanout near 3} 760 490 0 0 0.2 0.2 {}
+T {Np_dv 640 and Nn_dv 448 drive the 1264 fins of both} 760 505 0 0 0.2 0.2 {}
+T {NOR2 stages at a fanout of 2 to 3} 760 520 0 0 0.2 0.2 {}
+T {Np_oe 768, twice the switch, so that its mismatch} 1260 570 0 0 0.2 0.2 {}
+T {moves the rise little} 1260 585 0 0 0.2 0.2 {}
+T {Np_od 384, twice the first switch, for a short rise} 1260 605 0 0 0.2 0.2 {}
+T {into 50 fF with repb still sharp} 1260 620 0 0 0.2 0.2 {}
+T {Np_re 768 and Np_rd 384 as in the pin stage} 1640 535 0 0 0.2 0.2 {}

@@ -25,10 +25,12 @@ Blocks
        phase.
    * - out_buffer
      - clk, gate_en, rst, out, rep, repb
-     - Synchroniser, enable latch open while clk is low, and a chain of three inverters from clk to repb. The pin
-       and the replica split only at their last stage, a NOR2 of repb and the buffered inverted enable (enb) into
-       50 fF for out, and the same NOR2 with its enable tied active for rep. repb is the chain's last node. The
-       replica's pull-down has 85 fins against the pin's 96, so that the detector's null leaves out at 50 %.
+     - Synchroniser, enable latch open while clk is low, and a chain of three inverters from clk to repb, the last
+       two of them slvt at a fanout near 2. The pin and the replica split only at their last stage, an slvt NOR2
+       of repb and the buffered inverted enable (enb) into 50 fF for out, and the same NOR2 with its enable tied
+       active for rep. Each NOR2 has a 384-fin switch under a 768-fin enable device. repb is the chain's last
+       node. The replica's pull-down has 232 fins against the pin's 264, so that the detector's null leaves out
+       at 50 %.
    * - duty_detector
      - rep, repb, vp, vn
      - vp is rep and vn is repb, each through 40 kOhm and 500 fF. 1 % of duty at rep is 2 x vdd/100 at vp - vn.

@@ -398,6 +398,55 @@ Offset left after the swap from kickback
    the input. 20 fF at each node between the two crosses now supplies that charge, and the residue is within
    0.13 mV for seeds 0 to 8 at tt and ss (single decisions on the transistor-level schematic at 76169c2).
 
+Wider enable devices left the pin spread
+   The figures in this note and the next four are the spread over seeds 1 to 8 at ss and 6 GHz, code 64, from
+   decks of out_buffer behind dcc_delay with every out_buffer transistor drawn at 15 mV. The out_buffer netlist
+   of the transistor-level schematic at c13d1ca was run with the sizes and flavours named, and the spread is the
+   standard deviation over the seeds. With the always-on enable PMOS of both NOR2 stages at 576 fins against the
+   192-fin switch, the pin against the replica spread by 0.71 % against 0.76 % before. slvt devices in both
+   stages took it to 0.60 %. The switch devices that repb drives carried most of the error.
+
+Slow falling edge at repb
+   The chain's last inverter pulled repb down with 64 fins against 565 fins of NOR2 gates, so a threshold shift
+   in a switch device moved its edge by the shift over a slow slope. An slvt chain from cc on (96/64 and
+   256/160 fins) took the pin spread to 0.48 % and the repb skew spread from 0.20 to 0.13 %. A NOR2 one and a
+   half times as large (288-fin switch, 864-fin enable device) behind 128/96 and 384/224 fins gave 0.41 %, with
+   seed 6 still 0.68 % from the plain cell.
+
+Larger stages stopped helping at the switch pair
+   At twice the original size (384-fin switch, 768-fin enable device) behind 192/160 and 640/448 fins, the pin
+   spread was 0.35 % and seed 6 lay 0.59 % from the plain cell. A sharper repb (768/640 fins behind 256/192)
+   moved seeds 3, 6 and 7 by less than 0.02 % against the 1.5 times stage behind 512/384 fins, and a 192-fin
+   switch behind the same repb was 0.1 % worse. In seeds 6 and 7 the pin's switch and the replica's switch
+   differ by 48 and 53 mV, and those two seeds set the worst case. A larger stage also carries a larger drain
+   load, so its delay into 50 fF and the error of the switch pair fall only slowly with size.
+
+Switch at the supply
+   With the switch PMOS at the supply and the enable device next to the output, seed 6 lay 0.72 % from the plain
+   cell against 0.59 %, so the enable device stays at the supply.
+
+Pin offset of the plain cell
+   With a 256-fin pin pull-down against the replica's 232, the plain cell read +0.02 % at ss and 6 GHz, and the
+   seeds spread from -0.47 to +0.59 % around it. The pin pull-down has 264 fins, which moves the plain pin to
+   between -0.05 and -0.01 % at tt, ss and ff, at 4 and 6 GHz, and centres the worst seeds.
+
+Mismatch after the split within its budget
+   With the slvt stage at twice the size, the repb skew and the pin against the replica read as below over seeds
+   1 to 8 (standard deviation over the seeds and the worst seed, code 64, a deck of out_buffer behind dcc_delay
+   on the transistor-level schematic at 9315eea). The budget is 0.3 % for the skew and 0.6 % for the pin at ss
+   and 6 GHz.
+
+   ==========  ==================  =================
+   run         skew sd/worst (%)   pin sd/worst (%)
+   ==========  ==================  =================
+   tt, 6 GHz   0.06 / +0.09        0.21 / +0.33
+   ss, 6 GHz   0.10 / -0.20        0.35 / +0.54
+   ff, 6 GHz   0.04 / +0.08        0.15 / -0.25
+   ss, 4 GHz   0.07 / -0.13        0.24 / -0.37
+   ==========  ==================  =================
+
+   The pin's margin at ss is set by the two switch PMOS devices (seeds 6 and 7), as in the note above.
+
 Duty bench
 ----------
 
