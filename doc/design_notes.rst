@@ -445,7 +445,9 @@ Mismatch after the split within its budget
    ss, 4 GHz   0.07 / -0.13        0.24 / -0.37
    ==========  ==================  =================
 
-   The pin's margin at ss is set by the two switch PMOS devices (seeds 6 and 7), as in the note above.
+   The pin's margin at ss is set by the two switch PMOS devices (seeds 6 and 7), as in the note above. The
+   larger chain and stages raise the supply power of the same deck (dcc_delay, out_buffer and duty_detector at
+   tt and 6 GHz with the gate open) from 0.60 mW at c13d1ca to 1.18 mW.
 
 Duty bench
 ----------
