@@ -3,7 +3,7 @@ CONFIG := signoff/cuyclock.toml
 CORNER ?= tt
 
 .PHONY: venv sim osc model gate spur loop loop-measure logic lint netlists drawings duty duty-closed plots test signoff lock clean \
-	crossings wire2 study-tables
+	crossings crossings-duty wire2 wire2-duty study-tables
 
 venv: .venv/stamp
 
@@ -69,6 +69,18 @@ crossings: $(CROSSING_RUNS)
 wire2: $(WIRE_RUNS)
 	$(PYTHON) doc/plots.py --wire2 build/wire2
 	$(PYTHON) -m cuyclock.study wire2 build/wire2 --corners "$(WIRE_CORNERS)" --benches "$(WIRE_BENCHES)"
+
+# the duty bench at the two crossings that bound the detector's time constant and the comparator's speed, and
+# at 1x and 2x cwire_fast, each in its own section of the study's document (about 7 minutes of CPU a run)
+DUTY_CROSSINGS := ss_cold ff_hot_low
+DUTY_CROSSING_RUNS := $(foreach corner,$(DUTY_CROSSINGS),build/crossings/$(corner)-duty.done)
+DUTY_WIRE_RUNS := $(foreach corner,$(WIRE_CORNERS) $(WIRE_CORNERS:=_wire2),build/wire2/$(corner)-duty.done)
+
+crossings-duty: $(DUTY_CROSSING_RUNS)
+	$(PYTHON) -m cuyclock.study crossings build/crossings --corners "$(DUTY_CROSSINGS)" --benches duty --section duty
+
+wire2-duty: $(DUTY_WIRE_RUNS)
+	$(PYTHON) -m cuyclock.study wire2 build/wire2 --corners "$(WIRE_CORNERS)" --benches duty --section duty
 
 # the study tables and the tuning plot again from the runs already in build/; every step runs, and a
 # step that fails fails the target
