@@ -91,9 +91,10 @@ build/wire2/%.done: | .venv/stamp
 		--out $(basename $@) > $(basename $@).log 2>&1
 	touch $@
 
-# the duty bench at one corner and the closed transistor trim, outside CI for their CPU time
+# the duty bench at one corner (about 7 minutes of CPU), and the closed transistor trim, outside CI for its
+# CPU time
 duty: venv
-	signoff sim study/duty.toml duty --corner $(CORNER) --out build/duty-$(CORNER)
+	signoff sim $(CONFIG) duty --corner $(CORNER) --out build/duty-$(CORNER)
 
 duty-closed: venv
 	signoff sim study/duty.toml duty_closed --corner tt --out build/duty-closed

@@ -6,8 +6,10 @@ import concurrent.futures
 import json
 import os
 import pathlib
+import resource
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -20,52 +22,77 @@ from cuyclock import bench, duty, measure, spice  # noqa: E402
 
 CORRECTOR = ("dcc_delay", "out_buffer", "chop_comparator")
 CODE_PINS = [f"code{bit}" for bit in reversed(range(7))]
-SIMULTANEOUS = 2
+SIMULTANEOUS = 3
 
 SEEDS = tuple(range(1, 9))
 FREQUENCIES = (4e9, 6e9)
 INPUTS = (0.40, 0.50, 0.60)
-# the 3-sigma comparator offset is forced on the plain cells, where the reach at 4 GHz is hardest
+# the forced offset runs on the plain cells at 4 GHz, where the reach is hardest
 FORCED_FREQUENCY, FORCED_INPUTS = 4e9, (0.40, 0.60)
+FORCED_SIGMAS = 3
+OFFSET_SIGMA = 0.026
 
-# Code runs: the gate opens within three periods of the start, and two more are given where out is read. A code
-# moves 200 ps after the source's falling edge of the last pulse measured, when that pulse's edges have passed
-# every loaded node (its fall leaves the last one up to 143 ps later at tt). The pulse measured for the new code is
-# the first whose source edge comes 220 ps or more after the move, because the one-fin decoders take about 200 ps
-# to settle the largest varactors: a pulse 110 ps after a move read 1.3 % of duty short at 6 GHz. That is two to
-# four periods a code.
+# the logic's comparator timing: one clock of a reference cycle a decision, 38 cycles apart
+REFERENCE = 4e-9
+SPACING = 38 * REFERENCE
+
+# Threshold runs: one transient a seed, in which behavioural sources step the levels at rep and repb by halving
+# amounts after each decision, read from dec, as a successive approximation. A register per swap and chop state
+# holds each approximation, and the decision before each read is whatever the schedule put there.
+READS = 8
+FIRST_STEP = 0.064
+# the plain comparator's kick is read from +-32 mV in finer steps, so that the move between two thresholds is
+# known to 0.25 mV
+KICK_STEP = 0.016
+KICK_LEVEL = 0.020
+FIRST_DECISION = 8e-9
+# the level moves when dec is read, one reference cycle after the clock rises
+UPDATE_AT, UPDATE_TOP, UPDATE_RAMP = REFERENCE, 0.4e-9, 0.05e-9
+THRESHOLD_STEP = 1e-9
+CHARGE_TOLERANCE = 1e-17
+GRID_SPACING, GRID_BEFORE, GRID_AFTER = 10e-12, 2, 0.3e-9
+
+# Code runs: a code moves this long after the source's falling edge of the pulse measured before it, which is
+# checked against dcc_delay's output in every run, and the pulse measured for it comes SETTLE_PERIODS later.
+# dcc_delay's decoders take about 200 ps to settle a code at ss, and with two periods at 6 GHz they had 60 to
+# 110 ps: code 33 after code 28 then read 33 mV low (seed 1, 60 % input, tt).
+SETTLE_PERIODS = 3
 LEAD_PERIODS = 3
-GATE_PERIODS = 2
-CODE_GUARD = 200e-12
-CODE_SETTLE = 220e-12
-# the measured pulse reaches rep 100 to 170 ps after its source edge, and the one before it earlier than this
-PULSE_AFTER = 60e-12
-
-# The search codes are predicted and then filled in: the first run of each case holds two or three codes, and
-# every later round runs the RTL on the measured figures with the codes between them interpolated, then runs
-# whatever codes it visited or applied that were not measured yet. A round that needs none has used measured
-# figures alone.
-PROBE_CODES = {0.40: (64, 96), 0.50: (32, 64, 96), 0.60: (32, 64)}
-ROUNDS = 6
-SPAN_FREQUENCY, SPAN_SLOTS = 4e9, ((0.60, 0), (0.60, 64), (0.40, 64), (0.40, 127))
-
-# comparator thresholds: a bisection over +-128 mV to 1 mV in eight runs, each deck holding a comparator behind
-# its own detector for every seed, swap state and chop phase, each deciding once
-THRESHOLD_RANGE = 0.128
-THRESHOLD_STEPS = 8
-COMPARE_FIRST = 0.15e-9
-COMPARE_HIGH = 0.25e-9
-COMPARE_READ = 0.15e-9
-
-# closed trim: one seed, one case, the corrector on transistors with duty_trim in Icarus
-CLOSED_SEED, CLOSED_FREQUENCY, CLOSED_DUTY = 1, 4e9, 0.40
-RESET_RELEASE, TRIM_START = 6e-9, 14e-9
-DECISION_CYCLES = 31
-DECISIONS = 14
-OUT_PERIODS = 16
-# a larger maximum step moved the duty at rep by up to 0.6 % at tt, and 8 ps stopped at the source
+GATE_PERIODS = 4
+MOVE_AFTER = 210e-12
+# a rep or dclk pulse is taken as the source pulse's own from this long before the lead's delay
+DELAY_SLACK = 25e-12
 STEP = 5e-12
 SOURCE_START = 0.2e-9
+
+# Rounds: probe codes first, then the codes that the RTL's searches visit where the predicted figure lies within
+# MARGIN of the decision's boundary or beyond the measured codes, and the two codes around the predicted null. An
+# interpolated figure that misses the measured one by more than half the margin fails the bench. The figure's
+# steps vary by up to 7 mV in four codes at 4 GHz, and it bends by tens of mV below code 32 at 6 GHz.
+PROBE_CODES = (32, 64, 96)
+MARGIN = 0.030
+ROUNDS = 6
+
+# closed trim: one seed and one case
+CLOSED_SEED, CLOSED_FREQUENCY, CLOSED_DUTY = 1, 4e9, 0.40
+RESET_RELEASE, TRIM_START = 6e-9, 14e-9
+CLOSED_DECISIONS = 14
+OUT_PERIODS = 16
+
+
+class Costs:
+    """CPU seconds of the simulators by part, each child's own from wait4."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.parts = {}
+
+    def add(self, part, seconds):
+        with self.lock:
+            self.parts[part] = self.parts.get(part, 0.0) + seconds
+
+
+COSTS = Costs()
 
 
 def corner():
@@ -77,7 +104,7 @@ def corner():
 
 
 def seed_cells(setup, seed):
-    """A copy of the corrector's cells with the seed's mismatch, or the plain cells for seed 0."""
+    """Include line and subcircuit suffix of a seed's mismatch copy of the corrector, or of the plain cells."""
     if seed == 0:
         return "", ""
     text = duty.with_mismatch(setup["netlist"].read_text(), CORRECTOR, seed, setup["sigma_vth"], f"_s{seed}")
@@ -86,134 +113,291 @@ def seed_cells(setup, seed):
     return f".include {path}", f"_s{seed}"
 
 
-def source_rows(setup, frequency, high):
-    """The clock into the corrector through {rsource} and the ring's output buffer stand-in."""
-    period = 1 / frequency
-    width = high * period - setup["tedge"]
-    return [f"Vin clksrc 0 pulse(0 {{vdd}} {SOURCE_START:.6e} {{tedge}} {{tedge}} {width:.6e} {period:.6e})",
-            "Rin clksrc src {rsource}",
-            "Np_a1 ck1 src vdd vdd pmos_lvt nfin=2",
-            "Nn_a1 ck1 src vss vss nmos_lvt nfin=2",
-            "Np_a2 ck2 ck1 vdd vdd pmos_lvt nfin=3",
-            "Nn_a2 ck2 ck1 vss vss nmos_lvt nfin=3"]
+def simulate(setup, part, name, rows, stop, step, saved):
+    """One transient from initial conditions, its CPU time booked to part, as {vector: array}."""
+    body = "\n".join([f"* {name}", f".include {setup['header']}", f".include {setup['netlist']}", *rows,
+                      f".tran {min(step / 4, 10e-12):g} {stop:.6e} 0 {step:g} uic", ".control", "set num_threads=1", "run",
+                      "set filetype=binary", f"write {name}.raw {' '.join(saved)}",
+                      "echo cuyclock_run_finished = 1", ".endc", ".end", ""])
+    folder = setup["folder"]
+    (folder / f"{name}.sp").write_text(body)
+    with open(folder / f"{name}.log", "w") as log:
+        child = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(child.pid, 0)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    COSTS.add(part, usage.ru_utime + usage.ru_stime)
+    spice.check_log((folder / f"{name}.log").read_text(errors="replace"), child.returncode, folder / f"{name}.log")
+    waves = spice.read_raw(folder / f"{name}.raw")
+    (folder / f"{name}.raw").unlink()
+    if waves["time"][-1] < float(f"{stop:.6e}") * (1 - 1e-9):
+        raise spice.SimulationError(f"{name} stopped at {waves['time'][-1]:.4g} s of {stop:.4g} s")
+    return waves
 
 
-def closed_rows(setup, include, suffix):
+def transient(setup, part, name, rows, stop, step, saved):
+    # about one corrector run in twenty gave up on a code edge at 5 ps, and none at half that
+    try:
+        return simulate(setup, part, name, rows, stop, step, saved)
+    except spice.SimulationError:
+        return simulate(setup, part, f"{name}_half", rows, stop, step / 2, saved)
+
+
+def sample(waves, node, at):
+    return float(np.interp(at, waves["time"], waves[f"v({node})"]))
+
+
+# chop rule: whether the comparator's chop state follows its clock or swap's falling edge
+
+def edge_grid(edges, spacing):
+    """A source whose corners put time points every spacing from just before each edge to well after it."""
+    times = set()
+    for edge in edges:
+        for index in range(-GRID_BEFORE, int(GRID_AFTER / spacing) + 1):
+            times.add(round((edge + index * spacing) / 1e-13))
+    points, value = [(0, 0.0)], 0.0
+    for at in sorted(times):
+        if at > 0:
+            value = 1e-3 - value
+            points.append((at * 1e-13, value))
+    return [f"Vgrid grid 0 {bench.pwl(points)}", "Rgrid grid 0 1k"]
+
+
+def comparator_run(setup, name, rows, edges, stop, saved):
+    """A comparator transient, run again on a fine grid around the edges if ngspice gives up."""
+    # With the default chgtol of 1e-14 C the fF nodes never limit the step, and every comparator run with a
+    # maximum step above about 10 ps stopped with 'timestep too small' in a decision. At 1e-17 C the steps shrink
+    # ahead of the latch's regeneration and the runs finish with 1 ns steps between decisions.
+    try:
+        return simulate(setup, "thresholds", name, rows + [f".options chgtol={CHARGE_TOLERANCE:g}"], stop,
+                        THRESHOLD_STEP, saved)
+    except spice.SimulationError:
+        return simulate(setup, "thresholds", f"{name}_grid", rows + [f".options chgtol={CHARGE_TOLERANCE:g}"] +
+                        edge_grid(edges, GRID_SPACING), stop, THRESHOLD_STEP, saved)
+
+
+def chop_rule(setup):
     vdd = setup["vdd"]
-    codes = " ".join(CODE_PINS)
-    logic_codes = " ".join(f"d_{pin}" for pin in CODE_PINS)
-    applied = " ".join(f"d_applied{bit}" for bit in reversed(range(7)))
-    return ["Vdd vdd 0 {vdd}", "Vss vss 0 0", include,
-            *source_rows(setup, CLOSED_FREQUENCY, CLOSED_DUTY),
-            f"Xdcc ck2 {codes} 0 dclk vdd vss dcc_delay{suffix}",
-            f"Xob dclk gate_en rst out rep repb vdd vss out_buffer{suffix}",
-            "Cout out vss {50f*cscale}",
-            "Xdd rep repb vp vn vdd vss duty_detector",
-            f"Xcmp vp vn swap cmp_clk dec vdd vss chop_comparator{suffix}",
-            "Cdec dec vss {cwire}",
-            # the logic: reference clock, reset and trim request, and duty_trim through d_cosim
-            f"Vref ref 0 pulse(0 {{vdd}} 2n {{tedge}} {{tedge}} {2e-9 - setup['tedge']:.6e} 4n)",
-            f"Vrstn rst_n 0 {bench.pwl([(0, 0), (RESET_RELEASE, 0), (RESET_RELEASE + 20e-12, vdd)])}",
-            f"Vtrim trim 0 {bench.pwl([(0, 0), (TRIM_START, 0), (TRIM_START + 20e-12, vdd)])}",
-            f"Vrst rst 0 {bench.pwl([(0, vdd), (1e-9, vdd), (1e-9 + 20e-12, 0)])}",
-            "Ain [ref rst_n trim dec] [d_ref d_rst_n d_trim d_dec] to_logic",
-            f"Alogic [d_ref d_rst_n d_trim d_dec] [{logic_codes} d_swap d_cmp_clk {applied} d_trim_end d_finished]"
-            " trim_logic",
-            f"Aout [{logic_codes} d_swap d_cmp_clk d_finished] [{codes} swap cmp_clk gate_en] to_pins",
-            f".model to_logic adc_bridge in_low={0.45 * vdd:.4g} in_high={0.55 * vdd:.4g} rise_delay=1e-12"
-            " fall_delay=1e-12",
-            f".model to_pins dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} input_load=1e-15"
-            " t_rise=20e-12 t_fall=20e-12",
-            '.model trim_logic d_cosim simulation="ivlng" sim_args=["duty_trim.vvp"]',
-            ".options rshunt=1e12",
-            f".ic v(vdd)={vdd:.4g} v(vp)={vdd / 2:.4g} v(vn)={vdd / 2:.4g}",
-            ".save v(out) v(rep) v(vp) v(vn) v(dec) v(cmp_clk) v(swap) v(gate_en) v(xcmp.chop) "
-            + " ".join(f"v({pin})" for pin in CODE_PINS)]
+    clocks = [4e-9 + 12e-9 * index for index in range(4)]
+    fall = clocks[1] + 6e-9
+    rows = ["Vdd vdd 0 {vdd}", "Vss vss 0 0",
+            f"Vclk clk 0 {bench.pwl(clock_points(vdd, clocks))}",
+            f"Vswap swap 0 {bench.pwl([(0, 0), (fall - 2e-9, 0), (fall - 1.98e-9, vdd), (fall, vdd), (fall + 20e-12, 0)])}",
+            f"Vp rep 0 {vdd / 2 + 0.01:.6g}", f"Vn repb 0 {vdd / 2 - 0.01:.6g}",
+            "Xd rep repb vp vn vdd vss duty_detector",
+            "Xc vp vn swap clk dec vdd vss chop_comparator", "Cd dec vss {cwire}",
+            ".options rshunt=1e12 klu",
+            f".ic v(vp)={vdd / 2 + 0.01:.6g} v(vn)={vdd / 2 - 0.01:.6g}"]
+    edges = clocks + [at + REFERENCE for at in clocks] + [fall - 2e-9, fall]
+    waves = comparator_run(setup, "chop_rule", rows, edges, clocks[-1] + 5e-9, ["v(xc.chop)"])
+    states = [int(sample(waves, "xc.chop", at) > vdd / 2) for at in clocks]
+    if states[0] != states[1] and states[1] != states[2] and states[2] != states[3]:
+        return "clock"
+    if states[0] == states[1] and states[1] != states[2] and states[2] == states[3]:
+        return "swap"
+    raise measure.MeasureError(f"chop_comparator's chop state went {states} over four clocks and a swap fall")
 
 
-def code_at(waves, at, vdd):
-    return sum(int(np.interp(at, waves["time"], waves[f"v({pin})"]) > vdd / 2) << (6 - index)
-               for index, pin in enumerate(CODE_PINS))
+def clock_points(vdd, times):
+    points = [(0, 0)]
+    for at in times:
+        points += [(at, 0), (at + 20e-12, vdd), (at + REFERENCE, vdd), (at + REFERENCE + 20e-12, 0)]
+    return points
 
 
-def closed(setup):
-    """The whole corrector on transistors with duty_trim in Icarus, from the trim's start to the applied code."""
-    started = time.process_time()
-    vdd, folder = setup["vdd"], setup["folder"]
-    image = folder / "duty_trim.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl" / "duty_trim.sv")],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        raise spice.SimulationError(f"iverilog failed on duty_trim: {build.stderr.strip()}")
-    include, suffix = seed_cells(setup, CLOSED_SEED)
-    period = 1 / CLOSED_FREQUENCY
-    stop = TRIM_START + (DECISIONS * DECISION_CYCLES + 4) * 4e-9 + (OUT_PERIODS + 8) * period
-    rows = closed_rows(setup, include, suffix)
-    control = ["set filetype=binary", "write closed.raw"]
-    bench.simulate(setup, "closed", "closed duty trim", rows, f".tran 20p {stop:.6e} 0 {STEP:g} uic", control=control)
-    waves = spice.read_raw(folder / "closed.raw")
-    t = waves["time"]
+# comparator thresholds
 
-    # the logic clocks the comparator twice for each decision and reads the second result
-    clocks = measure.crossings(t, waves["v(cmp_clk)"], vdd / 2)
-    if clocks.size != 2 * DECISIONS:
-        raise measure.MeasureError(f"{clocks.size} comparator clocks, where {2 * DECISIONS} are expected")
-    figures = {}
-    visited = []
-    for index, at in enumerate(clocks[1::2]):
-        # dec is read one reference cycle after the clock rises, as the logic reads it
-        figures[f"closed_decision{index}_code"] = code_at(waves, at, vdd)
-        figures[f"closed_decision{index}_swap"] = int(np.interp(at, t, waves["v(swap)"]) > vdd / 2)
-        figures[f"closed_decision{index}_chop"] = int(np.interp(at, t, waves["v(xcmp.chop)"]) > vdd / 2)
-        figures[f"closed_decision{index}_dec"] = int(np.interp(at + 3.9e-9, t, waves["v(dec)"]) > vdd / 2)
-        figures[f"closed_decision{index}_vdiff_mv"] = 1e3 * float(np.interp(at, t, waves["v(vp)"] - waves["v(vn)"]))
-        visited.append(figures[f"closed_decision{index}_code"])
-    opened = measure.crossings(t, waves["v(gate_en)"], vdd / 2)
-    if opened.size != 1:
-        raise measure.MeasureError("the gate did not open once after the trim")
-    figures["closed_code"] = code_at(waves, t[-1], vdd)
-    figures["closed_gate_us"] = opened[0] * 1e6
-    start = opened[0] + 6 * period
-    duties = []
-    for count in range(OUT_PERIODS):
-        value, _ = duty.pulse(t, waves["v(out)"], vdd / 2, start + count * period, period)
-        duties.append(value)
-    figures["closed_duty_pct"] = 100 * float(np.mean(duties))
-    figures["closed_duty_spread_pct"] = 100 * float(np.ptp(duties))
-    figures["cpu_s"] = bench.cpu_seconds(started)
-    print("closed trim codes: " + " ".join(str(code) for code in visited) + f" -> {figures['closed_code']}")
-    return figures
+def schedule(rule, blocks, order):
+    """Decisions of one comparator for reads of the given blocks in the given order.
+
+    A block is (swap, chop, first step, way). Every read of a block is made in its chop state (0 or 1, relative to
+    the first decision), and with a way it follows a decision whose level lies KICK_LEVEL above (+1) or below (-1)
+    the read's own. The chop state is moved on by a decision that nothing reads (clock rule) or by a swap fall
+    (swap rule). Each decision is (swap, block, kind, swap fall before it), kind being read, kick or idle.
+    """
+    decisions = [(blocks[order[0]][0], order[0], "idle", False)]
+    state = 0 if rule == "swap" else 1
+
+    def reach(needed, swap, block):
+        nonlocal state
+        if state == needed:
+            return False
+        state = 1 - state
+        if rule == "swap":
+            return True
+        decisions.append((swap, block, "idle", False))
+        return False
+
+    for block in order:
+        swap, chop, _, way = blocks[block]
+        if way:
+            fall = reach(chop if rule == "swap" else 1 - chop, swap, block)
+            decisions.append((swap, block, "kick", fall))
+            if rule == "clock":
+                state = 1 - state
+        fall = reach(chop, swap, block)
+        decisions.append((swap, block, "read", fall))
+        if rule == "clock":
+            state = 1 - state
+    return decisions
 
 
-def transient(setup, name, rows, stop, saved):
-    """A transient from initial conditions, run again at half the step if ngspice gives up."""
-    # the time step collapsed at the source node in about one run of twenty at 5 ps, at a code edge
-    for step in (STEP, STEP / 2):
-        try:
-            bench.simulate(setup, name, name, rows, f".tran 20p {stop:.6e} 0 {step:g} uic",
-                           control=["set filetype=binary", f"write {name}.raw {' '.join(saved)}"])
-        except spice.SimulationError as error:
-            failure = error
-            continue
-        return spice.read_raw(setup["folder"] / f"{name}.raw")
-    raise failure
+def chop_states(rule, decisions):
+    """The chop state at each decision, relative to the first."""
+    states, state = [], 0
+    for _, _, _, fall in decisions:
+        if rule == "swap" and fall:
+            state = 1 - state
+        states.append(state)
+        if rule == "clock":
+            state = 1 - state
+    return states
 
 
-# code runs: the duty at out and the mean of rep at each code of a list, two periods a code
+def instance_rows(setup, tag, include, suffix, blocks, decisions, times):
+    """Sources, detector and comparator of one comparator instance driven by its own schedule."""
+    vdd = setup["vdd"]
+    rows = [include]
+    level = decisions[0][0] * vdd
+    points = [(0, level)]
+    for at, (swap, _, _, fall) in zip(times, decisions):
+        change = at - SPACING + UPDATE_AT + 2e-9
+        if fall:
+            points += [(change, level), (change + 20e-12, vdd), (change + 1e-9, vdd), (change + 1.02e-9, 0)]
+            level, change = 0, change + 2e-9
+        if swap * vdd != level:
+            points += [(change, level), (change + 20e-12, swap * vdd)]
+            level = swap * vdd
+    rows.append(f"Vswap{tag} swap{tag} 0 {bench.pwl(points)}")
 
-def slot_layout(frequency, slots, gate):
-    """Source periods of each slot's measured pulse, and the times at which the codes move."""
+    # each block's register sets the level ahead of its decisions, and moves by its step after each read
+    selectors = {index: [(0, float(index == decisions[0][1]))] for index in range(len(blocks))}
+    offset = [(0, 0.0)]
+    steps = {index: [(0, 0.0)] for index in range(len(blocks))}
+    count = {index: 0 for index in range(len(blocks))}
+    for number, (at, (_, block, kind, _)) in enumerate(zip(times, decisions)):
+        if kind == "read":
+            height = blocks[block][2] / 2 ** count[block] / (UPDATE_TOP + UPDATE_RAMP)
+            count[block] += 1
+            start = at + UPDATE_AT
+            steps[block] += [(start, 0), (start + UPDATE_RAMP, height), (start + UPDATE_RAMP + UPDATE_TOP, height),
+                             (start + 2 * UPDATE_RAMP + UPDATE_TOP, 0)]
+        if number + 1 < len(decisions):
+            switch = at + UPDATE_AT
+            following = decisions[number + 1]
+            for index in selectors:
+                now = float(index == following[1])
+                if selectors[index][-1][1] != now:
+                    selectors[index] += [(switch, selectors[index][-1][1]), (switch + 20e-12, now)]
+            value = blocks[following[1]][3] * KICK_LEVEL if following[2] == "kick" else 0.0
+            if offset[-1][1] != value:
+                offset += [(switch, offset[-1][1]), (switch + 20e-12, value)]
+    total = []
+    for index, (swap, _, _, _) in enumerate(blocks):
+        # with swap low a high dec puts the threshold below the level, so the level goes down
+        sense = -1 if swap == 0 else 1
+        rows += [f"Vsel{tag}_{index} sel{tag}_{index} 0 {bench.pwl(selectors[index])}",
+                 f"Vstep{tag}_{index} step{tag}_{index} 0 {bench.pwl(steps[index])}",
+                 f"Bl{tag}_{index} 0 lv{tag}_{index} I = v(step{tag}_{index}) * "
+                 f"(v(dec{tag}) > {vdd / 2:.6g} ? {sense} : {-sense})",
+                 f"Cl{tag}_{index} lv{tag}_{index} 0 1"]
+        total.append(f"v(sel{tag}_{index}) * v(lv{tag}_{index})")
+    level = " + ".join(total) + f" + v(kick{tag})"
+    rows += [f"Vkick{tag} kick{tag} 0 {bench.pwl(offset)}",
+             f"Brep{tag} rep{tag} 0 V = {vdd / 2:.6g} + 0.5 * ({level})",
+             f"Brepb{tag} repb{tag} 0 V = {vdd / 2:.6g} - 0.5 * ({level})",
+             f"Xd{tag} rep{tag} repb{tag} vp{tag} vn{tag} vdd vss duty_detector",
+             f"Xc{tag} vp{tag} vn{tag} swap{tag} clk dec{tag} vdd vss chop_comparator{suffix}",
+             f"Cd{tag} dec{tag} vss {{cwire}}"]
+    held = [f"v(lv{tag}_{index})=0" for index in range(len(blocks))]
+    held += [f"v(vp{tag})={vdd / 2:.6g}", f"v(vn{tag})={vdd / 2:.6g}"]
+    return rows, held, [at for at, (_, _, _, fall) in zip(times, decisions) if fall] + \
+        [at - SPACING + UPDATE_AT + 2e-9 for at, _ in zip(times, decisions)]
+
+
+def thresholds(setup, rule, instances):
+    """Thresholds in volts of vp - vn of every instance, {tag: {block: volts}}, and each instance's absolute chop
+    state at its first decision.
+
+    instances maps a tag to (include, suffix, blocks, order). All instances share one clock, so that their
+    decisions share the simulator's fine steps.
+    """
+    vdd = setup["vdd"]
+    plans = {tag: schedule(rule, blocks, order) for tag, (_, _, blocks, order) in instances.items()}
+    count = max(len(plan) for plan in plans.values())
+    for tag, plan in plans.items():
+        plan += [(plan[-1][0], plan[-1][1], "idle", False)] * (count - len(plan))
+    times = [FIRST_DECISION + SPACING * index for index in range(count)]
+    rows = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vclk clk 0 {bench.pwl(clock_points(vdd, times))}",
+            ".options rshunt=1e12 klu"]
+    held, edges = [], times + [at + REFERENCE for at in times]
+    for tag, (include, suffix, blocks, _) in instances.items():
+        more, start, swaps = instance_rows(setup, tag, include, suffix, blocks, plans[tag], times)
+        rows += more
+        held += start
+        edges += [at for at in swaps if at > 0]
+    rows.append(".ic " + " ".join(held))
+    saved = [f"v({node}{tag})" for tag in instances for node in ("rep", "repb", "dec")]
+    saved += [f"v(xc{tag}.chop)" for tag in instances]
+    waves = comparator_run(setup, "thresholds", rows, sorted(set(edges)), times[-1] + 2 * REFERENCE, saved)
+
+    found, states = {}, {}
+    for tag, (_, _, blocks, order) in instances.items():
+        plan = plans[tag]
+        expected = chop_states(rule, plan)
+        chops = [int(sample(waves, f"xc{tag}.chop", at) > vdd / 2) for at in times]
+        if [chop ^ chops[0] for chop in chops] != expected:
+            raise measure.MeasureError(f"the chop state of comparator {tag} did not follow the {rule} rule")
+        readings = {index: ([], []) for index in range(len(blocks))}
+        for at, (_, block, kind, _) in zip(times, plan):
+            if kind == "read":
+                readings[block][0].append(sample(waves, f"rep{tag}", at) - sample(waves, f"repb{tag}", at))
+                readings[block][1].append(int(sample(waves, f"dec{tag}", at + REFERENCE - 0.1e-9) > vdd / 2))
+        found[tag] = {}
+        for index, (swap, _, first, _) in enumerate(blocks):
+            levels, decs = readings[index]
+            planned = first / 2 ** np.arange(len(levels) - 1)
+            if len(levels) != order.count(index) or np.any(np.abs(np.abs(np.diff(levels)) - planned) > 1e-4):
+                raise measure.MeasureError(f"comparator {tag}: the levels of block {index} did not follow the "
+                                           f"approximation ({np.round(np.array(levels) * 1e3, 2)} mV)")
+            found[tag][index] = duty.threshold(levels, decs, rising=swap == 0)
+        states[tag] = chops[0]
+    return found, states
+
+
+def comparator(setup, cells, rule):
+    """Thresholds by seed as {(swap, chop): volts} with the chop state absolute, and the move of the plain
+    comparator's threshold between a previous decision above and one below."""
+    blocks = [(0, 0, FIRST_STEP, 0), (1, 0, FIRST_STEP, 0), (0, 1, FIRST_STEP, 0), (1, 1, FIRST_STEP, 0)]
+    if rule == "swap":
+        order = [0] * READS + [1] * READS + [2] * READS + [3] * READS
+    else:
+        order = [0, 2] * READS + [1, 3] * READS
+    instances = {f"s{seed}": (*cells[seed], blocks, order) for seed in cells}
+    # the kick case: the plain comparator with swap low, in the chop state of its first decision
+    instances["kick"] = (*cells[0], [(0, 0, KICK_STEP, 1), (0, 0, KICK_STEP, -1)], [0] * READS + [1] * READS)
+    found, states = thresholds(setup, rule, instances)
+    limits = {seed: {(swap, chop ^ states[f"s{seed}"]): found[f"s{seed}"][index]
+                     for index, (swap, chop, _, _) in enumerate(blocks)} for seed in cells}
+    return limits, found["kick"][0] - found["kick"][1]
+
+
+# code runs
+
+def slot_layout(frequency, closed, opened):
+    """Source pulse measured for each slot, and the time at which each slot's code moves in."""
     period = 1 / frequency
-    measured, moves = [LEAD_PERIODS + (GATE_PERIODS if gate else 0)], [None]
-    for high, _ in slots[:-1]:
-        move = SOURCE_START + measured[-1] * period + high * period + CODE_GUARD
-        measured.append(int(np.ceil((move + CODE_SETTLE - SOURCE_START) / period - 1e-9)))
-        moves.append(move)
+    measured, moves = [], []
+    last, high = LEAD_PERIODS - 1, closed[0][0] if closed else opened[0][0]
+    for number, slot in enumerate(list(closed) + list(opened)):
+        gap = max(SETTLE_PERIODS, GATE_PERIODS) if number == len(closed) and closed else SETTLE_PERIODS
+        moves.append(SOURCE_START + last * period + high * period + MOVE_AFTER)
+        last += gap
+        measured.append(last)
+        high = slot[0]
     return measured, moves
 
 
 def stepped_source(setup, frequency, highs):
-    """The source as one pulse a period with each period's own duty."""
     vdd, edge, period = setup["vdd"], setup["tedge"], 1 / frequency
     points = [(0, 0)]
     for index, high in enumerate(highs):
@@ -222,115 +406,83 @@ def stepped_source(setup, frequency, highs):
     return bench.pwl(points)
 
 
-def code_rows(setup, include, suffix, frequency, slots, gate):
+def code_rows(setup, include, suffix, frequency, closed, opened):
     vdd = setup["vdd"]
-    measured, moves = slot_layout(frequency, slots, gate)
-    # each slot's input duty holds from the period after the last measured pulse to its own measured pulse
+    slots = list(closed) + list(opened)
+    measured, moves = slot_layout(frequency, closed, opened)
     highs = []
-    for (high, _), last in zip(slots, measured):
+    for (high, _, _), last in zip(slots, measured):
         highs += [high] * (last + 1 - len(highs))
     highs.append(slots[-1][0])
+    gate = [(0, 0)]
+    if opened:
+        at = moves[len(closed)]
+        gate += [(at, 0), (at + setup["tedge"], vdd)]
     rows = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", include,
             f"Vin clksrc 0 {stepped_source(setup, frequency, highs)}",
-            *source_rows(setup, frequency, slots[0][0])[1:],
-            f"Xdcc ck2 {' '.join(CODE_PINS)} 0 dclk vdd vss dcc_delay{suffix}",
+            "Rin clksrc src {rsource}",
+            "Np_a1 ck1 src vdd vdd pmos_lvt nfin=2", "Nn_a1 ck1 src vss vss nmos_lvt nfin=2",
+            "Np_a2 ck2 ck1 vdd vdd pmos_lvt nfin=3", "Nn_a2 ck2 ck1 vss vss nmos_lvt nfin=3",
+            f"Xdcc ck2 {' '.join(CODE_PINS)} half dclk vdd vss dcc_delay{suffix}",
             f"Xob dclk gate_en rst out rep repb vdd vss out_buffer{suffix}",
             "Cout out vss {50f*cscale}",
             "Xdd rep repb vp vn vdd vss duty_detector",
-            f"Vge gate_en 0 {vdd if gate else 0:.4g}",
+            f"Vge gate_en 0 {bench.pwl(gate)}",
             f"Vrst rst 0 {bench.pwl([(0, vdd), (0.1e-9, vdd), (0.1e-9 + 20e-12, 0)])}",
             ".options rshunt=1e12 klu",
-            f".ic v(vdd)={vdd:.4g} v(vp)={vdd / 2:.4g} v(vn)={vdd / 2:.4g}"]
-    for index, pin in enumerate(CODE_PINS):
-        levels = [vdd * bench.bits(code, 7)[index] for _, code in slots]
+            f".ic v(vp)={vdd / 2:.4g} v(vn)={vdd / 2:.4g}"]
+    # the lead runs at code 64, so that its delay is the shortest that a rising edge sees
+    values = [(64, 0)] + [(code, half) for _, code, half in slots]
+    for index, pin in enumerate([*CODE_PINS, "half"]):
+        levels = [vdd * (half if pin == "half" else bench.bits(code, 7)[index]) for code, half in values]
         points = [(0, levels[0])]
-        for move, before, after in zip(moves[1:], levels, levels[1:]):
-            points += [(move, before), (move + setup["tedge"], after)]
+        for move, before, after in zip(moves, levels, levels[1:]):
+            if before != after:
+                points += [(move, before), (move + setup["tedge"], after)]
         rows.append(f"V{pin} {pin} 0 {bench.pwl(points)}")
     return rows
 
 
-def code_run(setup, name, include, suffix, frequency, slots, gate=False):
-    """{(input duty, code): (duty at out, mean of rep)}, the codes of each input in ascending order, so that each
-    step moves the loads little.
-
-    The searches run with the gate closed, as the trim does, because the pin's gate loads the corrector's output
-    otherwise: the mean of rep read 1.1 to 1.4 mV higher with the gate open (seed 1, 4 GHz, tt). The duty at out
-    is read only with the gate open.
-    """
-    slots = sorted(set(slots))
-    period = 1 / frequency
-    measured, _ = slot_layout(frequency, slots, gate)
-    starts = [SOURCE_START + index * period for index in measured]
-    stop = starts[-1] + period + CODE_GUARD
-    rows = code_rows(setup, include, suffix, frequency, slots, gate)
-    waves = transient(setup, name, rows, stop, ["v(out)", "v(rep)"])
-    found = {}
-    for slot, start in zip(slots, starts):
-        at = start + PULSE_AFTER
-        out = duty.width(waves["time"], waves["v(out)"], setup["vdd"] / 2, at, period) if gate else None
-        _, mean = duty.pulse(waves["time"], waves["v(rep)"], setup["vdd"] / 2, at, period)
-        found[slot] = (out, mean)
-    (setup["folder"] / f"{name}.raw").unlink()
-    return found
-
-
-# comparator thresholds in each swap state and chop phase
-
-def threshold_rows(setup, cells, levels):
-    """One comparator for each seed, swap state and chop phase, each behind its own detector from a level at rep."""
-    vdd = setup["vdd"]
-    rows = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vsl swl 0 0", "Vsh swh 0 {vdd}",
-            f"Vclk clk 0 pulse(0 {{vdd}} {COMPARE_FIRST:.6e} {{tedge}} {{tedge}} {COMPARE_HIGH:.6e} 1)",
-            ".options rshunt=1e12 klu"]
-    held = [f"v(vdd)={vdd:.4g}"]
-    saved = []
-    for seed, (include, suffix) in cells.items():
-        rows.append(include)
-        for swap, node in ((0, "swl"), (1, "swh")):
-            for phase in (0, 1):
-                tag = f"{seed}_{swap}{phase}"
-                level = vdd / 2 + levels[(seed, swap, phase)]
-                rows += [f"Vr{tag} rep{tag} 0 {level:.6g}", f"Xd{tag} rep{tag} vp{tag} vn{tag} vdd vss duty_detector",
-                         f"Xc{tag} vp{tag} vn{tag} {node} clk dec{tag} vdd vss chop_comparator{suffix}",
-                         f"Cd{tag} dec{tag} vss {{cwire}}"]
-                held += [f"v(vp{tag})={level:.6g}", f"v(vn{tag})={vdd / 2:.6g}"]
-                # the chop toggle starts in the wanted phase: chop follows m1 while clk is low
-                for toggle, high in (("m1", phase), ("m2", 1 - phase), ("m3", phase), ("s1", 1 - phase),
-                                     ("chop", phase), ("s3", 1 - phase)):
-                    held.append(f"v(xc{tag}.{toggle})={vdd * high:.4g}")
-                saved += [f"v(dec{tag})", f"v(xc{tag}.chop)"]
-    rows.append(".ic " + " ".join(held))
-    return rows, saved
-
-
-def thresholds(setup, cells):
-    """{seed: [[swap low phase 0, phase 1], [swap high phase 0, phase 1]]} in volts of vp - vn."""
-    vdd = setup["vdd"]
-    keys = [(seed, swap, phase) for seed in cells for swap in (0, 1) for phase in (0, 1)]
-    bounds = {key: [-THRESHOLD_RANGE, THRESHOLD_RANGE] for key in keys}
-    readings = {key: ([], []) for key in keys}
-    for step in range(THRESHOLD_STEPS):
-        levels = {key: sum(bounds[key]) / 2 for key in keys}
-        rows, saved = threshold_rows(setup, cells, levels)
-        name = f"thresholds{step}"
-        waves = transient(setup, name, rows, COMPARE_FIRST + COMPARE_READ + 50e-12, saved)
-        t = waves["time"]
-        for seed, swap, phase in keys:
-            tag = f"{seed}_{swap}{phase}"
-            chop = int(np.interp(COMPARE_FIRST, t, waves[f"v(xc{tag}.chop)"]) > vdd / 2)
-            if chop != phase:
-                raise measure.MeasureError(f"comparator {tag} did not start in chop phase {phase}")
-            dec = int(np.interp(COMPARE_FIRST + COMPARE_READ, t, waves[f"v(dec{tag})"]) > vdd / 2)
-            level = levels[(seed, swap, phase)]
-            readings[(seed, swap, phase)][0].append(level)
-            readings[(seed, swap, phase)][1].append(dec)
-            # with swap low a high dec puts the threshold below the level, and with swap high a low dec does
-            below = dec == (1 - swap)
-            bounds[(seed, swap, phase)][1 if below else 0] = level
-        (setup["folder"] / f"{name}.raw").unlink()
-    return {seed: [[duty.threshold(*readings[(seed, swap, phase)], rising=swap == 0) for phase in (0, 1)]
-                   for swap in (0, 1)] for seed in cells}
+def code_run(setup, part, name, include, suffix, frequency, closed, opened=()):
+    """Figures of each slot (input high, code, half): closed slots give (mean rep, mean repb, duty at rep) with the
+    gate closed, opened slots give (duty at out, mean rep, mean repb) with it open."""
+    vdd, period = setup["vdd"], 1 / frequency
+    measured, moves = slot_layout(frequency, closed, opened)
+    stop = SOURCE_START + (measured[-1] + 2) * period
+    rows = code_rows(setup, include, suffix, frequency, closed, opened)
+    waves = transient(setup, part, name, rows, stop, STEP, ["v(out)", "v(rep)", "v(repb)", "v(dclk)", "v(clksrc)"])
+    t = waves["time"]
+    source_rises = measure.crossings(t, waves["v(clksrc)"], vdd / 2)
+    # every pulse of the lead reaches each node, so the node's rises count off the source's from the start
+    delays = {}
+    for node in ("dclk", "rep"):
+        rises = measure.crossings(t, waves[f"v({node})"], vdd / 2)
+        rises = rises[rises > SOURCE_START]
+        if rises.size < LEAD_PERIODS:
+            raise measure.MeasureError(f"{name}: {rises.size} edges at {node} in the lead")
+        delays[node] = rises[LEAD_PERIODS - 1] - source_rises[LEAD_PERIODS - 1]
+    figures = {}
+    ends = list(moves[1:]) + [stop]
+    slots = list(closed) + list(opened)
+    dclk_rises = measure.crossings(t, waves["v(dclk)"], vdd / 2)
+    dclk_falls = measure.crossings(t, waves["v(dclk)"], vdd / 2, rising=False)
+    for number, (slot, pulse, move, end) in enumerate(zip(slots, measured, moves, ends)):
+        source = SOURCE_START + pulse * period
+        start = source + delays["dclk"] - DELAY_SLACK
+        rise = dclk_rises[(dclk_rises > start) & (dclk_rises < start + period)]
+        if rise.size == 1:
+            fall = dclk_falls[dclk_falls > rise[0]]
+            if rise[0] < move or fall.size == 0 or fall[0] > end:
+                raise measure.MeasureError(f"{name}: the pulse measured for code {slot[1]} does not lie at dcc_delay's "
+                                           "output between its own code move and the next")
+        after = source + delays["rep"] - DELAY_SLACK
+        if number < len(closed):
+            figures[("closed", slot)] = duty.pair_means(t, waves["v(rep)"], waves["v(repb)"], vdd / 2, vdd, after, period)
+        else:
+            out = duty.width(t, waves["v(out)"], vdd / 2, after, period)
+            rep, repb, _ = duty.pair_means(t, waves["v(rep)"], waves["v(repb)"], vdd / 2, vdd, after, period)
+            figures[("open", slot)] = (out, rep, repb)
+    return figures
 
 
 # the RTL's searches in Icarus under cocotb
@@ -362,23 +514,25 @@ def searches(setup, runner, scenarios, name):
     found = {record["name"]: record for record in json.loads(records.read_text())}
     if sorted(found) != sorted(scenario["name"] for scenario in scenarios):
         raise measure.MeasureError(f"the cocotb run {name} returned other scenarios than it was given")
+    for record in found.values():
+        if not record["finished"] or None in record["results"]:
+            raise measure.MeasureError(f"the trim of {record['name']} did not finish with both search results")
     return found
 
 
+# rounds of code runs and searches
+
 def predicted(measured):
-    """mean(rep) at every code, measured where known and interpolated or extended linearly elsewhere."""
+    """The figure at every code, measured where known and interpolated or extended linearly elsewhere."""
     codes = np.array(sorted(measured))
-    means = np.array([measured[code][1] for code in codes])
-    table = {}
-    for code in range(duty.CODES):
-        if code in measured:
-            table[code] = measured[code][1]
-        elif code < codes[0]:
-            table[code] = means[0] + (code - codes[0]) * (means[1] - means[0]) / (codes[1] - codes[0])
-        elif code > codes[-1]:
-            table[code] = means[-1] + (code - codes[-1]) * (means[-1] - means[-2]) / (codes[-1] - codes[-2])
-        else:
-            table[code] = float(np.interp(code, codes, means))
+    figures = np.array([measured[code] for code in codes])
+    table = np.interp(np.arange(duty.CODES), codes, figures)
+    low, high = np.arange(duty.CODES) < codes[0], np.arange(duty.CODES) > codes[-1]
+    table[low] = figures[0] + (np.arange(duty.CODES)[low] - codes[0]) * (figures[1] - figures[0]) / (codes[1] - codes[0])
+    table[high] = figures[-1] + (np.arange(duty.CODES)[high] - codes[-1]) * (figures[-1] - figures[-2]) / \
+        (codes[-1] - codes[-2])
+    for code, value in measured.items():
+        table[code] = value
     return table
 
 
@@ -387,126 +541,272 @@ def case_name(case):
     return f"s{seed}_{frequency / 1e9:.0f}g_{round(high * 100)}"
 
 
-def run_codes(setup, cells, pool, wanted, round_name, gate=False):
-    """Run the wanted codes of every case, one deck for each seed and frequency, and add them to measured."""
+def run_codes(setup, cells, pool, wanted, name):
+    """Figures (mean rep, mean repb, duty at rep) of the wanted codes of every case, one run for each seed and
+    frequency, as {case: {code: figures}}."""
     groups = {}
     for (seed, frequency, high), codes in wanted.items():
-        groups.setdefault((seed, frequency), []).extend((high, code) for code in codes)
-    jobs = {key: pool.submit(code_run, setup, f"s{key[0]}_{key[1] / 1e9:.0f}g_{round_name}", *cells[key[0]], key[1],
-                             slots, gate)
+        groups.setdefault((seed, frequency), []).extend((high, code, 0) for code in sorted(codes))
+    jobs = {key: pool.submit(code_run, setup, "codes", f"s{key[0]}_{key[1] / 1e9:.0f}g_{name}", *cells[key[0]],
+                             key[1], slots)
             for key, slots in groups.items() if slots}
     found = {}
     for (seed, frequency), job in jobs.items():
-        for (high, code), figures in job.result().items():
+        for (_, (high, code, _)), figures in job.result().items():
             found.setdefault((seed, frequency, high), {})[code] = figures
     return found
 
 
-def scenarios_of(setup, cases, limits, measured):
-    forced = 3 * np.sqrt(2) * setup["sigma_vth"]
+def scenarios_of(setup, cases, limits, tables, rule, sigma):
     found = []
     for case in cases:
-        table = predicted(measured[case])
-        offsets = (forced, -forced) if case[0] == 0 else (0.0,)
+        seed = case[0]
+        offsets = (FORCED_SIGMAS * sigma, -FORCED_SIGMAS * sigma) if seed == 0 else (0.0,)
+        thresholds = [[limits[seed][(swap, chop)] for chop in (0, 1)] for swap in (0, 1)]
         for offset in offsets:
-            for phase in (0, 1):
-                name = f"{case_name(case)}_p{phase}" + (f"_f{'+' if offset > 0 else '-'}" if offset else "")
-                found.append({"name": name, "case": list(case), "vdd": setup["vdd"], "first_phase": phase,
-                              "forced": offset, "thresholds": limits[case[0]],
-                              "mean_rep": {str(code): value for code, value in table.items()}})
+            for chop in (0, 1):
+                name = f"{case_name(case)}_c{chop}" + (f"_f{'+' if offset > 0 else '-'}" if offset else "")
+                found.append({"name": name, "case": list(case), "chop": chop, "rule": rule, "forced": offset,
+                              "thresholds": thresholds, "figures": [float(value) for value in tables[case]]})
     return found
+
+
+def wanted_codes(scenarios, records, tables, measured):
+    """Codes to measure next: those whose predicted figure decided a search within MARGIN of its boundary or lay
+    outside the measured codes, and the two codes around each predicted null."""
+    wanted = {}
+    for scenario in scenarios:
+        case = tuple(scenario["case"])
+        table = tables[case]
+        codes = wanted.setdefault(case, set())
+        known = min(measured[case]), max(measured[case])
+        for code, swap, chop, _ in records[scenario["name"]]["steps"]:
+            edge = duty.boundary(scenario["thresholds"][swap][chop], swap, scenario["forced"])
+            outside = not known[0] <= code <= known[1]
+            if code not in measured[case] and (outside or abs(table[code] - edge) <= MARGIN):
+                codes.add(code)
+        rising = np.nonzero((table[:-1] < 0) & (table[1:] >= 0))[0]
+        if rising.size != 1:
+            raise measure.MeasureError(f"{case_name(case)}: the predicted figure crosses zero {rising.size} times")
+        codes |= {int(rising[0]), int(rising[0]) + 1} - set(measured[case])
+    return {case: codes for case, codes in wanted.items() if codes}
+
+
+def rounds(setup, cells, pool, cases, found, limits, rule, sigma, runner):
+    """Code runs and searches from the probe codes' figures until every decision rests on a measured figure or on
+    a prediction clear of its boundary, and each null lies between measured codes."""
+    measured = {case: {code: figures[0] - figures[1] for code, figures in found[case].items()} for case in cases}
+    details = {case: dict(found[case]) for case in cases}
+    misses = []
+    for count in range(1, ROUNDS + 1):
+        tables = {case: predicted(measured[case]) for case in cases}
+        scenarios = scenarios_of(setup, cases, limits, tables, rule, sigma)
+        records = searches(setup, runner, scenarios, f"round{count}")
+        wanted = wanted_codes(scenarios, records, tables, measured)
+        if not wanted:
+            return scenarios, records, measured, details, count, misses
+        spans = {case: (min(measured[case]), max(measured[case])) for case in cases}
+        for case, codes in run_codes(setup, cells, pool, wanted, f"round{count}").items():
+            for code, figures in codes.items():
+                value = figures[0] - figures[1]
+                # a figure extended beyond the measured codes decides nothing, so only interpolations are held to it
+                if not spans[case][0] < code < spans[case][1]:
+                    measured[case][code] = value
+                    details[case][code] = figures
+                    continue
+                misses.append(abs(value - tables[case][code]))
+                if misses[-1] > MARGIN / 2:
+                    raise measure.MeasureError(
+                        f"{case_name(case)}: code {code} measured {value * 1e3:+.1f} mV where "
+                        f"{tables[case][code] * 1e3:+.1f} mV was predicted, beyond half the margin")
+                measured[case][code] = value
+                details[case][code] = figures
+    raise measure.MeasureError(f"the searches still rested on uncertain predictions after {ROUNDS} rounds")
+
+
+def applied_runs(setup, cells, pool, trims):
+    """Duty at out with the gate open and the means of rep and repb with it closed, at every applied code."""
+    groups = {}
+    for trim in trims:
+        seed, frequency, high = trim["case"]
+        groups.setdefault((seed, frequency), set()).add((high, trim["code"], trim["half"]))
+    jobs = {key: pool.submit(code_run, setup, "applied", f"s{key[0]}_{key[1] / 1e9:.0f}g_applied", *cells[key[0]],
+                             key[1], sorted(slots), sorted(slots))
+            for key, slots in groups.items()}
+    return {key: job.result() for key, job in jobs.items()}
 
 
 def computed(setup):
     started = time.process_time()
+    vdd = setup["vdd"]
     cells = {0: ("", "")} | {seed: seed_cells(setup, seed) for seed in SEEDS}
     cases = [(seed, frequency, high) for seed in SEEDS for frequency in FREQUENCIES for high in INPUTS]
     cases += [(0, FORCED_FREQUENCY, high) for high in FORCED_INPUTS]
     runner = build_logic(setup)
+    rule = chop_rule(setup)
 
     with concurrent.futures.ThreadPoolExecutor(SIMULTANEOUS) as pool:
-        limits_job = pool.submit(thresholds, setup, cells)
-        measured = run_codes(setup, cells, pool, {case: PROBE_CODES[case[2]] for case in cases}, "probe")
-        limits = limits_job.result()
-
-        for count in range(1, ROUNDS + 1):
-            scenarios = scenarios_of(setup, cases, limits, measured)
-            records = searches(setup, runner, scenarios, f"round{count}")
-            wanted = {case: set() for case in cases}
-            for scenario in scenarios:
-                record = records[scenario["name"]]
-                if not record["finished"]:
-                    raise measure.MeasureError(f"the trim of {scenario['name']} did not finish")
-                case = tuple(scenario["case"])
-                wanted[case] |= {step[0] for step in record["steps"]} | {record["applied"]}
-                wanted[case] -= set(measured[case])
-            if not any(wanted.values()):
-                break
-            for case, found in run_codes(setup, cells, pool, wanted, f"round{count}").items():
-                measured[case] |= found
-        else:
-            raise measure.MeasureError(f"the searches still visited unmeasured codes after {ROUNDS} rounds")
-
-        # the applied codes again with the gate open, for the duty at out
-        applied = {case: set() for case in cases}
-        for scenario in scenarios:
-            applied[tuple(scenario["case"])].add(records[scenario["name"]]["applied"])
-        opened = run_codes(setup, cells, pool, applied, "applied", gate=True)
-
-        # the trims, each on measured figures alone
+        comparator_job = pool.submit(comparator, setup, cells, rule)
+        probes = run_codes(setup, cells, pool, {case: PROBE_CODES for case in cases}, "probe")
+        limits, kick = comparator_job.result()
+        seeded = np.array([value for seed in SEEDS for value in limits[seed].values()])
+        sigma = max(OFFSET_SIGMA, float(np.sqrt(np.mean(seeded ** 2))))
+        scenarios, records, measured, details, count, misses = rounds(setup, cells, pool, cases, probes, limits,
+                                                                      rule, sigma, runner)
         trims = []
         for scenario in scenarios:
             record = records[scenario["name"]]
             case = tuple(scenario["case"])
-            if None in record["results"]:
-                raise measure.MeasureError(f"{scenario['name']} did not give both search results")
-            trims.append({"name": scenario["name"], "case": case, "forced": scenario["forced"] != 0,
-                          "applied": record["applied"], "results": record["results"],
-                          "duty": opened[case][record["applied"]][0]})
-        for trim in trims:
-            print(f"trim {trim['name']}: searches {trim['results'][0]} and {trim['results'][1]}, code "
-                  f"{trim['applied']}, duty at out {100 * trim['duty']:.2f} %")
+            trims.append({"name": scenario["name"], "case": case, "chop": scenario["chop"],
+                          "forced": scenario["forced"] != 0, "results": record["results"],
+                          "code": record["applied"], "half": record["half"], "trim_end": record["trim_end"],
+                          "null": duty.null_code(measured[case])})
+        opened = applied_runs(setup, cells, pool, trims)
 
-        # each side's span at the worst seed is read as the reach is, at 4 GHz where a 40 % input needs 25 ps,
-        # shortening from a 60 % input and lengthening from a 40 % one, because at 6 GHz code 0 can leave no pulse
-        worst = duty.worst_case(trims, lambda trim: trim["duty"] - 0.5)
-        seed = worst["case"][0]
-        span = code_run(setup, f"s{seed}_span", *cells[seed], SPAN_FREQUENCY, SPAN_SLOTS, gate=True)
+    for trim in trims:
+        seed, frequency, high = trim["case"]
+        slot = (high, trim["code"], trim["half"])
+        out, _, _ = opened[(seed, frequency)][("open", slot)]
+        rep, repb, _ = opened[(seed, frequency)][("closed", slot)]
+        trim["duty"] = out
+        trim["step_error"] = trim["code"] + trim["half"] / 2 - trim["null"]
+        trim["repb_skew"] = (rep + repb) / (2 * vdd) - 0.5
+        trim["out_rep"] = out - rep / vdd
+        print(f"trim {trim['name']}: chop {trim['chop']}, searches {trim['results'][0]} and {trim['results'][1]}, "
+              f"applied {trim['code']} half {trim['half']}, null {trim['null']:.2f}, step error "
+              f"{trim['step_error']:+.2f}, duty at out {100 * out:.2f} %")
+
+    def worst(group, key):
+        return duty.worst_case(group, lambda trim: trim[key])[key]
 
     forced = [trim for trim in trims if trim["forced"]]
-    seeds = [trim for trim in trims if not trim["forced"]]
-    period = 1 / SPAN_FREQUENCY
-    figures = {
-        "error_pct": 100 * abs(worst["duty"] - 0.5),
-        "seed_error_pct": 100 * abs(duty.worst_case(seeds, lambda trim: trim["duty"] - 0.5)["duty"] - 0.5),
+    seeded_trims = [trim for trim in trims if not trim["forced"]]
+    for label, frequency in (("4 GHz", 4e9), ("6 GHz", 6e9)):
+        group = [trim for trim in trims if trim["case"][1] == frequency]
+        pick = duty.worst_case(group, lambda trim: trim["step_error"])
+        print(f"worst step error at {label}, {setup['name']}: {pick['step_error']:+.2f} steps ({pick['name']})")
+    for seed in sorted(limits):
+        values = "  ".join(f"swap {swap} chop {chop} {1e3 * limits[seed][(swap, chop)]:+.1f}"
+                           for swap in (0, 1) for chop in (0, 1))
+        print(f"comparator s{seed} thresholds (mV): {values}")
+    skew = worst(trims, "repb_skew")
+    gap = worst(trims, "out_rep")
+    print(f"repb skew worst {100 * skew:+.3f} %, out against rep worst {100 * gap:+.3f} %")
+    print(f"chop rule {rule}; largest prediction miss {1e3 * max(misses, default=0):.2f} mV of a {1e3 * MARGIN:.0f} "
+          "mV margin")
+
+    logic = resource.getrusage(resource.RUSAGE_CHILDREN)
+    simulators = sum(COSTS.parts.values())
+    for part, seconds in sorted(COSTS.parts.items()):
+        print(f"cpu {part}: {seconds:.1f} s")
+    print(f"cpu logic and bench: {logic.ru_utime + logic.ru_stime - simulators + time.process_time() - started:.1f} s")
+    return {
+        "error_pct": 100 * abs(duty.worst_case(trims, lambda trim: trim["duty"] - 0.5)["duty"] - 0.5),
+        "seed_error_pct": 100 * abs(duty.worst_case(seeded_trims, lambda trim: trim["duty"] - 0.5)["duty"] - 0.5),
         "forced_error_pct": 100 * abs(duty.worst_case(forced, lambda trim: trim["duty"] - 0.5)["duty"] - 0.5),
         "end_codes": sum(result in (0, duty.CODES - 1) for trim in trims for result in trim["results"]),
-        "forced_end_codes": sum(result in (0, duty.CODES - 1) for trim in forced for result in trim["results"]),
-        "offset_mv": 1e3 * max(abs(value) for seed in SEEDS for pair in limits[seed] for value in pair),
-        "span_down_ps": (span[(0.60, 64)][0] - span[(0.60, 0)][0]) * period * 1e12,
-        "span_up_ps": (span[(0.40, 127)][0] - span[(0.40, 64)][0]) * period * 1e12,
-        "codes_run": sum(len(found) for found in measured.values()),
+        "step_error": abs(worst(trims, "step_error")),
+        "offset_mv": 1e3 * float(np.max(np.abs(seeded))),
+        "sigma_mv": 1e3 * sigma,
+        "kick_mv": 1e3 * abs(kick),
+        "repb_skew_pct": 100 * abs(skew),
+        "out_rep_pct": 100 * abs(gap),
+        "codes_run": sum(len(codes) for codes in measured.values()),
         "rounds": count,
+        "cpu_s": bench.cpu_seconds(started),
     }
-    figures["span_ps"] = min(figures["span_down_ps"], figures["span_up_ps"])
-    for seed in (0, *SEEDS):
-        (low0, low1), (high0, high1) = (1e3 * np.array(pair) for pair in limits[seed])
-        print(f"comparator s{seed}: thresholds swap low {low0:+.1f} and {low1:+.1f} mV, swap high {high0:+.1f} and "
-              f"{high1:+.1f} mV (chop 0 and 1)")
-    print(f"worst: {worst['name']}, duty at out {100 * worst['duty']:.2f} % at code {worst['applied']}")
+
+
+# closed trim: the corrector on transistors with duty_trim in Icarus through d_cosim, outside CI for its CPU time
+
+def closed_rows(setup, include, suffix):
+    vdd = setup["vdd"]
+    codes = " ".join(CODE_PINS)
+    logic_codes = " ".join(f"d_{pin}" for pin in CODE_PINS)
+    applied = " ".join(f"d_applied{bit}" for bit in reversed(range(7)))
+    period = 1 / CLOSED_FREQUENCY
+    return ["Vdd vdd 0 {vdd}", "Vss vss 0 0", include,
+            f"Vin clksrc 0 pulse(0 {{vdd}} {SOURCE_START:.6e} {{tedge}} {{tedge}} "
+            f"{CLOSED_DUTY * period - setup['tedge']:.6e} {period:.6e})",
+            "Rin clksrc src {rsource}",
+            "Np_a1 ck1 src vdd vdd pmos_lvt nfin=2", "Nn_a1 ck1 src vss vss nmos_lvt nfin=2",
+            "Np_a2 ck2 ck1 vdd vdd pmos_lvt nfin=3", "Nn_a2 ck2 ck1 vss vss nmos_lvt nfin=3",
+            f"Xdcc ck2 {codes} half dclk vdd vss dcc_delay{suffix}",
+            f"Xob dclk gate_en rst out rep repb vdd vss out_buffer{suffix}",
+            "Cout out vss {50f*cscale}",
+            "Xdd rep repb vp vn vdd vss duty_detector",
+            f"Xcmp vp vn swap cmp_clk dec vdd vss chop_comparator{suffix}",
+            "Cdec dec vss {cwire}",
+            f"Vref ref 0 pulse(0 {{vdd}} 2n {{tedge}} {{tedge}} {REFERENCE / 2 - setup['tedge']:.6e} {REFERENCE:.6e})",
+            f"Vrstn rst_n 0 {bench.pwl([(0, 0), (RESET_RELEASE, 0), (RESET_RELEASE + 20e-12, vdd)])}",
+            f"Vtrim trim 0 {bench.pwl([(0, 0), (TRIM_START, 0), (TRIM_START + 20e-12, vdd)])}",
+            f"Vrst rst 0 {bench.pwl([(0, vdd), (1e-9, vdd), (1e-9 + 20e-12, 0)])}",
+            "Ain [ref rst_n trim dec] [d_ref d_rst_n d_trim d_dec] to_logic",
+            f"Alogic [d_ref d_rst_n d_trim d_dec] [{logic_codes} d_half d_swap d_cmp_clk {applied} d_applied_half "
+            "d_trim_end d_finished] trim_logic",
+            f"Aout [{logic_codes} d_half d_swap d_cmp_clk d_finished] [{codes} half swap cmp_clk gate_en] to_pins",
+            f".model to_logic adc_bridge in_low={0.45 * vdd:.4g} in_high={0.55 * vdd:.4g} rise_delay=1e-12"
+            " fall_delay=1e-12",
+            f".model to_pins dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} input_load=1e-15"
+            " t_rise=20e-12 t_fall=20e-12",
+            '.model trim_logic d_cosim simulation="ivlng" sim_args=["duty_trim.vvp"]',
+            ".options rshunt=1e12",
+            f".ic v(vdd)={vdd:.4g} v(vp)={vdd / 2:.4g} v(vn)={vdd / 2:.4g}"]
+
+
+def code_at(waves, at, vdd):
+    return sum(int(sample(waves, pin, at) > vdd / 2) << (6 - index) for index, pin in enumerate(CODE_PINS))
+
+
+def closed(setup):
+    """The whole corrector on transistors with duty_trim in Icarus, from the trim's start to the applied code."""
+    started = time.process_time()
+    vdd, folder = setup["vdd"], setup["folder"]
+    image = folder / "duty_trim.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl" / "duty_trim.sv")],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise spice.SimulationError(f"iverilog failed on duty_trim: {build.stderr.strip()}")
+    include, suffix = seed_cells(setup, CLOSED_SEED)
+    period = 1 / CLOSED_FREQUENCY
+    stop = TRIM_START + (CLOSED_DECISIONS * SPACING / REFERENCE + 4) * REFERENCE + (OUT_PERIODS + 8) * period
+    saved = ["v(out)", "v(rep)", "v(repb)", "v(vp)", "v(vn)", "v(dec)", "v(cmp_clk)", "v(swap)", "v(half)",
+             "v(gate_en)", "v(xcmp.chop)"] + [f"v({pin})" for pin in CODE_PINS]
+    waves = simulate(setup, "closed", "closed", closed_rows(setup, include, suffix), stop, STEP, saved)
+    t = waves["time"]
+
+    clocks = measure.crossings(t, waves["v(cmp_clk)"], vdd / 2)
+    if clocks.size != CLOSED_DECISIONS:
+        raise measure.MeasureError(f"{clocks.size} comparator clocks, where {CLOSED_DECISIONS} are expected")
+    figures, visited = {}, []
+    for index, at in enumerate(clocks):
+        figures[f"closed_decision{index}_code"] = code_at(waves, at, vdd)
+        figures[f"closed_decision{index}_swap"] = int(sample(waves, "swap", at) > vdd / 2)
+        figures[f"closed_decision{index}_chop"] = int(sample(waves, "xcmp.chop", at) > vdd / 2)
+        figures[f"closed_decision{index}_dec"] = int(sample(waves, "dec", at + REFERENCE - 0.1e-9) > vdd / 2)
+        figures[f"closed_decision{index}_vdiff_mv"] = 1e3 * (sample(waves, "vp", at) - sample(waves, "vn", at))
+        visited.append(figures[f"closed_decision{index}_code"])
+    opened = measure.crossings(t, waves["v(gate_en)"], vdd / 2)
+    if opened.size != 1:
+        raise measure.MeasureError("the gate did not open once after the trim")
+    figures["closed_code"] = code_at(waves, t[-1], vdd)
+    figures["closed_half"] = int(sample(waves, "half", t[-1]) > vdd / 2)
+    figures["closed_gate_us"] = opened[0] * 1e6
+    start = opened[0] + 6 * period
+    duties = [duty.width(t, waves["v(out)"], vdd / 2, start + count * period, period) for count in range(OUT_PERIODS)]
+    figures["closed_duty_pct"] = 100 * float(np.mean(duties))
+    figures["closed_duty_spread_pct"] = 100 * float(np.ptp(duties))
     figures["cpu_s"] = bench.cpu_seconds(started)
+    print("closed trim codes: " + " ".join(str(code) for code in visited) +
+          f" -> {figures['closed_code']} half {figures['closed_half']}")
     return figures
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--closed", action="store_true", help="run the closed transistor trim instead")
-    arguments = parser.parse_args()
     setup = corner()
-    if arguments.closed:
-        bench.report(closed(setup))
-        return
-    bench.report(computed(setup))
+    bench.report(closed(setup) if parser.parse_args().closed else computed(setup))
 
 
 if __name__ == "__main__":

@@ -111,6 +111,84 @@ def pulse(time, signal, level, after, period):
     return (fall - rise) / period, float(np.trapezoid(values, grid)) / period
 
 
+def _pulse_mean(time, signal, level, first, second, rest, period, reach):
+    """Mean over one period of a steady train of the pulse between the given edges, whose other phase sits at rest.
+
+    The pulse is integrated from up to reach before its first edge to up to reach after its second, never more
+    than half way to a neighbouring edge or past half its own other phase, and the rest of the period is taken at
+    rest. Its neighbours may then differ from it, as they do where the code moves.
+    """
+    edges = np.sort(np.concatenate([crossings(time, signal, level), crossings(time, signal, level, rising=False)]))
+    before, after = edges[edges < first], edges[edges > second]
+    reach = min(reach, (period - (second - first)) / 2)
+    start = first - min(reach, (first - before[-1]) / 2 if before.size else reach)
+    stop = second + min(reach, (after[0] - second) / 2 if after.size else reach)
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"the pulse at {first:.4g} s lies too near the end of the waveform")
+    if np.count_nonzero((edges > start) & (edges < stop)) != 2:
+        raise MeasureError(f"the pulse at {first:.4g} s holds more edges than its own two")
+    span = stop - start
+    return (window_mean(time, signal, start, stop) * span + rest * (period - span)) / period
+
+
+def pair_means(time, rep, repb, level, rail, after, period, reach=40e-12):
+    """Means of rep and repb over one period of a steady train of rep's pulse that rises within a period after the
+    given time and of repb's low pulse nearest to it, and rep's duty there.
+
+    Each pulse is taken with its own edges and the rest of the period at the rails (0 for rep, rail for repb), so
+    that neighbouring pulses that differ from it, as they do where the code moves, do not enter. A rep that does
+    not cross level in the period after the given time, or whose pulse outlasts a period, reads as a level, its
+    mean and repb's taken over that period, with a duty of 0 or 1.
+    """
+    time = np.asarray(time, dtype=float)
+    rep = np.asarray(rep, dtype=float)
+    repb = np.asarray(repb, dtype=float)
+    if rep.shape != time.shape or repb.shape != time.shape:
+        raise MeasureError("rep, repb and time must be equal arrays")
+    mean = flat(time, rep, level, after, period)
+    if mean is not None:
+        return mean, window_mean(time, repb, after, after + period), float(mean > level)
+    rises = crossings(time, rep, level)
+    falls = crossings(time, rep, level, rising=False)
+    later = rises[(rises > after) & (rises < after + period)]
+    if later.size == 0:
+        raise MeasureError(f"rep has a falling edge but no rising edge within a period after {after:.4g} s")
+    rise = later[0]
+    ends = falls[falls > rise]
+    if ends.size == 0:
+        raise MeasureError(f"rep's pulse that rises at {rise:.4g} s never falls")
+    if ends[0] - rise >= period:
+        # a pulse that runs into the next one leaves rep high for the whole period
+        return (window_mean(time, rep, rise, rise + period), window_mean(time, repb, rise, rise + period), 1.0)
+    fall = ends[0]
+    low_starts = crossings(time, repb, level, rising=False)
+    near = low_starts[np.abs(low_starts - rise) < period / 2]
+    if near.size != 1:
+        raise MeasureError(f"repb falls {near.size} times within half a period of rep's rise at {rise:.4g} s")
+    low_ends = crossings(time, repb, level)
+    low_ends = low_ends[low_ends > near[0]]
+    if low_ends.size == 0 or low_ends[0] - near[0] >= period:
+        raise MeasureError(f"repb's low pulse at {near[0]:.4g} s does not end within a period")
+    return (_pulse_mean(time, rep, level, rise, fall, 0.0, period, reach),
+            _pulse_mean(time, repb, level, near[0], low_ends[0], rail, period, reach),
+            float(fall - rise) / period)
+
+
+def null_code(figures):
+    """Code, in steps, at which a rising figure crosses zero, interpolated between the two codes that bracket it.
+
+    figures maps measured codes to their figure. The two bracketing codes must be adjacent, so that the null is
+    read between measured codes alone.
+    """
+    codes = sorted(figures)
+    for low, high in zip(codes, codes[1:]):
+        if figures[low] < 0 <= figures[high]:
+            if high - low != 1:
+                raise MeasureError(f"the null lies between codes {low} and {high}, which are not adjacent")
+            return low + figures[low] / (figures[low] - figures[high])
+    raise MeasureError("the figure does not cross zero upwards between two measured codes")
+
+
 def threshold(levels, decisions, rising):
     """The input at which a comparator's decision flips, from (level, decision) pairs.
 
@@ -130,17 +208,24 @@ def threshold(levels, decisions, rising):
     return float(low.max() + high.min()) / 2
 
 
-def decision(mean_rep, vdd, threshold_v, swap, forced=0.0):
-    """dec as the comparator gives it for the detector's vp - vn = mean(rep) - vdd/2.
+def boundary(threshold_v, swap, forced=0.0):
+    """The figure (vp - vn) at which the decision flips, for a threshold in one swap state and a forced offset.
 
-    threshold_v is the vp - vn at which the comparator flips in its swap state and chop phase. forced is an offset
-    at the comparator's own input, after the swap, so the swap reverses its sign as seen from rep. With swap low a
-    high dec means rep's duty is above 50 %, and with swap high it means below.
+    forced is an offset at the comparator's own input, after the swap, so the swap reverses its sign as seen from
+    the detector.
     """
-    difference = mean_rep - vdd / 2
+    return threshold_v + forced if swap else threshold_v - forced
+
+
+def decision(figure, threshold_v, swap, forced=0.0):
+    """dec as the comparator gives it for a settled vp - vn of figure.
+
+    With swap low a high dec means the figure lies above the boundary (rep's duty above 50 %), and with swap high
+    it means below.
+    """
     if swap:
-        return int(difference < threshold_v + forced)
-    return int(difference > threshold_v - forced)
+        return int(figure < boundary(threshold_v, swap, forced))
+    return int(figure > boundary(threshold_v, swap, forced))
 
 
 def worst_case(cases, key):

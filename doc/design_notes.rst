@@ -339,6 +339,27 @@ Comparator runs stopped at the first clock edge
    edge, with or without an operating point and with trap or gear. The comparator runs use 5 ps and decide once
    each, from a chop phase set by initial conditions, so that a run lasts 0.35 ns.
 
+Comparator runs stopped in a decision at large steps
+   With a maximum step above about 10 ps every threshold run stopped with "timestep too small" at vp, vn or dec
+   within 100 ps of a clock edge, and a run at 5 ps throughout would cost about 150 s of CPU for each microsecond
+   of the eight seeds. The default chgtol of 1e-14 C lets the fF nodes of the comparator take steps far longer
+   than its regeneration, and the step that lands in it never converges. With chgtol at 1e-17 C the steps shrink
+   ahead of each decision, and the threshold runs finish with 1 ns steps between decisions (about 80 s of CPU at
+   tt for nine comparators over 33 decisions each). A run that still stops is repeated with time points every
+   10 ps around every clock and swap edge.
+
+repb leads rep by up to 28 ps at ss
+   The mean of repb over the period centred on rep's pulse took in one of repb's neighbouring edges at ss and
+   6 GHz, because repb comes from a fast node ahead of the replica's driver. Each of rep and repb is now taken
+   over its own pulse, with the rest of the period at its rail, so that neighbouring pulses at other codes stay
+   out as well.
+
+Figures extended beyond the measured codes
+   The first duty bench rounds predicted the figures of unmeasured codes by extending the slope of the nearest
+   measured pair, and at 6 GHz with a 60 % input code 24 then read -19.6 mV against -58.0 mV predicted (seed 1,
+   tt), because the figure bends below code 32. A code outside the measured ones is now always measured before a
+   search may decide on it, and only interpolated figures are held to the margin.
+
 Loop bench
 ----------
 

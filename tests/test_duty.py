@@ -167,22 +167,91 @@ def test_threshold_fails_on_missing_or_garbled_decisions():
 
 
 def test_decision_sense_and_swap():
-    above, below = VDD / 2 + 0.005, VDD / 2 - 0.005
-    assert duty.decision(above, VDD, 0.0, swap=0) == 1
-    assert duty.decision(below, VDD, 0.0, swap=0) == 0
-    assert duty.decision(above, VDD, 0.0, swap=1) == 0
-    assert duty.decision(below, VDD, 0.0, swap=1) == 1
-    # a threshold of +8 mV turns 5 mV above half supply into a low reading
-    assert duty.decision(above, VDD, 0.008, swap=0) == 0
-    assert duty.decision(above, VDD, 0.008, swap=1) == 1
+    assert duty.decision(0.005, 0.0, swap=0) == 1
+    assert duty.decision(-0.005, 0.0, swap=0) == 0
+    assert duty.decision(0.005, 0.0, swap=1) == 0
+    assert duty.decision(-0.005, 0.0, swap=1) == 1
+    # a threshold of +8 mV turns a figure of +5 mV into a low reading
+    assert duty.decision(0.005, 0.008, swap=0) == 0
+    assert duty.decision(0.005, 0.008, swap=1) == 1
 
 
 def test_forced_offset_reverses_with_the_swap():
-    level = VDD / 2 + 0.005
-    assert duty.decision(level, VDD, 0.0, swap=0, forced=-0.008) == 0
-    assert duty.decision(level, VDD, 0.0, swap=0, forced=0.008) == 1
-    assert duty.decision(level, VDD, 0.0, swap=1, forced=-0.008) == 0
-    assert duty.decision(level, VDD, 0.0, swap=1, forced=0.008) == 1
+    assert duty.decision(0.005, 0.0, swap=0, forced=-0.008) == 0
+    assert duty.decision(0.005, 0.0, swap=0, forced=0.008) == 1
+    assert duty.decision(0.005, 0.0, swap=1, forced=-0.008) == 0
+    assert duty.decision(0.005, 0.0, swap=1, forced=0.008) == 1
+    assert duty.boundary(0.002, 0, 0.010) == pytest.approx(-0.008)
+    assert duty.boundary(0.002, 1, 0.010) == pytest.approx(0.012)
+
+
+def complement(time, signal, lead):
+    """repb as the complement of a pulse train, its edges lead earlier."""
+    return VDD - np.interp(time + lead, time, signal)
+
+
+def test_pair_means_of_a_known_train():
+    time, rep = train(0.40)
+    repb = complement(time, rep, 5e-12)
+    mean_rep, mean_repb, high = duty.pair_means(time, rep, repb, VDD / 2, VDD, 100e-12, PERIOD)
+    assert high == pytest.approx(0.40, abs=1e-4)
+    assert mean_rep == pytest.approx(0.40 * VDD, rel=1e-3)
+    assert mean_repb == pytest.approx(0.60 * VDD, rel=1e-3)
+    # the figure has the sign of rep's duty above 50 %
+    time, rep = train(0.60)
+    mean_rep, mean_repb, _ = duty.pair_means(time, rep, complement(time, rep, 5e-12), VDD / 2, VDD, 100e-12,
+                                             PERIOD)
+    assert mean_rep - mean_repb == pytest.approx(0.2 * VDD, rel=5e-3)
+
+
+def test_pair_means_keeps_neighbours_out():
+    # the pulse after the measured one is 60 ps wider and the one before 60 ps narrower
+    time = np.arange(0, 4 * PERIOD, 0.5e-12)
+    widths = [0.40 * PERIOD - 60e-12, 0.40 * PERIOD, 0.40 * PERIOD + 60e-12, 0.40 * PERIOD]
+    rep = np.zeros_like(time)
+    for index, width in enumerate(widths):
+        start = 20e-12 + index * PERIOD
+        rep += VDD * np.clip(np.minimum((time - start) / 10e-12 + 0.5, (start + width - time) / 10e-12 + 0.5), 0, 1)
+    mean_rep, mean_repb, high = duty.pair_means(time, rep, complement(time, rep, 3e-12), VDD / 2, VDD, 200e-12,
+                                                PERIOD)
+    assert high == pytest.approx(0.40, abs=1e-3)
+    assert mean_rep == pytest.approx(0.40 * VDD, rel=2e-3)
+    assert mean_repb == pytest.approx(0.60 * VDD, rel=2e-3)
+
+
+def test_pair_means_reads_a_merged_pulse_as_a_level():
+    time, rep = train(0.40)
+    low = np.full_like(time, 0.01)
+    mean_rep, mean_repb, high = duty.pair_means(time, low, VDD - low, VDD / 2, VDD, 100e-12, PERIOD)
+    assert (mean_rep, mean_repb, high) == pytest.approx((0.01, VDD - 0.01, 0.0))
+
+
+def test_pair_means_fails_on_missing_or_garbled_input():
+    time, rep = train(0.40)
+    repb = complement(time, rep, 5e-12)
+    with pytest.raises(MeasureError):
+        duty.pair_means(time, rep, repb[:-1], VDD / 2, VDD, 100e-12, PERIOD)
+    with pytest.raises(MeasureError):
+        duty.pair_means(time, rep, repb, VDD / 2, VDD, time[-1] - 10e-12, PERIOD)
+    # repb that never falls near rep's rise
+    with pytest.raises(MeasureError):
+        duty.pair_means(time, rep, np.full_like(time, VDD), VDD / 2, VDD, 100e-12, PERIOD)
+    garbled = rep.copy()
+    garbled[700] = np.nan
+    with pytest.raises(MeasureError):
+        duty.pair_means(time, garbled, repb, VDD / 2, VDD, 100e-12, PERIOD)
+
+
+def test_null_code_between_adjacent_codes():
+    assert duty.null_code({60: -0.030, 70: -0.006, 71: 0.002, 90: 0.1}) == pytest.approx(70.75)
+    assert duty.null_code({71: 0.002, 70: -0.006}) == pytest.approx(70.75)
+    with pytest.raises(MeasureError):
+        duty.null_code({60: -0.030, 70: 0.010})
+    with pytest.raises(MeasureError):
+        duty.null_code({60: 0.010, 61: 0.020})
+    # a falling figure has no null for a rising search
+    with pytest.raises(MeasureError):
+        duty.null_code({60: 0.010, 61: -0.020})
 
 
 @pytest.mark.parametrize("order", [1, -1])

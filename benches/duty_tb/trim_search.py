@@ -10,8 +10,8 @@ from cuyclock import duty
 
 SCENARIOS = os.environ["DUTY_SCENARIOS"]
 RESULTS = os.environ["DUTY_RESULTS"]
-# the longest trim is fourteen decisions of 31 reference cycles and a few more to start
-TRIM_NS_MAX = (14 * 31 + 8) * 4
+# fourteen decisions of 38 reference cycles and a few more to start
+TRIM_NS_MAX = (14 * 38 + 8) * 4
 
 
 @cocotb.test()
@@ -21,7 +21,7 @@ async def searches(dut):
     cocotb.start_soon(Clock(dut.clk, 4, "ns").start())
     records = []
     for scenario in scenarios:
-        table = {int(code): value for code, value in scenario["mean_rep"].items()}
+        figures = scenario["figures"]
         thresholds = scenario["thresholds"]
         dut.trim.value = 0
         dut.dec.value = 0
@@ -31,8 +31,8 @@ async def searches(dut):
         await ClockCycles(dut.clk, 2)
         dut.trim.value = 1
 
-        # the chop phase moves on at every comparator clock, the one that the logic does not read included
-        steps, results, missing, clocks = [], {}, None, 0
+        # the chop state holds for the whole trim, or with the clock rule moves on at every comparator clock
+        steps, results, clocks = [], {}, 0
         deadline = get_sim_time("ns") + TRIM_NS_MAX
         while get_sim_time("ns") < deadline:
             left = max(1, round(deadline - get_sim_time("ns")))
@@ -40,25 +40,23 @@ async def searches(dut):
             if int(dut.finished.value) or not int(dut.cmp_clk.value):
                 break
             code, swap = int(dut.code.value), int(dut.swap.value)
-            phase = (scenario["first_phase"] + clocks) % 2
+            chop = (scenario["chop"] + clocks) % 2 if scenario["rule"] == "clock" else scenario["chop"]
             clocks += 1
-            if code not in table:
-                missing = code
-                break
-            dec = duty.decision(table[code], scenario["vdd"], thresholds[swap][phase], swap, scenario["forced"])
-            steps.append([code, swap, phase, dec])
+            dec = duty.decision(figures[code], thresholds[swap][chop], swap, scenario["forced"])
+            steps.append([code, swap, chop, dec])
             await Timer(100, "ps")
             dut.dec.value = dec
 
-            # a search's last decision leaves its result on decided until the next clock
+            # a search's last decision leaves its result on decided until dec is read
             await ReadOnly()
             if int(dut.bit_index.value) == 0:
                 results[swap] = int(dut.decided.value)
 
-        finished = missing is None and bool(int(dut.finished.value))
+        finished = bool(int(dut.finished.value))
         records.append({"name": scenario["name"], "steps": steps, "results": [results.get(0), results.get(1)],
-                        "missing": missing, "finished": finished,
+                        "finished": finished,
                         "applied": int(dut.applied.value) if finished else None,
+                        "half": int(dut.applied_half.value) if finished else None,
                         "trim_end": int(dut.trim_end.value) if finished else None})
         dut.trim.value = 0
         await ClockCycles(dut.clk, 2)
