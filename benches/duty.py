@@ -36,9 +36,9 @@ OFFSET_SIGMA = 0.026
 REFERENCE = 4e-9
 SPACING = 38 * REFERENCE
 
-# Threshold runs: one transient a seed, in which behavioural sources step the levels at rep and repb by halving
-# amounts after each decision, read from dec, as a successive approximation. A register per swap and chop state
-# holds each approximation, and the decision before each read is whatever the schedule put there.
+# Threshold runs: one transient for every seed, in which behavioural sources step the levels at rep and repb by
+# halving amounts after each decision, read from dec, as a successive approximation. A register per swap and chop
+# state holds each approximation, and each read follows the decision that the schedule put 152 ns before it.
 READS = 8
 FIRST_STEP = 0.064
 # the plain comparator's kick is read from +-32 mV in finer steps, so that the move between two thresholds is
@@ -68,9 +68,10 @@ SOURCE_START = 0.2e-9
 # Rounds: probe codes first, then the codes that the RTL's searches visit where the predicted figure lies within
 # MARGIN of the decision's boundary or beyond the measured codes, and the two codes around the predicted null. An
 # interpolated figure that misses the measured one by more than half the margin fails the bench. The figure's
-# steps vary by up to 7 mV in four codes at 4 GHz, and it bends by tens of mV below code 32 at 6 GHz.
+# steps vary by up to 7 mV in four codes at 4 GHz, and between probes 32 codes apart the interpolation missed by
+# up to 12 mV at tt (17 mV with probes at 16, 48, 80 and 112, where the figure bends at 6 GHz).
 PROBE_CODES = (32, 64, 96)
-MARGIN = 0.030
+MARGIN = 0.036
 ROUNDS = 6
 
 # closed trim: one seed and one case
@@ -116,8 +117,8 @@ def seed_cells(setup, seed):
 def simulate(setup, part, name, rows, stop, step, saved):
     """One transient from initial conditions, its CPU time booked to part, as {vector: array}."""
     body = "\n".join([f"* {name}", f".include {setup['header']}", f".include {setup['netlist']}", *rows,
-                      f".tran {min(step / 4, 10e-12):g} {stop:.6e} 0 {step:g} uic", ".control", "set num_threads=1", "run",
-                      "set filetype=binary", f"write {name}.raw {' '.join(saved)}",
+                      f".tran {min(step / 4, 10e-12):g} {stop:.6e} 0 {step:g} uic", ".control",
+                      "set num_threads=1", "run", "set filetype=binary", f"write {name}.raw {' '.join(saved)}",
                       "echo cuyclock_run_finished = 1", ".endc", ".end", ""])
     folder = setup["folder"]
     (folder / f"{name}.sp").write_text(body)
@@ -181,7 +182,8 @@ def chop_rule(setup):
     fall = clocks[1] + 6e-9
     rows = ["Vdd vdd 0 {vdd}", "Vss vss 0 0",
             f"Vclk clk 0 {bench.pwl(clock_points(vdd, clocks))}",
-            f"Vswap swap 0 {bench.pwl([(0, 0), (fall - 2e-9, 0), (fall - 1.98e-9, vdd), (fall, vdd), (fall + 20e-12, 0)])}",
+            "Vswap swap 0 " + bench.pwl([(0, 0), (fall - 2e-9, 0), (fall - 1.98e-9, vdd), (fall, vdd),
+                                         (fall + 20e-12, 0)]),
             f"Vp rep 0 {vdd / 2 + 0.01:.6g}", f"Vn repb 0 {vdd / 2 - 0.01:.6g}",
             "Xd rep repb vp vn vdd vss duty_detector",
             "Xc vp vn swap clk dec vdd vss chop_comparator", "Cd dec vss {cwire}",
@@ -389,7 +391,7 @@ def slot_layout(frequency, closed, opened):
     measured, moves = [], []
     last, high = LEAD_PERIODS - 1, closed[0][0] if closed else opened[0][0]
     for number, slot in enumerate(list(closed) + list(opened)):
-        gap = max(SETTLE_PERIODS, GATE_PERIODS) if number == len(closed) and closed else SETTLE_PERIODS
+        gap = max(SETTLE_PERIODS, GATE_PERIODS) if number == len(closed) else SETTLE_PERIODS
         moves.append(SOURCE_START + last * period + high * period + MOVE_AFTER)
         last += gap
         measured.append(last)
@@ -473,11 +475,12 @@ def code_run(setup, part, name, include, suffix, frequency, closed, opened=()):
         if rise.size == 1:
             fall = dclk_falls[dclk_falls > rise[0]]
             if rise[0] < move or fall.size == 0 or fall[0] > end:
-                raise measure.MeasureError(f"{name}: the pulse measured for code {slot[1]} does not lie at dcc_delay's "
-                                           "output between its own code move and the next")
+                raise measure.MeasureError(f"{name}: the pulse measured for code {slot[1]} does not lie at "
+                                           "dcc_delay's output between its own code move and the next")
         after = source + delays["rep"] - DELAY_SLACK
         if number < len(closed):
-            figures[("closed", slot)] = duty.pair_means(t, waves["v(rep)"], waves["v(repb)"], vdd / 2, vdd, after, period)
+            figures[("closed", slot)] = duty.pair_means(t, waves["v(rep)"], waves["v(repb)"], vdd / 2, vdd, after,
+                                                        period)
         else:
             out = duty.width(t, waves["v(out)"], vdd / 2, after, period)
             rep, repb, _ = duty.pair_means(t, waves["v(rep)"], waves["v(repb)"], vdd / 2, vdd, after, period)
@@ -526,11 +529,11 @@ def predicted(measured):
     """The figure at every code, measured where known and interpolated or extended linearly elsewhere."""
     codes = np.array(sorted(measured))
     figures = np.array([measured[code] for code in codes])
-    table = np.interp(np.arange(duty.CODES), codes, figures)
-    low, high = np.arange(duty.CODES) < codes[0], np.arange(duty.CODES) > codes[-1]
-    table[low] = figures[0] + (np.arange(duty.CODES)[low] - codes[0]) * (figures[1] - figures[0]) / (codes[1] - codes[0])
-    table[high] = figures[-1] + (np.arange(duty.CODES)[high] - codes[-1]) * (figures[-1] - figures[-2]) / \
-        (codes[-1] - codes[-2])
+    every = np.arange(duty.CODES)
+    table = np.interp(every, codes, figures)
+    low, high = every < codes[0], every > codes[-1]
+    table[low] = figures[0] + (every[low] - codes[0]) * (figures[1] - figures[0]) / (codes[1] - codes[0])
+    table[high] = figures[-1] + (every[high] - codes[-1]) * (figures[-1] - figures[-2]) / (codes[-1] - codes[-2])
     for code, value in measured.items():
         table[code] = value
     return table
@@ -603,6 +606,7 @@ def rounds(setup, cells, pool, cases, found, limits, rule, sigma, runner):
         scenarios = scenarios_of(setup, cases, limits, tables, rule, sigma)
         records = searches(setup, runner, scenarios, f"round{count}")
         wanted = wanted_codes(scenarios, records, tables, measured)
+        print(f"round {count}: {sum(len(codes) for codes in wanted.values())} codes to measure")
         if not wanted:
             return scenarios, records, measured, details, count, misses
         spans = {case: (min(measured[case]), max(measured[case])) for case in cases}
@@ -624,16 +628,28 @@ def rounds(setup, cells, pool, cases, found, limits, rule, sigma, runner):
     raise measure.MeasureError(f"the searches still rested on uncertain predictions after {ROUNDS} rounds")
 
 
-def applied_runs(setup, cells, pool, trims):
-    """Duty at out with the gate open and the means of rep and repb with it closed, at every applied code."""
+def applied_runs(setup, cells, pool, trims, details):
+    """Duty at out with the gate open and the means of rep and repb with it closed, at every applied code.
+
+    A whole code that the rounds measured keeps its figures from them, and only codes with the half step are read
+    again with the gate closed.
+    """
     groups = {}
     for trim in trims:
         seed, frequency, high = trim["case"]
         groups.setdefault((seed, frequency), set()).add((high, trim["code"], trim["half"]))
-    jobs = {key: pool.submit(code_run, setup, "applied", f"s{key[0]}_{key[1] / 1e9:.0f}g_applied", *cells[key[0]],
-                             key[1], sorted(slots), sorted(slots))
-            for key, slots in groups.items()}
-    return {key: job.result() for key, job in jobs.items()}
+    jobs = {}
+    for (seed, frequency), slots in groups.items():
+        closed = sorted(slot for slot in slots if slot[2] or slot[1] not in details[(seed, frequency, slot[0])])
+        jobs[(seed, frequency)] = pool.submit(code_run, setup, "applied", f"s{seed}_{frequency / 1e9:.0f}g_applied",
+                                              *cells[seed], frequency, closed, sorted(slots))
+    found = {}
+    for (seed, frequency), job in jobs.items():
+        found[(seed, frequency)] = job.result()
+        for high, code, half in groups[(seed, frequency)]:
+            if ("closed", (high, code, half)) not in found[(seed, frequency)]:
+                found[(seed, frequency)][("closed", (high, code, half))] = details[(seed, frequency, high)][code]
+    return found
 
 
 def computed(setup):
@@ -661,7 +677,7 @@ def computed(setup):
                           "forced": scenario["forced"] != 0, "results": record["results"],
                           "code": record["applied"], "half": record["half"], "trim_end": record["trim_end"],
                           "null": duty.null_code(measured[case])})
-        opened = applied_runs(setup, cells, pool, trims)
+        opened = applied_runs(setup, cells, pool, trims, details)
 
     for trim in trims:
         seed, frequency, high = trim["case"]
