@@ -64,6 +64,7 @@ MOVE_AFTER = 210e-12
 DELAY_SLACK = 25e-12
 STEP = 5e-12
 SOURCE_START = 0.2e-9
+TAIL = 0.5e-9
 
 # Rounds: probe codes first, then the codes that the RTL's searches visit where the predicted figure lies within
 # MARGIN of the decision's boundary or beyond the measured codes, and the two codes around the predicted null. An
@@ -450,7 +451,8 @@ def code_run(setup, part, name, include, suffix, frequency, closed, opened=()):
     gate closed, opened slots give (duty at out, mean rep, mean repb) with it open."""
     vdd, period = setup["vdd"], 1 / frequency
     measured, moves = slot_layout(frequency, closed, opened)
-    stop = SOURCE_START + (measured[-1] + 2) * period
+    # the last pulse reaches rep up to 230 ps after its source edge at ss
+    stop = SOURCE_START + (measured[-1] + 1) * period + TAIL
     rows = code_rows(setup, include, suffix, frequency, closed, opened)
     waves = transient(setup, part, name, rows, stop, STEP, ["v(out)", "v(rep)", "v(repb)", "v(dclk)", "v(clksrc)"])
     t = waves["time"]

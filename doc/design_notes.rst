@@ -305,6 +305,20 @@ out stuck high at code 127 at ss
    its span, so the lengthening side runs one pulse into the next there. The searches of that seed end on code 127
    at ss. This is not fixed, and the ss run of the duty bench stopped at that step after it had computed every trim.
 
+Chop state alternating with each decision
+   duty_trim now clocks the comparator once a decision, and the chop_comparator in this tree still toggles its chop
+   state on every falling clock edge, so both searches see the latch offset in the same alternating order and
+   their mean keeps it. The duty bench gives a trimmed duty of up to 5.65 % off 50 %, applied values up to 17
+   steps from the null (seed 3, 4 GHz, 60 % input) and four searches on an end code (duty bench, tt, d831792,
+   transistor-level schematic). With the chop state held for each trim, as the comparator's toggle on swap's
+   falling edge will hold it, the same thresholds give applied values within 1.5 steps of the null. The toggle on
+   swap's fall is not in this tree yet.
+
+repb skew and the pin against the replica
+   At the applied codes (mean(rep) + mean(repb)) / (2 vdd) reaches -1.23 % of 0.5, and the duty at out with the
+   gate open lies up to 1.81 % below mean(rep) / vdd with the gate closed, against budgets of 0.3 % and 0.6 %
+   (duty bench, tt, d831792, transistor-level schematic). This is not fixed in this tree.
+
 Duty bench
 ----------
 
@@ -359,6 +373,20 @@ Figures extended beyond the measured codes
    measured pair, and at 6 GHz with a 60 % input code 24 then read -19.6 mV against -58.0 mV predicted (seed 1,
    tt), because the figure bends below code 32. A code outside the measured ones is now always measured before a
    search may decide on it, and only interpolated figures are held to the margin.
+
+Two periods a code at 6 GHz
+   A pulse's falling edge leaves dcc_delay 100 to 200 ps after the source's, so the next code can move only then,
+   and with two periods a code at 6 GHz the decoders had 60 to 110 ps before the measured pulse's rising edge.
+   Code 33 after code 28 then read 33 mV low against a run at three periods (seed 1, 60 % input, tt). The code runs
+   give each code three periods. Even decoders that settle in 100 ps need two periods at 6 GHz, because at ss a
+   pulse spends more than a period in dcc_delay.
+
+Duty bench over its CPU budget
+   The duty bench took 677 s of CPU at tt against 420 s (d831792, three ngspice runs at once on a shared machine):
+   427 s in code runs (584 codes, three periods each), 158 s at the applied codes, 79 s in the threshold run and
+   13 s in the logic and the bench. Each case needs about 16 measured codes, four near each of its four crossings
+   (two searches in each of two chop states), because interpolation between probes 32 codes apart misses by up to
+   12 mV and a decision nearer than the 36 mV margin is measured. This is not fixed.
 
 Loop bench
 ----------
