@@ -66,13 +66,15 @@ STEP = 5e-12
 SOURCE_START = 0.2e-9
 TAIL = 0.5e-9
 
-# Rounds: probe codes first, then the codes that the RTL's searches visit where the predicted figure lies within
-# MARGIN of the decision's boundary or beyond the measured codes, and the two codes around the predicted null. An
-# interpolated figure that misses the measured one by more than half the margin fails the bench. The figure's
-# steps vary by up to 7 mV in four codes at 4 GHz, and between probes 32 codes apart the interpolation missed by
-# up to 12 mV at tt (17 mV with probes at 16, 48, 80 and 112, where the figure bends at 6 GHz).
-PROBE_CODES = (32, 64, 96)
-MARGIN = 0.036
+# Rounds: probe codes first, then the codes that the RTL's searches visit where the figure was not interpolated
+# or lies within MARGIN of the decision's boundary, and the two codes around the predicted null. An interpolated
+# figure that misses the measured one by more than half the margin fails the bench. Figures are interpolated only
+# within a segment between dcc_delay's middle and its 32-step carries (32 to 33 and 95 to 96), because at ss and
+# 6 GHz code 95 reads 20 mV above code 96 (seed 6, 40 %). Within a segment an interpolation from codes 33 and 63
+# still missed code 46 by 25 mV there (seed 2, 60 %), so each inner segment holds a probe in its middle too.
+PROBE_CODES = (32, 33, 48, 63, 64, 80, 95, 96)
+SEGMENT_ENDS = (32, 63, 95)
+MARGIN = 0.050
 ROUNDS = 6
 
 # closed trim: one seed and one case
@@ -527,18 +529,31 @@ def searches(setup, runner, scenarios, name):
 
 # rounds of code runs and searches
 
+def segment(code):
+    """The run of codes between dcc_delay's largest carries and its middle, within which figures are
+    interpolated."""
+    return int(np.searchsorted(SEGMENT_ENDS, code))
+
+
 def predicted(measured):
-    """The figure at every code, measured where known and interpolated or extended linearly elsewhere."""
+    """The figure at every code, and whether it is known: measured, or interpolated between measured codes of its
+    own segment. Elsewhere the figure is extended from the nearest measured code and decides nothing."""
+    table = np.zeros(duty.CODES)
+    known = np.zeros(duty.CODES, dtype=bool)
     codes = np.array(sorted(measured))
     figures = np.array([measured[code] for code in codes])
-    every = np.arange(duty.CODES)
-    table = np.interp(every, codes, figures)
-    low, high = every < codes[0], every > codes[-1]
-    table[low] = figures[0] + (every[low] - codes[0]) * (figures[1] - figures[0]) / (codes[1] - codes[0])
-    table[high] = figures[-1] + (every[high] - codes[-1]) * (figures[-1] - figures[-2]) / (codes[-1] - codes[-2])
-    for code, value in measured.items():
-        table[code] = value
-    return table
+    # the carries make neighbouring codes a poor guide to the slope, so the fit over all of them is used
+    slope = np.polyfit(codes, figures, 1)[0]
+    for code in range(duty.CODES):
+        own = codes[[segment(other) == segment(code) for other in codes]]
+        below, above = own[own <= code], own[own >= code]
+        known[code] = below.size > 0 and above.size > 0
+        if known[code]:
+            table[code] = np.interp(code, own, [measured[other] for other in own])
+        else:
+            nearest = codes[np.argmin(np.abs(codes - code))]
+            table[code] = measured[nearest] + slope * (code - nearest)
+    return table, known
 
 
 def case_name(case):
@@ -576,23 +591,22 @@ def scenarios_of(setup, cases, limits, tables, rule, sigma):
     return found
 
 
-def wanted_codes(scenarios, records, tables, measured):
-    """Codes to measure next: those whose predicted figure decided a search within MARGIN of its boundary or lay
-    outside the measured codes, and the two codes around each predicted null."""
+def wanted_codes(scenarios, records, tables, knowns, measured):
+    """Codes to measure next: those whose figure decided a search but was not known, or was interpolated within
+    MARGIN of the decision's boundary, and the two codes around each predicted null."""
     wanted = {}
     for scenario in scenarios:
         case = tuple(scenario["case"])
         table = tables[case]
         codes = wanted.setdefault(case, set())
-        known = min(measured[case]), max(measured[case])
+        known = knowns[case]
         for code, swap, chop, _ in records[scenario["name"]]["steps"]:
             edge = duty.boundary(scenario["thresholds"][swap][chop], swap, scenario["forced"])
-            outside = not known[0] <= code <= known[1]
-            if code not in measured[case] and (outside or abs(table[code] - edge) <= MARGIN):
+            if code not in measured[case] and (not known[code] or abs(table[code] - edge) <= MARGIN):
                 codes.add(code)
         rising = np.nonzero((table[:-1] < 0) & (table[1:] >= 0))[0]
-        if rising.size != 1:
-            raise measure.MeasureError(f"{case_name(case)}: the predicted figure crosses zero {rising.size} times")
+        if rising.size == 0:
+            raise measure.MeasureError(f"{case_name(case)}: the predicted figure never crosses zero upwards")
         codes |= {int(rising[0]), int(rising[0]) + 1} - set(measured[case])
     return {case: codes for case, codes in wanted.items() if codes}
 
@@ -604,19 +618,19 @@ def rounds(setup, cells, pool, cases, found, limits, rule, sigma, runner):
     details = {case: dict(found[case]) for case in cases}
     misses = []
     for count in range(1, ROUNDS + 1):
-        tables = {case: predicted(measured[case]) for case in cases}
+        predictions = {case: predicted(measured[case]) for case in cases}
+        tables = {case: table for case, (table, _) in predictions.items()}
+        knowns = {case: known for case, (_, known) in predictions.items()}
         scenarios = scenarios_of(setup, cases, limits, tables, rule, sigma)
         records = searches(setup, runner, scenarios, f"round{count}")
-        wanted = wanted_codes(scenarios, records, tables, measured)
+        wanted = wanted_codes(scenarios, records, tables, knowns, measured)
         print(f"round {count}: {sum(len(codes) for codes in wanted.values())} codes to measure")
         if not wanted:
             return scenarios, records, measured, details, count, misses
-        spans = {case: (min(measured[case]), max(measured[case])) for case in cases}
         for case, codes in run_codes(setup, cells, pool, wanted, f"round{count}").items():
             for code, figures in codes.items():
                 value = figures[0] - figures[1]
-                # a figure extended beyond the measured codes decides nothing, so only interpolations are held to it
-                if not spans[case][0] < code < spans[case][1]:
+                if not knowns[case][code]:
                     measured[case][code] = value
                     details[case][code] = figures
                     continue

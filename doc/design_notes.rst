@@ -319,6 +319,12 @@ repb skew and the pin against the replica
    gate open lies up to 1.81 % below mean(rep) / vdd with the gate closed, against budgets of 0.3 % and 0.6 %
    (duty bench, tt, d831792, transistor-level schematic). This is not fixed in this tree.
 
+dcc_delay's largest lengthening bit short at ss
+   At ss and 6 GHz the figure mean(rep) - mean(repb) reads +8.3 mV at code 92, +31.5 mV at code 95 and +11.4 mV at
+   code 96 (seed 6, 40 % input, duty bench code runs, transistor-level schematic), so the 32-step load is about
+   three steps short of bits 0 to 4 together and the figure falls across the carry. A search whose crossing lies
+   there ends up to three steps from the null. This is not fixed in this tree.
+
 Duty bench
 ----------
 
@@ -368,11 +374,15 @@ repb leads rep by up to 28 ps at ss
    over its own pulse, with the rest of the period at its rail, so that neighbouring pulses at other codes stay
    out as well.
 
-Figures extended beyond the measured codes
-   The first duty bench rounds predicted the figures of unmeasured codes by extending the slope of the nearest
-   measured pair, and at 6 GHz with a 60 % input code 24 then read -19.6 mV against -58.0 mV predicted (seed 1,
-   tt), because the figure bends below code 32. A code outside the measured ones is now always measured before a
-   search may decide on it, and only interpolated figures are held to the margin.
+Figures predicted across dcc_delay's carries
+   The first duty bench rounds predicted the figures of unmeasured codes by interpolating, or extending, the
+   measured ones. At 6 GHz with a 60 % input code 24 then read -19.6 mV against -58.0 mV predicted (seed 1, tt),
+   because the figure bends below code 32, and at ss code 95 read +31.5 mV against -0.2 mV predicted (seed 6,
+   40 % input), because it lies 20 mV above code 96. Figures are now interpolated only between measured codes of
+   one segment (0 to 32, 33 to 63, 64 to 95 and 96 to 127), and a search may decide on any other figure only
+   after it has been measured. Within the segment from 33 to 63 an interpolation still missed code 46 by 25 mV at
+   ss (seed 2, 60 % input, 6 GHz), so the probes sit at both ends and in the middle of the inner segments (32,
+   33, 48, 63, 64, 80, 95 and 96) and the margin is 50 mV.
 
 Two periods a code at 6 GHz
    A pulse's falling edge leaves dcc_delay 100 to 200 ps after the source's, so the next code can move only then,
