@@ -392,11 +392,13 @@ Two periods a code at 6 GHz
    pulse spends more than a period in dcc_delay.
 
 Duty bench over its CPU budget
-   The duty bench took 677 s of CPU at tt against 420 s (d831792, three ngspice runs at once on a shared machine):
-   427 s in code runs (584 codes, three periods each), 158 s at the applied codes, 79 s in the threshold run and
-   13 s in the logic and the bench. Each case needs about 16 measured codes, four near each of its four crossings
-   (two searches in each of two chop states), because interpolation between probes 32 codes apart misses by up to
-   12 mV and a decision nearer than the 36 mV margin is measured. This is not fixed.
+   The duty bench takes 784 s of CPU at tt, 899 s at ss and 1425 s at ff against 420 s a corner (da1a77b, three
+   ngspice runs at once on a shared machine). At tt that is 569 s in code runs (832 codes, three periods each),
+   88 s at the applied codes, 109 s in the threshold run and 18 s in the logic and the bench, and a code costs
+   about twice as much at ff. Each case needs about 20 measured codes: eight probes per input, and about four codes
+   near each of its four crossings (two searches in each of two chop states), because figures interpolated across
+   dcc_delay's carries miss by up to 25 mV at ss and a decision nearer than the 50 mV margin is measured. This is
+   not fixed.
 
 Loop bench
 ----------
