@@ -310,9 +310,8 @@ Chop state alternating with each decision
    state on every falling clock edge, so both searches see the latch offset in the same alternating order and
    their mean keeps it. The duty bench gives a trimmed duty of up to 5.65 % off 50 %, applied values up to 17
    steps from the null (seed 3, 4 GHz, 60 % input) and four searches on an end code (duty bench, tt, d831792,
-   transistor-level schematic). With the chop state held for each trim, as the comparator's toggle on swap's
-   falling edge will hold it, the same thresholds give applied values within 1.5 steps of the null. The toggle on
-   swap's fall is not in this tree yet.
+   transistor-level schematic). The comparator's chop state must change only on swap's falling edge, which this
+   tree does not hold yet.
 
 repb skew and the pin against the replica
    At the applied codes (mean(rep) + mean(repb)) / (2 vdd) reaches -1.23 % of 0.5, and the duty at out with the
