@@ -436,7 +436,7 @@ Mismatch after the split within its budget
    on the transistor-level schematic at 9315eea). The budget is 0.3 % for the skew and 0.6 % for the pin at ss
    and 6 GHz.
 
-   ==========  ==================  =================
+   ==========  ==================  ==========
    run         skew sd/worst (%)   pin sd/worst (%)
    ==========  ==================  =================
    tt, 6 GHz   0.06 / +0.09        0.21 / +0.33
@@ -448,6 +448,25 @@ Mismatch after the split within its budget
    The pin's margin at ss is set by the two switch PMOS devices (seeds 6 and 7), as in the note above. The
    larger chain and stages raise the supply power of the same deck (dcc_delay, out_buffer and duty_detector at
    tt and 6 GHz with the gate open) from 0.60 mW at c13d1ca to 1.18 mW.
+=======
+Chop state alternating with each decision
+   duty_trim now clocks the comparator once a decision, and the chop_comparator in this tree still toggles its chop
+   state on every falling clock edge, so both searches see the latch offset in the same alternating order and
+   their mean keeps it. The duty bench gives a trimmed duty of up to 5.65 % off 50 %, applied values up to 17
+   steps from the null (seed 3, 4 GHz, 60 % input) and four searches on an end code (duty bench, tt, d831792,
+   transistor-level schematic). The comparator's chop state must change only on swap's falling edge, which this
+   tree does not hold yet.
+
+repb skew and the pin against the replica
+   At the applied codes (mean(rep) + mean(repb)) / (2 vdd) reaches -1.23 % of 0.5, and the duty at out with the
+   gate open lies up to 1.81 % below mean(rep) / vdd with the gate closed, against budgets of 0.3 % and 0.6 %
+   (duty bench, tt, d831792, transistor-level schematic). This is not fixed in this tree.
+
+dcc_delay's largest lengthening bit short at ss
+   At ss and 6 GHz the figure mean(rep) - mean(repb) reads +8.3 mV at code 92, +31.5 mV at code 95 and +11.4 mV at
+   code 96 (seed 6, 40 % input, duty bench code runs, transistor-level schematic), so the 32-step load is about
+   three steps short of bits 0 to 4 together and the figure falls across the carry. A search whose crossing lies
+   there ends up to three steps from the null. This is not fixed in this tree.
 
 Duty bench
 ----------
@@ -482,6 +501,47 @@ Comparator runs stopped at the first clock edge
    With a maximum step of 10 ps or more every comparator run stopped with "timestep too small" at the first clock
    edge, with or without an operating point and with trap or gear. The comparator runs use 5 ps and decide once
    each, from a chop phase set by initial conditions, so that a run lasts 0.35 ns.
+
+Comparator runs stopped in a decision at large steps
+   With a maximum step above about 10 ps every threshold run stopped with "timestep too small" at vp, vn or dec
+   within 100 ps of a clock edge, and a run at 5 ps throughout would cost about 150 s of CPU for each microsecond
+   of the eight seeds. The default chgtol of 1e-14 C lets the fF nodes of the comparator take steps far longer
+   than its regeneration, and the step that lands in it never converges. With chgtol at 1e-17 C the steps shrink
+   ahead of each decision, and the threshold runs finish with 1 ns steps between decisions (about 80 s of CPU at
+   tt for nine comparators over 33 decisions each). A run that still stops is repeated with time points every
+   10 ps around every clock and swap edge.
+
+repb leads rep by up to 28 ps at ss
+   The mean of repb over the period centred on rep's pulse took in one of repb's neighbouring edges at ss and
+   6 GHz, because repb comes from a fast node ahead of the replica's driver. Each of rep and repb is now taken
+   over its own pulse, with the rest of the period at its rail, so that neighbouring pulses at other codes stay
+   out as well.
+
+Figures predicted across dcc_delay's carries
+   The first duty bench rounds predicted the figures of unmeasured codes by interpolating, or extending, the
+   measured ones. At 6 GHz with a 60 % input code 24 then read -19.6 mV against -58.0 mV predicted (seed 1, tt),
+   because the figure bends below code 32, and at ss code 95 read +31.5 mV against -0.2 mV predicted (seed 6,
+   40 % input), because it lies 20 mV above code 96. Figures are now interpolated only between measured codes of
+   one segment (0 to 32, 33 to 63, 64 to 95 and 96 to 127), and a search may decide on any other figure only
+   after it has been measured. Within the segment from 33 to 63 an interpolation still missed code 46 by 25 mV at
+   ss (seed 2, 60 % input, 6 GHz), so the probes sit at both ends and in the middle of the inner segments (32,
+   33, 48, 63, 64, 80, 95 and 96) and the margin is 50 mV.
+
+Two periods a code at 6 GHz
+   A pulse's falling edge leaves dcc_delay 100 to 200 ps after the source's, so the next code can move only then,
+   and with two periods a code at 6 GHz the decoders had 60 to 110 ps before the measured pulse's rising edge.
+   Code 33 after code 28 then read 33 mV low against a run at three periods (seed 1, 60 % input, tt). The code runs
+   give each code three periods. Even decoders that settle in 100 ps need two periods at 6 GHz, because at ss a
+   pulse spends more than a period in dcc_delay.
+
+Duty bench over its CPU budget
+   The duty bench takes 784 s of CPU at tt, 899 s at ss and 1425 s at ff against 420 s a corner (da1a77b, three
+   ngspice runs at once on a shared machine). At tt that is 569 s in code runs (832 codes, three periods each),
+   88 s at the applied codes, 109 s in the threshold run and 18 s in the logic and the bench, and a code costs
+   about twice as much at ff. Each case needs about 20 measured codes: eight probes per input, and about four codes
+   near each of its four crossings (two searches in each of two chop states), because figures interpolated across
+   dcc_delay's carries miss by up to 25 mV at ss and a decision nearer than the 50 mV margin is measured. This is
+   not fixed.
 
 Loop bench
 ----------
