@@ -54,12 +54,14 @@ GRID_SPACING, GRID_BEFORE, GRID_AFTER = 10e-12, 2, 0.3e-9
 
 # Code runs: a code moves this long after the source's falling edge of the pulse measured before it, which is
 # checked against dcc_delay's output in every run, and the pulse measured for it comes SETTLE_PERIODS later.
-# dcc_delay's decoders take about 200 ps to settle a code at ss, and with two periods at 6 GHz they had 60 to
-# 110 ps: code 33 after code 28 then read 33 mV low (seed 1, 60 % input, tt).
+# A pulse spends more than a period inside dcc_delay at ss, so at 6 GHz the code needs three periods: with two,
+# code 33 after code 28 read 33 mV low (seed 1, 60 % input, tt, on the earlier decoders).
 SETTLE_PERIODS = 3
 LEAD_PERIODS = 3
-GATE_PERIODS = 4
-MOVE_AFTER = 210e-12
+GATE_PERIODS = 8
+# at ss the pulse before a move left dcc_delay more than 210 ps after the source's fall at code 95, and at
+# 320 ps the decoders still settle before the next measured pulse enters at 6 GHz
+MOVE_AFTER = 320e-12
 # a rep or dclk pulse is taken as the source pulse's own from this long before the lead's delay
 DELAY_SLACK = 25e-12
 STEP = 5e-12
@@ -72,9 +74,11 @@ TAIL = 0.5e-9
 # within a segment between dcc_delay's middle and its 32-step carries (32 to 33 and 95 to 96), because at ss and
 # 6 GHz code 95 reads 20 mV above code 96 (seed 6, 40 %). Within a segment an interpolation from codes 33 and 63
 # still missed code 46 by 25 mV there (seed 2, 60 %), so each inner segment holds a probe in its middle too.
+# On the twelve-stage dcc_delay an interpolation from codes 33 and 48 missed code 47 by 25.4 mV at tt and 6 GHz
+# (seed 7, 60 %), so the margin is 80 mV.
 PROBE_CODES = (32, 33, 48, 63, 64, 80, 95, 96)
 SEGMENT_ENDS = (32, 63, 95)
-MARGIN = 0.050
+MARGIN = 0.080
 ROUNDS = 6
 
 # closed trim: one seed and one case
@@ -591,6 +595,14 @@ def scenarios_of(setup, cases, limits, tables, rule, sigma):
     return found
 
 
+def null_or_none(figures):
+    """The null code, or None where the figure stays on one side of zero over every code."""
+    values = [figures[code] for code in sorted(figures)]
+    if min(values) >= 0 or max(values) < 0:
+        return None
+    return duty.null_code(figures)
+
+
 def wanted_codes(scenarios, records, tables, knowns, measured):
     """Codes to measure next: those whose figure decided a search but was not known, or was interpolated within
     MARGIN of the decision's boundary, and the two codes around each predicted null."""
@@ -604,10 +616,10 @@ def wanted_codes(scenarios, records, tables, knowns, measured):
             edge = duty.boundary(scenario["thresholds"][swap][chop], swap, scenario["forced"])
             if code not in measured[case] and (not known[code] or abs(table[code] - edge) <= MARGIN):
                 codes.add(code)
+        # a case whose figure stays on one side of zero is out of reach, and its end codes are read instead
         rising = np.nonzero((table[:-1] < 0) & (table[1:] >= 0))[0]
-        if rising.size == 0:
-            raise measure.MeasureError(f"{case_name(case)}: the predicted figure never crosses zero upwards")
-        codes |= {int(rising[0]), int(rising[0]) + 1} - set(measured[case])
+        ends = {0, duty.CODES - 1} if rising.size == 0 else {int(rising[0]), int(rising[0]) + 1}
+        codes |= ends - set(measured[case])
     return {case: codes for case, codes in wanted.items() if codes}
 
 
@@ -692,7 +704,7 @@ def computed(setup):
             trims.append({"name": scenario["name"], "case": case, "chop": scenario["chop"],
                           "forced": scenario["forced"] != 0, "results": record["results"],
                           "code": record["applied"], "half": record["half"], "trim_end": record["trim_end"],
-                          "null": duty.null_code(measured[case])})
+                          "null": null_or_none(measured[case])})
         opened = applied_runs(setup, cells, pool, trims, details)
 
     for trim in trims:
@@ -701,12 +713,13 @@ def computed(setup):
         out, _, _ = opened[(seed, frequency)][("open", slot)]
         rep, repb, _ = opened[(seed, frequency)][("closed", slot)]
         trim["duty"] = out
-        trim["step_error"] = trim["code"] + trim["half"] / 2 - trim["null"]
+        trim["step_error"] = None if trim["null"] is None else trim["code"] + trim["half"] / 2 - trim["null"]
         trim["repb_skew"] = (rep + repb) / (2 * vdd) - 0.5
         trim["out_rep"] = out - rep / vdd
         print(f"trim {trim['name']}: chop {trim['chop']}, searches {trim['results'][0]} and {trim['results'][1]}, "
-              f"applied {trim['code']} half {trim['half']}, null {trim['null']:.2f}, step error "
-              f"{trim['step_error']:+.2f}, duty at out {100 * out:.2f} %")
+              f"applied {trim['code']} half {trim['half']}, " + (
+                  "no null within the codes" if trim["null"] is None else
+                  f"null {trim['null']:.2f}, step error {trim['step_error']:+.2f}") + f", duty at out {100 * out:.2f} %")
 
     def worst(group, key):
         return duty.worst_case(group, lambda trim: trim[key])[key]
@@ -715,6 +728,9 @@ def computed(setup):
     seeded_trims = [trim for trim in trims if not trim["forced"]]
     for label, frequency in (("4 GHz", 4e9), ("6 GHz", 6e9)):
         group = [trim for trim in trims if trim["case"][1] == frequency]
+        group = [trim for trim in group if trim["step_error"] is not None]
+        if not group:
+            raise measure.MeasureError(f"no trim at {label} has a null within the codes")
         pick = duty.worst_case(group, lambda trim: trim["step_error"])
         print(f"worst step error at {label}, {setup['name']}: {pick['step_error']:+.2f} steps ({pick['name']})")
     for seed in sorted(limits):
@@ -737,7 +753,8 @@ def computed(setup):
         "seed_error_pct": 100 * abs(duty.worst_case(seeded_trims, lambda trim: trim["duty"] - 0.5)["duty"] - 0.5),
         "forced_error_pct": 100 * abs(duty.worst_case(forced, lambda trim: trim["duty"] - 0.5)["duty"] - 0.5),
         "end_codes": sum(result in (0, duty.CODES - 1) for trim in trims for result in trim["results"]),
-        "step_error": abs(worst(trims, "step_error")),
+        "step_error": abs(worst([trim for trim in trims if trim["step_error"] is not None], "step_error")),
+        "out_of_reach": sum(trim["null"] is None for trim in trims),
         "offset_mv": 1e3 * float(np.max(np.abs(seeded))),
         "sigma_mv": 1e3 * sigma,
         "kick_mv": 1e3 * abs(kick),

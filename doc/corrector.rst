@@ -184,3 +184,81 @@ last column names the figure that holds it.
 The reach of dcc_delay follows from the same figures. A 40 % input at 4 GHz needs 25 ps, the corrector's own
 skew at the middle code about 6 ps, and the comparator's offset at 4 sigma (26 mV sigma measured, 104 mV, 7.4 %
 of duty on this detector) 18.6 ps at 4 GHz, so each side must reach at least 51 ps at every corner.
+
+Duty bench
+----------
+
+The duty bench (``benches/duty.py``, bench duty at tt, ss and ff in CI) computes the trim of eight mismatch seeds
+and of the plain cells from short transistor runs and the RTL's own search. Each seed draws delvtrand at
+sigma_vth for every transistor of dcc_delay, out_buffer and chop_comparator, from a fixed seed number (1 to 8).
+The clock comes from a source through rsource with tedge edges and two inverters that stand in for the ring's
+output buffer.
+
+Chop rule
+   A short run of the plain comparator over four clocks and one fall of swap shows whether its chop state
+   follows the clock or the fall of swap. The thresholds and the searches follow what it finds.
+
+Thresholds
+   One transient holds a detector and a comparator for every seed, clocked as the logic clocks them (4 ns high
+   every 152 ns). Behavioural sources set rep and repb to vdd/2 plus and minus L/2, and after each decision L
+   moves by half its previous step (64 mV first) in the direction that dec gives, with one register for each
+   swap and chop state. Eight decisions fix each threshold to 1 mV, and every read follows a decision 152 ns
+   earlier whose kickback is still on the detector's nodes. A further plain comparator reads its threshold in
+   0.25 mV steps, each read preceded by a decision 20 mV above it in one register and 20 mV below it in the
+   other, and the difference of the two is kick_mv.
+
+Code runs
+   One transient for each seed and frequency a round holds the three inputs and their codes, with the gate
+   closed as in the trim. A code moves 210 ps after the source's falling edge of the previous measured pulse,
+   which every run checks at dcc_delay's output, and the pulse measured for it comes SETTLE_PERIODS later. Its
+   figure is mean(rep) - mean(repb) over one period, each signal taken over its own pulse and the rest of the
+   period at its rail. A merged pulse reads as a level.
+
+Rounds
+   The probe codes (32, 33, 48, 63, 64, 80, 95 and 96) are measured first. duty_trim then runs in Icarus under
+   cocotb for every case and chop state. At every rising cmp_clk the testbench reads the code and swap and drives
+   dec from the code's figure, the threshold of that swap and chop state and any forced offset. Figures between
+   measured codes are interpolated only inside a segment of dcc_delay's codes (0 to 32, 33 to 63, 64 to 95, 96 to
+   127). The next round measures every code that a search visited whose figure was interpolated within 50 mV of
+   the decision, and the two codes around each predicted null. The bench fails where an interpolated figure
+   missed the measured one by more than 25 mV. The rounds stop when no code is left.
+
+Applied codes
+   Each applied code is set with its half bit, mean(rep) and mean(repb) are read with the gate closed, and the
+   gate then opens through the synchroniser so that the duty at out is read by its 50 % crossings.
+
+Forced offset
+   The plain cells are trimmed at 4 GHz with 40 and 60 % inputs while plus and minus 3 sigma is added in the
+   decision, sigma being the larger of 26 mV and the rms of the seeds' thresholds.
+
+.. list-table:: Figures of the duty bench
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Meaning
+   * - error_pct
+     - Worst abs(duty at out - 50 %) over seeds, frequencies, inputs, chop states and the forced case (locked row
+       duty, at most 2 %)
+   * - seed_error_pct, forced_error_pct
+     - The same over the seeds alone and over the forced case alone
+   * - end_codes
+     - Searches that ended on code 0 or 127 (row duty_end_codes, at most 0)
+   * - step_error
+     - Worst abs(code + half/2 - null code) in steps, the null interpolated between two adjacent measured codes
+   * - offset_mv, sigma_mv
+     - Largest abs(threshold) of the eight seeds, and the sigma used for the forced case
+   * - kick_mv
+     - Move of the plain comparator's threshold between a previous decision 20 mV above and one 20 mV below
+       (row duty_kick, at most 1 mV)
+   * - repb_skew_pct
+     - Worst abs((mean(rep) + mean(repb)) / (2 vdd) - 0.5) at the applied codes, gate closed (row duty_repb_skew,
+       at most 0.3 %)
+   * - out_rep_pct
+     - Worst abs(duty at out with the gate open - mean(rep)/vdd with it closed) (row duty_out_rep, at most 0.6 %)
+   * - codes_run, rounds, cpu_s
+     - Codes measured, rounds, and the CPU time of the bench and its simulators
+
+The detector's ripple is not simulated, because the searches decide on the settled means. ``make duty-closed``
+builds the closed trim, the whole corrector on transistors with duty_trim in Icarus through d_cosim (seed 1,
+4 GHz, a 40 % input, tt, about 70 CPU minutes). It has not been run on this design.

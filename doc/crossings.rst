@@ -197,3 +197,18 @@ Outpath bench at ff_rc_high
    tables had been written while it was still going. signoff writes a run's log and ``values.csv`` only when the
    run ends. Run again with the new start, the bench meets every row there, and its shortening reach of 47.8 ps
    against 47 ps is the least margin of the outpath bench in the study.
+
+Duty bench at two crossings
+---------------------------
+
+``make crossings-duty`` runs the duty bench at ss_cold and ff_hot_low, the crossings that hold the slowest and
+the fastest comparator and detector, and writes the table below. Its figures come from the transistor-level
+schematic.
+
+.. begin duty figures
+
+.. end duty figures
+
+.. begin duty cpu
+
+.. end duty cpu

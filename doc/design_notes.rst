@@ -543,6 +543,23 @@ Duty bench over its CPU budget
    dcc_delay's carries miss by up to 25 mV at ss and a decision nearer than the 50 mV margin is measured. This is
    not fixed.
 
+Code moved before the pulse had left the twelve-stage dcc_delay
+   At ss the first code run stopped (seed 1, 4 GHz, 60 % input, code 95), because the pulse before a move left
+   the new twelve-stage dcc_delay more than 210 ps after the source's fall: its latency at ss and the 26 ps that
+   code 95 adds took longer than the old cell's. A code now moves 320 ps after the source's fall, which still
+   leaves the decoders about 100 ps before the next measured pulse enters at 6 GHz.
+
+Prediction missed by 25.4 mV on the twelve-stage dcc_delay
+   At tt the bench stopped at seed 7, 6 GHz, 60 % input, where the figure of code 47 interpolated from codes 33
+   and 48 missed the measured one by 25.4 mV, against half of the 50 mV margin. The margin is 80 mV, so that more
+   codes near a decision are measured, and a miss beyond 40 mV still stops the bench.
+
+Case out of reach stopped the bench
+   At ss the bench stopped where the figure of seed 7 at 6 GHz with a 40 % input stayed below zero at every
+   code: the corrector shortened that pulse to about 30 % at code 64, and code 127 still left it 5.6 % short.
+   Such a case is now read at codes 0 and 127 and has no null, its searches end on an end code, and the bench
+   counts it (out_of_reach) instead of stopping.
+
 Loop bench
 ----------
 

@@ -281,7 +281,7 @@ Review of the logic, the model and the drawn cells
 --------------------------------------------------
 
 This review read the netlists, the RTL, the benches and a clean-clone sign-off, and timed the loop bench's decks
-at tt. Rows R27, R28 and R35 to R37 concern the duty corrector and are taken up with its redesign.
+at tt. Rows R27, R28 and R35 to R37 concern the duty corrector and were taken up with its redesign.
 
 .. list-table::
    :header-rows: 1
@@ -302,6 +302,24 @@ at tt. Rows R27, R28 and R35 to R37 concern the duty corrector and are taken up 
        bench's ring decks start from a running ring and its pump currents are operating points.
      - Loop bench at tt, ss and ff in every CI run. At tt the grid error read 1.19 ps at 4 ps and 0.72 ps with
        the ring start deck and the whole deck at 2 ps (design notes, Loop bench in CI).
+   * - R27
+     - high
+     - The comparator's offset is about 26 mV sigma (3 sigma 78 to 80 mV measured), because the input pair's gain
+       before the latch's PMOS pair turns on is 1.3 to 2. dcc_delay reached 46.5 to 53.5 ps against about 59 ps
+       needed, so 3 to 7 searches a corner ended on an end code and the duty missed at 2.25 to 2.57 %.
+     - A differential detector (rep against repb, 14 mV per 1 %) halves the offset in duty, and dcc_delay reaches
+       at least 51 ps a side at every corner (25 ps for the input, 6 ps of own skew and 4 sigma of the measured
+       offset).
+     - Outpath rows detector_gain, dcc_reach_short and dcc_reach_long; duty bench at every corner in CI with eight
+       seeds and the forced 3-sigma case, rows duty and duty_end_codes.
+   * - R28
+     - high
+     - A residue of 7.5 to 9 mV at vp and vn survived every swap and chop state, and a decision read 0.5 ns after
+       another moved a threshold by 30 mV, because each decision kicks charge into the detector's 20 ns nodes.
+     - The logic clocks the comparator once a decision, 148 ns (five detector time constants at ss) after the
+       code, and 20 fF at each node between the comparator's crosses takes the latch's kickback.
+     - Duty bench thresholds read as the logic clocks the comparator, each after a decision 152 ns earlier; row
+       duty_kick holds the previous decision each way (at most 1 mV).
    * - R29
      - high
      - A second ratio write on the edge where RATIO_LOAD saw its acknowledgement was lost, and the loop locked at
@@ -350,6 +368,30 @@ at tt. Rows R27, R28 and R35 to R37 concern the duty corrector and are taken up 
        windows after each PFD edge, so the step grows to 80 ps between them.
      - Loop bench's settling run at every corner (settle_points). The circuit cause of R16 stays open: the spur
        bench's lock runs at ff still need a 4 ps step.
+   * - R35
+     - high
+     - Each search returns the code below its crossing, so the mean of two can be a full step off; at ff a seed
+       near 4 sigma needs about 49 ps of reach; at ss a decision 120 ns after a 32-code step still sees 3.6 mV.
+     - dcc_delay has a half-step load and the applied value in half steps is the sum of the two results plus
+       one. The reach is at least 51 ps a side, and decisions are 148 ns apart.
+     - Outpath rows half_step, dcc_reach_short and dcc_reach_long; the logic bench's trim_half_step case; the
+       duty bench prints each trim's step error and the worst at 4 and 6 GHz.
+   * - R36
+     - high
+     - A complement taken from an inverter on rep's 50 fF node lengthens repb's high phase by 3 ps at 4 sigma,
+       and the pin and the replica differ after the split by about 0.5 % per sigma at tt.
+     - repb is the last node of the common clock chain, and the pin and the replica split only at their last
+       stage, a slvt NOR2 at twice the first redesign's size behind a sharper repb. Every term is in the written
+       budget of the corrector document.
+     - Duty bench at every corner, eight seeds, duty at out; rows duty_repb_skew and duty_out_rep.
+   * - R37
+     - high
+     - An isolating stage ahead of the swap would add offset that the swap can't cancel, and a chop that
+       alternates with each spaced decision gives both searches the same offset sequence.
+     - No isolating stage: swap crosses vp and vn first, and the chop state toggles only on the fall of swap, so
+       it is held for a whole trim.
+     - Duty bench thresholds in both swap and chop states, read through the detector and the whole comparator,
+       with its chop rule read from the cell.
    * - R38
      - medium
      - The search's first window after a ratio write could overlap the preset's slew from either end of vctrl.

@@ -170,3 +170,17 @@ stand for a layout.
 .. image:: tuning_wire2.png
 
 The plot gives the tuning curves of every band at 1x (solid, in colour) and 2x (dashed, black), from the osc bench's tuning lines.
+
+Duty bench at 1x and 2x
+-----------------------
+
+``make wire2-duty`` runs the duty bench at tt, ss and ff and at their doubled corners and writes the table
+below, from the transistor-level schematic.
+
+.. begin duty figures
+
+.. end duty figures
+
+.. begin duty cpu
+
+.. end duty cpu

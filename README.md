@@ -181,8 +181,10 @@ packages into `.venv`, runs the tests and the whole sign-off, and prints `signof
 | `make wire2` | the osc, model, spur, duty and gate benches at tt, ss and ff with cwire_fast at 0.15 and 0.30 fF, tabulated in `doc/wire_loads.rst` with `doc/tuning_wire2.png`, 151 minutes of CPU for the osc, model, spur and gate runs (the gate bench runs two simulations at once) |
 | `make study-tables` | the tables of both studies and the tuning plot again, from the runs in `build/` |
 | `make spur CORNER=ss` | the spur bench, about 4 minutes of CPU |
-| `make duty CORNER=ss` | the duty bench at one corner (bench `duty` of `study/duty.toml`, outside CI), about 18 minutes of CPU |
-| `make duty-closed` | the closed transistor trim at tt with duty_trim in Icarus through d_cosim, about 72 minutes of CPU |
+| `make duty CORNER=ss` | the duty bench at one corner as CI runs it, 13 to 25 minutes of CPU |
+| `make crossings-duty` | the duty bench at ss_cold and ff_hot_low, tabulated in `doc/crossings.rst` |
+| `make wire2-duty` | the duty bench at tt, ss and ff with cwire_fast at 0.15 and 0.30 fF, tabulated in `doc/wire_loads.rst` |
+| `make duty-closed` | the closed transistor trim at tt with duty_trim in Icarus through d_cosim (`study/duty.toml`), about 70 minutes of CPU, not run on the present corrector |
 | `make logic` | the logic bench and the reset test |
 | `make netlists` | every leaf cell's netlist from its schematic (xschem) |
 | `make drawings` | `doc/schematics/*.png` from the schematics |
