@@ -262,3 +262,51 @@ Forced offset
 The detector's ripple is not simulated, because the searches decide on the settled means. ``make duty-closed``
 builds the closed trim, the whole corrector on transistors with duty_trim in Icarus through d_cosim (seed 1,
 4 GHz, a 40 % input, tt, about 70 CPU minutes). It has not been run on this design.
+
+Results
+-------
+
+The duty bench at tt, ss and ff in the sign-off of commit 898264d, on the transistor-level schematic:
+
+.. list-table:: Duty bench, schematic transistors
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - error_pct (locked row duty, at most 2)
+     - 1.79
+     - 7.24
+     - 0.95
+   * - end_codes (at most 0)
+     - 0
+     - 4
+     - 0
+   * - kick_mv (at most 1)
+     - 0.25
+     - 0.25
+     - 0.25
+   * - repb_skew_pct (at most 0.3)
+     - 0.33
+     - 0.31
+     - 0.14
+   * - out_rep_pct (at most 0.6)
+     - 1.79
+     - 3.40
+     - 1.06
+   * - forced_error_pct
+     - 0.26
+     - 0.29
+     - 0.23
+   * - worst step error at 4 and 6 GHz (steps)
+     - -1.58, +3.03
+     - -0.87, +2.24
+     - +0.83, -0.75
+
+The duty row misses at ss by one case. Seed 7 at 6 GHz with a 40 % input lies out of dcc_delay's reach, its
+searches end on code 127 and out is left at 42.76 %, while every other trim at ss lies within 1.44 %. The
+out-against-rep and repb-skew rows miss their shares of the budget in the bench, which reads each code three
+periods after a move while the corrector's pulses at 6 GHz still carry earlier ones. The three attempts and their
+analysis are in ``doc/attempts/duty-1.rst`` to ``duty-3.rst``, and the missed rows stand in signoff/pending.

@@ -45,44 +45,44 @@ margin to the row's limit in the row's unit, negative where the row is missed.
 osc bench
 ~~~~~~~~~
 
-+---------------+--------------+-------+------------------------+---------------+-------------------------+----------------+
-| Row           | Limit        | Unit  | ss_cold                | ff_hot_low    | ss_rc_low               | ff_rc_high     |
-+===============+==============+=======+========================+===============+=========================+================+
-| range_low     | at most 4    | GHz   | 1.653 (+2.35)          | 3.41 (+0.59)  | 2.289 (+1.71)           | 2.968 (+1.03)  |
-+---------------+--------------+-------+------------------------+---------------+-------------------------+----------------+
-| range_high    | at least 6   | GHz   | 6.523 (+0.523)         | 9.27 (+3.27)  | 7.251 (+1.25)           | 9.599 (+3.6)   |
-+---------------+--------------+-------+------------------------+---------------+-------------------------+----------------+
-| band_overlap  | at least 10  | %     | 70.29 (+60.3)          | 71.36 (+61.4) | 63.12 (+53.1)           | 73.74 (+63.7)  |
-+---------------+--------------+-------+------------------------+---------------+-------------------------+----------------+
-| band_step     | at most 7    | %     | 7.795 (-0.795, missed) | 5.696 (+1.3)  | 7.075 (-0.0745, missed) | 6.642 (+0.358) |
-+---------------+--------------+-------+------------------------+---------------+-------------------------+----------------+
-| kvco_low      | at least 1.8 | GHz/V | 1.46 (-0.34, missed)   | 2.35 (+0.55)  | 1.916 (+0.116)          | 2.434 (+0.634) |
-+---------------+--------------+-------+------------------------+---------------+-------------------------+----------------+
-| kvco_high     | at most 6.8  | GHz/V | 6.255 (+0.545)         | 4.825 (+1.98) | 3.945 (+2.85)           | 6.457 (+0.343) |
-+---------------+--------------+-------+------------------------+---------------+-------------------------+----------------+
-| vctrl_leakage | at most 45   | nA    | 17.76 (+27.2)          | 20.15 (+24.8) | 12.94 (+32.1)           | 24.57 (+20.4)  |
-+---------------+--------------+-------+------------------------+---------------+-------------------------+----------------+
++---------------+--------------+-------+------------------------+----------------+-------------------------+----------------+
+| Row           | Limit        | Unit  | ss_cold                | ff_hot_low     | ss_rc_low               | ff_rc_high     |
++===============+==============+=======+========================+================+=========================+================+
+| range_low     | at most 4    | GHz   | 1.653 (+2.35)          | 3.41 (+0.59)   | 2.289 (+1.71)           | 2.968 (+1.03)  |
++---------------+--------------+-------+------------------------+----------------+-------------------------+----------------+
+| range_high    | at least 6   | GHz   | 6.523 (+0.523)         | 9.27 (+3.27)   | 7.251 (+1.25)           | 9.599 (+3.6)   |
++---------------+--------------+-------+------------------------+----------------+-------------------------+----------------+
+| band_overlap  | at least 10  | %     | 70.29 (+60.3)          | 71.37 (+61.4)  | 63.12 (+53.1)           | 73.75 (+63.7)  |
++---------------+--------------+-------+------------------------+----------------+-------------------------+----------------+
+| band_step     | at most 7    | %     | 7.875 (-0.875, missed) | 5.707 (+1.29)  | 7.075 (-0.0751, missed) | 6.643 (+0.357) |
++---------------+--------------+-------+------------------------+----------------+-------------------------+----------------+
+| kvco_low      | at least 1.8 | GHz/V | 1.459 (-0.341, missed) | 2.348 (+0.548) | 1.916 (+0.116)          | 2.435 (+0.635) |
++---------------+--------------+-------+------------------------+----------------+-------------------------+----------------+
+| kvco_high     | at most 6.8  | GHz/V | 6.268 (+0.532)         | 4.831 (+1.97)  | 3.955 (+2.85)           | 6.466 (+0.334) |
++---------------+--------------+-------+------------------------+----------------+-------------------------+----------------+
+| vctrl_leakage | at most 45   | nA    | 14.75 (+30.3)          | 14.36 (+30.6)  | 13.15 (+31.9)           | 32.98 (+12)    |
++---------------+--------------+-------+------------------------+----------------+-------------------------+----------------+
 
 pump bench
 ~~~~~~~~~~
 
-+-------------------+-------------+----------+----------------+----------------+----------------+----------------+
-| Row               | Limit       | Unit     | ss_cold        | ff_hot_low     | ss_rc_low      | ff_rc_high     |
-+===================+=============+==========+================+================+================+================+
-| pump_match        | at most 2   | %        | 0.1846 (+1.82) | 1.407 (+0.593) | 1.248 (+0.752) | 0.9379 (+1.06) |
-+-------------------+-------------+----------+----------------+----------------+----------------+----------------+
-| pump_preset       | at most 256 | ns       | 54.81 (+201)   | 37.13 (+219)   | 49.08 (+207)   | 30.16 (+226)   |
-+-------------------+-------------+----------+----------------+----------------+----------------+----------------+
-| pump_cal_step     | at most 80  | ns       | 49.37 (+30.6)  | 22.59 (+57.4)  | 41.79 (+38.2)  | 26.18 (+53.8)  |
-+-------------------+-------------+----------+----------------+----------------+----------------+----------------+
-| pump_reset_short  | at least 30 | ps       | 49.37 (+19.4)  | 39.55 (+9.55)  | 49.23 (+19.2)  | 41.12 (+11.1)  |
-+-------------------+-------------+----------+----------------+----------------+----------------+----------------+
-| pump_reset_long   | at most 60  | ps       | 49.45 (+10.6)  | 39.56 (+20.4)  | 49.23 (+10.8)  | 41.14 (+18.9)  |
-+-------------------+-------------+----------+----------------+----------------+----------------+----------------+
-| pump_slip         | 0 to 0      | readings | 0 (+0)         | 0 (+0)         | 0 (+0)         | 0 (+0)         |
-+-------------------+-------------+----------+----------------+----------------+----------------+----------------+
-| pump_phase_offset | at most 10  | ps       | 0.2387 (+9.76) | 1.759 (+8.24)  | 1.397 (+8.6)   | 0.6452 (+9.35) |
-+-------------------+-------------+----------+----------------+----------------+----------------+----------------+
++-------------------+-------------+----------+-----------------+----------------+---------------+----------------+
+| Row               | Limit       | Unit     | ss_cold         | ff_hot_low     | ss_rc_low     | ff_rc_high     |
++===================+=============+==========+=================+================+===============+================+
+| pump_match        | at most 2   | %        | 0.1104 (+1.89)  | 1.391 (+0.609) | 1.23 (+0.77)  | 0.1209 (+1.88) |
++-------------------+-------------+----------+-----------------+----------------+---------------+----------------+
+| pump_preset       | at most 256 | ns       | 54.81 (+201)    | 37.07 (+219)   | 49.04 (+207)  | 30.16 (+226)   |
++-------------------+-------------+----------+-----------------+----------------+---------------+----------------+
+| pump_cal_step     | at most 80  | ns       | 49.37 (+30.6)   | 22.59 (+57.4)  | 41.79 (+38.2) | 26.18 (+53.8)  |
++-------------------+-------------+----------+-----------------+----------------+---------------+----------------+
+| pump_reset_short  | at least 30 | ps       | 49.37 (+19.4)   | 39.55 (+9.55)  | 49.23 (+19.2) | 41.12 (+11.1)  |
++-------------------+-------------+----------+-----------------+----------------+---------------+----------------+
+| pump_reset_long   | at most 60  | ps       | 49.45 (+10.6)   | 39.56 (+20.4)  | 49.23 (+10.8) | 41.14 (+18.9)  |
++-------------------+-------------+----------+-----------------+----------------+---------------+----------------+
+| pump_slip         | 0 to 0      | readings | 0 (+0)          | 0 (+0)         | 0 (+0)        | 0 (+0)         |
++-------------------+-------------+----------+-----------------+----------------+---------------+----------------+
+| pump_phase_offset | at most 10  | ps       | 0.04446 (+9.96) | 1.809 (+8.19)  | 1.409 (+8.59) | 0.0876 (+9.91) |
++-------------------+-------------+----------+-----------------+----------------+---------------+----------------+
 
 divider bench
 ~~~~~~~~~~~~~
@@ -98,21 +98,25 @@ divider bench
 outpath bench
 ~~~~~~~~~~~~~
 
-+----------------------+-------------+------+----------------+----------------+----------------+----------------+
-| Row                  | Limit       | Unit | ss_cold        | ff_hot_low     | ss_rc_low      | ff_rc_high     |
-+======================+=============+======+================+================+================+================+
-| detector_gain        | 6 to 8      | mV/% | 6.648 (+0.648) | 6.649 (+0.649) | 6.648 (+0.648) | 7.353 (+0.647) |
-+----------------------+-------------+------+----------------+----------------+----------------+----------------+
-| dcc_reach_short      | at least 47 | ps   | 55.44 (+8.44)  | 62.82 (+15.8)  | 71.83 (+24.8)  | 47.81 (+0.807) |
-+----------------------+-------------+------+----------------+----------------+----------------+----------------+
-| dcc_reach_long       | at least 47 | ps   | 57.79 (+10.8)  | 53.96 (+6.96)  | 57.48 (+10.5)  | 51.47 (+4.47)  |
-+----------------------+-------------+------+----------------+----------------+----------------+----------------+
-| dcc_monotonic        | at least 1  |      | 1 (+0)         | 1 (+0)         | 1 (+0)         | 1 (+0)         |
-+----------------------+-------------+------+----------------+----------------+----------------+----------------+
-| comparator_decisions | at most 0   |      | 0 (+0)         | 0 (+0)         | 0 (+0)         | 0 (+0)         |
-+----------------------+-------------+------+----------------+----------------+----------------+----------------+
-| output_low_in_reset  | at most 0   |      | 0 (+0)         | 0 (+0)         | 0 (+0)         | 0 (+0)         |
-+----------------------+-------------+------+----------------+----------------+----------------+----------------+
++----------------------+-------------+------+------------------+------------------+------------------+------------------+
+| Row                  | Limit       | Unit | ss_cold          | ff_hot_low       | ss_rc_low        | ff_rc_high       |
++======================+=============+======+==================+==================+==================+==================+
+| detector_gain        | 12 to 16    | mV/% | 13.26 (+1.26)    | 13.3 (+1.3)      | 13.29 (+1.29)    | 14.66 (+1.34)    |
++----------------------+-------------+------+------------------+------------------+------------------+------------------+
+| dcc_reach_short      | at least 51 | ps   | 57.58 (+6.58)    | 53.02 (+2.02)    | 56.75 (+5.75)    | 54.24 (+3.24)    |
++----------------------+-------------+------+------------------+------------------+------------------+------------------+
+| dcc_reach_long       | at least 51 | ps   | 53.74 (+2.74)    | 55.59 (+4.59)    | 51.93 (+0.931)   | 52.16 (+1.16)    |
++----------------------+-------------+------+------------------+------------------+------------------+------------------+
+| dcc_monotonic        | at least 1  |      | 1 (+0)           | 1 (+0)           | 1 (+0)           | 1 (+0)           |
++----------------------+-------------+------+------------------+------------------+------------------+------------------+
+| half_step            | at most 0.3 | %    | 0.2064 (+0.0936) | 0.2419 (+0.0581) | 0.2428 (+0.0572) | 0.2405 (+0.0595) |
++----------------------+-------------+------+------------------+------------------+------------------+------------------+
+| dcc_code_settle      | at most 100 | ps   | 49 (+51)         | 49 (+51)         | 62.6 (+37.4)     | 37 (+63)         |
++----------------------+-------------+------+------------------+------------------+------------------+------------------+
+| comparator_decisions | at most 0   |      | 0 (+0)           | 0 (+0)           | 0 (+0)           | 0 (+0)           |
++----------------------+-------------+------+------------------+------------------+------------------+------------------+
+| output_low_in_reset  | at most 0   |      | 0 (+0)           | 0 (+0)           | 0 (+0)           | 0 (+0)           |
++----------------------+-------------+------+------------------+------------------+------------------+------------------+
 
 .. end crossings figures
 
@@ -123,21 +127,21 @@ CPU time of each run in seconds, as the bench printed it (``cpu_s``):
 +---------+---------+------------+-----------+------------+
 | Bench   | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 +=========+=========+============+===========+============+
-| osc     | 222     | 204        | 186       | 214        |
+| osc     | 66      | 60         | 56        | 96         |
 +---------+---------+------------+-----------+------------+
-| pump    | 251     | 329        | 281       | 292        |
+| pump    | 76      | 67         | 74        | 128        |
 +---------+---------+------------+-----------+------------+
-| divider | 310     | 296        | 313       | 330        |
+| divider | 167     | 163        | 154       | 157        |
 +---------+---------+------------+-----------+------------+
-| outpath | 211     | 226        | 218       | 189        |
+| outpath | 114     | 126        | 155       | 186        |
 +---------+---------+------------+-----------+------------+
 
 .. end crossings cpu
 
-The runs recorded here were made on the netlists that xschem writes from the schematics. The pump and outpath
-runs at ss_cold and ff_rc_high were made again with the benches' new start, and the other pump and outpath runs
-with the start before it. An earlier run of the study on the hand-written netlists that the schematics replaced,
-which netgen finds equal, gave every figure that both runs made within 0.001 %.
+The runs recorded here were made on the netlists that xschem writes from the schematics, the osc and pump runs at
+commit c93df83, the divider runs at 5750679 and the outpath runs at 898264d, on the corrector of the duty bench's
+third attempt. An earlier run of the study on the hand-written netlists that the schematics replaced, which
+netgen finds equal, gave every figure that both runs made within 0.001 %.
 
 Misses
 ------
@@ -148,8 +152,9 @@ corrector's reach keep their margins. The pump and outpath benches, which first 
 because their runs found no operating point, now start from a stated state and give figures at every
 crossing.
 
-Band step 7.79 % at ss_cold
-   The largest step between adjacent bands at vpre is 7.79 % (bands 0 to 1 and 1 to 2) against 7 %. At -40 C
+Band step 7.88 % at ss_cold
+   The largest step between adjacent bands at vpre is 7.88 % against 7 % (7.79 % in the study's earlier run, bands
+   0 to 1 and 1 to 2). At -40 C
    the fast bands run faster and the slow bands slower than at 125 C with the same devices (band 0 at vpre
    5.70 GHz against 5.59 GHz at ss, band 15 1.92 GHz against 2.01 GHz), so the bank's span from band 0 to band
    15 widens from 2.79 to 2.97 times, and the steps at the fast end, which sit at 6.97 % at ss, grow. The drift
@@ -163,8 +168,8 @@ Oscillator gain 1.46 GHz/V at ss_cold
    the top. Note that the calibration measures the chord from vpre to vcal (0.285 to 0.43 V at 0.665 V), which
    spans the bend, and the model bench was not run at this crossing.
 
-Band step 7.07 % at ss_rc_low
-   The step from band 14 to band 15 is 7.07 % against 7 %, the only step over 7 % at that crossing. At the
+Band step 7.08 % at ss_rc_low
+   The step from band 14 to band 15 is 7.08 % against 7 %, the only step over 7 % at that crossing. At the
    locked ss corner the largest step is 6.97 % (bands 0 to 1), so the passives 0.8 times nominal with ss
    devices move the worst step to the slow end of the bank. The cause in the fixed-current legs that the band
    code removes was not isolated.

@@ -560,6 +560,16 @@ Case out of reach stopped the bench
    Such a case is now read at codes 0 and 127 and has no null, its searches end on an end code, and the bench
    counts it (out_of_reach) instead of stopping.
 
+Readings three periods after a move still carry earlier pulses at 6 GHz
+   The duty bench gave an out-against-rep figure of 1.79 % at tt, where a deck of the same seed-8 out_buffer
+   alone, held at code 64 for eight periods, gave -0.45 %. Rerunning the bench's applied-code run of seed 8 at
+   6 GHz showed the pulses at out and rep moving from period to period by up to 2.6 % of duty at one code after
+   a change of the input's duty (51.09, 48.44 and 48.84 % at out for three 50 % pulses after a 60 % one), with
+   out 0.65 % below rep in every period. The reading three periods after a move therefore carries the earlier
+   pulses, at 6 GHz by about 1 % of duty, and the duty, repb-skew and out-against-rep figures of the bench
+   include it. This is not fixed: a reading later after each move, or slots ordered so that the input's duty
+   changes less often, would cost CPU that the bench does not have.
+
 Loop bench
 ----------
 

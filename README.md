@@ -16,11 +16,11 @@ SPICE netlist, and the logic is synthesisable SystemVerilog under `rtl/`.
                   | +--div-- [pulse_swallow] <--pclk/mc-- [prescaler45] <----------------------------+
                   |            M, S                                                                  |
    clk_out <------|---- [out_buffer: sync, gate, driver, rep] <-- [dcc_delay] <----------------------+
-                  |          | rep                   gate_en, rst     ^ code[6:0]
+                  |          | rep, repb             gate_en, rst     ^ code[6:0], half
                   |          +--> [duty_detector] --> [chop_comparator] --dec--+
                   v                                                            v
           [cuyclock_ctrl: sequencer, band search by pclk count, gain calibration (g), lock and loss,
-           reference-loss detector, registers, duty trim] --> run, en, pre, cal, band, g, n, M, S, code
+           reference-loss detector, registers, duty trim] --> run, en, pre, cal, band, g, n, M, S, code, half
 ```
 
 The oscillator gain is negative: the V-to-I is a PMOS whose gate is vctrl, and the filter returns to vdd, so up
@@ -129,9 +129,11 @@ The spur bench (`make spur CORNER=ss`, `doc/spur.rst`) holds the bias, PFD, pump
 and running ring in lock at N = 16 and 24 and gives -97.1 dBc at ss. The gate bench (`doc/gate.rst`) runs the ring,
 divider, corrector delay and output buffer on transistors with the logic through d_cosim in eight windows (band
 steps, ratio change, gate opening, start from stored ones), with no output pulse outside the gate. The duty bench
-(`make duty`, `doc/corrector.rst`) misses the duty row at every corner (2.25 % at tt, 2.57 % at ss, 2.56 % at ff),
-and at 20 to 40 minutes of CPU a corner it runs outside CI, so the rows duty and duty_end_codes stand in
-`signoff/pending` (`doc/attempts/duty-1.rst`).
+(`make duty`, `doc/corrector.rst`) runs in CI at every corner: eight mismatch seeds and a forced 3-sigma
+comparator offset, 40 to 60 % inputs at 4 and 6 GHz, the RTL's own searches in cocotb and the trimmed duty at
+the pin on transistors. The corrector of the third attempt (`doc/attempts/duty-3.rst`) meets the duty row at tt
+(1.79 %) and ff (0.95 %) and misses it at ss (7.24 %), where one seed's 40 % input at 6 GHz lies beyond
+dcc_delay's reach; the missed rows stand in `signoff/pending`.
 
 CPU time of each bench a corner, as the benches printed it in the same sign-off (`cpu_s`), with the benches
 sharing the machine's 8 cores, against the plan's budget a run:
