@@ -693,6 +693,15 @@ Grid error at tt from the PFD's enable
    settled value and en low, taken from a deck of those blocks alone. From there vctrl stayed within 0.05 mV of
    C1's node through the first edges (tt, 22 ns).
 
+Whole deck slower with the corrector's third-attempt cells
+   In the clean-clone sign-off at 898264d the loop bench took 1283 s of CPU at tt, against 748 s before, and at
+   ss and ff it had not finished after the default 30 minutes, so its rows gave no value there. The whole deck
+   holds the corrector, and dcc_delay grew from 88 to 114 transistors and out_buffer's last stages and chain to
+   slvt devices of up to 768 fins, while the duty bench's nine simulators shared the machine. A time-out of 20
+   minutes, shorter than the default, then stopped the bench at every corner in the sign-off at af1bc3e. The
+   time-out is 60 minutes, which no clean-clone sign-off has run yet, and the whole deck's cost with these cells
+   is not reduced yet.
+
 Spur bench
 ----------
 

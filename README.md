@@ -32,6 +32,12 @@ about 50 ps at the PFD) and a matching count.
 
 ## Results
 
+The clean-clone sign-offs at 898264d and af1bc3e, with the corrector of the duty bench's third attempt, ended
+SIGNOFF FAIL: the loop bench, whose whole deck now carries the larger corrector cells, outlasted its time-out
+(at ss and ff in the first, at every corner in the second), so the loop rows gave no value; the duty bench's
+figures from those runs are in `doc/corrector.rst`. The loop bench's time-out is now 60 minutes, and no
+sign-off has run with it yet. The table below is still that of the last sign-off that ended SIGNOFF OPEN.
+
 The table is `spec/table.md` of the `signoff run` that `.ci/run` made on a clean clone of this tree at commit
 bf365f9 on 2026-12-21 (verdict SIGNOFF OPEN, every failure listed in `signoff/pending`). Every figure comes from the
 transistor-level schematic without layout, except the model rows, which come from the model fitted to the
