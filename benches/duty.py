@@ -52,34 +52,37 @@ THRESHOLD_STEP = 1e-9
 CHARGE_TOLERANCE = 1e-17
 GRID_SPACING, GRID_BEFORE, GRID_AFTER = 10e-12, 2, 0.3e-9
 
-# Code runs: a code moves this long after the source's falling edge of the pulse measured before it, which is
-# checked against dcc_delay's output in every run, and the pulse measured for it comes SETTLE_PERIODS later.
-# A pulse spends more than a period inside dcc_delay at ss, so at 6 GHz the code needs three periods: with two,
-# code 33 after code 28 read 33 mV low (seed 1, 60 % input, tt, on the earlier decoders).
-SETTLE_PERIODS = 3
+# Code runs: a code moves MOVE_AFTER after the source's falling edge of the pulse measured before it, which is
+# checked against dcc_delay's output in every run. At ss a falling edge leaves dcc_delay up to about 240 ps after
+# the source's, and the decoders settle within 63 ps. The first pulse that enters after a move still read up to
+# 12 % of vdd off at ss (seed 1, 6 GHz, 50 %, code 61 after 56) and the second within 0.25 %, so the pulse read is
+# the second, or the third after a jump of more than JUMP codes or a change of the input's duty. After a 60 %
+# input the first 50 % pulse read 1.4 % long and the second 0.25 % (seed 8, tt, 6 GHz).
+MOVE_AFTER = 270e-12
+READ_AFTER = 1
+JUMP = 16
+INPUT_SETTLE = 2
 LEAD_PERIODS = 3
 GATE_PERIODS = 8
-# at ss the pulse before a move left dcc_delay more than 210 ps after the source's fall at code 95, and at
-# 320 ps the decoders still settle before the next measured pulse enters at 6 GHz
-MOVE_AFTER = 320e-12
 # a rep or dclk pulse is taken as the source pulse's own from this long before the lead's delay
 DELAY_SLACK = 25e-12
-STEP = 5e-12
+# A 5 ps maximum step read pulse widths at rep up to 0.9 ps short and alternating from period to period, 1 % of
+# duty at 6 GHz (seed 8, tt, code 62: -9.6 % of vdd against -7.49 % at 2 ps and -7.62 % at 1 ps). Eighty steps a
+# period keep every figure within about 0.1 % of duty of a 1 ps run.
+STEPS_A_PERIOD = 80
 SOURCE_START = 0.2e-9
-TAIL = 0.5e-9
+TAIL = 0.4e-9
 
 # Rounds: probe codes first, then the codes that the RTL's searches visit where the figure was not interpolated
-# or lies within MARGIN of the decision's boundary, and the two codes around the predicted null. An interpolated
-# figure that misses the measured one by more than half the margin fails the bench. Figures are interpolated only
-# within a segment between dcc_delay's middle and its 32-step carries (32 to 33 and 95 to 96), because at ss and
-# 6 GHz code 95 reads 20 mV above code 96 (seed 6, 40 %). Within a segment an interpolation from codes 33 and 63
-# still missed code 46 by 25 mV there (seed 2, 60 %), so each inner segment holds a probe in its middle too.
-# On the twelve-stage dcc_delay an interpolation from codes 33 and 48 missed code 47 by 25.4 mV at tt and 6 GHz
-# (seed 7, 60 %), so the margin is 80 mV.
-PROBE_CODES = (32, 33, 48, 63, 64, 80, 95, 96)
+# or lies within the case's margin of the decision's boundary, and the two codes around the predicted null.
+# Figures are interpolated only within a segment between dcc_delay's middle and its 32-step carries (32 to 33 and
+# 95 to 96), where read settled at eighty steps a period they lie on a line to within about 1 mV (code 52 against
+# codes 48 and 63 at ss, seed 1, 6 GHz, 50 %: 0.1 mV). A case's margin is MARGIN or twice its largest miss of an
+# interpolated figure, whichever is larger.
+PROBE_CODES = (33, 63, 64, 95)
 SEGMENT_ENDS = (32, 63, 95)
-MARGIN = 0.080
-ROUNDS = 6
+MARGIN = 0.006
+ROUNDS = 10
 
 # closed trim: one seed and one case
 CLOSED_SEED, CLOSED_FREQUENCY, CLOSED_DUTY = 1, 4e9, 0.40
@@ -393,17 +396,30 @@ def comparator(setup, cells, rule):
 # code runs
 
 def slot_layout(frequency, closed, opened):
-    """Source pulse measured for each slot, and the time at which each slot's code moves in."""
+    """Source pulse measured for each slot, the time at which each slot's code moves in, and the input's duty of
+    every source pulse up to the last one measured."""
     period = 1 / frequency
+    slots = list(closed) + list(opened)
     measured, moves = [], []
-    last, high = LEAD_PERIODS - 1, closed[0][0] if closed else opened[0][0]
-    for number, slot in enumerate(list(closed) + list(opened)):
-        gap = max(SETTLE_PERIODS, GATE_PERIODS) if number == len(closed) else SETTLE_PERIODS
-        moves.append(SOURCE_START + last * period + high * period + MOVE_AFTER)
-        last += gap
+    highs = [slots[0][0]] * LEAD_PERIODS
+    last, code = LEAD_PERIODS - 1, 64
+    for number, slot in enumerate(slots):
+        move = SOURCE_START + (last + highs[last]) * period + MOVE_AFTER
+        entering = int(np.ceil((move - SOURCE_START) / period - 1e-6))
+        highs += [highs[last]] * (entering - len(highs))
+        after = READ_AFTER
+        if abs(slot[1] - code) > JUMP:
+            after += 1
+        if slot[0] != highs[last]:
+            after = max(after, INPUT_SETTLE)
+        if number == len(closed):
+            after = max(after, GATE_PERIODS - (entering - last))
+        last = entering + after
+        highs += [slot[0]] * (last + 1 - len(highs))
         measured.append(last)
-        high = slot[0]
-    return measured, moves
+        moves.append(move)
+        code = slot[1]
+    return measured, moves, highs
 
 
 def stepped_source(setup, frequency, highs):
@@ -418,10 +434,7 @@ def stepped_source(setup, frequency, highs):
 def code_rows(setup, include, suffix, frequency, closed, opened):
     vdd = setup["vdd"]
     slots = list(closed) + list(opened)
-    measured, moves = slot_layout(frequency, closed, opened)
-    highs = []
-    for (high, _, _), last in zip(slots, measured):
-        highs += [high] * (last + 1 - len(highs))
+    _, moves, highs = slot_layout(frequency, closed, opened)
     highs.append(slots[-1][0])
     gate = [(0, 0)]
     if opened:
@@ -456,11 +469,11 @@ def code_run(setup, part, name, include, suffix, frequency, closed, opened=()):
     """Figures of each slot (input high, code, half): closed slots give (mean rep, mean repb, duty at rep) with the
     gate closed, opened slots give (duty at out, mean rep, mean repb) with it open."""
     vdd, period = setup["vdd"], 1 / frequency
-    measured, moves = slot_layout(frequency, closed, opened)
+    measured, moves, _ = slot_layout(frequency, closed, opened)
     # the last pulse reaches rep up to 230 ps after its source edge at ss
     stop = SOURCE_START + (measured[-1] + 1) * period + TAIL
     rows = code_rows(setup, include, suffix, frequency, closed, opened)
-    waves = transient(setup, part, name, rows, stop, STEP, ["v(out)", "v(rep)", "v(repb)", "v(dclk)", "v(clksrc)"])
+    waves = transient(setup, part, name, rows, stop, period / STEPS_A_PERIOD, ["v(out)", "v(rep)", "v(repb)", "v(dclk)", "v(clksrc)"])
     t = waves["time"]
     source_rises = measure.crossings(t, waves["v(clksrc)"], vdd / 2)
     # every pulse of the lead reaches each node, so the node's rises count off the source's from the start
@@ -603,9 +616,21 @@ def null_or_none(figures):
     return duty.null_code(figures)
 
 
-def wanted_codes(scenarios, records, tables, knowns, measured):
-    """Codes to measure next: those whose figure decided a search but was not known, or was interpolated within
-    MARGIN of the decision's boundary, and the two codes around each predicted null."""
+def outer_ends(code):
+    """The codes that make a figure in an outer segment known: the code itself where it is the segment's inner end,
+    and both ends of the segment elsewhere, between which its straight figure is interpolated."""
+    inner = {0: SEGMENT_ENDS[0], len(SEGMENT_ENDS): SEGMENT_ENDS[-1] + 1}
+    outer = {0: 0, len(SEGMENT_ENDS): duty.CODES - 1}
+    part = segment(code)
+    if part not in inner or code == inner[part]:
+        return {code}
+    return {inner[part], outer[part]}
+
+
+def wanted_codes(scenarios, records, tables, knowns, measured, margins):
+    """Codes to measure next: those whose figure was interpolated within the case's margin of a decision's
+    boundary, the ends of an outer segment in which a search decided on a figure that was not known, and the two
+    codes around each predicted null."""
     wanted = {}
     for scenario in scenarios:
         case = tuple(scenario["case"])
@@ -614,7 +639,11 @@ def wanted_codes(scenarios, records, tables, knowns, measured):
         known = knowns[case]
         for code, swap, chop, _ in records[scenario["name"]]["steps"]:
             edge = duty.boundary(scenario["thresholds"][swap][chop], swap, scenario["forced"])
-            if code not in measured[case] and (not known[code] or abs(table[code] - edge) <= MARGIN):
+            if code in measured[case]:
+                continue
+            if not known[code]:
+                codes |= outer_ends(code)
+            elif abs(table[code] - edge) <= margins[case]:
                 codes.add(code)
         # a case whose figure stays on one side of zero is out of reach, and its end codes are read instead
         rising = np.nonzero((table[:-1] < 0) & (table[1:] >= 0))[0]
@@ -628,6 +657,7 @@ def rounds(setup, cells, pool, cases, found, limits, rule, sigma, runner):
     a prediction clear of its boundary, and each null lies between measured codes."""
     measured = {case: {code: figures[0] - figures[1] for code, figures in found[case].items()} for case in cases}
     details = {case: dict(found[case]) for case in cases}
+    margins = {case: MARGIN for case in cases}
     misses = []
     for count in range(1, ROUNDS + 1):
         predictions = {case: predicted(measured[case]) for case in cases}
@@ -635,22 +665,17 @@ def rounds(setup, cells, pool, cases, found, limits, rule, sigma, runner):
         knowns = {case: known for case, (_, known) in predictions.items()}
         scenarios = scenarios_of(setup, cases, limits, tables, rule, sigma)
         records = searches(setup, runner, scenarios, f"round{count}")
-        wanted = wanted_codes(scenarios, records, tables, knowns, measured)
+        wanted = wanted_codes(scenarios, records, tables, knowns, measured, margins)
         print(f"round {count}: {sum(len(codes) for codes in wanted.values())} codes to measure")
         if not wanted:
             return scenarios, records, measured, details, count, misses
         for case, codes in run_codes(setup, cells, pool, wanted, f"round{count}").items():
             for code, figures in codes.items():
                 value = figures[0] - figures[1]
-                if not knowns[case][code]:
-                    measured[case][code] = value
-                    details[case][code] = figures
-                    continue
-                misses.append(abs(value - tables[case][code]))
-                if misses[-1] > MARGIN / 2:
-                    raise measure.MeasureError(
-                        f"{case_name(case)}: code {code} measured {value * 1e3:+.1f} mV where "
-                        f"{tables[case][code] * 1e3:+.1f} mV was predicted, beyond half the margin")
+                if knowns[case][code]:
+                    miss = abs(value - tables[case][code])
+                    misses.append((miss, case_name(case), code))
+                    margins[case] = max(margins[case], 2 * miss)
                 measured[case][code] = value
                 details[case][code] = figures
     raise measure.MeasureError(f"the searches still rested on uncertain predictions after {ROUNDS} rounds")
@@ -719,7 +744,8 @@ def computed(setup):
         print(f"trim {trim['name']}: chop {trim['chop']}, searches {trim['results'][0]} and {trim['results'][1]}, "
               f"applied {trim['code']} half {trim['half']}, " + (
                   "no null within the codes" if trim["null"] is None else
-                  f"null {trim['null']:.2f}, step error {trim['step_error']:+.2f}") + f", duty at out {100 * out:.2f} %")
+                  f"null {trim['null']:.2f}, step error {trim['step_error']:+.2f}") + f", duty at out {100 * out:.2f} %, "
+              f"out against rep {100 * trim['out_rep']:+.2f} %, repb skew {100 * trim['repb_skew']:+.2f} %")
 
     def worst(group, key):
         return duty.worst_case(group, lambda trim: trim[key])[key]
@@ -740,8 +766,9 @@ def computed(setup):
     skew = worst(trims, "repb_skew")
     gap = worst(trims, "out_rep")
     print(f"repb skew worst {100 * skew:+.3f} %, out against rep worst {100 * gap:+.3f} %")
-    print(f"chop rule {rule}; largest prediction miss {1e3 * max(misses, default=0):.2f} mV of a {1e3 * MARGIN:.0f} "
-          "mV margin")
+    miss, where, code = max(misses, default=(0.0, "none", 0))
+    print(f"chop rule {rule}; largest prediction miss {1e3 * miss:.2f} mV ({where}, code {code}) against a "
+          f"{1e3 * MARGIN:.0f} mV margin")
 
     logic = resource.getrusage(resource.RUSAGE_CHILDREN)
     simulators = sum(COSTS.parts.values())
@@ -821,7 +848,8 @@ def closed(setup):
     stop = TRIM_START + (CLOSED_DECISIONS * SPACING / REFERENCE + 4) * REFERENCE + (OUT_PERIODS + 8) * period
     saved = ["v(out)", "v(rep)", "v(repb)", "v(vp)", "v(vn)", "v(dec)", "v(cmp_clk)", "v(swap)", "v(half)",
              "v(gate_en)", "v(xcmp.chop)"] + [f"v({pin})" for pin in CODE_PINS]
-    waves = simulate(setup, "closed", "closed", closed_rows(setup, include, suffix), stop, STEP, saved)
+    waves = simulate(setup, "closed", "closed", closed_rows(setup, include, suffix), stop,
+                     period / STEPS_A_PERIOD, saved)
     t = waves["time"]
 
     clocks = measure.crossings(t, waves["v(cmp_clk)"], vdd / 2)

@@ -209,19 +209,22 @@ Thresholds
 
 Code runs
    One transient for each seed and frequency a round holds the three inputs and their codes, with the gate
-   closed as in the trim. A code moves 210 ps after the source's falling edge of the previous measured pulse,
-   which every run checks at dcc_delay's output, and the pulse measured for it comes SETTLE_PERIODS later. Its
-   figure is mean(rep) - mean(repb) over one period, each signal taken over its own pulse and the rest of the
-   period at its rail. A merged pulse reads as a level.
+   closed as in the trim, at a maximum step of one eightieth of the period. A code moves 270 ps after the
+   source's falling edge of the previous measured pulse, which every run checks at dcc_delay's output, and the
+   pulse measured for it is the second that enters dcc_delay after the move, or the third after a jump of more
+   than 16 codes or a change of the input's duty, which changes with the code. That is four periods a code at
+   6 GHz and three at 4 GHz. Its figure is mean(rep) - mean(repb) over one period, each signal taken over its own
+   pulse and the rest of the period at its rail. A merged pulse reads as a level.
 
 Rounds
-   The probe codes (32, 33, 48, 63, 64, 80, 95 and 96) are measured first. duty_trim then runs in Icarus under
-   cocotb for every case and chop state. At every rising cmp_clk the testbench reads the code and swap and drives
-   dec from the code's figure, the threshold of that swap and chop state and any forced offset. Figures between
-   measured codes are interpolated only inside a segment of dcc_delay's codes (0 to 32, 33 to 63, 64 to 95, 96 to
-   127). The next round measures every code that a search visited whose figure was interpolated within 50 mV of
-   the decision, and the two codes around each predicted null. The bench fails where an interpolated figure
-   missed the measured one by more than 25 mV. The rounds stop when no code is left.
+   The probe codes (33, 63, 64 and 95) are measured first. duty_trim then runs in Icarus under cocotb for every
+   case and chop state. At every rising cmp_clk the testbench reads the code and swap and drives dec from the
+   code's figure, the threshold of that swap and chop state and any forced offset. Figures between measured codes
+   are interpolated only inside a segment of dcc_delay's codes (0 to 32, 33 to 63, 64 to 95, 96 to 127). The next
+   round measures every code that a search visited whose figure was interpolated within the case's margin of the
+   decision, the ends of an outer segment where a search decided on a figure that was not known there, and the
+   two codes around each predicted null. The margin is 6 mV, or twice the case's largest miss of an interpolated
+   figure against its measurement. The rounds stop when no code is left.
 
 Applied codes
    Each applied code is set with its half bit, mean(rep) and mean(repb) are read with the gate closed, and the

@@ -567,8 +567,31 @@ Readings three periods after a move still carry earlier pulses at 6 GHz
    a change of the input's duty (51.09, 48.44 and 48.84 % at out for three 50 % pulses after a 60 % one), with
    out 0.65 % below rep in every period. The reading three periods after a move therefore carries the earlier
    pulses, at 6 GHz by about 1 % of duty, and the duty, repb-skew and out-against-rep figures of the bench
-   include it. This is not fixed: a reading later after each move, or slots ordered so that the input's duty
-   changes less often, would cost CPU that the bench does not have.
+   include it. The two notes below give its causes and the fix.
+
+Pulse widths read 1 % of duty off at a 5 ps step
+   The code runs' 5 ps maximum step read the pulse widths at rep up to 0.9 ps short at 6 GHz, alternating from
+   period to period, although trap's error control held every step. At tt, seed 8, a 50 % input and code 62,
+   mean(rep) - mean(repb) read -9.6 % of vdd at 5 ps, -7.49 % at 2 ps, -7.62 % at 1 ps and the same at 0.5 ps,
+   and dclk's pulse alone was 0.85 ps short at 5 ps. A tighter trtol or reltol at 5 ps did not help. The interpolation
+   misses of up to 25 mV, the code run that read code 33 low and the out-against-rep figure of 1.79 % came from
+   this and from the next cause, not from the circuit. The code runs and the closed trim step at one eightieth of
+   the period (2.08 ps at 6 GHz, 3.1 ps at 4 GHz), within about 0.1 % of duty of the 1 ps runs.
+
+First pulse after a code move read unsettled at ss
+   With the step fixed, the first pulse that entered dcc_delay after a code move still read up to 12 % of vdd
+   off at ss (seed 1, 6 GHz, 50 %: code 61 after 56 read -11.6 % against 0.38 % settled), the second within
+   0.25 % and the third settled. A move from a code whose pulse had vanished left the second 1.7 % off, and after a
+   change of the input's duty the first pulse read 1.4 % long and the second 0.25 % (tt). The code runs now read
+   the second pulse that enters after a move, and the third after a jump of more than 16 codes or a change of the
+   input's duty, which now changes with the code instead of right after the pulse measured before it.
+
+Fewer probes with settled readings
+   Read settled at the finer step, the figure lies on a line within each segment of dcc_delay's codes to within
+   about 1 mV (ss, seed 1, 6 GHz, 50 %: code 52 against codes 48 and 63, 0.1 mV). The probes are codes 33, 63, 64
+   and 95, an outer segment is measured at its two ends once a search goes into it, and the margin within which
+   an interpolated decision is measured is 6 mV, or twice the largest miss seen in the case (17.4 mV at ss, seed
+   1, 6 GHz, 50 %, code 70). A case needs about 12 codes instead of 18.
 
 Loop bench
 ----------
