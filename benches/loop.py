@@ -587,7 +587,7 @@ def ring_start_deck(setup, band, vctrl, start, step, shunt=False):
             "Cw_div div 0 {cwire}", "Cw_vctrl vctrl 0 {cwire}",
             # the operating point is solved with the ring's and prescaler's nodes held by .ic, as in the block
             # decks; under uic the ring's inner nodes start at zero, and at ff the run stopped in its first 150 ps
-            *start, ".save all"]
+            *start, ".options klu", ".save all"]
     if shunt:
         # a 1 GOhm shunt on every node, as dcc_delay's varactors need in the divider deck at ff, moved the ring
         # by about 400 ppm at tt, so it serves only where the operating point fails without it
@@ -658,6 +658,7 @@ def whole_deck(setup, band, gain, vctrl, vmid, en_at, reference, stop, saved, st
              # ring ran 3 % slow for its first 0.5 ns and came 66 ps late to its first div edge (tt)
              f".ic v(vctrl)={vctrl:.6f} v(xtop.xfilter.{mid})={vmid:.6f}",
              f".ic v(xtop.vp)={vdd / 2:g} v(xtop.vn)={vdd / 2:g}", *start,
+             ".options klu",
              ".save " + " ".join(saved)]
     return rows, f".tran 1p {stop:.6e} 0 {step:.4g}"
 
