@@ -677,7 +677,7 @@ def in_lock(setup, params, band, gain, scale, settled, ring_run):
 
     # the ring and divider start where the ring start deck was DIV_LEAD before a div edge; the next div edge
     # follows one period later at the frequency that the fit gives for the settled vctrl
-    ring_waves, ring_start, ring_frequency, ring_vctrl = ring_run
+    ring_waves, ring_start, ring_frequency, ring_vctrl, ring_step = ring_run
     curve = ring_curve(params, band, scale).tuning[band]
     expected = ring_frequency * curve(vctrl) / curve(ring_vctrl)
     first = DIV_LEAD + RATIO / expected - offset
@@ -688,7 +688,10 @@ def in_lock(setup, params, band, gain, scale, settled, ring_run):
     start = quiescent(setup, "rest_start", band, gain, vctrl) + ic_rows(running_deck_state(ring_waves, ring_start))
     saved = SAVED + [f"v(xtop.xfilter.{blocks.inner_node(setup)})"]
     title = "whole transistor deck started in lock, then a reference phase step"
-    for step in (deck_step(setup), blocks.RING_STEP):
+    # the whole deck starts at the ring start deck's step, because a step that stopped that deck stops this one
+    # as well, after about 75 s of CPU at ff
+    steps = [step for step in (deck_step(setup), blocks.RING_STEP) if step <= ring_step]
+    for step in steps:
         rows, analysis = whole_deck(setup, band, gain, vctrl, vmid, first - EN_LEAD, reference_rows(setup, rises),
                                     stop, saved, start, step)
         try:
@@ -821,7 +824,7 @@ def main():
         ring_waves, ring_step = ring_job.result()
     ring_start, ring_frequency = start_from_ring(setup, ring_waves)
     scale = ring_frequency / ring_curve(params, band, 1.0).tuning[band](lock)
-    ring_run = (ring_waves, ring_start, ring_frequency, lock)
+    ring_run = (ring_waves, ring_start, ring_frequency, lock, ring_step)
     figures |= {"fitted_lock_vctrl_v": lock, "deck_scale_ppm": (scale - 1) * 1e6,
                 "ring_start_step_ps": ring_step * 1e12}
     figures |= pumped
