@@ -702,6 +702,53 @@ Whole deck slower with the corrector's third-attempt cells
    time-out is 60 minutes, which no clean-clone sign-off has run yet, and the whole deck's cost with these cells
    is not reduced yet.
 
+Whole deck on KLU
+   With the stock ngspice build the loop bench took 1177 s of CPU at tt at 283aa46. The whole deck took 613 s of
+   it, the settling run 432 s, the pulse decks 39 s, the two ring start decks 34 s and the block decks with the
+   steady pump deck about 40 s. The whole deck holds about 600 BSIM-CMG devices and stays at its maximum step of
+   4 ps (50 steps a ring cycle) for nearly all of its 85 ns (22442 points at tt). Its cost is the devices'
+   evaluation and the matrix solve at every point, and neither its step nor its length can be cut. The whole deck
+   now solves with ``.options klu``, and so do the ring start decks, because they must time the ring as the whole
+   deck does. The settling run used KLU already, and its points are set by the PFD's windows.
+
+   At ff the ring start deck stops at 4 ps and at 2.5 ps, and runs at 2.5 ps with the shunt. The whole deck then
+   stopped at 4 ps as well, after 75 s of CPU, before it ran again at 2.5 ps. It now starts at the step at which
+   the ring start deck ran.
+
+   The table gives the stock build's CPU seconds before and after. Before is 283aa46, from a run of the bench alone
+   at tt and from a clean-clone sign-off at ss and ff. After is f588b2c (KLU) at tt and 5dfc7ee (KLU and the step)
+   at ss and ff, which differ only where the ring start deck stops at 4 ps. Every run shared the machine with other
+   sign-offs at a load of 13 to 17 on 8 cores, and the unchanged settling run moved by up to 22 % between runs, so
+   only the whole deck's figures compare closely.
+
+   ==============  ========  ========  ========  ========  ========  ========
+   deck            tt        tt        ss        ss        ff        ff
+                   before    after     before    after     before    after
+   ==============  ========  ========  ========  ========  ========  ========
+   whole deck      613       518       493       422       950       682
+   settling run    432       450       706       570       254       197
+   bench (cpu_s)   1177      1071      1314      1127      1409      1068
+   ==============  ========  ========  ========  ========  ========  ========
+
+   The whole deck at ff before is the 4 ps run that stopped (75 s) and the 2.5 ps run (875 s). At tt KLU took
+   the whole deck from 613 to 518 s, and a run of the same deck by hand with KLU took 518 s as well. The loop
+   rows' figures moved only by the solver's rounding, which moves the time points (22442 against 22441 at tt
+   and 35235 against 35250 at ff):
+
+   ======================  ========  ========  ========  ========  ========  ========
+   figure                  tt        tt        ss        ss        ff        ff
+                           before    after     before    after     before    after
+   ======================  ========  ========  ========  ========  ========  ========
+   grid_error_ps           2.493     2.399     0.439     0.439     1.294     1.275
+   count_errors            0         0         0         0         0         0
+   correction_right_sign   1         1         1         1         1         1
+   agreement_pct           1.649     1.296     0.294     0.294     1.330     1.332
+   power_mw                2.1897    2.1907    1.9028    1.9028    2.6267    2.6257
+   deck_against_fit_ppm    -10.17    -10.20    41.08     41.08     49.42     49.42
+   ======================  ========  ========  ========  ========  ========  ========
+
+   The settling run now costs more than the whole deck at ss and nearly as much at tt.
+
 Spur bench
 ----------
 
