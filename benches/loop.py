@@ -587,7 +587,7 @@ def ring_start_deck(setup, band, vctrl, start, step, shunt=False):
             "Cw_div div 0 {cwire}", "Cw_vctrl vctrl 0 {cwire}",
             # the operating point is solved with the ring's and prescaler's nodes held by .ic, as in the block
             # decks; under uic the ring's inner nodes start at zero, and at ff the run stopped in its first 150 ps
-            *start, ".save all"]
+            *start, ".options klu", ".save all"]
     if shunt:
         # a 1 GOhm shunt on every node, as dcc_delay's varactors need in the divider deck at ff, moved the ring
         # by about 400 ppm at tt, so it serves only where the operating point fails without it
@@ -658,6 +658,7 @@ def whole_deck(setup, band, gain, vctrl, vmid, en_at, reference, stop, saved, st
              # ring ran 3 % slow for its first 0.5 ns and came 66 ps late to its first div edge (tt)
              f".ic v(vctrl)={vctrl:.6f} v(xtop.xfilter.{mid})={vmid:.6f}",
              f".ic v(xtop.vp)={vdd / 2:g} v(xtop.vn)={vdd / 2:g}", *start,
+             ".options klu",
              ".save " + " ".join(saved)]
     return rows, f".tran 1p {stop:.6e} 0 {step:.4g}"
 
@@ -676,7 +677,7 @@ def in_lock(setup, params, band, gain, scale, settled, ring_run):
 
     # the ring and divider start where the ring start deck was DIV_LEAD before a div edge; the next div edge
     # follows one period later at the frequency that the fit gives for the settled vctrl
-    ring_waves, ring_start, ring_frequency, ring_vctrl = ring_run
+    ring_waves, ring_start, ring_frequency, ring_vctrl, ring_step = ring_run
     curve = ring_curve(params, band, scale).tuning[band]
     expected = ring_frequency * curve(vctrl) / curve(ring_vctrl)
     first = DIV_LEAD + RATIO / expected - offset
@@ -687,7 +688,10 @@ def in_lock(setup, params, band, gain, scale, settled, ring_run):
     start = quiescent(setup, "rest_start", band, gain, vctrl) + ic_rows(running_deck_state(ring_waves, ring_start))
     saved = SAVED + [f"v(xtop.xfilter.{blocks.inner_node(setup)})"]
     title = "whole transistor deck started in lock, then a reference phase step"
-    for step in (deck_step(setup), blocks.RING_STEP):
+    # the whole deck starts at the ring start deck's step, because a step that stopped that deck stops this one
+    # as well, after about 75 s of CPU at ff
+    steps = [step for step in (deck_step(setup), blocks.RING_STEP) if step <= ring_step]
+    for step in steps:
         rows, analysis = whole_deck(setup, band, gain, vctrl, vmid, first - EN_LEAD, reference_rows(setup, rises),
                                     stop, saved, start, step)
         try:
@@ -820,7 +824,7 @@ def main():
         ring_waves, ring_step = ring_job.result()
     ring_start, ring_frequency = start_from_ring(setup, ring_waves)
     scale = ring_frequency / ring_curve(params, band, 1.0).tuning[band](lock)
-    ring_run = (ring_waves, ring_start, ring_frequency, lock)
+    ring_run = (ring_waves, ring_start, ring_frequency, lock, ring_step)
     figures |= {"fitted_lock_vctrl_v": lock, "deck_scale_ppm": (scale - 1) * 1e6,
                 "ring_start_step_ps": ring_step * 1e12}
     figures |= pumped
