@@ -54,13 +54,13 @@ GRID_SPACING, GRID_BEFORE, GRID_AFTER = 10e-12, 2, 0.3e-9
 
 # Code runs: a code moves MOVE_AFTER after the source's falling edge of the pulse measured before it, which is
 # checked against dcc_delay's output in every run. At ss a falling edge leaves dcc_delay up to about 240 ps after
-# the source's, and the decoders settle within 63 ps. The first pulse that enters after a move still read up to
-# 12 % of vdd off at ss (seed 1, 6 GHz, 50 %, code 61 after 56) and the second within 0.25 %, so the pulse read is
-# the second, or the third after a jump of more than JUMP codes or a change of the input's duty. After a 60 %
-# input the first 50 % pulse read 1.4 % long and the second 0.25 % (seed 8, tt, 6 GHz).
+# the source's, and the decoders settle within 63 ps. The first pulse that enters after a move still lags the
+# settled figure by about 0.13 % of vdd for every code of the move (ss, seed 1, 6 GHz, 60 %: 2.5 % from code 64 to
+# 48, 0.3 % from 40 to 44), and the second lies within 0.15 %. The pulse read is the first after a move of at
+# most JUMP codes and the second after a larger one. After a change of the input's duty the third is read (the
+# first 50 % pulse after a 60 % input read 1.4 % long and the second 0.25 %, tt, 6 GHz).
 MOVE_AFTER = 270e-12
-READ_AFTER = 1
-JUMP = 16
+JUMP = 2
 INPUT_SETTLE = 2
 LEAD_PERIODS = 3
 GATE_PERIODS = 8
@@ -68,10 +68,10 @@ GATE_PERIODS = 8
 DELAY_SLACK = 25e-12
 # A 5 ps maximum step read pulse widths at rep up to 0.9 ps short and alternating from period to period, 1 % of
 # duty at 6 GHz (seed 8, tt, code 62: -9.6 % of vdd against -7.49 % at 2 ps and -7.62 % at 1 ps). Eighty steps a
-# period keep every figure within about 0.1 % of duty of a 1 ps run.
+# period keep every figure within about 0.2 % of duty of a 1 ps run.
 STEPS_A_PERIOD = 80
 SOURCE_START = 0.2e-9
-TAIL = 0.4e-9
+TAIL = 0.3e-9
 
 # Rounds: probe codes first, then the codes that the RTL's searches visit where the figure was not interpolated
 # or lies within the case's margin of the decision's boundary, and the two codes around the predicted null.
@@ -407,9 +407,7 @@ def slot_layout(frequency, closed, opened):
         move = SOURCE_START + (last + highs[last]) * period + MOVE_AFTER
         entering = int(np.ceil((move - SOURCE_START) / period - 1e-6))
         highs += [highs[last]] * (entering - len(highs))
-        after = READ_AFTER
-        if abs(slot[1] - code) > JUMP:
-            after += 1
+        after = 1 if abs(slot[1] - code) > JUMP else 0
         if slot[0] != highs[last]:
             after = max(after, INPUT_SETTLE)
         if number == len(closed):

@@ -211,9 +211,9 @@ Code runs
    One transient for each seed and frequency a round holds the three inputs and their codes, with the gate
    closed as in the trim, at a maximum step of one eightieth of the period. A code moves 270 ps after the
    source's falling edge of the previous measured pulse, which every run checks at dcc_delay's output, and the
-   pulse measured for it is the second that enters dcc_delay after the move, or the third after a jump of more
-   than 16 codes or a change of the input's duty, which changes with the code. That is four periods a code at
-   6 GHz and three at 4 GHz. Its figure is mean(rep) - mean(repb) over one period, each signal taken over its own
+   pulse measured for it is the first that enters dcc_delay after a move of one or two codes, the second after a
+   larger move and the third after a change of the input's duty, which changes with the code. A code therefore
+   takes three or four periods at 6 GHz and two or three at 4 GHz. Its figure is mean(rep) - mean(repb) over one period, each signal taken over its own
    pulse and the rest of the period at its rail. A merged pulse reads as a level.
 
 Rounds

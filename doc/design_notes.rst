@@ -576,15 +576,18 @@ Pulse widths read 1 % of duty off at a 5 ps step
    and dclk's pulse alone was 0.85 ps short at 5 ps. A tighter trtol or reltol at 5 ps did not help. The interpolation
    misses of up to 25 mV, the code run that read code 33 low and the out-against-rep figure of 1.79 % came from
    this and from the next cause, not from the circuit. The code runs and the closed trim step at one eightieth of
-   the period (2.08 ps at 6 GHz, 3.1 ps at 4 GHz), within about 0.1 % of duty of the 1 ps runs.
+   the period (2.08 ps at 6 GHz, 3.1 ps at 4 GHz), within about 0.2 % of duty of the 1 ps runs (0.39 % of vdd in
+   mean(rep) - mean(repb) at ff, 4 GHz, seed 2).
 
-First pulse after a code move read unsettled at ss
-   With the step fixed, the first pulse that entered dcc_delay after a code move still read up to 12 % of vdd
-   off at ss (seed 1, 6 GHz, 50 %: code 61 after 56 read -11.6 % against 0.38 % settled), the second within
-   0.25 % and the third settled. A move from a code whose pulse had vanished left the second 1.7 % off, and after a
-   change of the input's duty the first pulse read 1.4 % long and the second 0.25 % (tt). The code runs now read
-   the second pulse that enters after a move, and the third after a jump of more than 16 codes or a change of the
-   input's duty, which now changes with the code instead of right after the pulse measured before it.
+Readings after a code move or a change of input
+   With the step fixed, the first pulse that enters dcc_delay after a code move still lags the settled figure by
+   about 0.13 % of vdd for every code of the move at ss (seed 1, 6 GHz, 60 %: 2.5 % from code 64 to 48, 0.3 % from
+   40 to 44), and a move of 31 codes towards a merging pulse left it 13 % off (64 to 95, 50 % input). The second
+   pulse lies within 0.15 % except next to a merge, and the two pulses in flight during the move read up to 6 % of
+   duty short. After a change of the input's duty the first pulse read 1.4 % long and the second 0.25 % (tt,
+   6 GHz). The code runs read the first pulse that enters after a move of one or two codes, the second after a
+   larger move and the third after a change of the input's duty, which now changes with the code instead of right
+   after the pulse measured before it.
 
 Fewer probes with settled readings
    Read settled at the finer step, the figure lies on a line within each segment of dcc_delay's codes to within
