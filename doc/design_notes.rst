@@ -593,7 +593,7 @@ Fewer probes with settled readings
    Read settled at the finer step, the figure lies on a line within each segment of dcc_delay's codes to within
    about 1 mV (ss, seed 1, 6 GHz, 50 %: code 52 against codes 48 and 63, 0.1 mV). The probes are codes 33, 63, 64
    and 95, an outer segment is measured at its two ends once a search goes into it, and the margin within which
-   an interpolated decision is measured is 6 mV, or twice the largest miss seen in the case (17.4 mV at ss, seed
+   an interpolated decision is measured is 6 mV, or twice the largest miss seen in the case (17.1 mV at ss, seed
    1, 6 GHz, 50 %, code 70). A case needs about 12 codes instead of 18.
 
 Loop bench
