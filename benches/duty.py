@@ -471,7 +471,8 @@ def code_run(setup, part, name, include, suffix, frequency, closed, opened=()):
     # the last pulse reaches rep up to 230 ps after its source edge at ss
     stop = SOURCE_START + (measured[-1] + 1) * period + TAIL
     rows = code_rows(setup, include, suffix, frequency, closed, opened)
-    waves = transient(setup, part, name, rows, stop, period / STEPS_A_PERIOD, ["v(out)", "v(rep)", "v(repb)", "v(dclk)", "v(clksrc)"])
+    saved = ["v(out)", "v(rep)", "v(repb)", "v(dclk)", "v(clksrc)"]
+    waves = transient(setup, part, name, rows, stop, period / STEPS_A_PERIOD, saved)
     t = waves["time"]
     source_rises = measure.crossings(t, waves["v(clksrc)"], vdd / 2)
     # every pulse of the lead reaches each node, so the node's rises count off the source's from the start
@@ -742,8 +743,9 @@ def computed(setup):
         print(f"trim {trim['name']}: chop {trim['chop']}, searches {trim['results'][0]} and {trim['results'][1]}, "
               f"applied {trim['code']} half {trim['half']}, " + (
                   "no null within the codes" if trim["null"] is None else
-                  f"null {trim['null']:.2f}, step error {trim['step_error']:+.2f}") + f", duty at out {100 * out:.2f} %, "
-              f"out against rep {100 * trim['out_rep']:+.2f} %, repb skew {100 * trim['repb_skew']:+.2f} %")
+                  f"null {trim['null']:.2f}, step error {trim['step_error']:+.2f}") +
+              f", duty at out {100 * out:.2f} %, out against rep {100 * trim['out_rep']:+.2f} %, "
+              f"repb skew {100 * trim['repb_skew']:+.2f} %")
 
     def worst(group, key):
         return duty.worst_case(group, lambda trim: trim[key])[key]

@@ -263,8 +263,16 @@ Forced offset
      - Codes measured, rounds, and the CPU time of the bench and its simulators
 
 The detector's ripple is not simulated, because the searches decide on the settled means. ``make duty-closed``
-builds the closed trim, the whole corrector on transistors with duty_trim in Icarus through d_cosim (seed 1,
-4 GHz, a 40 % input, tt, about 70 CPU minutes). It has not been run on this design.
+runs the closed trim, the whole corrector on transistors with duty_trim in Icarus through d_cosim (seed 1,
+4 GHz, a 40 % input, tt, chop state 0). Its searches ended on codes 109 and 83 and it applied 96 with the half
+step, which left 49.98 % at out (0.12 % from period to period). The duty bench gives the same case searches of
+109 and 84, code 97 and 50.09 % at out, one step apart in the second search's last decision. The closed run took
+1206 s of CPU on this machine's faster ngspice build, and about four times that on the stock build.
+
+A broken copy shows each new row failing. With one-fin drivers on dcc_delay's largest shortening varactors the
+outpath bench gave a code settling time of 789 ps at ss (row dcc_code_settle, at most 100 ps), and with the
+detector's resistors at 400 kOhm the duty bench gave a kick of 13.2 mV at tt (row duty_kick, at most 1 mV). A
+four-fin half-step varactor gave a half step of 0.93 % (row half_step, at most 0.3 %).
 
 Results
 -------

@@ -156,6 +156,7 @@ sharing the machine's 8 cores, against the plan's budget a run:
 | spur | 240 s | | 71 s | |
 | logic | 120 s | 35 s | | |
 | loop | 900 s | 748 s | 956 s | 874 s |
+| duty | 420 s | | | |
 
 Every bench but the loop bench at ss (956 s against 900 s) kept its own budget in this run, and the benches
 together took 68 CPU minutes against the 123 that their budgets add up to. The CPU times depend on the load of
