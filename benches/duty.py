@@ -609,8 +609,7 @@ def scenarios_of(setup, cases, limits, tables, rule, sigma):
 
 def null_or_none(figures):
     """The null code, or None where the figure stays on one side of zero over every code."""
-    values = [figures[code] for code in sorted(figures)]
-    if min(values) >= 0 or max(values) < 0:
+    if min(figures.values()) >= 0 or max(figures.values()) < 0:
         return None
     return duty.null_code(figures)
 

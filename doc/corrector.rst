@@ -277,7 +277,7 @@ four-fin half-step varactor gave a half step of 0.93 % (row half_step, at most 0
 Results
 -------
 
-The duty bench at tt, ss and ff in the sign-off of commit 898264d, on the transistor-level schematic:
+The duty bench at tt, ss and ff in the clean-clone sign-off of commit 9c0f18b, on the transistor-level schematic:
 
 .. list-table:: Duty bench, schematic transistors
    :header-rows: 1
@@ -288,9 +288,9 @@ The duty bench at tt, ss and ff in the sign-off of commit 898264d, on the transi
      - ss
      - ff
    * - error_pct (locked row duty, at most 2)
-     - 1.79
-     - 7.24
-     - 0.95
+     - 0.63
+     - 8.24
+     - 0.71
    * - end_codes (at most 0)
      - 0
      - 4
@@ -300,24 +300,33 @@ The duty bench at tt, ss and ff in the sign-off of commit 898264d, on the transi
      - 0.25
      - 0.25
    * - repb_skew_pct (at most 0.3)
-     - 0.33
-     - 0.31
-     - 0.14
-   * - out_rep_pct (at most 0.6)
-     - 1.79
-     - 3.40
-     - 1.06
-   * - forced_error_pct
-     - 0.26
-     - 0.29
+     - 0.17
      - 0.23
+     - 0.12
+   * - out_rep_pct (at most 0.6)
+     - 0.47
+     - 0.85
+     - 0.43
+   * - forced_error_pct
+     - 0.18
+     - 0.13
+     - 0.26
    * - worst step error at 4 and 6 GHz (steps)
-     - -1.58, +3.03
-     - -0.87, +2.24
-     - +0.83, -0.75
+     - -0.81, +0.89
+     - -0.59, +0.68
+     - -1.07, -0.88
+   * - codes measured, rounds
+     - 602, 4
+     - 651, 4
+     - 586, 4
+   * - cpu_s (stock ngspice)
+     - 1183
+     - 1377
+     - 1459
 
 The duty row misses at ss by one case. Seed 7 at 6 GHz with a 40 % input lies out of dcc_delay's reach, its
-searches end on code 127 and out is left at 42.76 %, while every other trim at ss lies within 1.44 %. The
-out-against-rep and repb-skew rows miss their shares of the budget in the bench, which reads each code three
-periods after a move while the corrector's pulses at 6 GHz still carry earlier ones. The three attempts and their
-analysis are in ``doc/attempts/duty-1.rst`` to ``duty-3.rst``, and the missed rows stand in signoff/pending.
+searches end on code 127 and out is left at 41.76 %, while every other trim at ss lies within 0.60 %. At the
+crossings the same case is in reach at ss_cold (doc/crossings.rst). The pin against the replica misses its share
+at ss in that case (0.85 % at code 127) and for seed 8 at 6 GHz (0.76 to 0.78 % at every input), whose trimmed
+duty at out still lies within 49.40 to 49.53 %. The three attempts and their analysis are in
+``doc/attempts/duty-1.rst`` to ``duty-3.rst``, and the missed rows stand in signoff/pending.

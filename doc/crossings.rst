@@ -208,12 +208,37 @@ Duty bench at two crossings
 
 ``make crossings-duty`` runs the duty bench at ss_cold and ff_hot_low, the crossings that hold the slowest and
 the fastest comparator and detector, and writes the table below. Its figures come from the transistor-level
-schematic.
+schematic (runs at commit f73b8d5 on the stock ngspice build, three benches at once). The trim meets the duty
+row at both, and at ss_cold seed 7 with a 40 % input at 6 GHz is within reach (code 106), unlike at ss. The pin
+against the replica misses its 0.6 % share by 0.03 and 0.05 points, as it does at ss.
 
 .. begin duty figures
+
+duty bench
+~~~~~~~~~~
+
++----------------+-------------+------+--------------------------+--------------------------+
+| Row            | Limit       | Unit | ss_cold                  | ff_hot_low               |
++================+=============+======+==========================+==========================+
+| duty           | at most 2   | %    | 0.7393 (+1.26)           | 0.4753 (+1.52)           |
++----------------+-------------+------+--------------------------+--------------------------+
+| duty_end_codes | at most 0   |      | 0 (+0)                   | 0 (+0)                   |
++----------------+-------------+------+--------------------------+--------------------------+
+| duty_kick      | at most 1   | mV   | 0.2497 (+0.75)           | 0.2496 (+0.75)           |
++----------------+-------------+------+--------------------------+--------------------------+
+| duty_repb_skew | at most 0.3 | %    | 0.1802 (+0.12)           | 0.2103 (+0.0897)         |
++----------------+-------------+------+--------------------------+--------------------------+
+| duty_out_rep   | at most 0.6 | %    | 0.6283 (-0.0283, missed) | 0.6546 (-0.0546, missed) |
++----------------+-------------+------+--------------------------+--------------------------+
 
 .. end duty figures
 
 .. begin duty cpu
+
++-------+---------+------------+
+| Bench | ss_cold | ff_hot_low |
++=======+=========+============+
+| duty  | 883     | 764        |
++-------+---------+------------+
 
 .. end duty cpu

@@ -436,7 +436,7 @@ Mismatch after the split within its budget
    on the transistor-level schematic at 9315eea). The budget is 0.3 % for the skew and 0.6 % for the pin at ss
    and 6 GHz.
 
-   ==========  ==================  ==========
+   ==========  ==================  =================
    run         skew sd/worst (%)   pin sd/worst (%)
    ==========  ==================  =================
    tt, 6 GHz   0.06 / +0.09        0.21 / +0.33
@@ -448,7 +448,7 @@ Mismatch after the split within its budget
    The pin's margin at ss is set by the two switch PMOS devices (seeds 6 and 7), as in the note above. The
    larger chain and stages raise the supply power of the same deck (dcc_delay, out_buffer and duty_detector at
    tt and 6 GHz with the gate open) from 0.60 mW at c13d1ca to 1.18 mW.
-=======
+
 Chop state alternating with each decision
    duty_trim now clocks the comparator once a decision, and the chop_comparator in this tree still toggles its chop
    state on every falling clock edge, so both searches see the latch offset in the same alternating order and
@@ -542,6 +542,11 @@ Duty bench over its CPU budget
    near each of its four crossings (two searches in each of two chop states), because figures interpolated across
    dcc_delay's carries miss by up to 25 mV at ss and a decision nearer than the 50 mV margin is measured. This is
    not fixed.
+
+   With settled readings at eighty steps a period, four probes and a 6 mV margin the bench measures about 600
+   codes a corner and takes 1183, 1377 and 1459 s of CPU at tt, ss and ff on the stock build (9c0f18b). The
+   finer step costs about twice the time points a code, and the fewer codes pay for most of it. This is still
+   three times the plan and stands in signoff/pending.
 
 Code moved before the pulse had left the twelve-stage dcc_delay
    At ss the first code run stopped (seed 1, 4 GHz, 60 % input, code 95), because the pulse before a move left
@@ -724,9 +729,9 @@ Whole deck slower with the corrector's third-attempt cells
    ss and ff it had not finished after the default 30 minutes, so its rows gave no value there. The whole deck
    holds the corrector, and dcc_delay grew from 88 to 114 transistors and out_buffer's last stages and chain to
    slvt devices of up to 768 fins, while the duty bench's nine simulators shared the machine. A time-out of 20
-   minutes, shorter than the default, then stopped the bench at every corner in the sign-off at af1bc3e. The
-   time-out is 60 minutes, which no clean-clone sign-off has run yet, and the whole deck's cost with these cells
-   is not reduced yet.
+   minutes, shorter than the default, then stopped the bench at every corner in the sign-off at af1bc3e. With a
+   time-out of 60 minutes and the whole deck on KLU (next note) the bench finished at every corner in the
+   clean-clone sign-off at 9c0f18b, in 1041 to 1193 s of CPU on the stock build against 900 s planned.
 
 Whole deck on KLU
    With the stock ngspice build the loop bench took 1177 s of CPU at tt at 283aa46. The whole deck took 613 s of

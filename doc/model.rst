@@ -100,9 +100,9 @@ Interfaces
 Linear loop
 -----------
 
-The open-loop gain is G(s) = Icp |Kvco| Z(s) exp(-s Td) / (N s), with Icp the mean of the up and down currents at
+The open-loop gain is G(s) = Icp abs(Kvco) Z(s) exp(-s Td) / (N s), with Icp the mean of the up and down currents at
 N and k, Z(s) the filter's impedance and Td = 1 / (2 fref) for the sampling delay. The bandwidth is the frequency
-at which |G / (1 + G)| falls to 1 / sqrt(2), and the phase margin is read where |G| = 1. Kvco is the slope of the
+at which abs(G / (1 + G)) falls to 1 / sqrt(2), and the phase margin is read where abs(G) = 1. Kvco is the slope of the
 measured tuning curve of the chosen band at the vctrl where the model settled in lock.
 
 Model bench
@@ -178,7 +178,7 @@ the chosen band needs for N x fref.
    * - ``nN_kvco_est_ghz``, ``nN_kvco_ghz``, ``nN_kvco_error_pct``
      - The Kvco estimate from D against the slope of the tuning curve at the lock point
    * - ``nN_gk_ghz``
-     - g x |Kvco| at the lock point
+     - g x abs(Kvco) at the lock point
    * - ``n20_gate_time_us``
      - Time from the release of reset to gate_en after the duty trim
    * - ``preset_settle_ns``, ``model_preset_settle_ns``
@@ -216,7 +216,7 @@ The bench exits non-zero when a simulation fails, a fit fails, or the RTL does n
 Calibration target
 ------------------
 
-The logic picks g so that g x D x N / M is nearest T, which sets g x |Kvco| near K_target = T x fref / (64 x 0.15 V).
+The logic picks g so that g x D x N / M is nearest T, which sets g x abs(Kvco) near K_target = T x fref / (64 x 0.15 V).
 ``python -m model.calibration RUN/params.json ...`` takes the fitted blocks of model bench runs and finds the T whose
 bandwidth span over every corner, N, band that the search can keep, and count difference off by up to 2 either way
 sits in the middle of 3 to 8 MHz on a log scale.

@@ -12,7 +12,7 @@ charge on the filter, because vctrl's response to the small change of the pump's
 mix lies more than one span outside the two runs, the centre moves to the offset that they give, at most four
 times. Each run settles for two reference cycles and measures two, at a 5 ps maximum step. vctrl's harmonics
 are Fourier sums over the measured cycles, and the spur of harmonic k is the narrow-band FM sideband
-20 log10(|Kvco| Vk / (2 k fref)), with Vk its peak amplitude. The row ref_spur takes the worse ratio at ss, and
+20 log10(abs(Kvco) Vk / (2 k fref)), with Vk its peak amplitude. The row ref_spur takes the worse ratio at ss, and
 the row spur_reset_pulse holds the PFD's reset pulse in the same runs to 30 to 60 ps.
 
 .. list-table:: Spur bench, schematic transistors

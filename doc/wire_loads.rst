@@ -154,10 +154,9 @@ run (N = 16) stopped with "timestep too small" 6 ns in, naming the bias's pm1, s
 This is the marginal stop at the bench's 5 ps maximum step at ff that the design notes record under Spur
 bench. The 1x run at ff went through at 5 ps.
 
-The duty bench costs 20 to 40 minutes of CPU a corner, so only its 1x runs at the locked corners (``make duty``,
-the runs of ``doc/corrector.rst``) are tabulated, and the 2x runs were not made. The duty row already misses at
-1x, at 2.25 % at tt and 2.56 % at ff, and the 1x run at ss stopped in its span step after every trim, at 2.57 %
-(``doc/attempts/duty-1.rst``). ``make wire2`` runs the duty bench at both loads.
+The duty rows of the table above come from the corrector's first design (``doc/attempts/duty-1.rst``), whose
+run at ss stopped. The present corrector's duty bench at 1x and 2x is tabulated under Duty bench at 1x and 2x
+below.
 
 The osc and model runs were made on the hand-written cell netlists at commit 6743d0a, and the gate and spur
 runs on the netlists that xschem writes from the schematics. The crossings study found the two kinds equal
@@ -175,12 +174,38 @@ Duty bench at 1x and 2x
 -----------------------
 
 ``make wire2-duty`` runs the duty bench at tt, ss and ff and at their doubled corners and writes the table
-below, from the transistor-level schematic.
+below, from the transistor-level schematic (runs at commit f73b8d5 on the stock ngspice build, three benches at
+once). The 2x figures equal the 1x ones, because no node of the duty bench's decks carries cwire_fast. The
+corrector's cells put cwire on their nodes, and a source with two inverters stands in for the ring, whose output
+is the cwire_fast node that dcc_delay loads. The study therefore says nothing of the corrector's own wiring.
 
 .. begin duty figures
+
+duty bench
+~~~~~~~~~~
+
++----------------+-------------+------+-----------------+-----------------+------------------------+------------------------+-----------------+-----------------+
+| Row            | Limit       | Unit | tt 1x           | tt 2x           | ss 1x                  | ss 2x                  | ff 1x           | ff 2x           |
++================+=============+======+=================+=================+========================+========================+=================+=================+
+| duty           | at most 2   | %    | 0.6285 (+1.37)  | 0.6285 (+1.37)  | 8.236 (-6.24, missed)  | 8.236 (-6.24, missed)  | 0.7123 (+1.29)  | 0.7123 (+1.29)  |
++----------------+-------------+------+-----------------+-----------------+------------------------+------------------------+-----------------+-----------------+
+| duty_end_codes | at most 0   |      | 0 (+0)          | 0 (+0)          | 4 (-4, missed)         | 4 (-4, missed)         | 0 (+0)          | 0 (+0)          |
++----------------+-------------+------+-----------------+-----------------+------------------------+------------------------+-----------------+-----------------+
+| duty_kick      | at most 1   | mV   | 0.2499 (+0.75)  | 0.2499 (+0.75)  | 0.2497 (+0.75)         | 0.2497 (+0.75)         | 0.2497 (+0.75)  | 0.2497 (+0.75)  |
++----------------+-------------+------+-----------------+-----------------+------------------------+------------------------+-----------------+-----------------+
+| duty_repb_skew | at most 0.3 | %    | 0.1679 (+0.132) | 0.1679 (+0.132) | 0.2328 (+0.0672)       | 0.2328 (+0.0672)       | 0.1205 (+0.179) | 0.1205 (+0.179) |
++----------------+-------------+------+-----------------+-----------------+------------------------+------------------------+-----------------+-----------------+
+| duty_out_rep   | at most 0.6 | %    | 0.4743 (+0.126) | 0.4743 (+0.126) | 0.847 (-0.247, missed) | 0.847 (-0.247, missed) | 0.4287 (+0.171) | 0.4287 (+0.171) |
++----------------+-------------+------+-----------------+-----------------+------------------------+------------------------+-----------------+-----------------+
 
 .. end duty figures
 
 .. begin duty cpu
+
++-------+-------+-------+-------+-------+-------+-------+
+| Bench | tt 1x | tt 2x | ss 1x | ss 2x | ff 1x | ff 2x |
++=======+=======+=======+=======+=======+=======+=======+
+| duty  | 718   | 716   | 802   | 763   | 874   | 844   |
++-------+-------+-------+-------+-------+-------+-------+
 
 .. end duty cpu

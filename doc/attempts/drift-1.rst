@@ -18,20 +18,20 @@ Results
 
 Transistor-level schematic, drift and osc benches at each corner.
 
-====================  ========  ========  ========
-Figure                tt        ss        ff
-====================  ========  ========  ========
-drift_pct (%)         1.86      2.08      0.83
-drift.margin_v (V)    0.118     0.005     0.026
-fmin (GHz)            2.48      1.72      3.79
-fmax (GHz)            8.29      6.05      11.32
-overlap_min (%)       72.2      62.0      78.0
-step_max (%)          6.48      7.04      5.85
-Kvco in lock (GHz/V)  2.28-5.83 1.91-3.89 3.27-6.65
-leak_na (nA)          17.7      10.6      17.4
-ring power (mW)       0.94      0.76      1.12
-osc cpu_s (s)         257       231       280
-====================  ========  ========  ========
+====================  =========  =========  =========
+Figure                tt         ss         ff
+====================  =========  =========  =========
+drift_pct (%)         1.86       2.08       0.83
+drift.margin_v (V)    0.118      0.005      0.026
+fmin (GHz)            2.48       1.72       3.79
+fmax (GHz)            8.29       6.05       11.32
+overlap_min (%)       72.2       62.0       78.0
+step_max (%)          6.48       7.04       5.85
+Kvco in lock (GHz/V)  2.28-5.83  1.91-3.89  3.27-6.65
+leak_na (nA)          17.7       10.6       17.4
+ring power (mW)       0.94       0.76       1.12
+osc cpu_s (s)         257        231        280
+====================  =========  =========  =========
 
 Shortfall
 ---------

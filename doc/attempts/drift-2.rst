@@ -14,21 +14,21 @@ Results
 
 Transistor-level schematic, drift and osc benches at each corner.
 
-====================  ========  ========  ========
-Figure                tt        ss        ff
-====================  ========  ========  ========
-drift_pct (%)         1.67      1.92      1.06
-drift.margin_v (V)    0.090     0.012     0.008
-fmin (GHz)            2.52      1.74      3.86
-fmax (GHz)            8.32      6.07      11.37
-overlap_min (%)       71.9      61.7      77.7
-step_max (%)          6.40      7.01      5.78
-Kvco in lock (GHz/V)  2.25-5.79 1.89-3.87 3.23-6.59
-leak_na (nA)          17.1      13.2      25.6
-ring power (mW)       0.96      0.74      1.13
-osc cpu_s (s)         316       290       340
-drift cpu_s (s)       203       195       184
-====================  ========  ========  ========
+====================  =========  =========  =========
+Figure                tt         ss         ff
+====================  =========  =========  =========
+drift_pct (%)         1.67       1.92       1.06
+drift.margin_v (V)    0.090      0.012      0.008
+fmin (GHz)            2.52       1.74       3.86
+fmax (GHz)            8.32       6.07       11.37
+overlap_min (%)       71.9       61.7       77.7
+step_max (%)          6.40       7.01       5.78
+Kvco in lock (GHz/V)  2.25-5.79  1.89-3.87  3.23-6.59
+leak_na (nA)          17.1       13.2       25.6
+ring power (mW)       0.96       0.74       1.13
+osc cpu_s (s)         316        290        340
+drift cpu_s (s)       203        195        184
+====================  =========  =========  =========
 
 Shortfall
 ---------

@@ -15,21 +15,21 @@ Results
 
 Transistor-level schematic, drift and osc benches at each corner.
 
-====================  ========  ========  ========
-Figure                tt        ss        ff
-====================  ========  ========  ========
-drift_pct (%)         1.67      1.93      1.06
-drift.margin_v (V)    0.091     0.013     0.008
-fmin (GHz)            2.52      1.74      3.86
-fmax (GHz)            8.33      6.08      11.38
-overlap_min (%)       71.4      61.1      77.7
-step_max (%)          6.38      7.003     5.67
-Kvco in lock (GHz/V)  2.25-5.82 1.89-3.89 3.23-6.61
-leak_na (nA)          20.1      10.9      30.2
-ring power (mW)       0.96      0.74      1.13
-osc cpu_s (s)         225       207       246
-drift cpu_s (s)       196       213       210
-====================  ========  ========  ========
+====================  =========  =========  =========
+Figure                tt         ss         ff
+====================  =========  =========  =========
+drift_pct (%)         1.67       1.93       1.06
+drift.margin_v (V)    0.091      0.013      0.008
+fmin (GHz)            2.52       1.74       3.86
+fmax (GHz)            8.33       6.08       11.38
+overlap_min (%)       71.4       61.1       77.7
+step_max (%)          6.38       7.003      5.67
+Kvco in lock (GHz/V)  2.25-5.82  1.89-3.89  3.23-6.61
+leak_na (nA)          20.1       10.9       30.2
+ring power (mW)       0.96       0.74       1.13
+osc cpu_s (s)         225        207        246
+drift cpu_s (s)       196        213        210
+====================  =========  =========  =========
 
 Shortfall
 ---------

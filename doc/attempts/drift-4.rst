@@ -13,21 +13,21 @@ Results
 
 Transistor-level schematic, drift bench (run a4) and osc bench (run a5) at each corner.
 
-====================  ========  ========  ========
-Figure                tt        ss        ff
-====================  ========  ========  ========
-drift_pct (%)         1.67      1.93      1.06
-drift.margin_v (V)    0.091     0.013     0.008
-fmin (GHz)            2.52      1.74      3.86
-fmax (GHz)            8.32      6.07      11.38
-overlap_min (%)       71.6      61.3      77.9
-step_max (%)          6.34      6.97      5.70
-Kvco in lock (GHz/V)  2.25-5.82 1.89-3.89 3.23-6.61
-leak_na (nA)          24.6      10.8      31.9
-ring power (mW)       0.96      0.74      1.13
-osc cpu_s (s)         213       204       233
-drift cpu_s (s)       191       198       200
-====================  ========  ========  ========
+====================  =========  =========  =========
+Figure                tt         ss         ff
+====================  =========  =========  =========
+drift_pct (%)         1.67       1.93       1.06
+drift.margin_v (V)    0.091      0.013      0.008
+fmin (GHz)            2.52       1.74       3.86
+fmax (GHz)            8.32       6.07       11.38
+overlap_min (%)       71.6       61.3       77.9
+step_max (%)          6.34       6.97       5.70
+Kvco in lock (GHz/V)  2.25-5.82  1.89-3.89  3.23-6.61
+leak_na (nA)          24.6       10.8       31.9
+ring power (mW)       0.96       0.74       1.13
+osc cpu_s (s)         213        204        233
+drift cpu_s (s)       191        198        200
+====================  =========  =========  =========
 
 Every row of the oscillator is met at every corner. The margins are small: the drift at ss is 1.93 % against 2 %,
 band 15 at ff needs 0.442 V at 125 C to come down to 4 GHz, band 0 at ss needs 0.163 V at 125 C to reach 6 GHz,

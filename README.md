@@ -32,16 +32,11 @@ about 50 ps at the PFD) and a matching count.
 
 ## Results
 
-The clean-clone sign-offs at 898264d and af1bc3e, with the corrector of the duty bench's third attempt, ended
-SIGNOFF FAIL: the loop bench, whose whole deck now carries the larger corrector cells, outlasted its time-out
-(at ss and ff in the first, at every corner in the second), so the loop rows gave no value; the duty bench's
-figures from those runs are in `doc/corrector.rst`. The loop bench's time-out is now 60 minutes, and no
-sign-off has run with it yet. The table below is still that of the last sign-off that ended SIGNOFF OPEN.
-
 The table is `spec/table.md` of the `signoff run` that `.ci/run` made on a clean clone of this tree at commit
-bf365f9 on 2026-12-21 (verdict SIGNOFF OPEN, every failure listed in `signoff/pending`). Every figure comes from the
-transistor-level schematic without layout, except the model rows, which come from the model fitted to the
-corner's transistor block decks, and the logic rows, which come from the RTL in Icarus.
+9c0f18b on 2026-12-21 with the stock ngspice 45 build (verdict SIGNOFF OPEN, every failure listed in
+`signoff/pending`). Every figure comes from the transistor-level schematic without layout, except the model rows,
+which come from the model fitted to the corner's transistor block decks, and the logic rows, which come from the
+RTL in Icarus.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,12 +50,12 @@ corner's transistor block decks, and the logic rows, which come from the RTL in 
 | integrated jitter, 10 kHz to 125 MHz, at 5.0 GHz (estimate from .noise and impulse sensitivity) | at most 4 |  | ps |  |  |  | not measured |
 | integrated jitter, stretch target | at most 3 |  | ps |  |  |  | not measured (stretch) |
 | reference spur at 250 MHz offset | at most -35 | -97.122 | dBc | ss | -97.122 | -97.122 | met on the schematic |
-| duty-cycle error after trim, worst over inputs 40 to 60 % and mismatch seeds | at most 2 |  | % |  |  |  | not measured |
-| shortest high or low phase at the output through band search and ratio change | at least 67 | 72.085 | ps | ss | 72.085 | 78.751 | met on the schematic |
-| transistor loop: output edges against an ideal N x fref grid, last ten reference cycles | at most 5 | 1.1887 | ps | tt | 1.1887 | 1.1887 | met on the schematic |
-| transistor loop: output edges against an ideal N x fref grid, last ten reference cycles | at most 5 | 1.3451 | ps | ff | 1.1786 | 1.3451 | met on the schematic |
-| model against transistors on the phase-step response, largest difference as a share of the step | at most 20 | 2.5054 | % | ff | 0.29716 | 2.5054 | met on the schematic |
-| supply power of the whole IP at 5.0 GHz (transistors) | at most 20 | 1.5006 | mW | tt | 1.5006 | 1.5006 | met on the schematic |
+| duty-cycle error after trim, worst over inputs 40 to 60 % and mismatch seeds | at most 2 | 8.2359 | % | ss | 0.62848 | 8.2359 | missed on the schematic |
+| shortest high or low phase at the output through band search and ratio change | at least 67 | 76.798 | ps | tt | 76.798 | 79.651 | met on the schematic |
+| transistor loop: output edges against an ideal N x fref grid, last ten reference cycles | at most 5 | 2.3993 | ps | tt | 2.3993 | 2.3993 | met on the schematic |
+| transistor loop: output edges against an ideal N x fref grid, last ten reference cycles | at most 5 | 2.3993 | ps | tt | 0.43913 | 2.3993 | met on the schematic |
+| model against transistors on the phase-step response, largest difference as a share of the step | at most 20 | 1.3323 | % | ff | 0.29383 | 1.3323 | met on the schematic |
+| supply power of the whole IP at 5.0 GHz (transistors) | at most 20 | 2.1907 | mW | tt | 2.1907 | 2.1907 | met on the schematic |
 | divided-clock cycles from the last reference edge to the loss flag (logic bench on the model) | at most 16 | 6 | cycles | tt | 6 | 6 | met |
 | failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -70,13 +65,18 @@ corner's transistor block decks, and the logic rows, which come from the RTL in 
 | PFD reset pulse in lock at N = 16 and 24 and the largest g, the pulse farthest from the middle of 30 to 60 ps | at least 30, at most 60 | 54.614 | ps | ss | 54.614 | 54.614 | met on the schematic |
 | ratios from 16 to 24 that the divider missed at 1.8, 5 and 15 GHz | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | highest input frequency up to which every tested ratio divides, against 1.3 times the ring's fastest | at least 15 | 20 | GHz | tt | 20 | 20 | met on the schematic |
-| duty detector output per 1 % of duty at rep, vdd/100 over the supply range | at least 6, at most 8 | 6.5987 | mV/% | ss | 6.5987 | 7.3494 | met on the schematic |
-| dcc_delay shortening reach, 25 ps for a 60 % input at 4 GHz plus the 3-sigma comparator offset | at least 47 | 47.767 | ps | ff | 47.767 | 71.912 | met on the schematic |
-| dcc_delay lengthening reach, 25 ps for a 40 % input at 4 GHz plus the 3-sigma comparator offset | at least 47 | 51.43 | ps | ff | 51.43 | 57.42 | met on the schematic |
+| duty detector vp - vn per 1 % of duty at rep, against its complement repb, 2 x vdd/100 over the supply range | at least 12, at most 16 | 13.311 | mV/% | ss | 13.311 | 14.636 | met on the schematic |
+| dcc_delay shortening reach: 25 ps for a 60 % input at 4 GHz, 6 ps of the corrector's own skew at code 64 and the comparator's measured offset at 4 sigma through the 14 mV/% detector (18.6 ps at 4 GHz) | at least 51 | 53.632 | ps | tt | 53.632 | 56.747 | met on the schematic |
+| dcc_delay lengthening reach: 25 ps for a 40 % input at 4 GHz, 6 ps of the corrector's own skew at code 64 and the comparator's measured offset at 4 sigma through the 14 mV/% detector (18.6 ps at 4 GHz) | at least 51 | 51.931 | ps | ss | 51.931 | 52.491 | met on the schematic |
 | dcc_delay high phase rises with the code at the end codes, the centre and the largest carries | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| dcc_delay high phase added by the half-step load at code 64, in % of a 6 GHz period, so the applied mean is within 0.3 % of duty | at most 0.3 | 0.24274 | % | ss | 0.22559 | 0.24274 | met on the schematic |
+| slowest dcc_delay varactor drive node to come within 5 % of its rail after a code or half move, so the pulse one period after a move is read settled | at most 100 | 62.6 | ps | ss | 37 | 62.6 | met on the schematic |
 | wrong chop_comparator decisions at +2 and -2 mV, inputs straight and swapped | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | out_buffer output rising above half supply while rst is high | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| trim searches that ended on code 0 or 127, over the seeds, the inputs and the forced 3-sigma offset | at most 0 |  |  |  |  |  | not measured |
+| trim searches that ended on code 0 or 127, over the seeds, the inputs and the forced 3-sigma offset | at most 0 | 4 |  | ss | 0 | 4 | missed on the schematic |
+| move of the plain comparator's threshold between a previous decision 20 mV above and one 20 mV below, 152 ns before it (0.07 % of duty, the offset residue's share of the budget) | at most 1 | 0.24991 | mV | tt | 0.24968 | 0.24991 | met on the schematic |
+| worst abs((mean(rep) + mean(repb)) / (2 vdd) - 0.5) at the applied codes, gate closed, the repb skew's share of the budget | at most 0.3 | 0.23278 | % | ss | 0.12053 | 0.23278 | met on the schematic |
+| worst abs(duty at out with the gate open - mean(rep) / vdd with it closed) at the applied codes, the pin against the replica's share of the budget | at most 0.6 | 0.84703 | % | ss | 0.42865 | 0.84703 | missed on the schematic |
 | output pulses before the gate opens or after it has closed, over band steps, ratio change, opening and start-up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | C1's node within 20 mV of vpre from the release of reset, against the search's first count (transistors) | at most 256 | 58.567 | ns | ss | 20.299 | 58.567 | met on the schematic |
 | largest departure of the pump current at N = 16 to 24 from N times its value per unit at N = 20, up and down averaged at k = 3 (schematic) | at most 2 | 1.0246 | % | ss | 0.37096 | 1.0246 | met on the schematic |
@@ -116,16 +116,16 @@ with the behavioural ring and divider, transistor run on the whole schematic).
 | settling time of the settling run | ns | 786 | 1202 | 390 |
 | model's settling time from the same start | ns | 842 | 1282 | 374 |
 | static phase offset at the end of the settling run | ps | 0.24 | 3.56 | -5.72 |
-| whole deck's free-running ring against the scaled fit | ppm | -40 | -25 | 85 |
-| grid error over the first ten cycles in lock | ps | 1.189 | 1.179 | 1.345 |
+| whole deck's free-running ring against the scaled fit | ppm | -10 | 41 | 49 |
+| grid error over the first ten cycles in lock | ps | 2.399 | 0.439 | 1.275 |
 | div periods without exactly 20 ring edges, of 20 counted | | 0 | 0 | 0 |
-| phase error in the first cycle after the 100 ps step | ps | -99.6 | -99.9 | -99.1 |
-| phase error ten cycles after the step | ps | -36.2 | -39.9 | -29.9 |
-| C1's node ten cycles after the step, against before it | mV | 0.318 | 0.291 | 0.478 |
+| phase error in the first cycle after the 100 ps step | ps | -98.9 | -100.2 | -99.1 |
+| phase error ten cycles after the step | ps | -35.4 | -40.6 | -30.1 |
+| C1's node ten cycles after the step, against before it | mV | 0.314 | 0.300 | 0.481 |
 | correction of the right sign | | 1 | 1 | 1 |
-| largest difference from the model, share of the step | % | 0.49 | 0.30 | 2.51 |
-| supply power in lock | mW | 1.501 | 1.261 | 1.787 |
-| CPU time of the bench | s | 748 | 956 | 874 |
+| largest difference from the model, share of the step | % | 1.30 | 0.29 | 1.33 |
+| supply power in lock | mW | 2.191 | 1.903 | 2.626 |
+| CPU time of the bench | s | 1041 | 1193 | 1049 |
 
 Before the model took the pump's currents at the lock point, the transistors corrected the step at ss 14 %
 more slowly than the model (agreement 7.57 %, `doc/attempts/loop-2.rst`). The bench's decks and their cost are
@@ -137,34 +137,36 @@ divider, corrector delay and output buffer on transistors with the logic through
 steps, ratio change, gate opening, start from stored ones), with no output pulse outside the gate. The duty bench
 (`make duty`, `doc/corrector.rst`) runs in CI at every corner: eight mismatch seeds and a forced 3-sigma
 comparator offset, 40 to 60 % inputs at 4 and 6 GHz, the RTL's own searches in cocotb and the trimmed duty at
-the pin on transistors. The corrector of the third attempt (`doc/attempts/duty-3.rst`) meets the duty row at tt
-(1.79 %) and ff (0.95 %) and misses it at ss (7.24 %), where one seed's 40 % input at 6 GHz lies beyond
-dcc_delay's reach; the missed rows stand in `signoff/pending`.
+the pin on transistors, read at eighty time steps a period. The corrector of the third attempt
+(`doc/attempts/duty-3.rst`) meets the duty row at tt (0.63 %) and ff (0.71 %) and misses it at ss (8.24 %), where
+one seed's 40 % input at 6 GHz lies beyond dcc_delay's reach; every other trim at ss lies within 0.60 %. The pin
+against the replica misses its 0.6 % share at ss (0.85 % in that case, 0.78 % for seed 8), and the missed rows
+stand in `signoff/pending`.
 
-CPU time of each bench a corner, as the benches printed it in the same sign-off (`cpu_s`), with the benches
-sharing the machine's 8 cores, against the plan's budget a run:
+CPU time of each bench a corner, as the benches printed it in the same sign-off (`cpu_s`), on the stock ngspice
+build with the benches sharing the machine's 8 cores, against the plan's budget a run:
 
 | Bench | Budget | tt | ss | ff |
 |---|---|---|---|---|
-| osc | 240 s | 53 s | 48 s | 57 s |
-| drift | 180 s | 39 s | 43 s | 55 s |
-| pump | 180 s | 72 s | 64 s | 104 s |
-| divider | 120 s | 113 s | 109 s | 114 s |
-| outpath | 120 s | 47 s | 44 s | 47 s |
-| model | 360 s | 144 s | 149 s | 144 s |
-| gate | 240 s | 86 s | 89 s | 105 s |
-| spur | 240 s | | 71 s | |
-| logic | 120 s | 35 s | | |
-| loop | 900 s | 748 s | 956 s | 874 s |
-| duty | 420 s | | | |
+| osc | 240 s | 73 s | 65 s | 78 s |
+| drift | 180 s | 52 s | 52 s | 64 s |
+| pump | 180 s | 91 s | 85 s | 128 s |
+| divider | 120 s | 190 s | 180 s | 192 s |
+| outpath | 120 s | 137 s | 122 s | 113 s |
+| model | 360 s | 221 s | 226 s | 216 s |
+| gate | 240 s | 234 s | 192 s | 301 s |
+| spur | 240 s |  | 116 s |  |
+| logic | 120 s | 64 s |  |  |
+| loop | 900 s | 1041 s | 1193 s | 1049 s |
+| duty | 420 s | 1183 s | 1377 s | 1459 s |
 
-Every bench but the loop bench at ss (956 s against 900 s) kept its own budget in this run, and the benches
-together took 68 CPU minutes against the 123 that their budgets add up to. The CPU times depend on the load of
-the machine: the sign-off at 810cbcc, with a loop run beside it, gave up to 1.5 times these figures (loop bench
-975, 1149 and 1084 s, divider bench 175 s a corner). The three faults (the model bench at every corner, the spur
-bench at ss and the logic bench once) took 303 s of wall time. The whole `.ci/run` took 22.9 minutes of wall time
-and 91.9 minutes of CPU (user and system) on 8 cores, as it printed them, so a machine of two cores would need
-about 50 minutes.
+The loop bench (1041 to 1193 s against 900 s), the duty bench (1183 to 1459 s against 420 s), the divider bench (180
+to 192 s against 120 s), the outpath bench at tt and ss (137 and 122 s against 120 s) and the gate bench at ff (301
+s against 240 s) exceed their budgets. The duty bench steps at eighty points a period (2.1 ps at 6 GHz) instead of 5
+ps, because a 5 ps step misread the pulses by up to 1 % of duty (`doc/design_notes.rst`, Duty bench). The three
+faults (the model bench at every corner, the spur bench at ss and the logic bench once) took 267 s of wall time. The
+whole `.ci/run` took 33.1 minutes of wall time and 191.5 minutes of CPU (user and system) on 8 cores, as it printed
+them, so a machine of two cores would need about 96 minutes.
 
 ## Set-up
 
@@ -190,10 +192,10 @@ packages into `.venv`, runs the tests and the whole sign-off, and prints `signof
 | `make wire2` | the osc, model, spur, duty and gate benches at tt, ss and ff with cwire_fast at 0.15 and 0.30 fF, tabulated in `doc/wire_loads.rst` with `doc/tuning_wire2.png`, 151 minutes of CPU for the osc, model, spur and gate runs (the gate bench runs two simulations at once) |
 | `make study-tables` | the tables of both studies and the tuning plot again, from the runs in `build/` |
 | `make spur CORNER=ss` | the spur bench, about 4 minutes of CPU |
-| `make duty CORNER=ss` | the duty bench at one corner as CI runs it, 13 to 25 minutes of CPU |
+| `make duty CORNER=ss` | the duty bench at one corner as CI runs it, 20 to 25 minutes of CPU |
 | `make crossings-duty` | the duty bench at ss_cold and ff_hot_low, tabulated in `doc/crossings.rst` |
 | `make wire2-duty` | the duty bench at tt, ss and ff with cwire_fast at 0.15 and 0.30 fF, tabulated in `doc/wire_loads.rst` |
-| `make duty-closed` | the closed transistor trim at tt with duty_trim in Icarus through d_cosim (`study/duty.toml`), about 70 minutes of CPU, not run on the present corrector |
+| `make duty-closed` | the closed transistor trim at tt with duty_trim in Icarus through d_cosim (`study/duty.toml`), about 80 minutes of CPU on the stock build, estimated from 20 minutes on a faster one; it applied code 96 with the half step and left 49.98 % at out (`doc/corrector.rst`) |
 | `make logic` | the logic bench and the reset test |
 | `make netlists` | every leaf cell's netlist from its schematic (xschem) |
 | `make drawings` | `doc/schematics/*.png` from the schematics |
