@@ -71,7 +71,7 @@ wire2: $(WIRE_RUNS)
 	$(PYTHON) -m cuyclock.study wire2 build/wire2 --corners "$(WIRE_CORNERS)" --benches "$(WIRE_BENCHES)"
 
 # the duty bench at the two crossings that bound the detector's time constant and the comparator's speed, and
-# at 1x and 2x cwire_fast, each in its own section of the study's document (20 to 25 minutes of CPU a run)
+# at 1x and 2x cwire_fast, each in its own section of the study's document (15 to 25 minutes of CPU a run)
 DUTY_CROSSINGS := ss_cold ff_hot_low
 DUTY_CROSSING_RUNS := $(foreach corner,$(DUTY_CROSSINGS),build/crossings/$(corner)-duty.done)
 DUTY_WIRE_RUNS := $(foreach corner,$(WIRE_CORNERS) $(WIRE_CORNERS:=_wire2),build/wire2/$(corner)-duty.done)
@@ -103,7 +103,7 @@ build/wire2/%.done: | .venv/stamp
 		--out $(basename $@) > $(basename $@).log 2>&1
 	touch $@
 
-# the duty bench at one corner (20 to 25 minutes of CPU), and the closed transistor trim, outside CI for its
+# the duty bench at one corner (15 to 25 minutes of CPU), and the closed transistor trim, outside CI for its
 # CPU time
 duty: venv
 	signoff sim $(CONFIG) duty --corner $(CORNER) --out build/duty-$(CORNER)

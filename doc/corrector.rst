@@ -277,7 +277,7 @@ four-fin half-step varactor gave a half step of 0.93 % (row half_step, at most 0
 Results
 -------
 
-The duty bench at tt, ss and ff in the clean-clone sign-off of commit 9c0f18b, on the transistor-level schematic:
+The duty bench at tt, ss and ff in the clean-clone sign-off of commit 4a6ec10, on the transistor-level schematic:
 
 .. list-table:: Duty bench, schematic transistors
    :header-rows: 1
@@ -320,9 +320,9 @@ The duty bench at tt, ss and ff in the clean-clone sign-off of commit 9c0f18b, o
      - 651, 4
      - 586, 4
    * - cpu_s (stock ngspice)
-     - 1183
-     - 1377
-     - 1459
+     - 872
+     - 952
+     - 1044
 
 The duty row misses at ss by one case. Seed 7 at 6 GHz with a 40 % input lies out of dcc_delay's reach, its
 searches end on code 127 and out is left at 41.76 %, while every other trim at ss lies within 0.60 %. At the

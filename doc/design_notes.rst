@@ -544,9 +544,9 @@ Duty bench over its CPU budget
    not fixed.
 
    With settled readings at eighty steps a period, four probes and a 6 mV margin the bench measures about 600
-   codes a corner and takes 1183, 1377 and 1459 s of CPU at tt, ss and ff on the stock build (9c0f18b). The
-   finer step costs about twice the time points a code, and the fewer codes pay for most of it. This is still
-   three times the plan and stands in signoff/pending.
+   codes a corner and takes 872, 952 and 1044 s of CPU at tt, ss and ff on the stock build (4a6ec10; a third more
+   in the sign-off at 9c0f18b on a busier machine). The finer step costs about twice the time points a code, and
+   the fewer codes pay for most of it. This is still more than twice the plan and stands in signoff/pending.
 
 Code moved before the pulse had left the twelve-stage dcc_delay
    At ss the first code run stopped (seed 1, 4 GHz, 60 % input, code 95), because the pulse before a move left
@@ -731,7 +731,8 @@ Whole deck slower with the corrector's third-attempt cells
    slvt devices of up to 768 fins, while the duty bench's nine simulators shared the machine. A time-out of 20
    minutes, shorter than the default, then stopped the bench at every corner in the sign-off at af1bc3e. With a
    time-out of 60 minutes and the whole deck on KLU (next note) the bench finished at every corner in the
-   clean-clone sign-off at 9c0f18b, in 1041 to 1193 s of CPU on the stock build against 900 s planned.
+   clean-clone sign-off at 9c0f18b, in 1041 to 1193 s of CPU on the stock build against 900 s planned, and in
+   726 to 819 s in the one at 4a6ec10 on a quieter machine.
 
 Whole deck on KLU
    With the stock ngspice build the loop bench took 1177 s of CPU at tt at 283aa46. The whole deck took 613 s of

@@ -33,7 +33,7 @@ about 50 ps at the PFD) and a matching count.
 ## Results
 
 The table is `spec/table.md` of the `signoff run` that `.ci/run` made on a clean clone of this tree at commit
-9c0f18b on 2026-12-21 with the stock ngspice 45 build (verdict SIGNOFF OPEN, every failure listed in
+4a6ec10 on 2026-12-21 with the stock ngspice 45 build (verdict SIGNOFF OPEN, every failure listed in
 `signoff/pending`). Every figure comes from the transistor-level schematic without layout, except the model rows,
 which come from the model fitted to the corner's transistor block decks, and the logic rows, which come from the
 RTL in Icarus.
@@ -125,7 +125,7 @@ with the behavioural ring and divider, transistor run on the whole schematic).
 | correction of the right sign | | 1 | 1 | 1 |
 | largest difference from the model, share of the step | % | 1.30 | 0.29 | 1.33 |
 | supply power in lock | mW | 2.191 | 1.903 | 2.626 |
-| CPU time of the bench | s | 1041 | 1193 | 1049 |
+| CPU time of the bench | s | 726 | 819 | 762 |
 
 Before the model took the pump's currents at the lock point, the transistors corrected the step at ss 14 %
 more slowly than the model (agreement 7.57 %, `doc/attempts/loop-2.rst`). The bench's decks and their cost are
@@ -148,25 +148,29 @@ build with the benches sharing the machine's 8 cores, against the plan's budget 
 
 | Bench | Budget | tt | ss | ff |
 |---|---|---|---|---|
-| osc | 240 s | 73 s | 65 s | 78 s |
-| drift | 180 s | 52 s | 52 s | 64 s |
-| pump | 180 s | 91 s | 85 s | 128 s |
-| divider | 120 s | 190 s | 180 s | 192 s |
-| outpath | 120 s | 137 s | 122 s | 113 s |
-| model | 360 s | 221 s | 226 s | 216 s |
-| gate | 240 s | 234 s | 192 s | 301 s |
-| spur | 240 s |  | 116 s |  |
-| logic | 120 s | 64 s |  |  |
-| loop | 900 s | 1041 s | 1193 s | 1049 s |
-| duty | 420 s | 1183 s | 1377 s | 1459 s |
+| osc | 240 s | 63 s | 58 s | 69 s |
+| drift | 180 s | 46 s | 46 s | 53 s |
+| pump | 180 s | 69 s | 62 s | 92 s |
+| divider | 120 s | 133 s | 132 s | 126 s |
+| outpath | 120 s | 83 s | 78 s | 94 s |
+| model | 360 s | 179 s | 187 s | 174 s |
+| gate | 240 s | 175 s | 146 s | 204 s |
+| spur | 240 s |  | 90 s |  |
+| logic | 120 s | 45 s |  |  |
+| loop | 900 s | 726 s | 819 s | 762 s |
+| duty | 420 s | 872 s | 952 s | 1044 s |
 
-The loop bench (1041 to 1193 s against 900 s), the duty bench (1183 to 1459 s against 420 s), the divider bench (180
-to 192 s against 120 s), the outpath bench at tt and ss (137 and 122 s against 120 s) and the gate bench at ff (301
-s against 240 s) exceed their budgets. The duty bench steps at eighty points a period (2.1 ps at 6 GHz) instead of 5
-ps, because a 5 ps step misread the pulses by up to 1 % of duty (`doc/design_notes.rst`, Duty bench). The three
-faults (the model bench at every corner, the spur bench at ss and the logic bench once) took 267 s of wall time. The
-whole `.ci/run` took 33.1 minutes of wall time and 191.5 minutes of CPU (user and system) on 8 cores, as it printed
-them, so a machine of two cores would need about 96 minutes.
+The duty bench (872 to 1044 s against 420 s) and the divider bench (126 to 133 s against 120 s) exceed their
+budgets, and both stand in `signoff/pending`. The duty bench steps at eighty points a period (2.1 ps at 6 GHz)
+instead of 5 ps, because a 5 ps step misread the pulses by up to 1 % of duty (`doc/design_notes.rst`, Duty bench).
+The three faults (the model bench at every corner, the spur bench at ss and the logic bench once) took 215 s of wall
+time. The whole `.ci/run` took 24.1 minutes of wall time and 139.7 minutes of CPU (user and system) on 8 cores, as
+it printed them, so a machine of two cores would need about 70 minutes.
+
+The CPU times depend on the machine's load beyond the run itself. The clean-clone sign-off of the same benches at
+9c0f18b, an hour earlier on this machine, gave the same figures in every row but took 191.5 CPU minutes and 33.1
+minutes of wall time, every bench about a third more (loop bench 1041 to 1193 s, duty bench 1183 to 1459 s, divider
+bench 180 to 192 s, gate bench 192 to 301 s).
 
 ## Set-up
 
@@ -192,7 +196,7 @@ packages into `.venv`, runs the tests and the whole sign-off, and prints `signof
 | `make wire2` | the osc, model, spur, duty and gate benches at tt, ss and ff with cwire_fast at 0.15 and 0.30 fF, tabulated in `doc/wire_loads.rst` with `doc/tuning_wire2.png`, 151 minutes of CPU for the osc, model, spur and gate runs (the gate bench runs two simulations at once) |
 | `make study-tables` | the tables of both studies and the tuning plot again, from the runs in `build/` |
 | `make spur CORNER=ss` | the spur bench, about 4 minutes of CPU |
-| `make duty CORNER=ss` | the duty bench at one corner as CI runs it, 20 to 25 minutes of CPU |
+| `make duty CORNER=ss` | the duty bench at one corner as CI runs it, 15 to 25 minutes of CPU |
 | `make crossings-duty` | the duty bench at ss_cold and ff_hot_low, tabulated in `doc/crossings.rst` |
 | `make wire2-duty` | the duty bench at tt, ss and ff with cwire_fast at 0.15 and 0.30 fF, tabulated in `doc/wire_loads.rst` |
 | `make duty-closed` | the closed transistor trim at tt with duty_trim in Icarus through d_cosim (`study/duty.toml`), about 80 minutes of CPU on the stock build, estimated from 20 minutes on a faster one; it applied code 96 with the half step and left 49.98 % at out (`doc/corrector.rst`) |
