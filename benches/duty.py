@@ -146,7 +146,7 @@ def simulate(setup, part, name, rows, stop, step, saved):
 
 
 def transient(setup, part, name, rows, stop, step, saved):
-    # about one corrector run in twenty gave up on a code edge at 5 ps, and none at half that
+    # a run that gives up on a code edge runs again at half the step (two probe runs at ff and 4 GHz at 4a6ec10)
     try:
         return simulate(setup, part, name, rows, stop, step, saved)
     except spice.SimulationError:
