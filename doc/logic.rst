@@ -245,6 +245,10 @@ back-to-back 32-cycle div counts equals 32. From lock, the div count of each ref
 and loss of lock is declared when the sum reaches 2 either way or when slip was high on 4 of the last 8 cycles.
 slip is sampled on the rising edge of ref_clk.
 
+The kept band holds its target across -40 to 125 C at the supply of the search. A later move of the supply within
+its range can take the lock point out of 0.15 to 0.45 V or out of the band's reach, and the loop then loses lock,
+the gate closes and, after 512 cycles in ACQUIRE, the logic searches again.
+
 Duty trim
 ---------
 

@@ -34,9 +34,9 @@ about 50 ps at the PFD) and a matching count.
 
 The table is `spec/table.md` of the `signoff run` that `.ci/run` made on a clean clone of this tree at commit
 4a6ec10 on 2026-12-21 with the stock ngspice 45 build (verdict SIGNOFF OPEN, every failure listed in
-`signoff/pending`). Every figure comes from the transistor-level schematic without layout, except the model rows,
-which come from the model fitted to the corner's transistor block decks, and the logic rows, which come from the
-RTL in Icarus.
+`signoff/pending`), with the row descriptions of the present configuration. Every figure comes from the
+transistor-level schematic without layout, except the model rows, which come from the model fitted to the corner's
+transistor block decks, and the logic rows, which come from the RTL in Icarus.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -90,7 +90,7 @@ RTL in Icarus.
 | least oscillator gain over vctrl 0.15 to 0.45 V in the bands that a lock at 4 to 6 GHz can use | at least 1.8 | 1.8915 | GHz/V | ss | 1.8915 | 3.2282 | met on the schematic |
 | greatest oscillator gain over vctrl 0.15 to 0.45 V in the bands that a lock at 4 to 6 GHz can use | at most 6.8 | 6.6173 | GHz/V | ff | 3.9011 | 6.6173 | met on the schematic |
 | current that the running ring draws from vctrl, worst over vctrl 0.15 to 0.45 V and every band | at most 45 | 26.147 | nA | ff | 14.579 | 26.147 | met on the schematic |
-| least distance from 0.15 V or 0.45 V of the vctrl that holds 4, 5 or 6 GHz at one end of -40 to 125 C in the band picked at the other end | at least 0 | 0.00746 | V | ff | 0.00746 | 0.090865 | met on the schematic |
+| least distance from 0.15 V or 0.45 V of the vctrl that holds 4, 5 or 6 GHz at one end of -40 to 125 C at the supply of the search, in the band picked at the other end | at least 0 | 0.00746 | V | ff | 0.00746 | 0.090865 | met on the schematic |
 | largest move from -40 to 125 C of a picked band's frequency at vpre | at most 2 | 1.9049 | % | ss | 1.0545 | 1.9049 | met on the schematic |
 | worst up/down current mismatch over vctrl 0.15 to 0.45 V, N = 16 and 24, k = 0 and 7 (schematic) | at most 2 | 1.0101 | % | ss | 0.092988 | 1.0101 | met on the schematic |
 | preset from vdd to within 20 mV of vpre at C1's inner node, within the 64 reference cycles before the band search | at most 256 | 97.473 | ns | ss | 19.701 | 97.473 | met on the schematic |
